@@ -1,0 +1,69 @@
+Design review
+=============
+
+The plan of lemur-steer was reviewed before any design work by three reviewers, who saw only the requirements, the plan, the locked specification and the thesis. The table keeps each finding with the case that failed, the fix made in the plan and what covers it in the project. Where the covering test belongs to later work, the row says that it is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With the bottom plates of C_in floating in common mode, the summing nodes fell to about -0.06 V at tt, 27 C and +50 mV, and the gain ratio was 0.34 with PHI2 open.
+     - high
+     - PHI2 ties each bottom plate to VCM (1.65 V, a decoupled divider tap) from transfer until 99 us.
+     - The closedloop bench with its common-mode prints and the hand analysis of the common-mode drop. Not built yet.
+   * - 2
+     - At full scale the first stage slewed and the freeze captured the ringing, so inputs of 0.05 to 0.25 V held 0.099 to 0.479 V, not monotonic, with an INL of 5 to 8 %.
+     - high
+     - Keep the first stage linear over the full-scale step (lower W/L at the same W*L, or R_S), size the damping with the loaded C_L, and freeze five loop time constants after slewing ends. The sizing is accepted by full-scale transients at all nine conditions before any csamp layout.
+     - The schematic-level acceptance run, the linearity bench and a full-scale point of the freeze study. Not built yet.
+   * - 3
+     - A slope-based gain missed one open C_f unit (ratio 1.15 to 1.16).
+     - high
+     - The gain figure is the worse single-point ratio at +0.25 V and -0.25 V.
+     - The cf_unit_open fault. Not built yet.
+   * - 4
+     - An open M7 source kept the gain slope at 1.00 and the output signs.
+     - medium
+     - The reset fault opens M5 instead, which leaves the loop open.
+     - The reset_source_open_lvs and reset_source_open_gain faults. Not built yet.
+   * - 5
+     - Noise sources sized at the first instant of PHIA are zero for M1 to M4.
+     - medium
+     - S/I_D is taken from .noise at the reset operating point with the tails released, each pair source follows its device's drain current, switches use 4kT/R_on, the step is 20 ns or less, and a zero pair amplitude fails the command.
+     - The kT/C and .noise cases, the single-stage check against (4.26) and the zero-amplitude test. Not built yet.
+   * - 6
+     - The noise budget used the open-loop integration of (4.40), which missed the 7 MHz closed-loop bandwidth.
+     - medium
+     - The budget uses the closed-loop bandwidth with the R_Z and R_S terms and prints (4.37) and (4.40) as the thesis's reference.
+     - analysis/noise.tcl and the noise row. Not built yet.
+   * - 7
+     - About 235 to 275 ngspice runs did not fit CI's 60 minutes on 2 cores.
+     - high
+     - Compressed bench periods except supply, offset from initial conditions, bounded conversions, and one whole sign-off run timed on 2 CPUs before release 0.2.
+     - The recorded 2-CPU timing run. Not built yet.
+   * - 8
+     - The ring and shield check passed a cell with no ring or a missing sense label, and its four-connected fill took a corner touch as closed.
+     - medium
+     - Expected lists per cell, failures on a missing ring or net, an empty ring or a device outside every ring, and an eight-connected fill.
+     - The check's tests (deleted ring, missing SUMP label, corner-touch ring) and the guard_ring_gap fault. Not built yet.
+   * - 9
+     - The held output common mode sat at 2.24 to 2.82 V at tt over the planned R_CM range.
+     - medium
+     - The R_CM range is set by transient so that 1.65 V can be reached at every corner.
+     - The closedloop common-mode print and an R_CM sweep bench. Not built yet.
+   * - 10
+     - The output froze 1.8 to 2.4 us after PHIA, missing the 1 us stretch row.
+     - low
+     - None, because the row is stretch. It is measured and printed.
+     - The timing bench. Not built yet.
+   * - 11
+     - The first conversion starts from the DC operating point and differs from the steady state.
+     - low
+     - Benches read the second or a later conversion.
+     - Every closed-loop bench. Not built yet.

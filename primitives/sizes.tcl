@@ -1,0 +1,15 @@
+# Generated cells and their parameters
+
+namespace eval lemur {
+    variable cells {
+        guardring_small    {guardring 4 3 ptap}
+        guardring_medium   {guardring 10 8 ptap}
+        guardring_large    {guardring 30 20 ptap}
+        guardring_n_small  {guardring 4 3 ntap}
+        guardring_n_medium {guardring 10 8 ntap}
+        guardring_n_large  {guardring 30 20 ntap}
+        ccpair_small       {ccpair nfet_g5v0d10v5 1 0.5 4 1}
+        ccpair_medium      {ccpair nfet_g5v0d10v5 2 1 8 2}
+        ccpair_large       {ccpair nfet_g5v0d10v5 2 8 4 2}
+    }
+}

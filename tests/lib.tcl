@@ -1,0 +1,85 @@
+# Small test library
+
+namespace eval testlib {
+    variable passed 0
+    variable failed 0
+    variable missed {}
+    variable misses {}
+    variable magic_rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+}
+
+# Record one result
+proc testlib::record {name ok {detail ""}} {
+    variable passed
+    variable failed
+    variable missed
+    variable misses
+    if {$ok} {
+        incr passed
+        puts "  pass  $name"
+    } elseif {$name in $misses} {
+        lappend missed $name
+        puts "  miss  $name (listed in tests/misses)"
+        if {$detail ne ""} { puts "        $detail" }
+    } else {
+        incr failed
+        puts "  FAIL  $name"
+        if {$detail ne ""} { puts "        $detail" }
+    }
+}
+
+# Run a test body; it passes unless it raises an error
+proc test {name body} {
+    if {[catch {uplevel 1 $body} message]} {
+        testlib::record $name 0 $message
+    } else {
+        testlib::record $name 1
+    }
+}
+
+# Raise an error unless a condition holds
+proc expect {condition {message ""}} {
+    if {![uplevel 1 [list expr $condition]]} {
+        if {$message eq ""} { set message "expected $condition" }
+        error $message
+    }
+}
+
+# Run a command that must fail with a message matching a pattern
+proc expect_error {pattern body} {
+    if {![catch {uplevel 1 $body} message]} {
+        error "no error, expected one matching '$pattern'"
+    }
+    if {![string match -nocase $pattern $message]} {
+        error "error '$message' does not match '$pattern'"
+    }
+    return $message
+}
+
+# Run a Tcl script in Magic with environment settings; returns {code output}
+proc testlib::magic {script {settings {}}} {
+    variable magic_rc
+    set pairs [lmap {key value} $settings {string cat $key = $value}]
+    set code [catch {exec env {*}$pairs magic -dnull -noconsole -rcfile $magic_rc $script < /dev/null 2>@1} output]
+    return [list $code $output]
+}
+
+# A fresh temporary folder
+proc testlib::tempdir {tag} {
+    set dir [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] lemur-[pid]-$tag]
+    file delete -force $dir
+    file mkdir $dir
+    return $dir
+}
+
+# Print the closing line and return the exit code
+proc testlib::summary {} {
+    variable passed
+    variable failed
+    variable missed
+    if {[llength $missed] > 0} {
+        puts "listed misses that failed: [join $missed {, }]"
+    }
+    puts "$passed passed, $failed failed"
+    return [expr {$failed > 0 ? 1 : 0}]
+}

@@ -1,0 +1,38 @@
+# Bad generator parameters
+
+source [file join $root primitives generate.tcl]
+
+# Generate into an empty folder; the call must fail and leave the folder empty
+proc refused {kind params pattern} {
+    set dir [testlib::tempdir refused]
+    expect_error "lemur: $pattern" [list lemur::generate bad_cell $kind $params $dir]
+    set left [glob -nocomplain -directory $dir *]
+    file delete -force $dir
+    expect {[llength $left] == 0} "files were written: $left"
+}
+
+set nfet nfet_g5v0d10v5
+
+test "ccpair: W below the kit's minimum" { refused ccpair [list $nfet 0.41 0.5 4 1] "W is 0.41, below*" }
+test "ccpair: L below 0.5 um" { refused ccpair [list $nfet 1 0.49 4 1] "L is 0.49, below*" }
+test "ccpair: negative W" { refused ccpair [list $nfet -1 0.5 4 1] "W is -1, below*" }
+test "ccpair: non-numeric L" { refused ccpair [list $nfet 1 abc 4 1] "L must be a number*" }
+test "ccpair: unknown device type" { refused ccpair [list nokit 1 0.5 4 1] "unknown device type 'nokit'*" }
+test "ccpair: fingers not in pairs over the rows" { refused ccpair [list $nfet 1 0.5 6 2] "6 fingers cannot be split*" }
+test "ccpair: odd count of pairs in one row" { refused ccpair [list $nfet 1 0.5 2 1] "*needs two rows*" }
+test "ccpair: three rows" { refused ccpair [list $nfet 1 0.5 12 3] "rows is 3*" }
+test "ccpair: fractional finger count" { refused ccpair [list $nfet 1 0.5 4.5 1] "fingers must be a whole number*" }
+test "guardring: negative width" { refused guardring {-4 3 ptap} "inner width is -4, below*" }
+test "guardring: non-numeric height" { refused guardring {4 x ptap} "inner height must be a number*" }
+test "guardring: unknown tap type" { refused guardring {4 3 nokit} "unknown tap type 'nokit'*" }
+test "unknown primitive" { refused nokit {1 2} "unknown primitive 'nokit'*" }
+
+test "ccpair: least W and L are accepted" {
+    lemur::check ccpair [list $nfet 0.42 0.5 4 1]
+}
+test "ccpair: odd pairs over two rows are accepted" {
+    expect {[lemur::ccpair_pattern 4 2] eq {{A B} {B A}}}
+}
+test "ccpair: ABBA in one row" {
+    expect {[lemur::ccpair_pattern 8 1] eq {{A B B A A B B A}}}
+}

@@ -1,0 +1,55 @@
+# lemur-steer
+
+lemur-steer is a library of analog layout primitives for the SkyWater SKY130 thick-oxide devices (nfet_g5v0d10v5, pfet_g5v0d10v5 and cap_mim_m3_1), drawn by Magic Tcl procedures, and the charge-steering switched-capacitor front end built from them. The front end reads a capacitive MEMS sense pair at 3.3 V and 10 kS/s on less than 2 uA. Its amplifier is the two-stage charge-steering amplifier of Chapter 4 of "High-Speed, Low-Power Analog-to-Digital Converters" (Chiang, UCLA 2013).
+
+Every primitive is a Tcl procedure that paints its layout from Magic's own layer types and writes a SPICE netlist from the same parameters. No PCell of the PDK is called and no PDK cell is copied.
+
+## Quick start
+
+```
+make
+make test
+```
+
+`make` builds every layout and netlist from source into `build/` (`build/mag`, `build/gds` and `build/netlist`). `make test` runs the project's own tests, then `signoff run` on both sign-off configurations, and prints the unmet list in `signoff/pending`.
+
+## Tools
+
+You need these tools on your path:
+
+| tool | used for |
+|---|---|
+| Magic | drawing, DRC and extraction |
+| netgen | LVS |
+| ngspice | benches and the hand-analysis decks |
+| xschem | schematics and testbench schematics |
+| tclsh with tcllib | the own checks, analysis and tests |
+| signoff | the project's sign-off |
+
+The PDK is sky130A, read from `$PDK_ROOT` (default `/opt/pdk`).
+
+## Sign-off
+
+`signoff` is the sign-off of this project and must be installed. It is configured by `signoff/primitives.toml` and `signoff/frontend.toml`, each of which includes its locked limits file. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has every failing item listed in `signoff/pending`, which holds all that is not met or not built yet.
+
+## Primitives
+
+| primitive | parameters | generated cells |
+|---|---|---|
+| tap guard ring | inner width and height in um, tap type (`ptap`, or `ntap` in n-well) | `guardring_small`, `guardring_medium`, `guardring_large` (p-tap) and `guardring_n_small`, `guardring_n_medium`, `guardring_n_large` (n-tap) |
+| common-centroid pair with dummies | device type, finger W, L, fingers per device, rows (1 or 2) | `ccpair_small`, `ccpair_medium`, `ccpair_large` |
+
+The sizes of the generated cells are set in `primitives/sizes.tcl`. The netlist ports of the pair are `DA DB GA GB S B`, where B is the guard-ring net and the body of both devices. In a row, each device's fingers come in pairs around a shared drain, and the pairs are placed ABBA. An odd count of finger pairs per row needs two rows, and the second row then swaps A and B. Every row ends in one dummy finger on each side, tied to S.
+
+A generator stops with an error that starts with `lemur:` and writes nothing when a parameter is out of range: a W under 0.42 um, an L under 0.5 um, a finger count that the pattern cannot place, a negative or non-numeric size, or an unknown device or tap type.
+
+## Layout
+
+| folder | contents |
+|---|---|
+| `primitives/` | Magic Tcl procedures for devices, the primitives and their sizes |
+| `signoff/` | sign-off configurations, copies of the locked limits and the pending list |
+| `tests/` | tclsh tests (`tests/all.tcl`), own inputs in `tests/cases`, planted faults in `tests/faults` |
+| `doc/` | the design review table |
+
+The tests end with a line `N passed, N failed`. A test listed in `tests/misses` is a known miss: it is printed and does not fail the run.
