@@ -3,7 +3,7 @@
 namespace eval lemur {
     variable home [file dirname [file normalize [info script]]]
 }
-foreach part {core guardring ccpair netlist sizes} {
+foreach part {core guardring ccpair mirror tgate netlist sizes} {
     source [file join $lemur::home $part.tcl]
 }
 
@@ -12,6 +12,8 @@ proc lemur::check {kind params} {
     switch -- $kind {
         guardring { check_ring {*}$params }
         ccpair    { check_ccpair {*}$params }
+        mirror    { check_mirror {*}$params }
+        tgate     { check_tgate {*}$params }
         default   { fail "unknown primitive '$kind'" }
     }
 }
@@ -35,8 +37,8 @@ proc lemur::generate {cell kind params out} {
             lassign $params width height tap
             ring 0 0 $width $height $tap B
         }
-        ccpair {
-            ccpair {*}$params
+        ccpair - mirror - tgate {
+            $kind {*}$params
         }
     }
     # save from inside the folder, because a path in save renames the cell

@@ -24,6 +24,19 @@ proc lemur::netlist {cell kind params} {
             lappend lines [device_line B DB GB S B $type $w $l $fingers]
             lappend lines [device_line DUMMY S S S B $type $w $l [expr {2 * $rows}]]
         }
+        mirror {
+            lassign $params type w l ratio fingers
+            lappend lines ".subckt $cell D1 D2 S B"
+            lappend lines [device_line REF D1 D1 S B $type $w $l $fingers]
+            lappend lines [device_line OUT D2 D1 S B $type $w $l [expr {$ratio * $fingers}]]
+            lappend lines [device_line DUMMY S S S B $type $w $l 2]
+        }
+        tgate {
+            lassign $params wn wp l
+            lappend lines ".subckt $cell A B GN GP VDD VSS"
+            lappend lines [device_line N A GN B VSS nfet_g5v0d10v5 $wn $l 1]
+            lappend lines [device_line P A GP B VDD pfet_g5v0d10v5 $wp $l 1]
+        }
         default {
             fail "no netlist for the kind '$kind'"
         }

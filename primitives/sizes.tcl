@@ -11,5 +11,14 @@ namespace eval lemur {
         ccpair_small       {ccpair nfet_g5v0d10v5 1 0.5 4 1}
         ccpair_medium      {ccpair nfet_g5v0d10v5 2 1 8 2}
         ccpair_large       {ccpair nfet_g5v0d10v5 2 8 4 2}
+        mirror_ratio1      {mirror nfet_g5v0d10v5 2 1 1 4}
+        mirror_ratio2      {mirror nfet_g5v0d10v5 2 1 2 2}
+        mirror_ratio4      {mirror nfet_g5v0d10v5 2 1 4 2}
+        mirror_p_ratio1    {mirror pfet_g5v0d10v5 2 1 1 4}
+        mirror_p_ratio2    {mirror pfet_g5v0d10v5 2 1 2 2}
+        mirror_p_ratio4    {mirror pfet_g5v0d10v5 2 1 4 2}
+        tgate_w1           {tgate 1 1 0.5}
+        tgate_w2           {tgate 2 2 0.5}
+        tgate_w4           {tgate 4 4 0.5}
     }
 }

@@ -56,6 +56,12 @@ proc same_devices {netlist expect} {
 test "ccpair_small netlist matches its expectation" {
     same_devices build/netlist/ccpair_small.spice tests/cases/ccpair_small.expect
 }
+test "mirror_ratio2 netlist matches its expectation" {
+    same_devices build/netlist/mirror_ratio2.spice tests/cases/mirror_ratio2.expect
+}
+test "tgate_w4 netlist matches its expectation" {
+    same_devices build/netlist/tgate_w4.spice tests/cases/tgate_w4.expect
+}
 test "a netlist with a changed m fails the comparison" {
     expect_error "*m is 4, expected 2*" {same_devices tests/cases/ccpair_small_wrong_m.spice tests/cases/ccpair_small.expect}
 }

@@ -36,3 +36,24 @@ test "ccpair: odd pairs over two rows are accepted" {
 test "ccpair: ABBA in one row" {
     expect {[lemur::ccpair_pattern 8 1] eq {{A B B A A B B A}}}
 }
+
+set pfet pfet_g5v0d10v5
+test "mirror: ratio of zero" { refused mirror [list $nfet 2 1 0 2] "ratio is 0, outside*" }
+test "mirror: non-integer ratio" { refused mirror [list $nfet 2 1 1.5 2] "ratio must be a whole number*" }
+test "mirror: W below the kit's minimum" { refused mirror [list $nfet 0.3 1 2 2] "W is 0.3, below*" }
+test "mirror: unknown device type" { refused mirror [list nokit 2 1 2 2] "unknown device type 'nokit'*" }
+test "mirror: odd finger count" { refused mirror [list $nfet 2 1 2 3] "fingers is 3*" }
+test "mirror: odd pairs on both devices" { refused mirror [list $nfet 2 1 3 2] "*no symmetric row can place" }
+test "tgate: nfet W below the kit's minimum" { refused tgate {0.4 1 0.5} "W is 0.4, below*" }
+test "tgate: pfet W below the kit's minimum" { refused tgate {1 0.4 0.5} "W is 0.4, below*" }
+test "tgate: non-numeric L" { refused tgate {1 1 short} "L must be a number*" }
+
+test "mirror: 1:4 places the reference in the middle" {
+    expect {[lemur::mirror_pattern 4 2] eq {O O R O O}}
+}
+test "mirror: 1:1 is a palindrome" {
+    expect {[lemur::mirror_pattern 1 4] eq {R O O R}}
+}
+test "mirror: the pfet version is accepted" {
+    lemur::check mirror [list $pfet 2 1 2 2]
+}

@@ -38,10 +38,14 @@ The PDK is sky130A, read from `$PDK_ROOT` (default `/opt/pdk`).
 |---|---|---|
 | tap guard ring | inner width and height in um, tap type (`ptap`, or `ntap` in n-well) | `guardring_small`, `guardring_medium`, `guardring_large` (p-tap) and `guardring_n_small`, `guardring_n_medium`, `guardring_n_large` (n-tap) |
 | common-centroid pair with dummies | device type, finger W, L, fingers per device, rows (1 or 2) | `ccpair_small`, `ccpair_medium`, `ccpair_large` |
+| interdigitated mirror | device type, finger W, L, ratio 1:N, reference fingers | `mirror_ratio1`, `mirror_ratio2`, `mirror_ratio4` (nfet) and `mirror_p_ratio1`, `mirror_p_ratio2`, `mirror_p_ratio4` (pfet) |
+| transmission-gate switch | W of the nfet and of the pfet, L | `tgate_w1`, `tgate_w2`, `tgate_w4` |
 
 The sizes of the generated cells are set in `primitives/sizes.tcl`. The netlist ports of the pair are `DA DB GA GB S B`, where B is the guard-ring net and the body of both devices. In a row, each device's fingers come in pairs around a shared drain, and the pairs are placed ABBA. An odd count of finger pairs per row needs two rows, and the second row then swaps A and B. Every row ends in one dummy finger on each side, tied to S.
 
-A generator stops with an error that starts with `lemur:` and writes nothing when a parameter is out of range: a W under 0.42 um, an L under 0.5 um, a finger count that the pattern cannot place, a negative or non-numeric size, or an unknown device or tap type.
+The mirror's ports are `D1 D2 S B`. The reference drain D1 is tied to both gates inside the cell, and D2 is the output. Its finger pairs are placed in a symmetric order (for example `O O R O O` at 1:4), so both devices share one centroid. The switch's ports are `A B GN GP VDD VSS`. Its nfet sits in a p-tap ring on VSS, and its pfet in an n-well with an n-tap ring on VDD.
+
+A generator stops with an error that starts with `lemur:` and writes nothing when a parameter is out of range: a W under 0.42 um, an L under 0.5 um, a finger count that the pattern cannot place, a negative or non-numeric size, a mirror ratio that is zero or not a whole number, or an unknown device or tap type.
 
 ## Layout
 
