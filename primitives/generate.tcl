@@ -3,7 +3,7 @@
 namespace eval lemur {
     variable home [file dirname [file normalize [info script]]]
 }
-foreach part {core guardring ccpair mirror tgate netlist sizes} {
+foreach part {core guardring ccpair mirror tgate mimarray netlist sizes} {
     source [file join $lemur::home $part.tcl]
 }
 
@@ -14,6 +14,7 @@ proc lemur::check {kind params} {
         ccpair    { check_ccpair {*}$params }
         mirror    { check_mirror {*}$params }
         tgate     { check_tgate {*}$params }
+        mimarray  { check_mimarray {*}$params }
         default   { fail "unknown primitive '$kind'" }
     }
 }
@@ -37,7 +38,7 @@ proc lemur::generate {cell kind params out} {
             lassign $params width height tap
             ring 0 0 $width $height $tap B
         }
-        ccpair - mirror - tgate {
+        ccpair - mirror - tgate - mimarray {
             $kind {*}$params
         }
     }

@@ -37,6 +37,16 @@ proc lemur::netlist {cell kind params} {
             lappend lines [device_line N A GN B VSS nfet_g5v0d10v5 $wn $l 1]
             lappend lines [device_line P A GP B VDD pfet_g5v0d10v5 $wp $l 1]
         }
+        mimarray {
+            lassign $params unit columns rows caps
+            set ring [expr {($columns + 2) * ($rows + 2) - $columns * $rows}]
+            lappend lines "* sense: TA TB"
+            lappend lines ".subckt $cell TA TB BA BB VSS"
+            foreach {name units} $caps {
+                lappend lines [format "X%s T%s B%s sky130_fd_pr__cap_mim_m3_1 W=%g L=%g m=%d" $name $name $name $unit $unit $units]
+            }
+            lappend lines [format "XDUMMY VSS VSS sky130_fd_pr__cap_mim_m3_1 W=%g L=%g m=%d" $unit $unit $ring]
+        }
         default {
             fail "no netlist for the kind '$kind'"
         }

@@ -20,5 +20,8 @@ namespace eval lemur {
         tgate_w1           {tgate 1 1 0.5}
         tgate_w2           {tgate 2 2 0.5}
         tgate_w4           {tgate 4 4 0.5}
+        mimarray_2x2       {mimarray 14 2 2 {A 2 B 2}}
+        mimarray_4x4       {mimarray 14 4 4 {A 12 B 4}}
+        mimarray_6x6       {mimarray 14 6 6 {A 24 B 12}}
     }
 }

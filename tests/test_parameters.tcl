@@ -57,3 +57,16 @@ test "mirror: 1:1 is a palindrome" {
 test "mirror: the pfet version is accepted" {
     lemur::check mirror [list $pfet 2 1 2 2]
 }
+
+test "mimarray: odd unit count" { refused mimarray {14 2 2 {A 3 B 1}} "A has 3 units*pairs" }
+test "mimarray: unit below the least capm size" { refused mimarray {1.5 2 2 {A 2 B 2}} "unit size is 1.5, below*" }
+test "mimarray: array too small" { refused mimarray {14 4 4 {A 12 B 8}} "20 units do not fit*" }
+test "mimarray: array not filled" { refused mimarray {14 4 4 {A 8 B 4}} "12 units leave 4*" }
+test "mimarray: three capacitors" { refused mimarray {14 4 4 {A 8 B 4 C 4}} "*exactly two capacitors*" }
+test "mimarray: pairs are point-symmetric" {
+    set placed [lemur::mim_placement 4 4 {A 12 B 4}]
+    foreach key [dict keys $placed] {
+        lassign [split $key ,] c r
+        expect {[dict get $placed $key] eq [dict get $placed [expr {3 - $c}],[expr {3 - $r}]]} "$key has no partner of its capacitor"
+    }
+}

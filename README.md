@@ -40,18 +40,25 @@ The PDK is sky130A, read from `$PDK_ROOT` (default `/opt/pdk`).
 | common-centroid pair with dummies | device type, finger W, L, fingers per device, rows (1 or 2) | `ccpair_small`, `ccpair_medium`, `ccpair_large` |
 | interdigitated mirror | device type, finger W, L, ratio 1:N, reference fingers | `mirror_ratio1`, `mirror_ratio2`, `mirror_ratio4` (nfet) and `mirror_p_ratio1`, `mirror_p_ratio2`, `mirror_p_ratio4` (pfet) |
 | transmission-gate switch | W of the nfet and of the pfet, L | `tgate_w1`, `tgate_w2`, `tgate_w4` |
+| MiM unit array with centroid placement and dummy ring | unit size in um, active columns and rows, capacitors A and B with their unit counts | `mimarray_2x2` (A 2, B 2), `mimarray_4x4` (A 12, B 4), `mimarray_6x6` (A 24, B 12), all with 14 um units |
 
 The sizes of the generated cells are set in `primitives/sizes.tcl`. The netlist ports of the pair are `DA DB GA GB S B`, where B is the guard-ring net and the body of both devices. In a row, each device's fingers come in pairs around a shared drain, and the pairs are placed ABBA. An odd count of finger pairs per row needs two rows, and the second row then swaps A and B. Every row ends in one dummy finger on each side, tied to S.
 
 The mirror's ports are `D1 D2 S B`. The reference drain D1 is tied to both gates inside the cell, and D2 is the output. Its finger pairs are placed in a symmetric order (for example `O O R O O` at 1:4), so both devices share one centroid. The switch's ports are `A B GN GP VDD VSS`. Its nfet sits in a p-tap ring on VSS, and its pfet in an n-well with an n-tap ring on VDD.
 
-A generator stops with an error that starts with `lemur:` and writes nothing when a parameter is out of range: a W under 0.42 um, an L under 0.5 um, a finger count that the pattern cannot place, a negative or non-numeric size, a mirror ratio that is zero or not a whole number, or an unknown device or tap type.
+The array's ports are `TA TB BA BB VSS`. The top plates TA and TB (metal4) are the sense nets, and the bottom plates BA and BB are on metal3. The units of each capacitor are placed in point-symmetric pairs about the centre of the active grid, so both capacitors share one centroid. A ring of dummy units tied to VSS surrounds the active grid, and a metal2 plane on VSS lies under the whole array. Bottom plates of A run down to a metal3 bus in the channel below their row and those of B up to the channel above. Top plates of A run left on metal4 to a bus in the gap beside their column and those of B right, with a grounded metal4 line between the two buses of every gap. Every unit of both capacitors is therefore wired alike.
+
+The ratio bench `mimratio` drives both bottom plates of the extracted `mimarray_4x4` from one AC source and holds both top plates at 0 V. The post script `benches/mimratio.tcl` gives `error_pct`, the ratio of the two top-plate currents against the drawn unit ratio, in percent. In a `signoff sim` run at tt the error was -0.23 %, and at ff it was -0.26 %, against the limit of 0.5 %.
+
+A generator stops with an error that starts with `lemur:` and writes nothing when a parameter is out of range: a W under 0.42 um, an L under 0.5 um, a finger count that the pattern cannot place, a negative or non-numeric size, a mirror ratio that is zero or not a whole number, an odd unit count for a capacitor, a MiM unit under 2 um, an array that the units do not fill exactly, or an unknown device or tap type.
 
 ## Layout
 
 | folder | contents |
 |---|---|
 | `primitives/` | Magic Tcl procedures for devices, the primitives and their sizes |
+| `benches/` | ngspice decks and post scripts run by signoff |
+| `analysis/` | hand analysis in tclsh |
 | `signoff/` | sign-off configurations, copies of the locked limits and the pending list |
 | `tests/` | tclsh tests (`tests/all.tcl`), own inputs in `tests/cases`, planted faults in `tests/faults` |
 | `doc/` | the design review table |
