@@ -5,7 +5,7 @@ export PDK_ROOT
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PRIMITIVES = $(wildcard primitives/*.tcl)
 
-.PHONY: all primitives test unit signoff pending clean
+.PHONY: all primitives test ringcheck signoff pending clean
 
 all: primitives
 
@@ -18,9 +18,14 @@ build/primitives.stamp: $(PRIMITIVES)
 	grep '^building' build/primitives.log
 	touch $@
 
+# Own tests (the ring and shield check of every built layout among them), then sign-off
 test: all
 	tclsh tests/all.tcl
 	$(MAKE) --no-print-directory signoff
+
+# Ring and shield check of every built layout
+ringcheck: all
+	tclsh checks/ringcheck.tcl
 
 # Run both sign-off configurations whole, then print the unmet list
 signoff:

@@ -51,7 +51,7 @@ The plan of lemur-steer was reviewed before any design work by three reviewers, 
      - The ring and shield check passed a cell with no ring or a missing sense label, and its four-connected fill took a corner touch as closed.
      - medium
      - Expected lists per cell, failures on a missing ring or net, an empty ring or a device outside every ring, and an eight-connected fill.
-     - The check's tests (deleted ring, missing SUMP label, corner-touch ring) and the guard_ring_gap fault. Not built yet.
+     - tests/test_ringcheck.tcl on the cases in tests/cases (a deleted ring, a one-step gap, a ring closed only at a corner, an empty ring, a device outside every ring, a missing SUMP label, an unshielded neighbour, a sense net off its plane, a missing and a garbled file), each of which fails, and the guard_ring_gap fault in signoff/primitives.toml.
    * - 9
      - The held output common mode sat at 2.24 to 2.82 V at tt over the planned R_CM range.
      - medium

@@ -41,6 +41,8 @@ proc lemur::netlist {cell kind params} {
             lassign $params unit columns rows caps
             set ring [expr {($columns + 2) * ($rows + 2) - $columns * $rows}]
             lappend lines "* sense: TA TB"
+            lappend lines "* ground: VSS"
+            lappend lines "* driven: BA BB"
             lappend lines ".subckt $cell TA TB BA BB VSS"
             foreach {name units} $caps {
                 lappend lines [format "X%s T%s B%s sky130_fd_pr__cap_mim_m3_1 W=%g L=%g m=%d" $name $name $name $unit $unit $units]

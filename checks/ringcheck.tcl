@@ -1,0 +1,453 @@
+#!/usr/bin/env tclsh
+# Ring and shield layout check
+
+namespace eval ringcheck {
+    # CIF units per um
+    variable scale 2000
+    # distance within which a neighbour on the same layer must be ground, in um:
+    # three times the layer's least spacing
+    variable beside {MET1 0.42 MET2 0.42 MET3 0.9 MET4 0.9}
+    # layers below each sense layer
+    variable below {
+        MET1 {LI}
+        MET2 {MET1 LI}
+        MET3 {MET2 MET1 LI}
+        MET4 {MET3 MET2 MET1 LI}
+    }
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+}
+
+# Read a CIF file from Magic into a dict from layer to boxes {x0 y0 x1 y1}
+proc ringcheck::read_cif {path} {
+    set f [open $path]
+    set text [read $f]
+    close $f
+    set boxes [dict create]
+    set layer ""
+    set open 0
+    foreach statement [split [regsub -all {\([^)]*\)} $text ""] ";"] {
+        set statement [string trim $statement]
+        if {$statement eq ""} { continue }
+        set words [regexp -all -inline {\S+} $statement]
+        switch -glob -- [lindex $words 0] {
+            DS { set open 1 }
+            DF { set open 0 }
+            E - End - 9 { }
+            C {
+                # only the top-level call of a flat cell, with no transform
+                if {$open || [llength $words] != 2} {
+                    error "$path: cannot read '$statement' (a flat cell is expected)"
+                }
+            }
+            94 {
+                if {[llength $words] < 4} {
+                    error "$path: cannot read '$statement'"
+                }
+            }
+            L {
+                set layer [lindex $words 1]
+            }
+            B {
+                if {[llength $words] != 5 || $layer eq ""} {
+                    error "$path: cannot read '$statement'"
+                }
+                lassign [lrange $words 1 end] length width cx cy
+                foreach value [list $length $width $cx $cy] {
+                    if {![string is integer -strict $value]} {
+                        error "$path: cannot read '$statement'"
+                    }
+                }
+                dict lappend boxes $layer [list \
+                    [expr {2 * $cx - $length}] [expr {2 * $cy - $width}] \
+                    [expr {2 * $cx + $length}] [expr {2 * $cy + $width}]]
+            }
+            default {
+                error "$path: cannot read '$statement'"
+            }
+        }
+    }
+    return $boxes
+}
+
+# Boxes of one layer, or none
+proc ringcheck::layer {boxes name} {
+    if {[dict exists $boxes $name]} { return [dict get $boxes $name] }
+    return {}
+}
+
+# A point in um for messages; boxes are in doubled CIF units
+proc ringcheck::where {box} {
+    variable scale
+    lassign $box x0 y0
+    return [format "(%.3f, %.3f)" [expr {$x0 / 2.0 / $scale}] [expr {$y0 / 2.0 / $scale}]]
+}
+
+# Parts of box a not covered by box b
+proc ringcheck::subtract {a b} {
+    lassign $a ax0 ay0 ax1 ay1
+    lassign $b bx0 by0 bx1 by1
+    if {$bx0 >= $ax1 || $bx1 <= $ax0 || $by0 >= $ay1 || $by1 <= $ay0} {
+        return [list $a]
+    }
+    set parts {}
+    if {$by1 < $ay1} { lappend parts [list $ax0 $by1 $ax1 $ay1] }
+    if {$by0 > $ay0} { lappend parts [list $ax0 $ay0 $ax1 $by0] }
+    set y0 [expr {max($ay0, $by0)}]
+    set y1 [expr {min($ay1, $by1)}]
+    if {$bx0 > $ax0} { lappend parts [list $ax0 $y0 $bx0 $y1] }
+    if {$bx1 < $ax1} { lappend parts [list $bx1 $y0 $ax1 $y1] }
+    return $parts
+}
+
+# Parts of box a not covered by any of the boxes
+proc ringcheck::uncovered {a boxes} {
+    set parts [list $a]
+    foreach b $boxes {
+        set next {}
+        foreach part $parts {
+            lappend next {*}[subtract $part $b]
+        }
+        set parts $next
+        if {$parts eq ""} { break }
+    }
+    return $parts
+}
+
+# Distance between two boxes, in doubled CIF units
+proc ringcheck::distance {a b} {
+    lassign $a ax0 ay0 ax1 ay1
+    lassign $b bx0 by0 bx1 by1
+    set dx [expr {max(0, $bx0 - $ax1, $ax0 - $bx1)}]
+    set dy [expr {max(0, $by0 - $ay1, $ay0 - $by1)}]
+    return [expr {hypot($dx, $dy)}]
+}
+
+# Flood the grid of one ring from outside and return the devices it encloses
+#
+# The grid is made of the edges of the ring's tap and of the device
+# diffusion, so every cell lies wholly inside or wholly outside each box.
+# The fill is eight-connected: two tap boxes that meet only at a corner
+# let it through.
+proc ringcheck::ring_encloses {tap devices reached_name} {
+    upvar 1 $reached_name reached
+    set xs {}
+    set ys {}
+    foreach box $tap {
+        lassign $box x0 y0 x1 y1
+        lappend xs $x0 $x1
+        lappend ys $y0 $y1
+    }
+    set bx0 [tcl::mathfunc::min {*}$xs]
+    set bx1 [tcl::mathfunc::max {*}$xs]
+    set by0 [tcl::mathfunc::min {*}$ys]
+    set by1 [tcl::mathfunc::max {*}$ys]
+    set inside {}
+    foreach box $devices {
+        lassign $box x0 y0 x1 y1
+        if {$x1 <= $bx0 || $x0 >= $bx1 || $y1 <= $by0 || $y0 >= $by1} { continue }
+        lappend inside $box
+        lappend xs [expr {max($x0, $bx0)}] [expr {min($x1, $bx1)}]
+        lappend ys [expr {max($y0, $by0)}] [expr {min($y1, $by1)}]
+    }
+    lappend xs [expr {$bx0 - 2}] [expr {$bx1 + 2}]
+    lappend ys [expr {$by0 - 2}] [expr {$by1 + 2}]
+    set xs [lsort -integer -unique $xs]
+    set ys [lsort -integer -unique $ys]
+    set nx [expr {[llength $xs] - 1}]
+    set ny [expr {[llength $ys] - 1}]
+
+    # cells fully covered by the ring's tap
+    for {set i 0} {$i < $nx} {incr i} {
+        set cx [expr {([lindex $xs $i] + [lindex $xs $i+1]) / 2.0}]
+        for {set j 0} {$j < $ny} {incr j} {
+            set cy [expr {([lindex $ys $j] + [lindex $ys $j+1]) / 2.0}]
+            set covered($i,$j) 0
+            foreach box $tap {
+                lassign $box x0 y0 x1 y1
+                if {$cx > $x0 && $cx < $x1 && $cy > $y0 && $cy < $y1} {
+                    set covered($i,$j) 1
+                    break
+                }
+            }
+        }
+    }
+
+    # eight-connected fill from the border cells
+    set stack {}
+    for {set i 0} {$i < $nx} {incr i} {
+        lappend stack [list $i 0] [list $i [expr {$ny - 1}]]
+    }
+    for {set j 0} {$j < $ny} {incr j} {
+        lappend stack [list 0 $j] [list [expr {$nx - 1}] $j]
+    }
+    array unset seen
+    while {[llength $stack] > 0} {
+        lassign [lindex $stack end] i j
+        set stack [lrange $stack 0 end-1]
+        if {$i < 0 || $j < 0 || $i >= $nx || $j >= $ny} { continue }
+        if {[info exists seen($i,$j)] || $covered($i,$j)} { continue }
+        set seen($i,$j) 1
+        foreach {di dj} {1 0 -1 0 0 1 0 -1 1 1 1 -1 -1 1 -1 -1} {
+            lappend stack [list [expr {$i + $di}] [expr {$j + $dj}]]
+        }
+    }
+
+    # a device is enclosed when the fill reaches none of its cells
+    set enclosed {}
+    set reached {}
+    foreach box $inside {
+        lassign $box x0 y0 x1 y1
+        set hit 0
+        for {set i 0} {$i < $nx && !$hit} {incr i} {
+            set cx [expr {([lindex $xs $i] + [lindex $xs $i+1]) / 2.0}]
+            if {$cx < $x0 || $cx > $x1} { continue }
+            for {set j 0} {$j < $ny} {incr j} {
+                set cy [expr {([lindex $ys $j] + [lindex $ys $j+1]) / 2.0}]
+                if {$cy > $y0 && $cy < $y1 && [info exists seen($i,$j)]} {
+                    set hit 1
+                    break
+                }
+            }
+        }
+        if {$hit} {
+            lappend reached $box
+        } else {
+            lappend enclosed $box
+        }
+    }
+    return $enclosed
+}
+
+# Check the rings of a cell; returns a list of problems
+proc ringcheck::check_rings {all nets rings} {
+    set problems {}
+    set devices [layer $all DIFF]
+    set enclosed_any {}
+    foreach ring $rings {
+        lassign $ring net tap kind
+        if {![dict exists $nets $net]} {
+            lappend problems "ring $net has no shapes (no label $net)"
+            continue
+        }
+        set tapboxes [layer [dict get $nets $net] TAP]
+        if {$tapboxes eq ""} {
+            lappend problems "ring $net has no shapes on the tap layer"
+            continue
+        }
+        set enclosed [ring_encloses $tapboxes $devices reached]
+        foreach box $reached {
+            lappend problems "ring $net is open: the outside reaches device diffusion at [where $box]"
+        }
+
+        # a bare ring holds no device, so a probe at its centre stands in for one
+        if {$kind eq "bare" && $reached eq ""} {
+            set xs {}
+            set ys {}
+            foreach box $tapboxes {
+                lassign $box x0 y0 x1 y1
+                lappend xs $x0 $x1
+                lappend ys $y0 $y1
+            }
+            set cx [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2}]
+            set cy [expr {([tcl::mathfunc::min {*}$ys] + [tcl::mathfunc::max {*}$ys]) / 2}]
+            ring_encloses $tapboxes [list [list $cx $cy [expr {$cx + 2}] [expr {$cy + 2}]]] probe
+            if {$probe ne ""} {
+                lappend problems "ring $net is open: the outside reaches its centre"
+            }
+        }
+        if {$enclosed eq "" && $reached eq "" && $kind ne "bare"} {
+            lappend problems "ring $net encloses no device"
+        }
+        if {$enclosed ne "" && $kind eq "bare"} {
+            lappend problems "ring $net is listed as bare but encloses a device at [where [lindex $enclosed 0]]"
+        }
+        lappend enclosed_any {*}$enclosed
+    }
+    foreach box $devices {
+        if {$box ni $enclosed_any} {
+            lappend problems "device diffusion at [where $box] lies outside every closed ring"
+        }
+    }
+    return $problems
+}
+
+# Check the sense nets of a cell; returns a list of problems
+proc ringcheck::check_sense {all nets sense ground driven} {
+    variable beside
+    variable below
+    variable scale
+    set problems {}
+    foreach net $sense {
+        if {![dict exists $nets $net]} {
+            lappend problems "sense net $net has no shapes (no label $net)"
+            continue
+        }
+        set own [dict get $nets $net]
+        set count 0
+        foreach {metal distance} $beside {
+            set limit [expr {$distance * 2 * $scale}]
+
+            # ground and driven-plate shapes under this layer
+            set under {}
+            foreach lower [dict get $below $metal] {
+                foreach other [concat $ground $driven] {
+                    if {[dict exists $nets $other]} {
+                        lappend under {*}[layer [dict get $nets $other] $lower]
+                    }
+                }
+            }
+            set grounds {}
+            foreach other $ground {
+                if {[dict exists $nets $other]} {
+                    lappend grounds {*}[layer [dict get $nets $other] $metal]
+                }
+            }
+            set mine [layer $own $metal]
+            incr count [llength $mine]
+
+            # every other shape near this layer's sense shapes, less own and ground metal
+            set strangers {}
+            foreach box [layer $all $metal] {
+                lappend strangers {*}[uncovered $box [concat $mine $grounds]]
+            }
+            foreach box $mine {
+                set left [uncovered $box $under]
+                if {$left ne ""} {
+                    lappend problems "sense net $net on $metal at [where [lindex $left 0]] has no ground or driven plate below it"
+                }
+                foreach stranger $strangers {
+                    if {[distance $box $stranger] < $limit} {
+                        lappend problems "sense net $net on $metal at [where $box] has a non-ground neighbour at [where $stranger]"
+                        break
+                    }
+                }
+            }
+        }
+        if {$count == 0} {
+            lappend problems "sense net $net has no metal shapes"
+        }
+    }
+    return $problems
+}
+
+# Dump a layout through Magic and read its CIF files
+proc ringcheck::dump {mag nets dir} {
+    set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    set script [file join $ringcheck::root checks dump.tcl]
+    if {[catch {exec env LEMUR_MAG=$mag LEMUR_DUMP=$dir LEMUR_NETS=$nets \
+            magic -dnull -noconsole -rcfile $rc $script < /dev/null 2>@1} output]} {
+        set lines [lsearch -all -inline [split $output \n] "ringcheck:*"]
+        if {$lines eq ""} { set lines [list "Magic failed: [string range $output end-300 end]"] }
+        error [join $lines "; "]
+    }
+    if {![file exists [file join $dir all.cif]]} {
+        error "Magic wrote no CIF for $mag"
+    }
+    set all [read_cif [file join $dir all.cif]]
+    set found [dict create]
+    foreach net $nets {
+        if {[file exists [file join $dir $net.missing]]} { continue }
+        set path [file join $dir net_$net.cif]
+        if {![file exists $path]} {
+            error "Magic wrote no CIF for net $net"
+        }
+        dict set found $net [read_cif $path]
+    }
+    return [list $all $found]
+}
+
+# Check one layout against its expected list; returns a list of problems
+proc ringcheck::check {mag expected} {
+    set rings [dict get $expected rings]
+    set sense [dict get $expected sense]
+    set ground [dict get $expected ground]
+    set driven [dict get $expected driven]
+    set nets [lsort -unique [concat [lmap ring $rings {lindex $ring 0}] $sense $ground $driven]]
+    set dir [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] ringcheck-[pid]-[file rootname [file tail $mag]]]
+    file delete -force $dir
+    try {
+        lassign [dump $mag $nets $dir] all found
+    } on error message {
+        file delete -force $dir
+        return [list $message]
+    }
+    file delete -force $dir
+    return [concat [check_rings $all $found $rings] [check_sense $all $found $sense $ground $driven]]
+}
+
+# Read an expected list from a file of "key {values}" lines
+proc ringcheck::read_expected {path} {
+    set f [open $path]
+    set text [read $f]
+    close $f
+    set expected [dict create rings {} sense {} ground {} driven {}]
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} { continue }
+        set key [lindex $line 0]
+        if {![dict exists $expected $key] || [llength $line] != 2} {
+            error "$path: cannot read '$line'"
+        }
+        dict set expected $key [lindex $line 1]
+    }
+    return $expected
+}
+
+# Expected list of a generated cell: rings from its parameters, nets from its netlist
+proc ringcheck::expected_cell {cell netlist} {
+    set expected [dict create rings [lemur::rings $cell] sense {} ground {} driven {}]
+    set f [open $netlist]
+    foreach line [split [read $f] \n] {
+        if {[regexp {^\*\s*(sense|ground|driven):\s*(.*)$} $line -> key nets]} {
+            dict set expected $key [string trim $nets]
+        }
+    }
+    close $f
+    return $expected
+}
+
+proc ringcheck::main {argv} {
+    variable root
+    source [file join $root primitives core.tcl]
+    source [file join $root primitives sizes.tcl]
+    source [file join $root primitives rings.tcl]
+    set failed 0
+    set jobs {}
+    if {[lindex $argv 0] eq "-expect"} {
+        lappend jobs [list [lindex $argv 2] [read_expected [lindex $argv 1]]]
+    } else {
+        set names $argv
+        if {$names eq ""} { set names [dict keys $lemur::cells] }
+        foreach cell $names {
+            set netlist [file join $root build netlist $cell.spice]
+            if {![file exists $netlist]} {
+                puts "ringcheck $cell: FAIL: no netlist at $netlist"
+                incr failed
+                continue
+            }
+            lappend jobs [list [file join $root build mag $cell.mag] [expected_cell $cell $netlist]]
+        }
+    }
+    foreach job $jobs {
+        lassign $job mag expected
+        set name [file rootname [file tail $mag]]
+        set problems [check $mag $expected]
+        if {$problems eq ""} {
+            puts "ringcheck $name: pass"
+        } else {
+            incr failed
+            foreach problem $problems {
+                puts "ringcheck $name: FAIL: $problem"
+            }
+        }
+    }
+    return $failed
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {ringcheck::main $argv} failed]} {
+        puts "ringcheck: FAIL: $failed"
+        exit 1
+    }
+    exit [expr {$failed > 0}]
+}

@@ -1,0 +1,36 @@
+magic
+tech sky130A
+timestamp 1797790811
+<< checkpaint >>
+rect -630 -630 2630 1630
+<< metal2 >>
+rect 0 405 2000 1000
+rect 0 345 1820 405
+rect 1880 345 2000 405
+rect 0 0 2000 345
+<< via2 >>
+rect 1820 345 1880 405
+<< metal3 >>
+rect 1800 405 1900 425
+rect 1800 345 1820 405
+rect 1880 345 1900 405
+rect 1800 325 1900 345
+<< via3 >>
+rect 1820 345 1880 405
+<< metal4 >>
+rect 200 600 1800 650
+rect 200 475 1800 525
+rect 1800 405 1900 425
+rect 1800 400 1820 405
+rect 200 350 1820 400
+rect 1800 345 1820 350
+rect 1880 345 1900 405
+rect 1800 325 1900 345
+<< labels >>
+rlabel metal2 0 0 50 50 0 VSS
+port 1 nsew
+rlabel metal4 200 475 250 525 0 SUMP
+port 2 nsew
+rlabel metal4 1700 600 1800 650 0 X
+port 3 nsew
+<< end >>

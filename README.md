@@ -52,6 +52,24 @@ The ratio bench `mimratio` drives both bottom plates of the extracted `mimarray_
 
 A generator stops with an error that starts with `lemur:` and writes nothing when a parameter is out of range: a W under 0.42 um, an L under 0.5 um, a finger count that the pattern cannot place, a negative or non-numeric size, a mirror ratio that is zero or not a whole number, an odd unit count for a capacitor, a MiM unit under 2 um, an array that the units do not fill exactly, or an unknown device or tap type.
 
+## Ring and shield check
+
+`checks/ringcheck.tcl` checks every built layout (`make ringcheck`, and within `make test`). It proves two things for each cell, against an expected list.
+
+| item | passes when |
+|---|---|
+| guard ring | an eight-connected flood fill from outside the ring, over the grid cells that the ring's tap does not fully cover, reaches no device diffusion inside it. A bare ring (the guard-ring primitive alone) must keep the fill from its centre |
+| device | its diffusion lies inside at least one closed ring |
+| sense net | every metal shape of the net has ground or driven-plate metal under its whole area, and no metal of another net but ground lies within three times the layer's least spacing on its own layer |
+
+The rings of a generated cell come from its generator parameters (`primitives/rings.tcl`), and the sense, ground and driven-plate nets from the `* sense:`, `* ground:` and `* driven:` lines of its netlist. A cell fails when a listed ring or net has no shapes, when a ring that should hold devices encloses none, when a device lies outside every ring, and when its layout is missing or cannot be read. Magic reads the layout and writes each listed net as CIF, and tclsh does the geometry on a grid made of the edges of the shapes, so a gap of one grid step is found.
+
+Each check prints one line for each cell, `ringcheck CELL: pass` or `ringcheck CELL: FAIL: ...`, and exits non-zero when a cell fails. To check your own layout, give an expected list (see `tests/cases/ring_rings.expect`):
+
+```
+tclsh checks/ringcheck.tcl -expect LIST.expect CELL.mag
+```
+
 ## Layout
 
 | folder | contents |
@@ -59,8 +77,9 @@ A generator stops with an error that starts with `lemur:` and writes nothing whe
 | `primitives/` | Magic Tcl procedures for devices, the primitives and their sizes |
 | `benches/` | ngspice decks and post scripts run by signoff |
 | `analysis/` | hand analysis in tclsh |
+| `checks/` | the ring and shield check |
 | `signoff/` | sign-off configurations, copies of the locked limits and the pending list |
-| `tests/` | tclsh tests (`tests/all.tcl`), own inputs in `tests/cases`, planted faults in `tests/faults` |
+| `tests/` | tclsh tests (`tests/all.tcl`), own inputs in `tests/cases`, planted faults in `tests/faults` (for example `guard_ring_gap.patch`, which drops one side of every ring's tap) |
 | `doc/` | the design review table |
 
 The tests end with a line `N passed, N failed`. A test listed in `tests/misses` is a known miss: it is printed and does not fail the run.
