@@ -4,10 +4,11 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PRIMITIVES = $(wildcard primitives/*.tcl)
+XSCHEM = xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all primitives test ringcheck signoff pending clean
+.PHONY: all primitives schematics test ringcheck signoff pending clean
 
-all: primitives
+all: primitives schematics
 
 primitives: build/primitives.stamp
 
@@ -17,6 +18,22 @@ build/primitives.stamp: $(PRIMITIVES)
 	$(MAGIC) primitives/build.tcl < /dev/null > build/primitives.log 2>&1 || { cat build/primitives.log; exit 1; }
 	grep '^building' build/primitives.log
 	touch $@
+
+schematics: build/netlist/csamp.spice
+
+# Netlist csamp as a top-level subcircuit
+# xschem exits 0 even when a symbol is not found, so the netlist itself is checked.
+build/netlist/csamp.spice: xschem/csamp.sch xschem/csamp.sym xschem/xschemrc
+	mkdir -p build/netlist "$(HOME)/.xschem"
+	rm -f $@
+	$(XSCHEM) -l build/xschem.log -o build/netlist -N csamp.spice xschem/csamp.sch \
+		|| { cat build/xschem.log; rm -f $@; exit 1; }
+	@grep -q '^\.subckt csamp ' $@ 2> /dev/null \
+		|| { echo "error: xschem wrote no .subckt csamp to $@"; cat build/xschem.log; rm -f $@; exit 1; }
+	@if grep 'IS MISSING' $@; then \
+		echo "error: $@ lacks devices whose symbol was not found"; grep 'not found' build/xschem.log; rm -f $@; exit 1; \
+	fi
+	@echo "netlisted $@ ($$(grep -c '^X' $@) devices)"
 
 # Own tests (the ring and shield check of every built layout among them), then sign-off
 test: all

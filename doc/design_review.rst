@@ -21,7 +21,7 @@ The plan of lemur-steer was reviewed before any design work by three reviewers, 
      - At full scale the first stage slewed and the freeze captured the ringing, so inputs of 0.05 to 0.25 V held 0.099 to 0.479 V, not monotonic, with an INL of 5 to 8 %.
      - high
      - Keep the first stage linear over the full-scale step (lower W/L at the same W*L, or R_S), size the damping with the loaded C_L, and freeze five loop time constants after slewing ends. The sizing is accepted by full-scale transients at all nine conditions before any csamp layout.
-     - The schematic-level acceptance run, the linearity bench and a full-scale point of the freeze study. Not built yet.
+     - ``analysis/closedloop_ideal.tcl`` and tests/test_closedloop.tcl run csamp at 11 inputs over the 1 Vpp output at all nine conditions with ideal switches, at schematic level. The acceptance run with the front end's own switches, the linearity bench and a full-scale point of the freeze study are not built yet.
    * - 3
      - A slope-based gain missed one open C_f unit (ratio 1.15 to 1.16).
      - high
@@ -56,7 +56,7 @@ The plan of lemur-steer was reviewed before any design work by three reviewers, 
      - The held output common mode sat at 2.24 to 2.82 V at tt over the planned R_CM range.
      - medium
      - The R_CM range is set by transient so that 1.65 V can be reached at every corner.
-     - The closedloop common-mode print and an R_CM sweep bench. Not built yet.
+     - The trim range (R_CM of L 105 to 245 um) was set from ``analysis/closedloop_ideal.tcl -code N`` runs, which print the output common mode at the read-out. The closedloop bench's print and the R_CM sweep bench are not built yet.
    * - 10
      - The output froze 1.8 to 2.4 us after PHIA, missing the 1 us stretch row.
      - low
@@ -67,3 +67,29 @@ The plan of lemur-steer was reviewed before any design work by three reviewers, 
      - low
      - Benches read the second or a later conversion.
      - Every closed-loop bench. Not built yet.
+
+Second review
+-------------
+
+A second review read the plan and the specification without simulating. Each case was then checked here with the shortest run that shows it, and its status is kept below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 38 28
+
+   * - #
+     - Case
+     - What was run and found
+     - Status
+   * - 1
+     - The noise bench adds sources only across transistor channels, so the thermal noise of R_Z, R_S, R_T1 and R_CM and the 1/f noise of M1, M2 are never measured. An R_S of 500 kOhm a side alone gives 4kT x 1 MOhm x 7 MHz, 0.34 mV, or 0.55 mV at the input.
+     - Held. The arithmetic needs no simulation. The sizing uses no R_S, and R_Z is about 590 kOhm each side at tt, 27 C (``tclsh analysis/size_stage.tcl``), so its thermal noise is a real term of the budget.
+     - Not built yet. The noise bench must give every extracted resistor a 4kT/R source and every pair source a 1/f term fitted to .noise, and fail when one lacks its source. The rule stands in the pending rows frontend:spec:noise* and unbuilt:study:noise.
+   * - 2
+     - The binding rows run at one fixed trim code, not at the code a user picks for a 1.65 V output common mode, where the gates of M1, M2 sit lower.
+     - Held in part. ``tclsh analysis/closedloop_ideal.tcl -code N`` for codes 5, 6 and 7 (ideal switches, 11 inputs, nine conditions) put the output common mode at the read-out, with code 6, at 1.75 to 1.84 V at tt, 2.00 to 2.08 V at ss and 1.48 to 1.56 V at ff, because R_CM follows the resistor corner. The code nearest 1.65 V is therefore 6 at tt and ff and 7 at ss. At those codes the gain ratio was 0.991 to 1.006 and the INL at most 0.062 %, with the summing nodes at 1.28 to 1.40 V, below the plan's 1.4 V as the case expected, and the loop still settled.
+     - Not built yet. The closedloop, linearity, noise and sign benches must first find the code whose held common mode is nearest 1.65 V at each condition and measure there. The rule stands in the pending rows of those benches.
+   * - 3
+     - The CI budget undercounts the offset runs (40 samples x 3 temperatures x 3 corners, 360 runs) and leaves no time for simulation after model loading.
+     - Wrong in its count. signoff draws a row's mismatch samples at the typical corner only, so the offset row takes 40 x 3 = 120 runs and offset_peak 40 at tt, 27 C. The loading cost is real. ``tclsh benchmarks/model_load.tcl`` measured 6.8 to 8.6 s for one operating point with the PDK's whole library section, which signoff loads, against 0.1 to 0.2 s with the continuous models alone.
+     - Wrong. The whole sign-off run timed on 2 CPUs before release 0.2 stays in the plan. If signoff's loading of the whole library section keeps the run over budget, that becomes a 'tool:' row.

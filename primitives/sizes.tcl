@@ -10,7 +10,7 @@ namespace eval lemur {
         guardring_n_large  {guardring 30 20 ntap}
         ccpair_small       {ccpair nfet_g5v0d10v5 1 0.5 4 1}
         ccpair_medium      {ccpair nfet_g5v0d10v5 2 1 8 2}
-        ccpair_large       {ccpair nfet_g5v0d10v5 2 8 4 2}
+        ccpair_large       {ccpair nfet_g5v0d10v5 0.8 20 4 2}
         mirror_ratio1      {mirror nfet_g5v0d10v5 2 1 1 4}
         mirror_ratio2      {mirror nfet_g5v0d10v5 2 1 2 2}
         mirror_ratio4      {mirror nfet_g5v0d10v5 2 1 4 2}

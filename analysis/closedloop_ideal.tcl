@@ -1,0 +1,137 @@
+#!/usr/bin/env tclsh
+# Closed-loop full-scale check of csamp with ideal switches
+
+source [file join [file dirname [file normalize [info script]]] stage.tcl]
+
+namespace eval closedloop {
+    variable inputs {-0.25 -0.2 -0.15 -0.1 -0.05 0 0.05 0.1 0.15 0.2 0.25}
+}
+
+# Deck of one condition and one differential input
+#
+# The switches are ideal here because only the amplifier is under test. The
+# period is compressed to 12 us: sample until 4 us, transfer from 4.2 us,
+# PHIA from 5 us, and the output is read 5 us after PHIA in the second period.
+proc closedloop::deck {netlist condition vin code} {
+    lassign $condition process temp res cap
+    set unit [expr {$stage::frontend(unit_um)}]
+    set cin [stage::mim_side [expr {$stage::frontend(cin_units) * [stage::mim $unit $unit]}]]
+    set cf [stage::mim_side [expr {$stage::frontend(cf_units) * [stage::mim $unit $unit]}]]
+    set vdd $stage::frontend(vdd)
+    set bits [lmap bit {0 1 2} {expr {(($code >> $bit) & 1) ? $vdd : 0}}]
+    set lines [list "* csamp closed loop at $process, $temp C, input $vin V" [stage::library $process $res $cap] \
+        ".temp $temp" ".include $netlist" ".model ideal sw vt=1.65 vh=0.1 ron=2k roff=1e12" \
+        "VDD vdd 0 $vdd" "VSS vss 0 0" "VVG vvg 0 $stage::frontend(vvg)" "VCM vcm 0 $stage::frontend(vcm)" \
+        "VPHI1 phi1 0 PULSE($vdd 0 4.1u 10n 10n 7.88u 12u)" \
+        "VPHI1E phi1e 0 PULSE($vdd 0 4.0u 10n 10n 7.98u 12u)" \
+        "VPHI2 phi2 0 PULSE(0 $vdd 4.2u 10n 10n 7.68u 12u)" \
+        "VRSTB rstb 0 PULSE(0 $vdd 5.0u 10n 10n 6.88u 12u)" \
+        "VEN en 0 PULSE(0 $vdd 5.02u 10n 10n 6.86u 12u)" \
+        "VINP inp 0 [expr {$stage::frontend(vcm) + $vin / 2.0}]" \
+        "VINN inn 0 [expr {$stage::frontend(vcm) - $vin / 2.0}]" \
+        "S1P inp bp phi1 0 ideal" "S1N inn bn phi1 0 ideal" \
+        "S2P bp vcm phi2 0 ideal" "S2N bn vcm phi2 0 ideal" \
+        "SEP sump vvg phi1e 0 ideal" "SEN sumn vvg phi1e 0 ideal" \
+        "XCINP sump bp sky130_fd_pr__cap_mim_m3_1 W=$cin L=$cin" \
+        "XCINN sumn bn sky130_fd_pr__cap_mim_m3_1 W=$cin L=$cin" \
+        "XCFP sump outn sky130_fd_pr__cap_mim_m3_1 W=$cf L=$cf" \
+        "XCFN sumn outp sky130_fd_pr__cap_mim_m3_1 W=$cf L=$cf" \
+        "VCM0 cm0 0 [lindex $bits 0]" "VCM1 cm1 0 [lindex $bits 1]" "VCM2 cm2 0 [lindex $bits 2]" \
+        "XDUT vdd vss sump sumn outp outn rstb en cm0 cm1 cm2 csamp" \
+        ".control" "set num_threads=1" "tran 10n 22u" \
+        "let held = v(outp) - v(outn)" "meas tran vout find held at=22u" \
+        "let outcm = (v(outp) + v(outn)) / 2" "meas tran vcm_out find outcm at=22u" \
+        "let sumcm = (v(sump) + v(sumn)) / 2" "meas tran vcm_sum find sumcm at=22u" \
+        "echo \"vout = \$&vout\"" "echo \"vcm_out = \$&vcm_out\"" "echo \"vcm_sum = \$&vcm_sum\"" ".endc" ".end"]
+    return "[join $lines \n]\n"
+}
+
+# Gain ratios, INL and common modes of one condition from its outputs
+#
+# vouts pairs each input with its held differential output. The gain figure
+# is the worse single-point ratio at the two full-scale points, and the INL
+# is the largest distance from the least-squares line, in percent of the
+# 1 V full-scale output span.
+proc closedloop::figures {vouts} {
+    set gain [expr {double($stage::frontend(cin_units)) / $stage::frontend(cf_units)}]
+    set n [llength $vouts]
+    if {$n < 3} {
+        stage::fail "a line needs at least 3 points, got $n"
+    }
+    set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
+    foreach point $vouts {
+        lassign $point x y
+        set sx [expr {$sx + $x}]; set sy [expr {$sy + $y}]
+        set sxx [expr {$sxx + $x * $x}]; set sxy [expr {$sxy + $x * $y}]
+    }
+    set slope [expr {($n * $sxy - $sx * $sy) / ($n * $sxx - $sx * $sx)}]
+    set offset [expr {($sy - $slope * $sx) / $n}]
+    set inl 0.0
+    foreach point $vouts {
+        lassign $point x y
+        set inl [expr {max($inl, abs($y - ($offset + $slope * $x)))}]
+    }
+    set worst ""
+    foreach point $vouts {
+        lassign $point x y
+        if {abs(abs($x) - $stage::frontend(full_scale)) > 1e-9} { continue }
+        set ratio [expr {-$y / ($x * $gain)}]
+        if {$worst eq "" || abs($ratio - 1) > abs($worst - 1)} { set worst $ratio }
+    }
+    if {$worst eq ""} {
+        stage::fail "no full-scale point among the inputs"
+    }
+    return [dict create slope $slope ratio $worst inl_pct [expr {$inl / (2 * $gain * $stage::frontend(full_scale)) * 100}]]
+}
+
+proc closedloop::main {argv} {
+    variable inputs
+    set netlist [file normalize [file join $stage::root build netlist csamp.spice]]
+    set dir [file join $stage::root build analysis closedloop]
+    set code $stage::frontend(code)
+    foreach {key value} $argv {
+        switch -- $key {
+            -code { set code $value }
+            -dir { set dir $value }
+            default { stage::fail "unknown option $key" }
+        }
+    }
+    if {![file readable $netlist]} { stage::fail "no netlist at $netlist" }
+    file mkdir $dir
+    set decks {}
+    foreach condition $stage::conditions {
+        foreach vin $inputs {
+            set path [file join $dir [join [lrange $condition 0 1] _]_$vin.sp]
+            set f [open $path w]
+            puts -nonewline $f [deck $netlist $condition $vin $code]
+            close $f
+            lappend decks $path
+        }
+    }
+    puts "Closed loop with ideal switches: [llength $decks] runs at trim code $code"
+    if {[catch {exec xargs -P 4 -n 1 sh -c {ngspice -b "$0" > "${0%.sp}.log" 2>&1} << [join $decks \n]} message]} {
+        stage::fail "ngspice failed: $message"
+    }
+    puts [format "%-9s %7s %7s %8s %8s %8s" corner slope ratio "INL/%" "out CM" "sum CM"]
+    set rows {}
+    foreach condition $stage::conditions {
+        set vouts {}
+        foreach vin $inputs {
+            set values [stage::read_log [file join $dir [join [lrange $condition 0 1] _]_$vin.log] {vout vcm_out vcm_sum}]
+            lappend vouts [list $vin [dict get $values vout]]
+            if {$vin == 0} { set cms [list [dict get $values vcm_out] [dict get $values vcm_sum]] }
+        }
+        set row [figures $vouts]
+        puts [format "%-9s %7.3f %7.3f %8.3f %8.3f %8.3f" "[lindex $condition 0] [lindex $condition 1]" \
+            [dict get $row slope] [dict get $row ratio] [dict get $row inl_pct] {*}$cms]
+        lappend rows [dict merge $row [dict create condition $condition out_cm [lindex $cms 0] sum_cm [lindex $cms 1]]]
+    }
+    return $rows
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {closedloop::main $argv} message]} {
+        puts stderr $message
+        exit 1
+    }
+}

@@ -1,0 +1,505 @@
+# Stage sizing procedures
+
+namespace eval stage {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+
+    # front end around the amplifier
+    variable frontend
+    array set frontend {
+        vdd          3.3
+        vvg          1.9
+        vcm          1.65
+        unit_um      14
+        cin_units    8
+        cf_units     4
+        full_scale   0.25
+        cm_target    1.65
+        code         6
+        decoupling   10e-12
+        readout      5e-6
+    }
+
+    # bounds of the plan that the sizing is held to
+    variable bounds
+    array set bounds {
+        zeta_min       0.5
+        settle_min     5.0
+        cm_ratio_max   0.5
+        range_margin   1.0
+        loop_gain_min  100.0
+        gate_cm_plan   1.4
+        vcm_dip_max    0.35
+    }
+
+    # nine conditions of the specification
+    variable conditions {
+        {tt 27 nom nom} {tt -40 nom nom} {tt 125 nom nom}
+        {ss 27 high high} {ss -40 high high} {ss 125 high high}
+        {ff 27 low low} {ff -40 low low} {ff 125 low low}
+    }
+
+    # gate voltages at which the first-stage current is tabulated
+    variable gate_steps {1.9 1.8 1.7 1.6 1.5 1.4 1.3 1.2}
+}
+
+# Fail with a message that names the stage analysis
+proc stage::fail {message} {
+    error "size_stage: $message"
+}
+
+# Devices of a netlist's csamp subcircuit as a dict from instance to {nodes model params}
+proc stage::read_netlist {path} {
+    if {![file readable $path]} {
+        fail "no netlist at $path"
+    }
+    set f [open $path]
+    set text [read $f]
+    close $f
+
+    # join continuation lines and drop quoted expressions, which hold spaces
+    set text [regsub -all {\n\+} $text " "]
+    set text [regsub -all {'[^']*'} $text "expression"]
+    set inside 0
+    set devices [dict create]
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string tolower [lindex $words 0]] eq ".subckt" && [lindex $words 1] eq "csamp"} {
+            set inside 1
+            continue
+        }
+        if {!$inside} { continue }
+        if {[string tolower [lindex $words 0]] eq ".ends"} { break }
+        if {![string match -nocase X* [lindex $words 0]]} { continue }
+        set params [dict create]
+        set nodes {}
+        foreach word [lrange $words 1 end] {
+            if {[regexp {^([A-Za-z_]\w*)=(.*)$} $word -> key value]} {
+                dict set params [string tolower $key] $value
+            } else {
+                lappend nodes $word
+            }
+        }
+        set model [lindex $nodes end]
+        dict set devices [string toupper [lindex $words 0]] [list [lrange $nodes 0 end-1] $model $params]
+    }
+    if {!$inside} {
+        fail "$path holds no subcircuit csamp"
+    }
+    return $devices
+}
+
+# One numeric parameter of one device
+proc stage::param {devices name key {default ""}} {
+    if {![dict exists $devices $name]} {
+        fail "the netlist has no device $name"
+    }
+    set params [lindex [dict get $devices $name] 2]
+    if {![dict exists $params $key]} {
+        if {$default ne ""} { return $default }
+        fail "device $name has no parameter $key"
+    }
+    set value [dict get $params $key]
+    if {![string is double -strict $value]} {
+        fail "device $name has $key='$value', not a number"
+    }
+    return $value
+}
+
+# Sizes of the amplifier from its netlist
+proc stage::sizes {devices} {
+    set sizes [dict create]
+    foreach {key name} {pair XM1 second XM3 enable XM11 trim XMS0} {
+        dict set sizes $key [list [param $devices $name w] [param $devices $name l] [param $devices $name m 1]]
+    }
+    foreach {key name} {c1 XC1 cm XCM1 c3 XC3} {
+        dict set sizes $key [list [param $devices $name w] [param $devices $name l]]
+    }
+    foreach {key name} {rz XRZ1 rt1 XRT1 rcm0 XRCM0 rcm1 XRCM1 rcm2 XRCM2 rcm3 XRCM3} {
+        dict set sizes $key [param $devices $name l]
+    }
+    return $sizes
+}
+
+# MiM capacitance in F of one w x l um capacitor at a capacitor corner
+proc stage::mim {w l {corner nom}} {
+    set area [dict get {nom 2.0e-15 high 2.23e-15 low 1.78e-15} $corner]
+    set grow [dict get {nom 0.15 high 0.245 low 0.055} $corner]
+    return [expr {$area * ($w + $grow) * ($l + $grow)}]
+}
+
+# Trim-string length in um at a code; a set bit shorts its segment
+proc stage::rcm_length {sizes code} {
+    set length [dict get $sizes rcm0]
+    foreach bit {0 1 2} key {rcm1 rcm2 rcm3} {
+        if {!(($code >> $bit) & 1)} {
+            set length [expr {$length + [dict get $sizes $key]}]
+        }
+    }
+    return $length
+}
+
+# Model cards of the PDK for one condition, with the passive corners swapped in
+proc stage::library {process res cap} {
+    set folder [file join $::env(PDK_ROOT) sky130A libs.tech combined continuous]
+    set lines {
+        ".param MC_MM_SWITCH=0" ".param MC_PR_SWITCH=0" ".param corner_factor=1"
+        ".param process_mc_factor=1" ".param mismatch_factor=1"
+    }
+    foreach file [list parameters_fet_$process parameters_res_$res parameters_cap_$cap \
+            models_global models_fet models_resistors models_capacitors] {
+        lappend lines ".include [file join $folder $file.spice]"
+    }
+    lappend lines ".include [file join [file dirname $folder] rescap sky130_fd_pr__model__res.model.spice]"
+    return [join $lines \n]
+}
+
+# Operating-point deck of one condition
+#
+# Each test circuit stands alone: the pair at the reset operating point with
+# the tail released, the pair again at lower gate voltages, the second stage
+# at the start of amplification, one M3 near its threshold, a pair driven
+# differentially for the linear range, and each resistor at 1 V.
+proc stage::op_deck {sizes condition gates datafile} {
+    variable frontend
+    lassign $condition process temp res cap
+    set nfet sky130_fd_pr__nfet_g5v0d10v5
+    set xhigh sky130_fd_pr__res_xhigh_po_0p35
+    lassign [dict get $sizes pair] w1 l1 m1
+    lassign [dict get $sizes second] w3 l3 m3
+    lassign [dict get $sizes enable] we le
+    lassign [dict get $sizes trim] ws ls
+    set rt1 [dict get $sizes rt1]
+    set rcm [rcm_length $sizes $frontend(code)]
+    set vdd $frontend(vdd)
+    set vvg $frontend(vvg)
+
+    set deck [list "* stage sizing operating points at $process, $temp C" [library $process $res $cap] \
+        ".option scale=1e-6" ".temp $temp" "VDD vdd 0 $vdd"]
+
+    # pair at the reset point and at lower gate voltages
+    set index 0
+    foreach gate $gates {
+        lappend deck "VG$index g$index 0 $gate" \
+            "XPA$index vdd g$index t$index 0 $nfet W=$w1 L=$l1 m=$m1" \
+            "XPB$index vdd g$index t$index 0 $nfet W=$w1 L=$l1 m=$m1" \
+            "XRT$index t$index r$index 0 $xhigh L=$rt1" \
+            "XEN$index r$index vdd 0 0 $nfet W=$we L=$le"
+        incr index
+    }
+
+    # second stage at the start of amplification
+    lappend deck "XQA vdd vdd qt 0 $nfet W=$w3 L=$l3 m=$m3" \
+        "XQB vdd vdd qt 0 $nfet W=$w3 L=$l3 m=$m3" \
+        "XRCM qt qr 0 $xhigh L=$rcm" \
+        "XENQ qr vdd 0 0 $nfet W=$we L=$le"
+
+    # M3 near its threshold, source grounded
+    lappend deck "VGTH gth 0 0.9" "VDTH dth 0 1.65" "XQT dth gth 0 0 $nfet W=$w3 L=$l3 m=$m3"
+
+    # pair driven differentially
+    lappend deck "VDIFF dp 0 0" "EDA ga 0 VOL='$vvg + v(dp) / 2'" "EDB gb 0 VOL='$vvg - v(dp) / 2'" \
+        "VIA vdd ia 0" "VIB vdd ib 0" \
+        "XLA ia ga tl 0 $nfet W=$w1 L=$l1 m=$m1" "XLB ib gb tl 0 $nfet W=$w1 L=$l1 m=$m1" \
+        "XRTL tl rl 0 $xhigh L=$rt1" "XENL rl vdd 0 0 $nfet W=$we L=$le"
+
+    # resistors at 1 V
+    foreach {name length} [list rz [dict get $sizes rz] rt1 $rt1 rcm $rcm] {
+        lappend deck "V$name n$name 0 1" "XR$name n$name 0 0 $xhigh L=$length"
+    }
+
+    # measurements
+    lappend deck ".control" "set num_threads=1" "op"
+    set prefix "msky130_fd_pr__nfet_g5v0d10v5"
+    for {set i 0} {$i < [llength $gates]} {incr i} {
+        lappend deck "let id1_$i = @m.xpa$i.$prefix\[id\]"
+        lappend deck "echo \"id1_$i = \$&id1_$i\""
+    }
+    foreach {name device key} [list gm1 xpa0 gm gds1 xpa0 gds vth1 xpa0 vth cgg1 xpa0 cgg \
+            id3 xqa id gm3 xqa gm gds3 xqa gds vth3 xqt vth] {
+        lappend deck "let $name = @m.$device.$prefix\[$key\]" "echo \"$name = \$&$name\""
+    }
+    lappend deck "let vt1 = v(t0)" "echo \"vt1 = \$&vt1\""
+    foreach name {rz rt1 rcm} {
+        lappend deck "let r_$name = 1 / abs(i(v$name))" "echo \"r_$name = \$&r_$name\""
+    }
+    lappend deck "dc vdiff -0.5 0.5 0.005" "let di = i(via) - i(vib)" \
+        "wrdata $datafile di" ".endc" ".end"
+    return "[join $deck \n]\n"
+}
+
+# Figures printed as "name = value" in an ngspice log
+proc stage::read_log {path names} {
+    if {![file readable $path]} {
+        fail "no ngspice output at $path"
+    }
+    set f [open $path]
+    set text [read $f]
+    close $f
+    set values [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^(\w+) = (\S+)\s*$} $line -> name value]} {
+            dict set values $name $value
+        }
+    }
+    foreach name $names {
+        if {![dict exists $values $name]} {
+            fail "$path has no value for $name"
+        }
+        set value [dict get $values $name]
+        if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+            fail "$path gives $name = '$value', not a number"
+        }
+    }
+    return $values
+}
+
+# Linear range of the pair from its differential sweep
+#
+# The range is the input at which the current difference falls 10 % below
+# the small-signal line through the origin, taken on the worse side.
+proc stage::linear_range {path} {
+    if {![file readable $path]} {
+        fail "no sweep data at $path"
+    }
+    set f [open $path]
+    set points {}
+    foreach line [split [read $f] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {$words eq ""} { continue }
+        if {[llength $words] != 2 || ![string is double -strict [lindex $words 0]] || ![string is double -strict [lindex $words 1]]} {
+            close $f
+            fail "$path has an unreadable line '$line'"
+        }
+        lappend points $words
+    }
+    close $f
+    if {[llength $points] < 5} {
+        fail "$path holds [llength $points] points, too few for a sweep"
+    }
+    set points [lsort -real -index 0 $points]
+
+    # slope at the origin from the nearest point on each side
+    set below ""
+    set above ""
+    foreach point $points {
+        lassign $point v current
+        if {$v < 0} { set below $point }
+        if {$v > 0 && $above eq ""} { set above $point }
+    }
+    if {$below eq "" || $above eq ""} {
+        fail "$path does not cross zero input"
+    }
+    lassign $below vn in
+    lassign $above vp ip
+    set slope [expr {($ip - $in) / ($vp - $vn)}]
+    if {$slope == 0} {
+        fail "$path has no slope at zero input"
+    }
+    # walk out from zero on each side and interpolate where the ratio crosses 0.9
+    set range ""
+    foreach side {1 -1} {
+        set found ""
+        set last ""
+        foreach point [expr {$side > 0 ? $points : [lreverse $points]}] {
+            lassign $point v current
+            if {$v * $side <= 0} { continue }
+            set ratio [expr {abs($current / ($slope * $v))}]
+            if {$ratio < 0.9} {
+                if {$last eq ""} {
+                    set found [expr {abs($v)}]
+                } else {
+                    lassign $last v0 r0
+                    set found [expr {abs($v0 + ($v - $v0) * ($r0 - 0.9) / ($r0 - $ratio))}]
+                }
+                break
+            }
+            set last [list $v $ratio]
+        }
+        if {$found eq ""} {
+            fail "$path never leaves the linear band; widen the sweep"
+        }
+        if {$range eq "" || $found < $range} { set range $found }
+    }
+    return $range
+}
+
+# Current at a gate voltage, interpolated in the tabulated steps
+proc stage::current_at {gates currents gate} {
+    set pairs [lsort -real -index 0 [lmap g $gates c $currents {list $g $c}]]
+    lassign [lindex $pairs 0] g0 c0
+    if {$gate <= $g0} { return $c0 }
+    foreach pair [lrange $pairs 1 end] {
+        lassign $pair g1 c1
+        if {$gate <= $g1} {
+            return [expr {$c0 + ($c1 - $c0) * ($gate - $g0) / ($g1 - $g0)}]
+        }
+        lassign $pair g0 c0
+    }
+    return $c0
+}
+
+# Figures of one condition from its operating point
+proc stage::figures {sizes op range condition} {
+    variable frontend
+    variable gate_steps
+    lassign $condition process temp res cap
+    lassign [dict get $sizes c1] c1w c1l
+    lassign [dict get $sizes cm] cmw cml
+    lassign [dict get $sizes c3] c3w c3l
+    set c1 [mim $c1w $c1l $cap]
+    set cm [mim $cmw $cml $cap]
+    set c3 [mim $c3w $c3l $cap]
+    set unit [mim $frontend(unit_um) $frontend(unit_um) $cap]
+    set cin [expr {$frontend(cin_units) * $unit}]
+    set cf [expr {$frontend(cf_units) * $unit}]
+    set vdd $frontend(vdd)
+
+    foreach name {gm1 gds1 vth1 cgg1 id3 gm3 gds3 vth3 vt1 r_rz r_rt1 r_rcm} {
+        set $name [expr {abs([dict get $op $name])}]
+    }
+    set currents {}
+    for {set i 0} {$i < [llength $gate_steps]} {incr i} {
+        lappend currents [expr {abs([dict get $op id1_$i])}]
+    }
+    set id1 [lindex $currents 0]
+    set ctot [expr {$cin + $cf + $cm + $cgg1}]
+    set beta [expr {$cf / $ctot}]
+    set cl [expr {$c3 + $cf * (1 - $beta)}]
+    set step [expr {$frontend(full_scale) * $cin / $ctot}]
+
+    # summing-node common mode at the read-out: the outputs fall to the
+    # target, X and Y to the threshold of M3, and the tail from VDD
+    set drop [expr {(($vdd - $frontend(cm_target)) * $cf + ($vdd - $vth3) * $cm + ($vdd - $vt1) * $cgg1) / $ctot}]
+    set gate_end [expr {$frontend(vvg) - $drop}]
+    set id1_end [current_at $gate_steps $currents $gate_end]
+    set vcm_charge [expr {2 * $cin * $drop}]
+    set vcm_dip [expr {$vcm_charge / ($frontend(decoupling) + 2 * $cin)}]
+
+    # amplification time, gains by (4.4), and the closed loop
+    set c1x [expr {$c1 + $cm}]
+    set id_mean [expr {($id1 + $id1_end) / 2.0}]
+    set ta [expr {$c1x * ($vdd - $vth3) / $id_mean}]
+    set gm3avg [expr {$gm3 / 2.0}]
+    set ro1 [expr {1.0 / $gds1}]
+    set ro3 [expr {1.0 / $gds3}]
+    set stage1 [expr {$gm1 * $ro1 * (1 - exp(-$ta / ($ro1 * $c1x)))}]
+    set stage2 [expr {$gm3avg * $ro3 * (1 - exp(-$ta / ($ro3 * $c3)))}]
+    set gain_open [expr {$stage1 * $stage2 / 3.0}]
+    set stage2_loaded [expr {$gm3avg * $ro3 * (1 - exp(-$ta / ($ro3 * $cl)))}]
+    set gain_loaded [expr {$stage1 * $stage2_loaded / 3.0}]
+    # open loop with the gates held at VVG and each output loaded by C_f(1 - beta)
+    set ta_open [expr {$c1x * ($vdd - $vth3) / $id1}]
+    set open1 [expr {$gm1 * $ro1 * (1 - exp(-$ta_open / ($ro1 * $c1x)))}]
+    set open2 [expr {$gm3avg * $ro3 * (1 - exp(-$ta_open / ($ro3 * $cl)))}]
+    set gain_bench [expr {$open1 * $open2 / 3.0}]
+
+    set wn [expr {sqrt($beta * $gm1 * $gm3avg / ($c1 * $cl))}]
+    set zeta [expr {$r_rz * sqrt($beta * $gm1 * $gm3avg * $c1 / $cl) / 2.0}]
+    set sigma [expr {$zeta <= 1 ? $zeta * $wn : $wn * ($zeta - sqrt($zeta * $zeta - 1))}]
+    set cm_ratio [expr {$gm1 * $cm * $ta / ($ctot * $c1)}]
+
+    return [dict create process $process temp $temp id1 $id1 gm1 $gm1 ro1 $ro1 vov1 [expr {2 * $id1 / $gm1}] \
+        id3 [expr {$id3 / 1.0}] gm3avg $gm3avg ro3 $ro3 vth3 $vth3 ta $ta \
+        stage1 $stage1 stage2 $stage2 gain_open $gain_open loop_gain [expr {$gain_loaded * $beta}] \
+        ta_open $ta_open gain_bench $gain_bench load [expr {$cf * (1 - $beta)}] \
+        beta $beta cl $cl ctot $ctot wn $wn zeta $zeta sigma $sigma settle [expr {$sigma * min($ta, $frontend(readout))}] \
+        cm_ratio $cm_ratio step $step range $range drop $drop gate_end $gate_end id1_end $id1_end \
+        vcm_charge $vcm_charge vcm_dip $vcm_dip r_rz $r_rz r_rt1 $r_rt1 r_rcm $r_rcm c1 $c1 cm $cm c3 $c3]
+}
+
+# Row with the least or greatest value of a figure
+proc stage::worst {rows key sense} {
+    set best ""
+    foreach row $rows {
+        set value [dict get $row $key]
+        if {$best eq "" || ($sense eq "least" ? $value < [dict get $best $key] : $value > [dict get $best $key])} {
+            set best $row
+        }
+    }
+    if {$best eq ""} {
+        fail "no condition to pick the worst $key from"
+    }
+    return $best
+}
+
+# Verdicts of the plan's bounds over all conditions: {text met} pairs
+proc stage::verdicts {rows} {
+    variable bounds
+    set lines {}
+
+    set row [worst $rows zeta least]
+    lappend lines [list [format "damping zeta at least %.2f: worst %.2f at %s %s C" \
+        $bounds(zeta_min) [dict get $row zeta] [dict get $row process] [dict get $row temp]] \
+        [expr {[dict get $row zeta] >= $bounds(zeta_min)}]]
+
+    set row [worst $rows settle least]
+    lappend lines [list [format "at least %.0f loop time constants between PHIA and the freeze or the read-out: worst %.1f at %s %s C" \
+        $bounds(settle_min) [dict get $row settle] [dict get $row process] [dict get $row temp]] \
+        [expr {[dict get $row settle] >= $bounds(settle_min)}]]
+
+    set row [worst $rows cm_ratio greatest]
+    lappend lines [list [format "C_M regeneration g_m1*C_M*t_a/(C_tot*C1) under %.1f: worst %.3f at %s %s C" \
+        $bounds(cm_ratio_max) [dict get $row cm_ratio] [dict get $row process] [dict get $row temp]] \
+        [expr {[dict get $row cm_ratio] < $bounds(cm_ratio_max)}]]
+
+    foreach row $rows { dict set row range_ratio [expr {[dict get $row range] / [dict get $row step]}] ; lappend ranged $row }
+    set row [worst $ranged range_ratio least]
+    lappend lines [list [format "first-stage linear range above the full-scale step: worst %.0f mV against %.0f mV at %s %s C" \
+        [expr {[dict get $row range] * 1e3}] [expr {[dict get $row step] * 1e3}] [dict get $row process] [dict get $row temp]] \
+        [expr {[dict get $row range_ratio] >= $bounds(range_margin)}]]
+
+    set row [worst $rows loop_gain least]
+    lappend lines [list [format "loop gain A*beta above %.0f for a settled gain error under 1 %%: worst %.0f at %s %s C" \
+        $bounds(loop_gain_min) [dict get $row loop_gain] [dict get $row process] [dict get $row temp]] \
+        [expr {[dict get $row loop_gain] >= $bounds(loop_gain_min)}]]
+
+    set row [worst $rows gate_end least]
+    lappend lines [list [format "gates of M1, M2 at the read-out near %.1f V or above: worst %.2f V at %s %s C" \
+        $bounds(gate_cm_plan) [dict get $row gate_end] [dict get $row process] [dict get $row temp]] \
+        [expr {[dict get $row gate_end] >= $bounds(gate_cm_plan)}]]
+
+    set row [worst $rows vcm_dip greatest]
+    lappend lines [list [format "VCM dip under %.2f V with its decoupling: worst %.3f V at %s %s C" \
+        $bounds(vcm_dip_max) [dict get $row vcm_dip] [dict get $row process] [dict get $row temp]] \
+        [expr {[dict get $row vcm_dip] < $bounds(vcm_dip_max)}]]
+    return $lines
+}
+
+# Side of a square MiM capacitor of a given capacitance at the typical corner
+proc stage::mim_side {capacitance} {
+    return [format %.2f [expr {sqrt($capacitance / 2.0e-15) - 0.15}]]
+}
+
+# Open-loop deck at tt, 27 C: csamp driven through reset and amplification
+#
+# The gates are held at VVG +- vin/2 and each output is loaded by a MiM
+# capacitor of C_f(1 - beta), the load that the front end's feedback
+# capacitors present, so the outputs fall as far as they will in the loop.
+proc stage::openloop_deck {netlist load vin code} {
+    variable frontend
+    set side [mim_side $load]
+    set vvg $frontend(vvg)
+    set vdd $frontend(vdd)
+    set bits [lmap bit {0 1 2} {expr {(($code >> $bit) & 1) ? $vdd : 0}}]
+    set deck [list "* csamp open loop at tt, 27 C" [library tt nom nom] ".temp 27" ".include $netlist" \
+        "VDD vdd 0 $vdd" "VSS vss 0 0" \
+        "VRSTB rstb 0 PWL(0 0 5u 0 5.01u $vdd)" "VEN en 0 PWL(0 0 5.02u 0 5.03u $vdd)" \
+        "VINP inp 0 [expr {$vvg + $vin / 2.0}]" "VINN inn 0 [expr {$vvg - $vin / 2.0}]" \
+        "VCM0 cm0 0 [lindex $bits 0]" "VCM1 cm1 0 [lindex $bits 1]" "VCM2 cm2 0 [lindex $bits 2]" \
+        "XLP outp vss sky130_fd_pr__cap_mim_m3_1 W=$side L=$side" \
+        "XLN outn vss sky130_fd_pr__cap_mim_m3_1 W=$side L=$side" \
+        "XDUT vdd vss inp inn outp outn rstb en cm0 cm1 cm2 csamp" \
+        ".control" "set num_threads=1" "tran 10n 15u" \
+        "let held = v(outp) - v(outn)" "meas tran vout find held at=15u" \
+        "let gain_sim = vout / $vin" "echo \"gain_sim = \$&gain_sim\"" \
+        "meas tran vcm_out find v(outp) at=15u" "echo \"vcm_out = \$&vcm_out\"" ".endc" ".end"]
+    return "[join $deck \n]\n"
+}
+
+# Ratio of the simulated open-loop gain to the (4.4) figure
+proc stage::openloop_ratio {simulated calculated} {
+    if {$calculated <= 0 || $simulated <= 0} {
+        fail "open-loop gains must be positive: simulated $simulated, (4.4) $calculated"
+    }
+    return [expr {$simulated / $calculated}]
+}

@@ -42,7 +42,7 @@ The PDK is sky130A, read from `$PDK_ROOT` (default `/opt/pdk`).
 | transmission-gate switch | W of the nfet and of the pfet, L | `tgate_w1`, `tgate_w2`, `tgate_w4` |
 | MiM unit array with centroid placement and dummy ring | unit size in um, active columns and rows, capacitors A and B with their unit counts | `mimarray_2x2` (A 2, B 2), `mimarray_4x4` (A 12, B 4), `mimarray_6x6` (A 24, B 12), all with 14 um units |
 
-The sizes of the generated cells are set in `primitives/sizes.tcl`. The netlist ports of the pair are `DA DB GA GB S B`, where B is the guard-ring net and the body of both devices. In a row, each device's fingers come in pairs around a shared drain, and the pairs are placed ABBA. An odd count of finger pairs per row needs two rows, and the second row then swaps A and B. Every row ends in one dummy finger on each side, tied to S.
+The sizes of the generated cells are set in `primitives/sizes.tcl`. `ccpair_large` (4 fingers of W 0.8 um and L 20 um a device, in two rows) is the size of the amplifier's first-stage pair M1, M2. The netlist ports of the pair are `DA DB GA GB S B`, where B is the guard-ring net and the body of both devices. In a row, each device's fingers come in pairs around a shared drain, and the pairs are placed ABBA. An odd count of finger pairs per row needs two rows, and the second row then swaps A and B. Every row ends in one dummy finger on each side, tied to S.
 
 The mirror's ports are `D1 D2 S B`. The reference drain D1 is tied to both gates inside the cell, and D2 is the output. Its finger pairs are placed in a symmetric order (for example `O O R O O` at 1:4), so both devices share one centroid. The switch's ports are `A B GN GP VDD VSS`. Its nfet sits in a p-tap ring on VSS, and its pfet in an n-well with an n-tap ring on VDD.
 
@@ -51,6 +51,40 @@ The array's ports are `TA TB BA BB VSS`. The top plates TA and TB (metal4) are t
 The ratio bench `mimratio` drives both bottom plates of the extracted `mimarray_4x4` from one AC source and holds both top plates at 0 V. The post script `benches/mimratio.tcl` gives `error_pct`, the ratio of the two top-plate currents against the drawn unit ratio, in percent. In a `signoff sim` run at tt the error was -0.23 %, and at ff it was -0.26 %, against the limit of 0.5 %.
 
 A generator stops with an error that starts with `lemur:` and writes nothing when a parameter is out of range: a W under 0.42 um, an L under 0.5 um, a finger count that the pattern cannot place, a negative or non-numeric size, a mirror ratio that is zero or not a whole number, an odd unit count for a capacitor, a MiM unit under 2 um, an array that the units do not fill exactly, or an unknown device or tap type.
+
+## Charge-steering amplifier (csamp)
+
+The amplifier is the two-stage charge-steering amplifier of Fig. 4.7 of the thesis, drawn in `xschem/csamp.sch` with the PDK's device symbols only. `make` netlists it to `build/netlist/csamp.spice`.
+
+| pin | direction | description |
+|---|---|---|
+| VDD, VSS | supply | 3.3 V and ground |
+| INP, INN | input | gates of M1 and M2 (the summing nodes of the front end) |
+| OUTP, OUTN | output | drains of M3 and M4, held on C3 and C4 |
+| RSTB | input | reset, active low: X, Y, OUTP, OUTN and both tails are held at VDD |
+| EN | input | tail enable, asserted with PHIA |
+| CM0, CM1, CM2 | input | R_CM trim code; a set bit shorts its segment, so a higher code gives a lower R_CM and a lower output common mode |
+
+| device | size |
+|---|---|
+| M1, M2 | nfet_g5v0d10v5, 4 fingers of W 0.8 um, L 20 um (W*L 64 um2, W/L 0.16) |
+| M3, M4 | nfet_g5v0d10v5, 4 fingers of W 2 um, L 1 um |
+| M5 to M8, M9 and M10 | pfet_g5v0d10v5, W 2 um and W 1 um, L 0.5 um |
+| M11, M12 and the trim switches | nfet_g5v0d10v5, W 2 um, L 0.5 um |
+| C1, C2 and C3, C4 | cap_mim_m3_1, 22.2 um x 22.2 um (1.0 pF) |
+| C_M | cap_mim_m3_1, 3 um x 3 um (20 fF) |
+| R_Z, R_T1 | xhigh_po 0.35 um, L 90 um each (about 590 kOhm and 660 kOhm at tt, 27 C) |
+| R_CM | xhigh_po 0.35 um, L 105 um plus segments of 20, 40 and 80 um |
+
+The first-stage pair runs at W/L 0.16 so that its linear range stays above the full-scale summing-node step (about 162 mV) at every condition. R_Z damps the closed loop, and C1 sets the amplification time. Code 6 (R_CM of L 125 um) is the working code.
+
+## Stage analysis
+
+`tclsh analysis/size_stage.tcl` reads the sizes from the csamp netlist, runs ngspice operating points of the devices at tt, ss and ff and at -40, 27 and 125 C, and prints the open-loop gain by (4.4) of the thesis (Section 4.3), the closed-loop w_n and damping with R_Z and the loaded C_L = C3 + C_f(1 - beta), the bound on C_M, the summing-node common-mode drop with the bottom plates tied to VCM, and the first stage's linear range against the full-scale step. It ends with the plan's bounds, each marked met or unmet, and an open-loop transient of csamp at tt, 27 C, whose held output is compared with (4.4).
+
+`tclsh analysis/closedloop_ideal.tcl [-code N]` runs csamp in the front end's capacitor network with ideal switches at the nine conditions and 11 inputs over the 1 Vpp output, and prints the gain ratio, the INL and the output and summing-node common modes at the read-out. The switches are ideal because only the amplifier is under test there.
+
+`tclsh benchmarks/model_load.tcl` times one ngspice operating point with the PDK's whole library section and with the continuous models alone.
 
 ## Ring and shield check
 
@@ -75,8 +109,10 @@ tclsh checks/ringcheck.tcl -expect LIST.expect CELL.mag
 | folder | contents |
 |---|---|
 | `primitives/` | Magic Tcl procedures for devices, the primitives and their sizes |
+| `xschem/` | schematics and symbols, with the project's `xschemrc` |
 | `benches/` | ngspice decks and post scripts run by signoff |
-| `analysis/` | hand analysis in tclsh |
+| `analysis/` | hand analysis and studies in tclsh |
+| `benchmarks/` | run-time measurements |
 | `checks/` | the ring and shield check |
 | `signoff/` | sign-off configurations, copies of the locked limits and the pending list |
 | `tests/` | tclsh tests (`tests/all.tcl`), own inputs in `tests/cases`, planted faults in `tests/faults` (for example `guard_ring_gap.patch`, which drops one side of every ring's tap) |
