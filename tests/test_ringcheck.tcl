@@ -68,3 +68,6 @@ foreach cell [dict keys $lemur::cells] {
         expect {[string match "*ringcheck $cell: pass*" $output]} [join [lsearch -all -inline [split $output \n] "*$cell*"] "; "]
     }
 }
+test "ringcheck: a second, unconnected piece of a sense net is checked too" {
+    refused_case sense.expect tests/cases/sense_split.mag "SUMP on MET4 at (2.000, 12.750) has a non-ground neighbour"
+}

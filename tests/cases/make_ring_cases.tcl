@@ -85,9 +85,9 @@ lemur::fingers $nfet 1 0.5 1 30 0
 keep ring_outside
 
 # SUMP on metal4 over a ground plane with grounded metal4 lines beside it;
-# the variants drop its label, put a foreign wire beside it, or let it run
-# off the plane
-foreach {name variant} {sense_ok ok sense_missing missing sense_neighbour neighbour sense_uncovered uncovered} {
+# the variants drop its label, put a foreign wire beside it, let it run off
+# the plane, or add a second SUMP piece that is not connected
+foreach {name variant} {sense_ok ok sense_missing missing sense_neighbour neighbour sense_uncovered uncovered sense_split split} {
     fresh $name
     lemur::rect metal2 0 0 20 10
     lemur::pin VSS metal2 0 0 0.5 0.5
@@ -104,6 +104,14 @@ foreach {name variant} {sense_ok ok sense_missing missing sense_neighbour neighb
         }
         lemur::rect metal4 2 $y0 18 $y1
         lemur::ground_pad 18 [expr {$y0 - 0.25}] 19 [expr {$y1 + 0.25}]
+    }
+    # a second SUMP piece, not connected to the first, with a foreign wire beside it
+    if {$variant eq "split"} {
+        lemur::rect metal2 0 10 20 16
+        lemur::rect metal4 2 12.75 18 13.25
+        lemur::pin SUMP metal4 17.5 12.75 18 13.25
+        lemur::rect metal4 2 13.75 18 14.25
+        lemur::pin Y metal4 17 13.75 18 14.25
     }
     keep $name
 }

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797790810
+timestamp 1797793677
 << checkpaint >>
 rect -1542 -1542 1946 1742
 << mvnmos >>

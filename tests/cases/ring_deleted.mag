@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797790810
+timestamp 1797793676
 << checkpaint >>
 rect -586 1837 2334 1839
 rect -1260 1569 3008 1837

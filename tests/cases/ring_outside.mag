@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797790811
+timestamp 1797793677
 << checkpaint >>
 rect -1581 -1671 3329 2011
 rect 4808 1460 7428 1486

@@ -1,6 +1,6 @@
 magic
 tech sky130A
-timestamp 1797790811
+timestamp 1797793677
 << checkpaint >>
 rect -630 -630 2630 1630
 << metal2 >>
