@@ -1,4 +1,4 @@
-# MiM capacitance by hand
+# MiM capacitance from the PDK's coefficients
 
 namespace eval mimcap {
     # cap_mim_m3_1 coefficients of the PDK's Magic device generator

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Stage sizing by hand analysis
+# Stage sizing analysis
 
 source [file join [file dirname [file normalize [info script]]] stage.tcl]
 
@@ -113,7 +113,9 @@ proc stage::main {argv} {
     close $f
     puts ""
     puts "Open-loop check at tt, 27 C (0.2 mV differential input, outputs loaded by [format %.2f [expr {[dict get $tt load] * 1e12}]] pF)"
-    catch {exec ngspice -b $deck > [file join $dir openloop.log] 2>@1}
+    if {[catch {exec ngspice -b $deck > [file join $dir openloop.log] 2>@1} message]} {
+        fail "ngspice failed on $deck: $message"
+    }
     set simulated [dict get [read_log [file join $dir openloop.log] {gain_sim vcm_out}] gain_sim]
     set ratio [openloop_ratio $simulated [dict get $tt gain_bench]]
     puts [format "  simulated %.0f, (4.4) %.0f with t_a %.2f us, ratio %.2f" $simulated [dict get $tt gain_bench] \

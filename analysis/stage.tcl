@@ -23,10 +23,10 @@ namespace eval stage {
     variable bounds
     array set bounds {
         zeta_min       0.5
-        settle_min     5.0
+        settle_min     5
         cm_ratio_max   0.5
-        range_margin   1.0
-        loop_gain_min  100.0
+        range_margin   1
+        loop_gain_min  100
         gate_cm_plan   1.4
         vcm_dip_max    0.35
     }
@@ -423,45 +423,28 @@ proc stage::worst {rows key sense} {
 }
 
 # Verdicts of the plan's bounds over all conditions: {text met} pairs
+#
+# Each bound names its figure, which end of it is worse, the limit, how a
+# value compares with it, the format of the printed value, and the text of
+# the verdict.
 proc stage::verdicts {rows} {
     variable bounds
+    set checks [list \
+        zeta least $bounds(zeta_min) >= %.2f "damping zeta at least $bounds(zeta_min)" \
+        settle least $bounds(settle_min) >= %.1f "at least $bounds(settle_min) loop time constants between PHIA and the freeze or the read-out" \
+        cm_ratio greatest $bounds(cm_ratio_max) < %.3f "C_M regeneration g_m1*C_M*t_a/(C_tot*C1) under $bounds(cm_ratio_max)" \
+        range_margin least $bounds(range_margin) >= %.2f "first-stage linear range over the full-scale step at least $bounds(range_margin) times" \
+        loop_gain least $bounds(loop_gain_min) >= %.0f "loop gain A*beta above $bounds(loop_gain_min) for a settled gain error under 1 %" \
+        gate_end least $bounds(gate_cm_plan) >= "%.2f V" "gates of M1, M2 at the read-out near $bounds(gate_cm_plan) V or above" \
+        vcm_dip greatest $bounds(vcm_dip_max) < "%.3f V" "VCM dip under $bounds(vcm_dip_max) V with its decoupling"]
+    set rows [lmap row $rows {dict set row range_margin [expr {[dict get $row range] / [dict get $row step]}]}]
     set lines {}
-
-    set row [worst $rows zeta least]
-    lappend lines [list [format "damping zeta at least %.2f: worst %.2f at %s %s C" \
-        $bounds(zeta_min) [dict get $row zeta] [dict get $row process] [dict get $row temp]] \
-        [expr {[dict get $row zeta] >= $bounds(zeta_min)}]]
-
-    set row [worst $rows settle least]
-    lappend lines [list [format "at least %.0f loop time constants between PHIA and the freeze or the read-out: worst %.1f at %s %s C" \
-        $bounds(settle_min) [dict get $row settle] [dict get $row process] [dict get $row temp]] \
-        [expr {[dict get $row settle] >= $bounds(settle_min)}]]
-
-    set row [worst $rows cm_ratio greatest]
-    lappend lines [list [format "C_M regeneration g_m1*C_M*t_a/(C_tot*C1) under %.1f: worst %.3f at %s %s C" \
-        $bounds(cm_ratio_max) [dict get $row cm_ratio] [dict get $row process] [dict get $row temp]] \
-        [expr {[dict get $row cm_ratio] < $bounds(cm_ratio_max)}]]
-
-    foreach row $rows { dict set row range_ratio [expr {[dict get $row range] / [dict get $row step]}] ; lappend ranged $row }
-    set row [worst $ranged range_ratio least]
-    lappend lines [list [format "first-stage linear range above the full-scale step: worst %.0f mV against %.0f mV at %s %s C" \
-        [expr {[dict get $row range] * 1e3}] [expr {[dict get $row step] * 1e3}] [dict get $row process] [dict get $row temp]] \
-        [expr {[dict get $row range_ratio] >= $bounds(range_margin)}]]
-
-    set row [worst $rows loop_gain least]
-    lappend lines [list [format "loop gain A*beta above %.0f for a settled gain error under 1 %%: worst %.0f at %s %s C" \
-        $bounds(loop_gain_min) [dict get $row loop_gain] [dict get $row process] [dict get $row temp]] \
-        [expr {[dict get $row loop_gain] >= $bounds(loop_gain_min)}]]
-
-    set row [worst $rows gate_end least]
-    lappend lines [list [format "gates of M1, M2 at the read-out near %.1f V or above: worst %.2f V at %s %s C" \
-        $bounds(gate_cm_plan) [dict get $row gate_end] [dict get $row process] [dict get $row temp]] \
-        [expr {[dict get $row gate_end] >= $bounds(gate_cm_plan)}]]
-
-    set row [worst $rows vcm_dip greatest]
-    lappend lines [list [format "VCM dip under %.2f V with its decoupling: worst %.3f V at %s %s C" \
-        $bounds(vcm_dip_max) [dict get $row vcm_dip] [dict get $row process] [dict get $row temp]] \
-        [expr {[dict get $row vcm_dip] < $bounds(vcm_dip_max)}]]
+    foreach {key sense limit compare form text} $checks {
+        set row [worst $rows $key $sense]
+        set value [dict get $row $key]
+        set where "[dict get $row process] [dict get $row temp] C"
+        lappend lines [list "$text: worst [format $form $value] at $where" [expr "$value $compare $limit"]]
+    }
     return $lines
 }
 

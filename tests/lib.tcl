@@ -64,6 +64,19 @@ proc testlib::magic {script {settings {}}} {
     return [list $code $output]
 }
 
+# Lines of a case file, less blank lines and comments
+proc testlib::lines {path} {
+    set f [open $path]
+    set lines {}
+    foreach line [split [read $f] \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} { continue }
+        lappend lines $line
+    }
+    close $f
+    return $lines
+}
+
 # A fresh temporary folder
 proc testlib::tempdir {tag} {
     set dir [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] lemur-[pid]-$tag]

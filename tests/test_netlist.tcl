@@ -25,23 +25,10 @@ proc netlist_devices {path} {
     return $devices
 }
 
-# Expected devices from a case file
-proc expected_devices {path} {
-    set f [open $path]
-    set devices {}
-    foreach line [split [read $f] \n] {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} { continue }
-        lappend devices $line
-    }
-    close $f
-    return $devices
-}
-
 # Compare the two lists device by device
 proc same_devices {netlist expect} {
     set got [netlist_devices $netlist]
-    set want [expected_devices $expect]
+    set want [testlib::lines $expect]
     expect {[llength $got] == [llength $want]} "[llength $got] devices, expected [llength $want]"
     foreach g $got w $want {
         lassign $g gname gmodel gw gl gm

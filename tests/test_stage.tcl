@@ -30,6 +30,7 @@ test "stage: zeta just under 0.5 is unmet" {
 test "stage: linear range just under the step is unmet" {
     expect {![verdict_of [list [row_with range 0.1599]] "first-stage linear range"]}
     expect {[verdict_of [list [row_with range 0.1601]] "first-stage linear range"]}
+    expect {![verdict_of [list [row_with range 0.1601] [row_with range 0.1599]] "first-stage linear range"]}
 }
 test "stage: settling just under five time constants is unmet" {
     expect {![verdict_of [list [row_with settle 4.999]] "at least 5 loop"]}
@@ -48,10 +49,10 @@ test "stage: one bad corner among good ones is found" {
     expect {![verdict_of [lreverse $rows] "C_M regeneration"]}
 }
 test "stage: a log without a value fails" {
-    expect_error "*has no value for gm3*" {stage::read_log tests/cases/stage_missing.log {gm1 gm3}}
+    expect_error "*has no value for gm3*" {stage::read_log tests/cases/stage_missing.txt {gm1 gm3}}
 }
 test "stage: an unparsable value fails" {
-    expect_error "*gm1 = 'nan*not a number*" {stage::read_log tests/cases/stage_garbled.log {gm1}}
+    expect_error "*gm1 = 'nan*not a number*" {stage::read_log tests/cases/stage_garbled.txt {gm1}}
 }
 test "stage: a missing log fails" {
     expect_error "*no ngspice output*" {stage::read_log tests/cases/nokit.log {gm1}}
@@ -94,14 +95,7 @@ test "stage: open-loop gain within 25 % of (4.4)" {
 # Compare the csamp netlist with the written expectation, device by device
 proc same_csamp {netlist expect} {
     set devices [stage::read_netlist $netlist]
-    set f [open $expect]
-    set wanted {}
-    foreach line [split [read $f] \n] {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} { continue }
-        lappend wanted $line
-    }
-    close $f
+    set wanted [testlib::lines $expect]
     expect {[dict size $devices] == [llength $wanted]} "[dict size $devices] devices, expected [llength $wanted]"
     foreach line $wanted {
         set values [lassign $line name model]
