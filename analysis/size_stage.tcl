@@ -61,6 +61,7 @@ proc stage::report {sizes rows} {
     }
     puts [format "  %-10s xhigh_po 0.35 L %g at trim code %d (%.0f kOhm at tt, 27 C)" "R_CM" \
         [rcm_length $sizes $frontend(code)] $frontend(code) [expr {[dict get $tt r_rcm] / 1e3}]]
+    puts "  R_S        none: the low W/L of M1, M2 gives the linear range, and R_S would add its own 4kT/R noise"
     puts ""
     puts [format "%-9s %6s %6s %6s %6s %7s %6s %6s %7s %6s %5s %6s %6s %6s %6s %6s" \
         corner "I1/uA" "gm1/uS" "Vov/mV" "ta/us" "gm3/uS" "A1" "A2" "A(4.4)" "Abeta" zeta "Nsett" "CMrat" "rng/mV" "Vg/V" "dip/V"]
@@ -109,19 +110,22 @@ proc stage::main {argv} {
     set tt [lindex $rows 0]
     set deck [file join $dir openloop.sp]
     set f [open $deck w]
-    puts -nonewline $f [openloop_deck [file normalize $netlist] [dict get $tt load] 0.2e-3 $frontend(code)]
+    puts -nonewline $f [openloop_deck [file normalize $netlist] [dict get $tt load] 0.2e-3 $frontend(code) [dict get $tt vth3]]
     close $f
     puts ""
     puts "Open-loop check at tt, 27 C (0.2 mV differential input, outputs loaded by [format %.2f [expr {[dict get $tt load] * 1e12}]] pF)"
     if {[catch {exec ngspice -b $deck > [file join $dir openloop.log] 2>@1} message]} {
         fail "ngspice failed on $deck: $message"
     }
-    set simulated [dict get [read_log [file join $dir openloop.log] {gain_sim vcm_out}] gain_sim]
+    set values [read_log [file join $dir openloop.log] {gain_sim vcm_out ta_sim}]
+    set simulated [dict get $values gain_sim]
     set ratio [openloop_ratio $simulated [dict get $tt gain_bench]]
-    puts [format "  simulated %.0f, (4.4) %.0f with t_a %.2f us, ratio %.2f" $simulated [dict get $tt gain_bench] \
-        [expr {[dict get $tt ta_open] * 1e6}] $ratio]
-    puts "  [expr {abs($ratio - 1) <= 0.25 ? {met  } : {UNMET}}]  agreement within 25 %"
-    return [list $rows $simulated $ratio]
+    set ta_ratio [openloop_ratio [dict get $values ta_sim] [dict get $tt ta_open]]
+    puts [format "  gain: simulated %.0f, (4.4) %.0f, ratio %.2f" $simulated [dict get $tt gain_bench] $ratio]
+    puts [format "  amplification time to X = %.2f V: simulated %.2f us, calculated %.2f us, ratio %.2f" [dict get $tt vth3] \
+        [expr {[dict get $values ta_sim] * 1e6}] [expr {[dict get $tt ta_open] * 1e6}] $ta_ratio]
+    puts "  [expr {abs($ratio - 1) <= 0.25 ? {met  } : {UNMET}}]  gain agreement within 25 %"
+    return [list $rows $simulated $ratio $ta_ratio]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -458,7 +458,8 @@ proc stage::mim_side {capacitance} {
 # The gates are held at VVG +- vin/2 and each output is loaded by a MiM
 # capacitor of C_f(1 - beta), the load that the front end's feedback
 # capacitors present, so the outputs fall as far as they will in the loop.
-proc stage::openloop_deck {netlist load vin code} {
+# The amplification time is taken where X falls through the freeze level.
+proc stage::openloop_deck {netlist load vin code freeze} {
     variable frontend
     set side [mim_side $load]
     set vvg $frontend(vvg)
@@ -475,7 +476,9 @@ proc stage::openloop_deck {netlist load vin code} {
         ".control" "set num_threads=1" "tran 10n 15u" \
         "let held = v(outp) - v(outn)" "meas tran vout find held at=15u" \
         "let gain_sim = vout / $vin" "echo \"gain_sim = \$&gain_sim\"" \
-        "meas tran vcm_out find v(outp) at=15u" "echo \"vcm_out = \$&vcm_out\"" ".endc" ".end"]
+        "meas tran vcm_out find v(outp) at=15u" "echo \"vcm_out = \$&vcm_out\"" \
+        "meas tran crossing when v(xdut.x)=$freeze fall=1" "let ta_sim = crossing - 5.02e-6" \
+        "echo \"ta_sim = \$&ta_sim\"" ".endc" ".end"]
     return "[join $deck \n]\n"
 }
 

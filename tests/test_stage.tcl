@@ -122,3 +122,8 @@ test "stage: a changed size in the csamp netlist is found" {
     expect_error "*XM1 w is 1.6, expected 0.8*" {same_csamp $path tests/cases/csamp.expect}
     file delete -force [file dirname $path]
 }
+test "stage: amplification time within 25 % of the open-loop transient" {
+    expect {$analysis ne ""} "the analysis did not run"
+    set ratio [lindex $analysis 3]
+    expect {abs($ratio - 1) <= 0.25} "simulated over calculated t_a is $ratio"
+}
