@@ -83,7 +83,7 @@ A second review read the plan and the specification without simulating. Each cas
      - Status
    * - 1
      - The noise bench adds sources only across transistor channels, so the thermal noise of R_Z, R_S, R_T1 and R_CM and the 1/f noise of M1, M2 are never measured. An R_S of 500 kOhm a side alone gives 4kT x 1 MOhm x 7 MHz, 0.34 mV, or 0.55 mV at the input.
-     - Held. The arithmetic needs no simulation. The sizing uses no R_S, and R_Z is about 590 kOhm each side at tt, 27 C (``tclsh analysis/size_stage.tcl``), so its thermal noise is a real term of the budget.
+     - Held. The arithmetic needs no simulation. The sizing uses no R_S, and R_Z is about 660 kOhm each side at tt, 27 C (``tclsh analysis/size_stage.tcl``), so its thermal noise is a real term of the budget.
      - Not built yet. The noise bench must give every extracted resistor a 4kT/R source and every pair source a 1/f term fitted to .noise, and fail when one lacks its source. The rule stands in the pending rows frontend:spec:noise* and unbuilt:study:noise.
    * - 2
      - The binding rows run at one fixed trim code, not at the code a user picks for a 1.65 V output common mode, where the gates of M1, M2 sit lower.

@@ -73,7 +73,7 @@ The amplifier is the two-stage charge-steering amplifier of Fig. 4.7 of the thes
 | M11, M12 and the trim switches | nfet_g5v0d10v5, W 2 um, L 0.5 um |
 | C1, C2 and C3, C4 | cap_mim_m3_1, 22.2 um x 22.2 um (1.0 pF) |
 | C_M | cap_mim_m3_1, 3 um x 3 um (20 fF) |
-| R_Z, R_T1 | xhigh_po 0.35 um, L 90 um each (about 590 kOhm and 660 kOhm at tt, 27 C) |
+| R_Z, R_T1 | xhigh_po 0.35 um, L 90 um each (about 660 kOhm at tt, 27 C) |
 | R_CM | xhigh_po 0.35 um, L 105 um plus segments of 20, 40 and 80 um |
 
 The first-stage pair runs at W/L 0.16 so that its linear range stays above the full-scale summing-node step (about 162 mV) at every condition. R_Z damps the closed loop, and C1 sets the amplification time. Code 6 (R_CM of L 125 um) is the working code.
