@@ -109,9 +109,7 @@ proc closedloop::main {argv} {
         }
     }
     puts "Closed loop with ideal switches: [llength $decks] runs at trim code $code"
-    if {[catch {exec xargs -P 4 -n 1 sh -c {ngspice -b "$0" > "${0%.sp}.log" 2>&1} << [join $decks \n]} message]} {
-        stage::fail "ngspice failed: $message"
-    }
+    stage::run_decks $decks
     puts [format "%-9s %7s %7s %8s %8s %8s" corner slope ratio "INL/%" "out CM" "sum CM"]
     set rows {}
     foreach condition $stage::conditions {

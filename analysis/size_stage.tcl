@@ -8,23 +8,17 @@ proc stage::run_all {sizes dir} {
     variable conditions
     variable gate_steps
     file mkdir $dir
-    set pending {}
+    set decks {}
     foreach condition $conditions {
         set name [join [lrange $condition 0 1] _]
         set deck [file join $dir $name.sp]
         set f [open $deck w]
         puts -nonewline $f [op_deck $sizes $condition $gate_steps [file join $dir $name.sweep]]
         close $f
-        lappend pending [list $name $deck]
+        lappend decks $deck
     }
-    # four ngspice processes at a time, one thread each
-    puts "  ngspice on [llength $pending] decks"
-    set decks [join [lmap job $pending {lindex $job 1}] \n]
-    if {[catch {exec xargs -P 4 -n 1 sh -c {ngspice -b "$0" > "${0%.sp}.log" 2>&1} << $decks} message]} {
-        fail "ngspice failed: $message"
-    }
-    set finished [lmap job $pending {lindex $job 0}]
-    return $finished
+    puts "  ngspice on [llength $decks] decks"
+    run_decks $decks
 }
 
 # Read every condition back and compute its figures
@@ -70,7 +64,7 @@ proc stage::report {sizes rows} {
             "[dict get $row process] [dict get $row temp]" \
             [expr {[dict get $row id1] * 1e6}] [expr {[dict get $row gm1] * 1e6}] [expr {[dict get $row vov1] * 1e3}] \
             [expr {[dict get $row ta] * 1e6}] [expr {[dict get $row gm3avg] * 1e6}] \
-            [dict get $row stage1] [dict get $row stage2] [dict get $row gain_open] [dict get $row loop_gain] \
+            [dict get $row stage1] [dict get $row stage2] [dict get $row gain] [dict get $row loop_gain] \
             [dict get $row zeta] [dict get $row settle] [dict get $row cm_ratio] \
             [expr {[dict get $row range] * 1e3}] [dict get $row gate_end] [dict get $row vcm_dip]]
     }

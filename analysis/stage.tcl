@@ -338,6 +338,20 @@ proc stage::current_at {gates currents gate} {
     return $c0
 }
 
+# Stage gains and the open-loop gain by (4.4) over an amplification time ta
+proc stage::gain44 {gm1 ro1 c1 gm3 ro3 cl ta} {
+    set first [expr {$gm1 * $ro1 * (1 - exp(-$ta / ($ro1 * $c1)))}]
+    set second [expr {$gm3 * $ro3 * (1 - exp(-$ta / ($ro3 * $cl)))}]
+    return [list $first $second [expr {$first * $second / 3.0}]]
+}
+
+# Run ngspice on decks, four processes at a time, each writing DECK.log
+proc stage::run_decks {decks} {
+    if {[catch {exec xargs -P 4 -n 1 sh -c {ngspice -b "$0" > "${0%.sp}.log" 2>&1} << [join $decks \n]} message]} {
+        fail "ngspice failed: $message"
+    }
+}
+
 # Figures of one condition from its operating point
 proc stage::figures {sizes op range condition} {
     variable frontend
@@ -382,16 +396,11 @@ proc stage::figures {sizes op range condition} {
     set gm3avg [expr {$gm3 / 2.0}]
     set ro1 [expr {1.0 / $gds1}]
     set ro3 [expr {1.0 / $gds3}]
-    set stage1 [expr {$gm1 * $ro1 * (1 - exp(-$ta / ($ro1 * $c1x)))}]
-    set stage2 [expr {$gm3avg * $ro3 * (1 - exp(-$ta / ($ro3 * $c3)))}]
-    set gain_open [expr {$stage1 * $stage2 / 3.0}]
-    set stage2_loaded [expr {$gm3avg * $ro3 * (1 - exp(-$ta / ($ro3 * $cl)))}]
-    set gain_loaded [expr {$stage1 * $stage2_loaded / 3.0}]
+    lassign [gain44 $gm1 $ro1 $c1x $gm3avg $ro3 $cl $ta] stage1 stage2 gain
+
     # open loop with the gates held at VVG and each output loaded by C_f(1 - beta)
     set ta_open [expr {$c1x * ($vdd - $vth3) / $id1}]
-    set open1 [expr {$gm1 * $ro1 * (1 - exp(-$ta_open / ($ro1 * $c1x)))}]
-    set open2 [expr {$gm3avg * $ro3 * (1 - exp(-$ta_open / ($ro3 * $cl)))}]
-    set gain_bench [expr {$open1 * $open2 / 3.0}]
+    set gain_bench [lindex [gain44 $gm1 $ro1 $c1x $gm3avg $ro3 $cl $ta_open] 2]
 
     set wn [expr {sqrt($beta * $gm1 * $gm3avg / ($c1 * $cl))}]
     set zeta [expr {$r_rz * sqrt($beta * $gm1 * $gm3avg * $c1 / $cl) / 2.0}]
@@ -399,8 +408,8 @@ proc stage::figures {sizes op range condition} {
     set cm_ratio [expr {$gm1 * $cm * $ta / ($ctot * $c1)}]
 
     return [dict create process $process temp $temp id1 $id1 gm1 $gm1 ro1 $ro1 vov1 [expr {2 * $id1 / $gm1}] \
-        id3 [expr {$id3 / 1.0}] gm3avg $gm3avg ro3 $ro3 vth3 $vth3 ta $ta \
-        stage1 $stage1 stage2 $stage2 gain_open $gain_open loop_gain [expr {$gain_loaded * $beta}] \
+        id3 $id3 gm3avg $gm3avg ro3 $ro3 vth3 $vth3 ta $ta \
+        stage1 $stage1 stage2 $stage2 gain $gain loop_gain [expr {$gain * $beta}] \
         ta_open $ta_open gain_bench $gain_bench load [expr {$cf * (1 - $beta)}] \
         beta $beta cl $cl ctot $ctot wn $wn zeta $zeta sigma $sigma settle [expr {$sigma * min($ta, $frontend(readout))}] \
         cm_ratio $cm_ratio step $step range $range drop $drop gate_end $gate_end id1_end $id1_end \

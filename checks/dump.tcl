@@ -19,19 +19,20 @@ cd $out
 load $mag -silent
 select top cell
 lassign [box values] x0 y0 x1 y1
-if {[catch {exec head -n 1 $mag} first] || $first ne "magic" || $x1 - $x0 <= 1 || $y1 - $y0 <= 1} {
+set f [open $mag]
+set lines [split [read $f] \n]
+close $f
+if {[lindex $lines 0] ne "magic" || $x1 - $x0 <= 1 || $y1 - $y0 <= 1} {
     dump_fail "$mag cannot be read as a Magic layout"
 }
 cif write [file join $out all]
 
-# layer of each label in the layout text
-set f [open $mag]
-foreach line [split [read $f] \n] {
-    if {[regexp {^[rf]label\s+(\S+)\s.*\s(\S+)$} $line -> layer name]} {
+# layer of the first label of each name, the one that goto finds
+foreach line $lines {
+    if {[regexp {^[rf]label\s+(\S+)\s.*\s(\S+)$} $line -> layer name] && ![info exists labelled($name)]} {
         set labelled($name) $layer
     }
 }
-close $f
 
 # one file for each net that has a label, an empty marker for the others;
 # the net is picked on the label's own layer, because select net alone takes

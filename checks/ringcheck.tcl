@@ -372,7 +372,13 @@ proc ringcheck::check {mag expected} {
         return [list $message]
     }
     file delete -force $dir
-    return [concat [check_rings $all $found $rings] [check_sense $all $found $sense $ground $driven]]
+    set problems {}
+    foreach net [concat $ground $driven] {
+        if {![dict exists $found $net]} {
+            lappend problems "listed net $net has no shapes (no label $net)"
+        }
+    }
+    return [concat $problems [check_rings $all $found $rings] [check_sense $all $found $sense $ground $driven]]
 }
 
 # Read an expected list from a file of "key {values}" lines

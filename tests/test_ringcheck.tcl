@@ -71,3 +71,6 @@ foreach cell [dict keys $lemur::cells] {
 test "ringcheck: a second, unconnected piece of a sense net is checked too" {
     refused_case sense.expect tests/cases/sense_split.mag "SUMP on MET4 at (2.000, 12.750) has a non-ground neighbour"
 }
+test "ringcheck: a listed ground net without a label" {
+    refused_case sense_nokit_ground.expect tests/cases/sense_ok.mag "listed net NOKIT_GND has no shapes"
+}
