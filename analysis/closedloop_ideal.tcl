@@ -1,10 +1,17 @@
 #!/usr/bin/env tclsh
 # Closed-loop full-scale check of csamp with ideal switches
 
-source [file join [file dirname [file normalize [info script]]] stage.tcl]
+source [file join [file dirname [file normalize [info script]]] spice.tcl]
+source [file join [file dirname [file normalize [info script]]] frontend.tcl]
 
 namespace eval closedloop {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
     variable inputs {-0.25 -0.2 -0.15 -0.1 -0.05 0 0.05 0.1 0.15 0.2 0.25}
+}
+
+# Fail with a message that names this script
+proc closedloop::fail {message} {
+    error "closedloop: $message"
 }
 
 # Deck of one condition and one differential input
@@ -13,22 +20,23 @@ namespace eval closedloop {
 # period is compressed to 12 us: sample until 4 us, transfer from 4.2 us,
 # PHIA from 5 us, and the output is read 5 us after PHIA in the second period.
 proc closedloop::deck {netlist condition vin code} {
+    namespace upvar ::frontend constants frontend
     lassign $condition process temp res cap
-    set unit [expr {$stage::frontend(unit_um)}]
-    set cin [stage::mim_side [expr {$stage::frontend(cin_units) * [stage::mim $unit $unit]}]]
-    set cf [stage::mim_side [expr {$stage::frontend(cf_units) * [stage::mim $unit $unit]}]]
-    set vdd $stage::frontend(vdd)
+    set unit [expr {$frontend(unit_um)}]
+    set cin [frontend::mim_side [expr {$frontend(cin_units) * [frontend::mim $unit $unit]}]]
+    set cf [frontend::mim_side [expr {$frontend(cf_units) * [frontend::mim $unit $unit]}]]
+    set vdd $frontend(vdd)
     set bits [lmap bit {0 1 2} {expr {(($code >> $bit) & 1) ? $vdd : 0}}]
-    set lines [list "* csamp closed loop at $process, $temp C, input $vin V" [stage::library $process $res $cap] \
+    set lines [list "* csamp closed loop at $process, $temp C, input $vin V" [spice::models $process $res $cap] \
         ".temp $temp" ".include $netlist" ".model ideal sw vt=1.65 vh=0.1 ron=2k roff=1e12" \
-        "VDD vdd 0 $vdd" "VSS vss 0 0" "VVG vvg 0 $stage::frontend(vvg)" "VCM vcm 0 $stage::frontend(vcm)" \
+        "VDD vdd 0 $vdd" "VSS vss 0 0" "VVG vvg 0 $frontend(vvg)" "VCM vcm 0 $frontend(vcm)" \
         "VPHI1 phi1 0 PULSE($vdd 0 4.1u 10n 10n 7.88u 12u)" \
         "VPHI1E phi1e 0 PULSE($vdd 0 4.0u 10n 10n 7.98u 12u)" \
         "VPHI2 phi2 0 PULSE(0 $vdd 4.2u 10n 10n 7.68u 12u)" \
         "VRSTB rstb 0 PULSE(0 $vdd 5.0u 10n 10n 6.88u 12u)" \
         "VEN en 0 PULSE(0 $vdd 5.02u 10n 10n 6.86u 12u)" \
-        "VINP inp 0 [expr {$stage::frontend(vcm) + $vin / 2.0}]" \
-        "VINN inn 0 [expr {$stage::frontend(vcm) - $vin / 2.0}]" \
+        "VINP inp 0 [expr {$frontend(vcm) + $vin / 2.0}]" \
+        "VINN inn 0 [expr {$frontend(vcm) - $vin / 2.0}]" \
         "S1P inp bp phi1 0 ideal" "S1N inn bn phi1 0 ideal" \
         "S2P bp vcm phi2 0 ideal" "S2N bn vcm phi2 0 ideal" \
         "SEP sump vvg phi1e 0 ideal" "SEN sumn vvg phi1e 0 ideal" \
@@ -53,10 +61,11 @@ proc closedloop::deck {netlist condition vin code} {
 # is the largest distance from the least-squares line, in percent of the
 # 1 V full-scale output span.
 proc closedloop::figures {vouts} {
-    set gain [expr {double($stage::frontend(cin_units)) / $stage::frontend(cf_units)}]
+    namespace upvar ::frontend constants frontend
+    set gain [expr {double($frontend(cin_units)) / $frontend(cf_units)}]
     set n [llength $vouts]
     if {$n < 3} {
-        stage::fail "a line needs at least 3 points, got $n"
+        fail "a line needs at least 3 points, got $n"
     }
     set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
     foreach point $vouts {
@@ -74,32 +83,37 @@ proc closedloop::figures {vouts} {
     set worst ""
     foreach point $vouts {
         lassign $point x y
-        if {abs(abs($x) - $stage::frontend(full_scale)) > 1e-9} { continue }
+        if {abs(abs($x) - $frontend(full_scale)) > 1e-9} { continue }
         set ratio [expr {-$y / ($x * $gain)}]
         if {$worst eq "" || abs($ratio - 1) > abs($worst - 1)} { set worst $ratio }
     }
     if {$worst eq ""} {
-        stage::fail "no full-scale point among the inputs"
+        fail "no full-scale point among the inputs"
     }
-    return [dict create slope $slope ratio $worst inl_pct [expr {$inl / (2 * $gain * $stage::frontend(full_scale)) * 100}]]
+    return [dict create slope $slope ratio $worst inl_pct [expr {$inl / (2 * $gain * $frontend(full_scale)) * 100}]]
 }
 
 proc closedloop::main {argv} {
+    variable root
     variable inputs
-    set netlist [file normalize [file join $stage::root build netlist csamp.spice]]
-    set dir [file join $stage::root build analysis closedloop]
-    set code $stage::frontend(code)
+    namespace upvar ::frontend constants frontend
+    set netlist [file normalize [file join $root build netlist csamp.spice]]
+    set dir [file join $root build analysis closedloop]
+    set code $frontend(code)
     foreach {key value} $argv {
         switch -- $key {
             -code { set code $value }
             -dir { set dir $value }
-            default { stage::fail "unknown option $key" }
+            default { fail "unknown option $key" }
         }
     }
-    if {![file readable $netlist]} { stage::fail "no netlist at $netlist" }
+    if {![string is integer -strict $code] || $code < 0 || $code > 7} {
+        fail "trim code '$code' is not a whole number from 0 to 7"
+    }
+    if {![file readable $netlist]} { fail "no netlist at $netlist" }
     file mkdir $dir
     set decks {}
-    foreach condition $stage::conditions {
+    foreach condition $::frontend::conditions {
         foreach vin $inputs {
             set path [file join $dir [join [lrange $condition 0 1] _]_$vin.sp]
             set f [open $path w]
@@ -109,13 +123,13 @@ proc closedloop::main {argv} {
         }
     }
     puts "Closed loop with ideal switches: [llength $decks] runs at trim code $code"
-    stage::run_decks $decks
+    spice::run_decks $decks
     puts [format "%-9s %7s %7s %8s %8s %8s" corner slope ratio "INL/%" "out CM" "sum CM"]
     set rows {}
-    foreach condition $stage::conditions {
+    foreach condition $::frontend::conditions {
         set vouts {}
         foreach vin $inputs {
-            set values [stage::read_log [file join $dir [join [lrange $condition 0 1] _]_$vin.log] {vout vcm_out vcm_sum}]
+            set values [spice::read_log [file join $dir [join [lrange $condition 0 1] _]_$vin.log] {vout vcm_out vcm_sum}]
             lappend vouts [list $vin [dict get $values vout]]
             if {$vin == 0} { set cms [list [dict get $values vcm_out] [dict get $values vcm_sum]] }
         }

@@ -1,45 +1,53 @@
 #!/usr/bin/env tclsh
 # Stage sizing analysis
 
+source [file join [file dirname [file normalize [info script]]] spice.tcl]
+source [file join [file dirname [file normalize [info script]]] netlist.tcl]
+source [file join [file dirname [file normalize [info script]]] frontend.tcl]
 source [file join [file dirname [file normalize [info script]]] stage.tcl]
 
+namespace eval size_stage {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+}
+
+# Fail with a message that names this script
+proc size_stage::fail {message} {
+    error "size_stage: $message"
+}
+
 # Run the decks of every condition, a few ngspice processes at a time
-proc stage::run_all {sizes dir} {
-    variable conditions
-    variable gate_steps
+proc size_stage::run_all {sizes dir} {
     file mkdir $dir
     set decks {}
-    foreach condition $conditions {
+    foreach condition $::frontend::conditions {
         set name [join [lrange $condition 0 1] _]
         set deck [file join $dir $name.sp]
         set f [open $deck w]
-        puts -nonewline $f [op_deck $sizes $condition $gate_steps [file join $dir $name.sweep]]
+        puts -nonewline $f [stage::op_deck $sizes $condition $stage::gate_steps [file join $dir $name.sweep]]
         close $f
         lappend decks $deck
     }
     puts "  ngspice on [llength $decks] decks"
-    run_decks $decks
+    spice::run_decks $decks
 }
 
 # Read every condition back and compute its figures
-proc stage::analyse {sizes dir} {
-    variable conditions
-    variable gate_steps
+proc size_stage::analyse {sizes dir} {
     set names [list gm1 gds1 vth1 cgg1 id3 gm3 gds3 vth3 vt1 r_rz r_rt1 r_rcm]
-    for {set i 0} {$i < [llength $gate_steps]} {incr i} { lappend names id1_$i }
+    for {set i 0} {$i < [llength $stage::gate_steps]} {incr i} { lappend names id1_$i }
     set rows {}
-    foreach condition $conditions {
+    foreach condition $::frontend::conditions {
         set name [join [lrange $condition 0 1] _]
-        set op [read_log [file join $dir $name.log] $names]
-        set range [linear_range [file join $dir $name.sweep]]
-        lappend rows [figures $sizes $op $range $condition]
+        set op [spice::read_log [file join $dir $name.log] $names]
+        set range [stage::linear_range [file join $dir $name.sweep]]
+        lappend rows [stage::figures $sizes $op $range $condition]
     }
     return $rows
 }
 
 # Print the sizes, the table and the verdicts
-proc stage::report {sizes rows} {
-    variable frontend
+proc size_stage::report {sizes rows} {
+    namespace upvar ::frontend constants frontend
     puts "Chosen sizes (from the csamp netlist; W and L in um)"
     foreach {key text} {pair "M1, M2" second "M3, M4" enable "M11, M12"} {
         lassign [dict get $sizes $key] w l m
@@ -54,7 +62,7 @@ proc stage::report {sizes rows} {
         puts [format "  %-10s xhigh_po 0.35 L %g (%.0f kOhm at tt, 27 C)" $text [dict get $sizes $key] [expr {[dict get $tt $name] / 1e3}]]
     }
     puts [format "  %-10s xhigh_po 0.35 L %g at trim code %d (%.0f kOhm at tt, 27 C)" "R_CM" \
-        [rcm_length $sizes $frontend(code)] $frontend(code) [expr {[dict get $tt r_rcm] / 1e3}]]
+        [netlist::rcm_length $sizes $frontend(code)] $frontend(code) [expr {[dict get $tt r_rcm] / 1e3}]]
     puts "  R_S        none: the low W/L of M1, M2 gives the linear range, and R_S would add its own 4kT/R noise"
     puts ""
     puts [format "%-9s %6s %6s %6s %6s %7s %6s %6s %7s %6s %5s %6s %6s %6s %6s %6s" \
@@ -72,9 +80,9 @@ proc stage::report {sizes rows} {
     puts [format "Full-scale summing-node step %.0f mV; C_tot %.2f pF, beta %.3f, C_L %.2f pF at tt, 27 C" \
         [expr {[dict get $tt step] * 1e3}] [expr {[dict get $tt ctot] * 1e12}] [dict get $tt beta] [expr {[dict get $tt cl] * 1e12}]]
     puts ""
-    puts "Bounds of the plan"
+    puts "Design bounds"
     set unmet 0
-    foreach verdict [verdicts $rows] {
+    foreach verdict [stage::verdicts $rows] {
         lassign $verdict text met
         puts "  [expr {$met ? {met  } : {UNMET}}]  $text"
         if {!$met} { incr unmet }
@@ -82,9 +90,9 @@ proc stage::report {sizes rows} {
     return $unmet
 }
 
-proc stage::main {argv} {
+proc size_stage::main {argv} {
     variable root
-    variable frontend
+    namespace upvar ::frontend constants frontend
     set netlist [file join $root build netlist csamp.spice]
     set dir [file join $root build analysis stage]
     foreach {key value} $argv {
@@ -94,27 +102,24 @@ proc stage::main {argv} {
             default { fail "unknown option $key" }
         }
     }
-    set sizes [sizes [read_netlist $netlist]]
+    set sizes [netlist::sizes [netlist::read_netlist $netlist]]
     puts "Stage sizing: operating points at nine conditions"
     run_all $sizes $dir
     set rows [analyse $sizes $dir]
     set unmet [report $sizes $rows]
 
-    # open-loop check against (4.4) at tt, 27 C
+    # check the open loop against (4.4) at tt, 27 C
     set tt [lindex $rows 0]
     set deck [file join $dir openloop.sp]
     set f [open $deck w]
-    puts -nonewline $f [openloop_deck [file normalize $netlist] [dict get $tt load] 0.2e-3 $frontend(code) [dict get $tt vth3]]
+    puts -nonewline $f [stage::openloop_deck [file normalize $netlist] [dict get $tt load] 0.2e-3 $frontend(code) [dict get $tt vth3]]
     close $f
     puts ""
     puts "Open-loop check at tt, 27 C (0.2 mV differential input, outputs loaded by [format %.2f [expr {[dict get $tt load] * 1e12}]] pF)"
-    if {[catch {exec ngspice -b $deck > [file join $dir openloop.log] 2>@1} message]} {
-        fail "ngspice failed on $deck: $message"
-    }
-    set values [read_log [file join $dir openloop.log] {gain_sim vcm_out ta_sim}]
+    set values [spice::read_log [spice::run_deck $deck] {gain_sim vcm_out ta_sim}]
     set simulated [dict get $values gain_sim]
-    set ratio [openloop_ratio $simulated [dict get $tt gain_bench]]
-    set ta_ratio [openloop_ratio [dict get $values ta_sim] [dict get $tt ta_open]]
+    set ratio [stage::openloop_ratio $simulated [dict get $tt gain_bench]]
+    set ta_ratio [stage::openloop_ratio [dict get $values ta_sim] [dict get $tt ta_open]]
     puts [format "  gain: simulated %.0f, (4.4) %.0f, ratio %.2f" $simulated [dict get $tt gain_bench] $ratio]
     puts [format "  amplification time to X = %.2f V: simulated %.2f us, calculated %.2f us, ratio %.2f" [dict get $tt vth3] \
         [expr {[dict get $values ta_sim] * 1e6}] [expr {[dict get $tt ta_open] * 1e6}] $ta_ratio]
@@ -123,7 +128,7 @@ proc stage::main {argv} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {stage::main $argv} message]} {
+    if {[catch {size_stage::main $argv} message]} {
         puts stderr $message
         exit 1
     }

@@ -1,25 +1,11 @@
-# Stage sizing procedures
+# Stage sizing: operating-point decks, figures by (4.4) and verdicts of the design bounds
+
+source [file join [file dirname [file normalize [info script]]] spice.tcl]
+source [file join [file dirname [file normalize [info script]]] netlist.tcl]
+source [file join [file dirname [file normalize [info script]]] frontend.tcl]
 
 namespace eval stage {
-    variable root [file dirname [file dirname [file normalize [info script]]]]
-
-    # front end around the amplifier
-    variable frontend
-    array set frontend {
-        vdd          3.3
-        vvg          1.9
-        vcm          1.65
-        unit_um      14
-        cin_units    8
-        cf_units     4
-        full_scale   0.25
-        cm_target    1.65
-        code         6
-        decoupling   10e-12
-        readout      5e-6
-    }
-
-    # bounds of the plan that the sizing is held to
+    # design bounds that the sizing is held to
     variable bounds
     array set bounds {
         zeta_min       0.5
@@ -27,130 +13,17 @@ namespace eval stage {
         cm_ratio_max   0.5
         range_margin   1
         loop_gain_min  100
-        gate_cm_plan   1.4
+        gate_end_min   1.4
         vcm_dip_max    0.35
-    }
-
-    # nine conditions of the specification
-    variable conditions {
-        {tt 27 nom nom} {tt -40 nom nom} {tt 125 nom nom}
-        {ss 27 high high} {ss -40 high high} {ss 125 high high}
-        {ff 27 low low} {ff -40 low low} {ff 125 low low}
     }
 
     # gate voltages at which the first-stage current is tabulated
     variable gate_steps {1.9 1.8 1.7 1.6 1.5 1.4 1.3 1.2}
 }
 
-# Fail with a message that names the stage analysis
+# Fail with a message that names this script
 proc stage::fail {message} {
-    error "size_stage: $message"
-}
-
-# Devices of a netlist's csamp subcircuit as a dict from instance to {nodes model params}
-proc stage::read_netlist {path} {
-    if {![file readable $path]} {
-        fail "no netlist at $path"
-    }
-    set f [open $path]
-    set text [read $f]
-    close $f
-
-    # join continuation lines and drop quoted expressions, which hold spaces
-    set text [regsub -all {\n\+} $text " "]
-    set text [regsub -all {'[^']*'} $text "expression"]
-    set inside 0
-    set devices [dict create]
-    foreach line [split $text \n] {
-        set words [regexp -all -inline {\S+} $line]
-        if {[string tolower [lindex $words 0]] eq ".subckt" && [lindex $words 1] eq "csamp"} {
-            set inside 1
-            continue
-        }
-        if {!$inside} { continue }
-        if {[string tolower [lindex $words 0]] eq ".ends"} { break }
-        if {![string match -nocase X* [lindex $words 0]]} { continue }
-        set params [dict create]
-        set nodes {}
-        foreach word [lrange $words 1 end] {
-            if {[regexp {^([A-Za-z_]\w*)=(.*)$} $word -> key value]} {
-                dict set params [string tolower $key] $value
-            } else {
-                lappend nodes $word
-            }
-        }
-        set model [lindex $nodes end]
-        dict set devices [string toupper [lindex $words 0]] [list [lrange $nodes 0 end-1] $model $params]
-    }
-    if {!$inside} {
-        fail "$path holds no subcircuit csamp"
-    }
-    return $devices
-}
-
-# One numeric parameter of one device
-proc stage::param {devices name key {default ""}} {
-    if {![dict exists $devices $name]} {
-        fail "the netlist has no device $name"
-    }
-    set params [lindex [dict get $devices $name] 2]
-    if {![dict exists $params $key]} {
-        if {$default ne ""} { return $default }
-        fail "device $name has no parameter $key"
-    }
-    set value [dict get $params $key]
-    if {![string is double -strict $value]} {
-        fail "device $name has $key='$value', not a number"
-    }
-    return $value
-}
-
-# Sizes of the amplifier from its netlist
-proc stage::sizes {devices} {
-    set sizes [dict create]
-    foreach {key name} {pair XM1 second XM3 enable XM11 trim XMS0} {
-        dict set sizes $key [list [param $devices $name w] [param $devices $name l] [param $devices $name m 1]]
-    }
-    foreach {key name} {c1 XC1 cm XCM1 c3 XC3} {
-        dict set sizes $key [list [param $devices $name w] [param $devices $name l]]
-    }
-    foreach {key name} {rz XRZ1 rt1 XRT1 rcm0 XRCM0 rcm1 XRCM1 rcm2 XRCM2 rcm3 XRCM3} {
-        dict set sizes $key [param $devices $name l]
-    }
-    return $sizes
-}
-
-# MiM capacitance in F of one w x l um capacitor at a capacitor corner
-proc stage::mim {w l {corner nom}} {
-    set area [dict get {nom 2.0e-15 high 2.23e-15 low 1.78e-15} $corner]
-    set grow [dict get {nom 0.15 high 0.245 low 0.055} $corner]
-    return [expr {$area * ($w + $grow) * ($l + $grow)}]
-}
-
-# Trim-string length in um at a code; a set bit shorts its segment
-proc stage::rcm_length {sizes code} {
-    set length [dict get $sizes rcm0]
-    foreach bit {0 1 2} key {rcm1 rcm2 rcm3} {
-        if {!(($code >> $bit) & 1)} {
-            set length [expr {$length + [dict get $sizes $key]}]
-        }
-    }
-    return $length
-}
-
-# Model cards of the PDK for one condition, with the passive corners swapped in
-proc stage::library {process res cap} {
-    set folder [file join $::env(PDK_ROOT) sky130A libs.tech combined continuous]
-    set lines {
-        ".param MC_MM_SWITCH=0" ".param MC_PR_SWITCH=0" ".param corner_factor=1"
-        ".param process_mc_factor=1" ".param mismatch_factor=1"
-    }
-    foreach file [list parameters_fet_$process parameters_res_$res parameters_cap_$cap \
-            models_global models_fet models_resistors models_capacitors] {
-        lappend lines ".include [file join $folder $file.spice]"
-    }
-    lappend lines ".include [file join [file dirname $folder] rescap sky130_fd_pr__model__res.model.spice]"
-    return [join $lines \n]
+    error "stage: $message"
 }
 
 # Operating-point deck of one condition
@@ -160,7 +33,7 @@ proc stage::library {process res cap} {
 # at the start of amplification, one M3 near its threshold, a pair driven
 # differentially for the linear range, and each resistor at 1 V.
 proc stage::op_deck {sizes condition gates datafile} {
-    variable frontend
+    namespace upvar ::frontend constants frontend
     lassign $condition process temp res cap
     set nfet sky130_fd_pr__nfet_g5v0d10v5
     set xhigh sky130_fd_pr__res_xhigh_po_0p35
@@ -169,14 +42,14 @@ proc stage::op_deck {sizes condition gates datafile} {
     lassign [dict get $sizes enable] we le
     lassign [dict get $sizes trim] ws ls
     set rt1 [dict get $sizes rt1]
-    set rcm [rcm_length $sizes $frontend(code)]
+    set rcm [netlist::rcm_length $sizes $frontend(code)]
     set vdd $frontend(vdd)
     set vvg $frontend(vvg)
 
-    set deck [list "* stage sizing operating points at $process, $temp C" [library $process $res $cap] \
+    set deck [list "* stage sizing operating points at $process, $temp C" [spice::models $process $res $cap] \
         ".option scale=1e-6" ".temp $temp" "VDD vdd 0 $vdd"]
 
-    # pair at the reset point and at lower gate voltages
+    # bias the pair at the reset point and at lower gate voltages
     set index 0
     foreach gate $gates {
         lappend deck "VG$index g$index 0 $gate" \
@@ -187,27 +60,27 @@ proc stage::op_deck {sizes condition gates datafile} {
         incr index
     }
 
-    # second stage at the start of amplification
+    # bias the second stage as at the start of amplification
     lappend deck "XQA vdd vdd qt 0 $nfet W=$w3 L=$l3 m=$m3" \
         "XQB vdd vdd qt 0 $nfet W=$w3 L=$l3 m=$m3" \
         "XRCM qt qr 0 $xhigh L=$rcm" \
         "XENQ qr vdd 0 0 $nfet W=$we L=$le"
 
-    # M3 near its threshold, source grounded
+    # hold one M3 near its threshold, source grounded
     lappend deck "VGTH gth 0 0.9" "VDTH dth 0 1.65" "XQT dth gth 0 0 $nfet W=$w3 L=$l3 m=$m3"
 
-    # pair driven differentially
+    # drive a pair differentially
     lappend deck "VDIFF dp 0 0" "EDA ga 0 VOL='$vvg + v(dp) / 2'" "EDB gb 0 VOL='$vvg - v(dp) / 2'" \
         "VIA vdd ia 0" "VIB vdd ib 0" \
         "XLA ia ga tl 0 $nfet W=$w1 L=$l1 m=$m1" "XLB ib gb tl 0 $nfet W=$w1 L=$l1 m=$m1" \
         "XRTL tl rl 0 $xhigh L=$rt1" "XENL rl vdd 0 0 $nfet W=$we L=$le"
 
-    # resistors at 1 V
+    # put each resistor across 1 V
     foreach {name length} [list rz [dict get $sizes rz] rt1 $rt1 rcm $rcm] {
         lappend deck "V$name n$name 0 1" "XR$name n$name 0 0 $xhigh L=$length"
     }
 
-    # measurements
+    # print the device figures, then sweep the differential pair
     lappend deck ".control" "set num_threads=1" "op"
     set prefix "msky130_fd_pr__nfet_g5v0d10v5"
     for {set i 0} {$i < [llength $gates]} {incr i} {
@@ -225,32 +98,6 @@ proc stage::op_deck {sizes condition gates datafile} {
     lappend deck "dc vdiff -0.5 0.5 0.005" "let di = i(via) - i(vib)" \
         "wrdata $datafile di" ".endc" ".end"
     return "[join $deck \n]\n"
-}
-
-# Figures printed as "name = value" in an ngspice log
-proc stage::read_log {path names} {
-    if {![file readable $path]} {
-        fail "no ngspice output at $path"
-    }
-    set f [open $path]
-    set text [read $f]
-    close $f
-    set values [dict create]
-    foreach line [split $text \n] {
-        if {[regexp {^(\w+) = (\S+)\s*$} $line -> name value]} {
-            dict set values $name $value
-        }
-    }
-    foreach name $names {
-        if {![dict exists $values $name]} {
-            fail "$path has no value for $name"
-        }
-        set value [dict get $values $name]
-        if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
-            fail "$path gives $name = '$value', not a number"
-        }
-    }
-    return $values
 }
 
 # Linear range of the pair from its differential sweep
@@ -278,7 +125,7 @@ proc stage::linear_range {path} {
     }
     set points [lsort -real -index 0 $points]
 
-    # slope at the origin from the nearest point on each side
+    # take the slope at the origin from the nearest point on each side
     set below ""
     set above ""
     foreach point $points {
@@ -345,25 +192,18 @@ proc stage::gain44 {gm1 ro1 c1 gm3 ro3 cl ta} {
     return [list $first $second [expr {$first * $second / 3.0}]]
 }
 
-# Run ngspice on decks, four processes at a time, each writing DECK.log
-proc stage::run_decks {decks} {
-    if {[catch {exec xargs -P 4 -n 1 sh -c {ngspice -b "$0" > "${0%.sp}.log" 2>&1} << [join $decks \n]} message]} {
-        fail "ngspice failed: $message"
-    }
-}
-
 # Figures of one condition from its operating point
 proc stage::figures {sizes op range condition} {
-    variable frontend
+    namespace upvar ::frontend constants frontend
     variable gate_steps
     lassign $condition process temp res cap
     lassign [dict get $sizes c1] c1w c1l
     lassign [dict get $sizes cm] cmw cml
     lassign [dict get $sizes c3] c3w c3l
-    set c1 [mim $c1w $c1l $cap]
-    set cm [mim $cmw $cml $cap]
-    set c3 [mim $c3w $c3l $cap]
-    set unit [mim $frontend(unit_um) $frontend(unit_um) $cap]
+    set c1 [frontend::mim $c1w $c1l $cap]
+    set cm [frontend::mim $cmw $cml $cap]
+    set c3 [frontend::mim $c3w $c3l $cap]
+    set unit [frontend::mim $frontend(unit_um) $frontend(unit_um) $cap]
     set cin [expr {$frontend(cin_units) * $unit}]
     set cf [expr {$frontend(cf_units) * $unit}]
     set vdd $frontend(vdd)
@@ -381,15 +221,15 @@ proc stage::figures {sizes op range condition} {
     set cl [expr {$c3 + $cf * (1 - $beta)}]
     set step [expr {$frontend(full_scale) * $cin / $ctot}]
 
-    # summing-node common mode at the read-out: the outputs fall to the
-    # target, X and Y to the threshold of M3, and the tail from VDD
+    # find the summing-node common-mode drop at the read-out: the outputs
+    # fall to the target, X and Y to the threshold of M3, and the tail from VDD
     set drop [expr {(($vdd - $frontend(cm_target)) * $cf + ($vdd - $vth3) * $cm + ($vdd - $vt1) * $cgg1) / $ctot}]
     set gate_end [expr {$frontend(vvg) - $drop}]
     set id1_end [current_at $gate_steps $currents $gate_end]
     set vcm_charge [expr {2 * $cin * $drop}]
     set vcm_dip [expr {$vcm_charge / ($frontend(decoupling) + 2 * $cin)}]
 
-    # amplification time, gains by (4.4), and the closed loop
+    # compute the amplification time, the gains by (4.4) and the closed loop
     set c1x [expr {$c1 + $cm}]
     set id_mean [expr {($id1 + $id1_end) / 2.0}]
     set ta [expr {$c1x * ($vdd - $vth3) / $id_mean}]
@@ -398,7 +238,7 @@ proc stage::figures {sizes op range condition} {
     set ro3 [expr {1.0 / $gds3}]
     lassign [gain44 $gm1 $ro1 $c1x $gm3avg $ro3 $cl $ta] stage1 stage2 gain
 
-    # open loop with the gates held at VVG and each output loaded by C_f(1 - beta)
+    # repeat (4.4) for the open loop, gates held at VVG and each output loaded by C_f(1 - beta)
     set ta_open [expr {$c1x * ($vdd - $vth3) / $id1}]
     set gain_bench [lindex [gain44 $gm1 $ro1 $c1x $gm3avg $ro3 $cl $ta_open] 2]
 
@@ -431,7 +271,7 @@ proc stage::worst {rows key sense} {
     return $best
 }
 
-# Verdicts of the plan's bounds over all conditions: {text met} pairs
+# Verdicts of the design bounds over all conditions: {text met} pairs
 #
 # Each bound names its figure, which end of it is worse, the limit, how a
 # value compares with it, the format of the printed value, and the text of
@@ -444,7 +284,7 @@ proc stage::verdicts {rows} {
         cm_ratio greatest $bounds(cm_ratio_max) < %.3f "C_M regeneration g_m1*C_M*t_a/(C_tot*C1) under $bounds(cm_ratio_max)" \
         range_margin least $bounds(range_margin) >= %.2f "first-stage linear range over the full-scale step at least $bounds(range_margin) times" \
         loop_gain least $bounds(loop_gain_min) >= %.0f "loop gain A*beta above $bounds(loop_gain_min) for a settled gain error under 1 %" \
-        gate_end least $bounds(gate_cm_plan) >= "%.2f V" "gates of M1, M2 at the read-out near $bounds(gate_cm_plan) V or above" \
+        gate_end least $bounds(gate_end_min) >= "%.2f V" "gates of M1, M2 at the read-out at $bounds(gate_end_min) V or above" \
         vcm_dip greatest $bounds(vcm_dip_max) < "%.3f V" "VCM dip under $bounds(vcm_dip_max) V with its decoupling"]
     set rows [lmap row $rows {dict set row range_margin [expr {[dict get $row range] / [dict get $row step]}]}]
     set lines {}
@@ -457,11 +297,6 @@ proc stage::verdicts {rows} {
     return $lines
 }
 
-# Side of a square MiM capacitor of a given capacitance at the typical corner
-proc stage::mim_side {capacitance} {
-    return [format %.2f [expr {sqrt($capacitance / 2.0e-15) - 0.15}]]
-}
-
 # Open-loop deck at tt, 27 C: csamp driven through reset and amplification
 #
 # The gates are held at VVG +- vin/2 and each output is loaded by a MiM
@@ -469,12 +304,12 @@ proc stage::mim_side {capacitance} {
 # capacitors present, so the outputs fall as far as they will in the loop.
 # The amplification time is taken where X falls through the freeze level.
 proc stage::openloop_deck {netlist load vin code freeze} {
-    variable frontend
-    set side [mim_side $load]
+    namespace upvar ::frontend constants frontend
+    set side [frontend::mim_side $load]
     set vvg $frontend(vvg)
     set vdd $frontend(vdd)
     set bits [lmap bit {0 1 2} {expr {(($code >> $bit) & 1) ? $vdd : 0}}]
-    set deck [list "* csamp open loop at tt, 27 C" [library tt nom nom] ".temp 27" ".include $netlist" \
+    set deck [list "* csamp open loop at tt, 27 C" [spice::models tt nom nom] ".temp 27" ".include $netlist" \
         "VDD vdd 0 $vdd" "VSS vss 0 0" \
         "VRSTB rstb 0 PWL(0 0 5u 0 5.01u $vdd)" "VEN en 0 PWL(0 0 5.02u 0 5.03u $vdd)" \
         "VINP inp 0 [expr {$vvg + $vin / 2.0}]" "VINN inn 0 [expr {$vvg - $vin / 2.0}]" \

@@ -4,29 +4,13 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root primitives core.tcl]
 source [file join $root primitives sizes.tcl]
-
-# Read "name = value" figures from a bench log
-proc read_figures {path} {
-    set f [open $path]
-    set text [read $f]
-    close $f
-    set figures [dict create]
-    foreach line [split $text \n] {
-        if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$} $line -> name value]} {
-            dict set figures $name $value
-        }
-    }
-    return $figures
-}
+source [file join $root analysis spice.tcl]
 
 # Take one positive number from the figures, or stop
 proc positive {figures name} {
-    if {![dict exists $figures $name]} {
-        error "no $name in the bench log"
-    }
     set value [dict get $figures $name]
-    if {![string is double -strict $value] || $value <= 0} {
-        error "$name is '$value', not a positive number"
+    if {$value <= 0} {
+        error "mimratio: $name is '$value', not a positive number"
     }
     return $value
 }
@@ -44,13 +28,16 @@ proc capacitance_pf {current frequency} {
 proc main {argv} {
     set log [lindex $argv 0]
     if {$log eq ""} {
+        if {![info exists ::env(SIGNOFF_DIR)]} {
+            error "mimratio: give the bench log, or run under signoff, which sets SIGNOFF_DIR"
+        }
         set log [file join $::env(SIGNOFF_DIR) run.log]
     }
-    set figures [read_figures $log]
+    set figures [spice::read_log $log {current_a current_b frequency_hz}]
     set current_a [positive $figures current_a]
     set current_b [positive $figures current_b]
     set frequency [positive $figures frequency_hz]
-    set caps [lindex [dict get $lemur::cells mimarray_4x4] end]
+    set caps [dict get [dict get $lemur::cells mimarray_4x4] caps]
     set units_a [dict get $caps A]
     set units_b [dict get $caps B]
     puts [format "error_pct = %.4f" [ratio_error $current_a $current_b $units_a $units_b]]
@@ -60,7 +47,9 @@ proc main {argv} {
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[catch {main $argv} message]} {
-        puts stderr "mimratio: $message"
+        # name this script in an error that does not name its own
+        if {![regexp {^(mimratio|spice): } $message]} { set message "mimratio: $message" }
+        puts stderr $message
         exit 1
     }
 }

@@ -1,15 +1,12 @@
 #!/usr/bin/env tclsh
 # Model loading time of one ngspice run
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] analysis spice.tcl]
+
 # Time one batch run of a deck, in seconds
 proc timed_run {deck} {
     set start [clock milliseconds]
-    if {[catch {exec ngspice -b $deck 2>@1} output]} {
-        error "ngspice failed on $deck: [string range $output end-400 end]"
-    }
-    if {![regexp {id = (\S+)} $output -> current]} {
-        error "ngspice gave no operating point for $deck"
-    }
+    spice::read_log [spice::run_deck $deck] {id}
     return [expr {([clock milliseconds] - $start) / 1000.0}]
 }
 
@@ -25,17 +22,11 @@ echo "id = $&id"
 .endc
 .end}
 
-# whole library section, as signoff loads it, and the continuous models alone
+# time the whole library section, as signoff loads it, and the continuous
+# models as the analysis includes them
 set cases [list \
     "combined library, section tt" [list ".lib [file join $pdk sky130.lib.spice] tt"] \
-    "continuous models only" [list \
-        ".param MC_MM_SWITCH=0" ".param MC_PR_SWITCH=0" ".param corner_factor=1" \
-        ".param process_mc_factor=1" ".param mismatch_factor=1" \
-        ".include [file join $pdk continuous parameters_fet_tt.spice]" \
-        ".include [file join $pdk continuous parameters_res_nom.spice]" \
-        ".include [file join $pdk continuous parameters_cap_nom.spice]" \
-        ".include [file join $pdk continuous models_global.spice]" \
-        ".include [file join $pdk continuous models_fet.spice]"]]
+    "continuous models only" [list [spice::models tt nom nom]]]
 foreach {name cards} $cases {
     set deck [file join $dir [string map {" " _ , ""} $name].sp]
     set f [open $deck w]

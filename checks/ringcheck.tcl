@@ -401,7 +401,7 @@ proc ringcheck::read_expected {path} {
 
 # Expected list of a generated cell: rings from its parameters, nets from its netlist
 proc ringcheck::expected_cell {cell netlist} {
-    set expected [dict create rings [lemur::rings $cell] sense {} ground {} driven {}]
+    set expected [dict create rings [::lemur::rings $cell] sense {} ground {} driven {}]
     set f [open $netlist]
     foreach line [split [read $f] \n] {
         if {[regexp {^\*\s*(sense|ground|driven):\s*(.*)$} $line -> key nets]} {
@@ -414,16 +414,14 @@ proc ringcheck::expected_cell {cell netlist} {
 
 proc ringcheck::main {argv} {
     variable root
-    source [file join $root primitives core.tcl]
-    source [file join $root primitives sizes.tcl]
-    source [file join $root primitives rings.tcl]
+    uplevel #0 [list source [file join $root primitives generate.tcl]]
     set failed 0
     set jobs {}
     if {[lindex $argv 0] eq "-expect"} {
         lappend jobs [list [lindex $argv 2] [read_expected [lindex $argv 1]]]
     } else {
         set names $argv
-        if {$names eq ""} { set names [dict keys $lemur::cells] }
+        if {$names eq ""} { set names [dict keys $::lemur::cells] }
         foreach cell $names {
             set netlist [file join $root build netlist $cell.spice]
             if {![file exists $netlist]} {

@@ -16,9 +16,8 @@ proc lemur::main {} {
         if {![dict exists $cells $cell]} {
             fail "unknown cell '$cell'"
         }
-        set params [dict get $cells $cell]
         puts "building $cell"
-        generate $cell [lindex $params 0] [lrange $params 1 end] $out
+        generate $cell [dict get $cells $cell] $out
     }
 }
 

@@ -1,11 +1,15 @@
 # Common-centroid pair with dummies
 
+namespace eval lemur::ccpair {
+    namespace path ::lemur
+}
+
 # Order of the two devices over the finger pairs of each row
 #
 # A finger pair is two fingers of one device around a shared drain. With an
 # even count of pairs per device in a row, every row is ABBA ABBA...; with an
 # odd count, two rows are needed and the second row swaps A and B.
-proc lemur::ccpair_pattern {fingers rows} {
+proc lemur::ccpair::pattern {fingers rows} {
     if {$rows ni {1 2}} {
         fail "rows is $rows, the pattern places one or two rows"
     }
@@ -28,12 +32,17 @@ proc lemur::ccpair_pattern {fingers rows} {
     return $pattern
 }
 
-# Check the parameters of a pair and return its pattern
-proc lemur::check_ccpair {type w l fingers rows} {
+# Check the parameters of a pair, {type w l fingers rows}, and return its pattern
+#
+# type is the device type, w the finger W and l the L in um, fingers the
+# count of fingers of each device and rows the count of rows (1 or 2).
+proc lemur::ccpair::check {params} {
+    parameters ccpair $params {type w l fingers rows}
+    dict with params {}
     check_device $type $w $l
     count "fingers" $fingers 2 64
     count "rows" $rows 1 4
-    return [ccpair_pattern $fingers $rows]
+    return [pattern $fingers $rows]
 }
 
 # Draw one row of the pair in its own frame and return the places of its buses
@@ -41,13 +50,15 @@ proc lemur::check_ccpair {type w l fingers rows} {
 # The row frame has the diffusion from 0 to w. Below it lie the B gate bus
 # and the source bus, above it the A gate bus and the two drain buses. The
 # frame is turned upside down for the second row by the caller through ydir.
-proc lemur::ccpair_row {type w l order x0 ybase ydir} {
-    variable rule
-    set gap 0.40
+proc lemur::ccpair::draw_row {type w l order x0 ybase ydir} {
+    variable ::lemur::rule
+    set gap $rule(gate_bus_gap)
+    set lh [expr {$rule(li_width) / 2.0}]
+    set pad [expr {$rule(mcon_pad) / 2.0}]
     set units [llength $order]
     set nf [expr {2 * $units + 2}]
 
-    # strip nets from left to right, dummies at both ends
+    # name the strip nets from left to right, dummies at both ends
     set nets {S S}
     set gatenets {DUMMY}
     foreach device $order {
@@ -57,22 +68,22 @@ proc lemur::ccpair_row {type w l order x0 ybase ydir} {
     lappend nets S
     lappend gatenets DUMMY
 
-    # frame y to layout y
+    # map frame y to layout y
     set y [list apply {{ybase ydir w v} {expr {$ydir > 0 ? $ybase + $v : $ybase + $w - $v}}} $ybase $ydir $w]
     set row [fingers $type $w $l $nf $x0 $ybase]
     set strips [dict get $row strips]
     set gates [dict get $row gates]
 
-    # bus places in the frame
+    # place the buses in the frame
     set top(gate) [expr {$w + $gap}]
-    set top(DA) [expr {$top(gate) + 0.085 + 0.40 + $rule(m2_w) / 2.0}]
-    set top(DB) [expr {$top(DA) + 0.70}]
+    set top(DA) [expr {$top(gate) + $lh + $rule(gate_bus_clearance) + $rule(metal2_width) / 2.0}]
+    set top(DB) [expr {$top(DA) + $rule(bus_pitch)}]
     set bottom(gate) [expr {-$gap}]
-    set bottom(S) [expr {$bottom(gate) - 0.085 - 0.40 - $rule(m2_w) / 2.0}]
+    set bottom(S) [expr {$bottom(gate) - $lh - $rule(gate_bus_clearance) - $rule(metal2_width) / 2.0}]
     set ya [{*}$y $top(gate)]
     set yb [{*}$y $bottom(gate)]
 
-    # gate contacts: A towards the drain buses, B towards the source bus,
+    # contact the gates: A towards the drain buses, B towards the source bus,
     # the left dummy with B and the right dummy with A
     set ia {}
     set ib {}
@@ -91,14 +102,14 @@ proc lemur::ccpair_row {type w l order x0 ybase ydir} {
         if {$net eq "B"} { lappend ib $xg }
         if {$net eq "DUMMY"} {
             set xs [expr {$i == 0 ? [lindex $strips 0] : [lindex $strips end]}]
-            set h 0.17
-            rect locali [expr {$xg - $h}] [expr {$yc - 0.085}] [expr {$xg + $h}] [expr {$yc + 0.085}]
+            set h [expr {$rule(li_pad_length) / 2.0}]
+            rect locali [expr {$xg - $h}] [expr {$yc - $lh}] [expr {$xg + $h}] [expr {$yc + $lh}]
             mcon_at $xg $yc
-            rect metal1 [expr {min($xg, $xs) - 0.145}] [expr {$yc - 0.145}] [expr {max($xg, $xs) + 0.145}] [expr {$yc + 0.145}]
+            rect metal1 [expr {min($xg, $xs) - $pad}] [expr {$yc - $pad}] [expr {max($xg, $xs) + $pad}] [expr {$yc + $pad}]
         }
     }
 
-    # metal1 straps: drains to their buses, sources across the whole row
+    # strap on metal1: drains to their buses, sources across the whole row
     set m0 [dict get $row m0]
     set m1 [dict get $row m1]
     set result [dict create strips $strips ia $ia ib $ib ya $ya yb $yb]
@@ -107,7 +118,7 @@ proc lemur::ccpair_row {type w l order x0 ybase ydir} {
             DA - DB {
                 set yend [{*}$y $top($net)]
                 set ystart [expr {$ydir > 0 ? $m0 : $m1}]
-                strap $xs $ystart [expr {$yend + $ydir * 0.15}]
+                strap $xs $ystart [expr {$yend + $ydir * $rule(strap_overrun)}]
                 via1 $xs $yend
                 dict lappend result $net $xs
             }
@@ -126,19 +137,23 @@ proc lemur::ccpair_row {type w l order x0 ybase ydir} {
     return $result
 }
 
-# Draw a common-centroid pair with its guard ring and return its ports
-proc lemur::ccpair {type w l fingers rows} {
-    variable rule
-    set pattern [check_ccpair $type $w $l $fingers $rows]
-    set tap [expr {$type eq "nfet_g5v0d10v5" ? "ptap" : "ntap"}]
-    set mh [expr {$rule(m2_w) / 2.0}]
+# Draw a common-centroid pair with its guard ring
+proc lemur::ccpair::draw {params} {
+    variable ::lemur::rule
+    set pattern [check $params]
+    dict with params {}
+    set tap [ring_tap $type]
+    set mh [expr {$rule(metal2_width) / 2.0}]
+    set lh [expr {$rule(li_width) / 2.0}]
+    set pad [expr {$rule(mcon_pad) / 2.0}]
+    set over $rule(strap_overrun)
 
-    # rows: the second row is turned over so that both share the DB bus
-    set first [ccpair_row $type $w $l [lindex $pattern 0] 0 0 1]
+    # draw the rows; the second row is turned over so that both share the DB bus
+    set first [draw_row $type $w $l [lindex $pattern 0] 0 0 1]
     set rowlist [list $first]
     if {$rows == 2} {
         set ybase2 [expr {2 * [dict get $first yDB] - $w}]
-        lappend rowlist [ccpair_row $type $w $l [lindex $pattern 1] 0 $ybase2 -1]
+        lappend rowlist [draw_row $type $w $l [lindex $pattern 1] 0 $ybase2 -1]
     }
     set x0 [dict get $first x0]
     set x1 [dict get $first x1]
@@ -146,17 +161,17 @@ proc lemur::ccpair {type w l fingers rows} {
     set xjoin [expr {$x0 - 0.6}]
     set xright [expr {$x1 + 0.6}]
 
-    # source straps run through every row to the source bus below the first row
+    # run the source straps through every row to the source bus below the first row
     set ys [dict get $first yS]
     set last [lindex $rowlist end]
-    set ytop [expr {[dict get $last [expr {$rows == 2 ? "yb" : "ya"}]] + 0.145}]
+    set ytop [expr {[dict get $last [expr {$rows == 2 ? "yb" : "ya"}]] + $pad}]
     foreach xs [dict get $first S] {
-        strap $xs [expr {$ys - 0.15}] $ytop
+        strap $xs [expr {$ys - $over}] $ytop
         via1 $xs $ys
     }
     rect metal2 $x0 [expr {$ys - $mh}] $x1 [expr {$ys + $mh}]
 
-    # drain buses over the whole row, DA joined between rows on metal1 at the left
+    # lay the drain buses over the whole row and join DA between rows on metal1 at the left
     foreach row $rowlist {
         foreach net {DA DB} {
             set yd [dict get $row y$net]
@@ -169,30 +184,30 @@ proc lemur::ccpair {type w l fingers rows} {
         set ya2 [dict get [lindex $rowlist end] yDA]
         via1 $xleft $ya1
         via1 $xleft $ya2
-        strap $xleft [expr {$ya1 - 0.15}] [expr {$ya2 + 0.15}]
+        strap $xleft [expr {$ya1 - $over}] [expr {$ya2 + $over}]
     }
 
-    # gate buses on local interconnect, A joined at the left and B at the right
+    # lay the gate buses on local interconnect, A joined at the left and B at the right
     foreach row $rowlist {
         set ya [dict get $row ya]
         set yb [dict get $row yb]
         set ia [dict get $row ia]
         set ib [dict get $row ib]
-        rect locali $xjoin [expr {$ya - 0.085}] [expr {[lindex $ia end] + 0.2}] [expr {$ya + 0.085}]
-        rect locali [expr {[lindex $ib 0] - 0.2}] [expr {$yb - 0.085}] $xright [expr {$yb + 0.085}]
+        rect locali $xjoin [expr {$ya - $lh}] [expr {[lindex $ia end] + 0.2}] [expr {$ya + $lh}]
+        rect locali [expr {[lindex $ib 0] - 0.2}] [expr {$yb - $lh}] $xright [expr {$yb + $lh}]
     }
     set yalist [lmap row $rowlist {dict get $row ya}]
     set yblist [lmap row $rowlist {dict get $row yb}]
-    rect locali [expr {$xjoin - 0.085}] [expr {[tcl::mathfunc::min {*}$yalist] - 0.085}] [expr {$xjoin + 0.085}] [expr {[tcl::mathfunc::max {*}$yalist] + 0.085}]
-    rect locali [expr {$xright - 0.085}] [expr {[tcl::mathfunc::min {*}$yblist] - 0.085}] [expr {$xright + 0.085}] [expr {[tcl::mathfunc::max {*}$yblist] + 0.085}]
+    rect locali [expr {$xjoin - $lh}] [expr {[tcl::mathfunc::min {*}$yalist] - $lh}] [expr {$xjoin + $lh}] [expr {[tcl::mathfunc::max {*}$yalist] + $lh}]
+    rect locali [expr {$xright - $lh}] [expr {[tcl::mathfunc::min {*}$yblist] - $lh}] [expr {$xright + $lh}] [expr {[tcl::mathfunc::max {*}$yblist] + $lh}]
     set yga [lindex $yalist 0]
     set ygb [lindex $yblist 0]
     mcon_at $xjoin $yga
     mcon_at $xright $ygb
 
-    # ports
-    pin GA metal1 [expr {$xjoin - 0.145}] [expr {$yga - 0.145}] [expr {$xjoin + 0.145}] [expr {$yga + 0.145}]
-    pin GB metal1 [expr {$xright - 0.145}] [expr {$ygb - 0.145}] [expr {$xright + 0.145}] [expr {$ygb + 0.145}]
+    # mark the ports
+    pin GA metal1 [expr {$xjoin - $pad}] [expr {$yga - $pad}] [expr {$xjoin + $pad}] [expr {$yga + $pad}]
+    pin GB metal1 [expr {$xright - $pad}] [expr {$ygb - $pad}] [expr {$xright + $pad}] [expr {$ygb + $pad}]
     foreach net {DA DB} {
         set yd [dict get $first y$net]
         set xd [lindex [dict get $first $net] end]
@@ -200,6 +215,21 @@ proc lemur::ccpair {type w l fingers rows} {
     }
     pin S metal2 $x0 [expr {$ys - 0.1}] [expr {$x0 + 0.2}] [expr {$ys + 0.1}]
 
-    # guard ring around everything drawn so far
+    # enclose everything drawn so far in the guard ring
     enclose $tap B
+}
+
+# Subcircuit lines of a pair: devices A and B and the dummies, all on body B
+proc lemur::ccpair::netlist {cell params} {
+    dict with params {}
+    return [list \
+        ".subckt $cell DA DB GA GB S B" \
+        [device_line A DA GA S B $type $w $l $fingers] \
+        [device_line B DB GB S B $type $w $l $fingers] \
+        [device_line DUMMY S S S B $type $w $l [expr {2 * $rows}]]]
+}
+
+# Ring of a pair: one ring on B around both devices
+proc lemur::ccpair::rings {params} {
+    return [list [list B [ring_tap [dict get $params type]] devices]]
 }

@@ -2,29 +2,48 @@
 
 namespace eval lemur {
     variable grid 0.005
-    variable rule
-    array set rule {
-        wmin        0.42
-        lmin        0.50
-        sd          0.34
-        cont        0.17
-        endcap      0.13
-        pc_gap      0.30
-        pc_pad      0.33
-        li_w        0.17
-        m1_w        0.23
-        m2_w        0.30
-        via         0.26
-        m1_space    0.14
-        m2_space    0.14
-        tap_w       0.29
-        tap_gap     0.40
-        well_over   0.33
-        ntap_gap    0.80
-        maxw        100.0
-        maxl        100.0
-    }
     variable devices {nfet_g5v0d10v5 pfet_g5v0d10v5}
+
+    # Kinds of primitive, one for each kind file that generate.tcl sources
+    variable kinds
+    if {![info exists kinds]} { set kinds {} }
+
+    # Design rules and drawing sizes in um. A value that comes from a rule of
+    # the sky130 kit names the rule in brackets.
+    variable rule
+    # Devices
+    set rule(minimum_width)       0.42  ;# least finger W of the kit's thick-oxide devices
+    set rule(minimum_length)      0.50  ;# least L of a thick-oxide gate (poly.13)
+    set rule(maximum_width)       100.0 ;# largest finger W the generators take
+    set rule(maximum_length)      100.0 ;# largest L the generators take
+    set rule(strip_width)         0.34  ;# source or drain strip between two gates, with its contacts
+    set rule(gate_endcap)         0.13  ;# poly beyond the diffusion at both ends of a gate (poly.8)
+    # Contacts
+    set rule(contact_size)        0.17  ;# side of a licon, poly contact or mcon square (licon.1, ct.1)
+    set rule(contact_pitch)       0.40  ;# contact row pitch; its 0.23 gap clears licon.2 (0.17) and ct.2 (0.19)
+    set rule(mcon_shift)          0.2   ;# half a pitch: Magic cannot stack an mcon on a diffusion contact
+    set rule(contact_inset)       0.145 ;# diffusion end to the first contact centre: half a contact and 0.06 (licon.5c)
+    set rule(poly_pad)            0.33  ;# poly pad over a gate contact: the contact and 0.08 each side (licon.8a)
+    set rule(mcon_enclosure)      0.06  ;# metal1 beyond an mcon on every side (met1.5)
+    set rule(mcon_pad)            0.29  ;# side of the metal1 pad over an mcon: the contact and mcon_enclosure twice
+    set rule(via_size)            0.26  ;# side of a via1 as Magic draws it (via.1a + 2 * via.4a)
+    set rule(via_enclosure)       0.03  ;# metal1 and metal2 beyond a via1 (via.5a - via.4a)
+    # Wires and buses
+    set rule(li_width)            0.17  ;# local interconnect gate bus (li.1)
+    set rule(li_pad_length)       0.34  ;# local interconnect along the bus over a lone gate contact
+    set rule(metal1_width)        0.23  ;# metal1 strap: an mcon and 0.03 each side (met1.4)
+    set rule(metal2_width)        0.30  ;# metal2 bus
+    set rule(bus_pitch)           0.70  ;# centre to centre of two neighbouring metal2 buses
+    set rule(gate_bus_gap)        0.40  ;# diffusion edge to the centre line of a row's gate contacts
+    set rule(gate_bus_clearance)  0.40  ;# edge of a gate bus to the edge of the nearest metal2 bus
+    set rule(strap_overrun)       0.15  ;# a strap's run past the centre of the via at its end
+    # Guard rings
+    set rule(tap_width)           0.41  ;# side of a ring's tap: a contact and 0.12 each side (licon.7)
+    set rule(ring_margin)         0.45  ;# a cell's drawing to the inner edge of its enclosing ring
+    set rule(ring_row_trim)       0.2   ;# right end of a bottom or top contact row: room for the mcon shift
+    set rule(ring_side_start)     0.3   ;# inner bottom edge to the start of a left or right contact row, clear of the corner
+    set rule(ring_side_end)       0.5   ;# end of a left or right contact row to the inner top edge: ring_side_start and the mcon shift
+    set rule(well_overlap)        0.33  ;# n-well beyond an n-tap ring (diff/tap.19)
 }
 
 # Snap a length in um to the manufacturing grid
@@ -79,6 +98,42 @@ proc lemur::count {name value {min 1} {max 1000}} {
     return $value
 }
 
+# Check that a parameter dict holds exactly the named parameters
+#
+# The key kind, which names the primitive, may be there too.
+proc lemur::parameters {kind params names} {
+    if {[catch {dict size $params}]} {
+        fail "$kind parameters must be a dict of names and values, got '$params'"
+    }
+    set takes "$kind takes [join $names {, }]"
+    foreach name $names {
+        if {![dict exists $params $name]} {
+            fail "missing parameter '$name': $takes"
+        }
+    }
+    foreach name [dict keys $params] {
+        if {$name ne "kind" && $name ni $names} {
+            fail "unknown parameter '$name': $takes"
+        }
+    }
+}
+
+# Kind of primitive named by a cell's parameter dict, which must be known
+proc lemur::kind_of {params} {
+    variable kinds
+    if {[catch {dict size $params}]} {
+        fail "parameters must be a dict of names and values, got '$params'"
+    }
+    if {![dict exists $params kind]} {
+        fail "missing parameter 'kind': the primitive is one of [join $kinds {, }]"
+    }
+    set kind [dict get $params kind]
+    if {$kind ni $kinds} {
+        fail "unknown primitive '$kind', expected one of [join $kinds {, }]"
+    }
+    return $kind
+}
+
 # Check a device type and its W and L
 proc lemur::check_device {type w l} {
     variable devices
@@ -86,8 +141,13 @@ proc lemur::check_device {type w l} {
     if {$type ni $devices} {
         fail "unknown device type '$type', expected one of [join $devices {, }]"
     }
-    number "W" $w $rule(wmin) $rule(maxw)
-    number "L" $l $rule(lmin) $rule(maxl)
+    number "W" $w $rule(minimum_width) $rule(maximum_width)
+    number "L" $l $rule(minimum_length) $rule(maximum_length)
+}
+
+# Tap of the guard ring around a device type: p-tap around an nfet
+proc lemur::ring_tap {type} {
+    return [expr {$type eq "nfet_g5v0d10v5" ? "ptap" : "ntap"}]
 }
 
 # Layer names of a device type
@@ -105,11 +165,11 @@ proc lemur::layers {type} {
 proc lemur::fingers {type w l nf x0 y0} {
     variable rule
     array set layer [layers $type]
-    set sd $rule(sd)
+    set sd $rule(strip_width)
     set pitch [expr {$sd + $l}]
     set x1 [expr {$x0 + $nf * $pitch + $sd}]
 
-    # diffusion and gates
+    # paint the diffusion and the gates
     rect $layer(diff) $x0 $y0 $x1 [expr {$y0 + $w}]
     set strips {}
     set gates {}
@@ -118,48 +178,48 @@ proc lemur::fingers {type w l nf x0 y0} {
         lappend strips [expr {$xs + $sd / 2.0}]
         if {$i < $nf} {
             set xg [expr {$xs + $sd}]
-            rect poly $xg [expr {$y0 - $rule(endcap)}] [expr {$xg + $l}] [expr {$y0 + $w + $rule(endcap)}]
+            rect poly $xg [expr {$y0 - $rule(gate_endcap)}] [expr {$xg + $l}] [expr {$y0 + $w + $rule(gate_endcap)}]
             rect $layer(gate) $xg $y0 [expr {$xg + $l}] [expr {$y0 + $w}]
             lappend gates [expr {$xg + $l / 2.0}]
         }
     }
 
-    # contacts, local interconnect and mcon on every strip
-    set cy0 [expr {$y0 + 0.145}]
-    set cy1 [expr {$y0 + $w - 0.145}]
-    set half [expr {$rule(cont) / 2.0}]
+    # put contacts, local interconnect and mcon on every strip
+    set cy0 [expr {$y0 + $rule(contact_inset)}]
+    set cy1 [expr {$y0 + $w - $rule(contact_inset)}]
+    set half [expr {$rule(contact_size) / 2.0}]
     foreach xc $strips {
         cut_line $layer(cont) $xc $cy0 $xc $cy1
-        set tops [cut_line mcon $xc $cy0 $xc $cy1 0.2]
+        set tops [cut_line mcon $xc $cy0 $xc $cy1 $rule(mcon_shift)]
         rect locali [expr {$xc - $half}] [expr {$y0 - 0.02}] [expr {$xc + $half}] [expr {[lindex $tops end] + $half}]
     }
     return [list strips $strips gates $gates x0 $x0 x1 $x1 y0 $y0 y1 [expr {$y0 + $w}] \
-        m0 [expr {[lindex $tops 0] - 0.145}] m1 [expr {[lindex $tops end] + 0.145}]]
+        m0 [expr {[lindex $tops 0] - $rule(mcon_pad) / 2.0}] m1 [expr {[lindex $tops end] + $rule(mcon_pad) / 2.0}]]
 }
 
 # Metal1 strap on a strip from ya to yb
 proc lemur::strap {xc ya yb} {
     variable rule
-    set mh [expr {$rule(m1_w) / 2.0}]
+    set mh [expr {$rule(metal1_width) / 2.0}]
     rect metal1 [expr {$xc - $mh}] $ya [expr {$xc + $mh}] $yb
 }
 
 # Poly contact on a gate, centred at (xc, yc), with the poly stub to the row edge
 proc lemur::gate_contact {xc yc yedge l} {
     variable rule
-    set pad [expr {max($rule(pc_pad), $l) / 2.0}]
-    set half [expr {$rule(cont) / 2.0}]
+    set pad [expr {max($rule(poly_pad), $l) / 2.0}]
+    set half [expr {$rule(contact_size) / 2.0}]
     set lh [expr {$l / 2.0}]
     rect poly [expr {$xc - $lh}] $yedge [expr {$xc + $lh}] $yc
-    rect poly [expr {$xc - $pad}] [expr {$yc - $rule(pc_pad) / 2.0}] [expr {$xc + $pad}] [expr {$yc + $rule(pc_pad) / 2.0}]
+    rect poly [expr {$xc - $pad}] [expr {$yc - $rule(poly_pad) / 2.0}] [expr {$xc + $pad}] [expr {$yc + $rule(poly_pad) / 2.0}]
     rect pc [expr {$xc - $half}] [expr {$yc - $half}] [expr {$xc + $half}] [expr {$yc + $half}]
 }
 
 # Via between metal1 and metal2 centred at (xc, yc)
 proc lemur::via1 {xc yc} {
     variable rule
-    set h [expr {$rule(via) / 2.0}]
-    set p [expr {$h + 0.03}]
+    set h [expr {$rule(via_size) / 2.0}]
+    set p [expr {$h + $rule(via_enclosure)}]
     rect metal1 [expr {$xc - $p}] [expr {$yc - $p}] [expr {$xc + $p}] [expr {$yc + $p}]
     rect metal2 [expr {$xc - $p}] [expr {$yc - $p}] [expr {$xc + $p}] [expr {$yc + $p}]
     rect via1 [expr {$xc - $h}] [expr {$yc - $h}] [expr {$xc + $h}] [expr {$yc + $h}]
@@ -168,22 +228,22 @@ proc lemur::via1 {xc yc} {
 # Contact between local interconnect and metal1 centred at (xc, yc)
 proc lemur::mcon_at {xc yc} {
     variable rule
-    set h [expr {$rule(cont) / 2.0}]
+    set h [expr {$rule(contact_size) / 2.0}]
     rect mcon [expr {$xc - $h}] [expr {$yc - $h}] [expr {$xc + $h}] [expr {$yc + $h}]
-    set m [expr {$h + 0.06}]
+    set m [expr {$h + $rule(mcon_enclosure)}]
     rect metal1 [expr {$xc - $m}] [expr {$yc - $m}] [expr {$xc + $m}] [expr {$yc + $m}]
 }
 
 # Row of square contacts centred on the line (xa, ya)-(xb, yb)
 #
-# Squares are 0.17 um at a pitch of 0.40 um, which clears both the licon and
-# the mcon spacing, and the row is centred between its end points. Magic
-# cannot stack mcon on a diffusion contact, so an mcon row is given a shift
-# of half a pitch against the contact row below it.
+# Squares of contact_size sit at contact_pitch, which clears both the licon
+# and the mcon spacing, and the row is centred between its end points.
+# Magic cannot stack mcon on a diffusion contact, so an mcon row is given a
+# shift of half a pitch (mcon_shift) against the contact row below it.
 proc lemur::cut_line {layer xa ya xb yb {shift 0}} {
     variable rule
-    set pitch 0.40
-    set h [expr {$rule(cont) / 2.0}]
+    set pitch $rule(contact_pitch)
+    set h [expr {$rule(contact_size) / 2.0}]
     set length [expr {hypot($xb - $xa, $yb - $ya)}]
     set n [expr {int(floor($length / $pitch + 1e-9)) + 1}]
     set used [expr {($n - 1) * $pitch}]
@@ -199,4 +259,16 @@ proc lemur::cut_line {layer xa ya xb yb {shift 0}} {
         lappend centres [expr {$dx == 0 ? $yc : $xc}]
     }
     return $centres
+}
+
+# Ground pad: metal3 and metal4 tied through vias and down to the metal2 plane
+proc lemur::ground_pad {x0 y0 x1 y1} {
+    rect metal3 $x0 $y0 $x1 $y1
+    rect metal4 $x0 $y0 $x1 $y1
+    set xc [expr {($x0 + $x1) / 2.0}]
+    set yc [expr {($y0 + $y1) / 2.0}]
+    set h [expr {min(0.3, (min($x1 - $x0, $y1 - $y0) - 0.2) / 2.0)}]
+    rect via2 [expr {$xc - $h}] [expr {$yc - $h}] [expr {$xc + $h}] [expr {$yc + $h}]
+    set h [expr {max($h, 0.16)}]
+    rect via3 [expr {$xc - $h}] [expr {$yc - $h}] [expr {$xc + $h}] [expr {$yc + $h}]
 }

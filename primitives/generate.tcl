@@ -1,29 +1,49 @@
 # Cell generation
+#
+# Sourcing this file loads the whole library: the shared parts, every kind
+# file of primitives/ and the sizes. A kind file KIND.tcl defines
+# lemur::KIND::check, draw, netlist and rings, which are found by name.
 
 namespace eval lemur {
     variable home [file dirname [file normalize [info script]]]
-}
-foreach part {core guardring ccpair mirror tgate mimarray netlist sizes} {
-    source [file join $lemur::home $part.tcl]
+
+    # Files of primitives/ that are not a kind of primitive
+    variable shared {build core generate netlist rings sizes}
 }
 
-# Check a cell's parameters without drawing
-proc lemur::check {kind params} {
-    switch -- $kind {
-        guardring { check_ring {*}$params }
-        ccpair    { check_ccpair {*}$params }
-        mirror    { check_mirror {*}$params }
-        tgate     { check_tgate {*}$params }
-        mimarray  { check_mimarray {*}$params }
-        default   { fail "unknown primitive '$kind'" }
+# Source the shared parts, every kind file and the sizes
+apply {{} {
+    set home $::lemur::home
+    foreach part {core netlist rings} {
+        source [file join $home $part.tcl]
     }
+    set ::lemur::kinds {}
+    foreach path [lsort [glob -directory $home *.tcl]] {
+        set kind [file rootname [file tail $path]]
+        if {$kind in $::lemur::shared} { continue }
+        source $path
+        foreach procedure {check draw netlist rings} {
+            if {[namespace which -command ::lemur::${kind}::$procedure] eq ""} {
+                error "lemur: primitives/$kind.tcl defines no lemur::${kind}::$procedure"
+            }
+        }
+        lappend ::lemur::kinds $kind
+    }
+    source [file join $home sizes.tcl]
+} ::}
+
+# Check a cell's parameter dict without drawing
+proc lemur::check {params} {
+    set kind [kind_of $params]
+    return [::lemur::${kind}::check $params]
 }
 
 # Draw one cell and write its layout, GDS and netlist under out
-proc lemur::generate {cell kind params out} {
-    check $kind $params
+proc lemur::generate {cell params out} {
+    set kind [kind_of $params]
+    check $params
     set out [file normalize $out]
-    set text [netlist $cell $kind $params]
+    set text [netlist $cell $params]
     foreach sub {mag gds netlist} {
         file mkdir [file join $out $sub]
         file delete -force [file join $out $sub $cell.[dict get {mag mag gds gds netlist spice} $sub]]
@@ -33,15 +53,8 @@ proc lemur::generate {cell kind params out} {
     load $cell -silent
     select top cell
     erase *
-    switch -- $kind {
-        guardring {
-            lassign $params width height tap
-            ring 0 0 $width $height $tap B
-        }
-        ccpair - mirror - tgate - mimarray {
-            $kind {*}$params
-        }
-    }
+    ::lemur::${kind}::draw $params
+
     # save from inside the folder, because a path in save renames the cell
     select top cell
     set back [pwd]
@@ -53,4 +66,3 @@ proc lemur::generate {cell kind params out} {
     puts -nonewline $f $text
     close $f
 }
-

@@ -1,6 +1,9 @@
 # MiM unit array with centroid placement and dummy ring
 
-namespace eval lemur {
+namespace eval lemur::mimarray {
+    namespace path ::lemur
+
+    # sizes of the array in um
     variable mim
     array set mim {
         capm_min   2.0
@@ -21,7 +24,7 @@ namespace eval lemur {
 # grid, so every capacitor built from whole pairs has its centroid there.
 # Pairs nearest the centre are handed out first, each to the capacitor that
 # is least filled so far. Returns a dict from "column,row" to the name.
-proc lemur::mim_placement {columns rows caps} {
+proc lemur::mimarray::placement {columns rows caps} {
     set total 0
     foreach {name units} $caps {
         incr total $units
@@ -34,7 +37,7 @@ proc lemur::mim_placement {columns rows caps} {
         fail "$total units leave [expr {$positions - $total}] of the $columns by $rows active positions empty"
     }
 
-    # point-symmetric pairs, nearest the centre first
+    # list the point-symmetric pairs, nearest the centre first
     set pairs {}
     for {set c 0} {$c < $columns} {incr c} {
         for {set r 0} {$r < $rows} {incr r} {
@@ -70,9 +73,14 @@ proc lemur::mim_placement {columns rows caps} {
     return $placed
 }
 
-# Check the parameters of an array and return the placement
-proc lemur::check_mimarray {unit columns rows caps} {
+# Check the parameters of an array, {unit columns rows caps}, and return the placement
+#
+# unit is the side of a unit in um, columns and rows the size of the active
+# grid, and caps a dict of the two capacitors A and B and their unit counts.
+proc lemur::mimarray::check {params} {
     variable mim
+    parameters mimarray $params {unit columns rows caps}
+    dict with params {}
     number "unit size" $unit $mim(capm_min) $mim(capm_max)
     count "columns" $columns 1 20
     count "rows" $rows 1 20
@@ -88,29 +96,17 @@ proc lemur::check_mimarray {unit columns rows caps} {
             fail "$name has $units units, and the common centroid needs them in pairs"
         }
     }
-    return [mim_placement $columns $rows $caps]
+    return [placement $columns $rows $caps]
 }
 
 # Draw one unit at (x, y): bottom plate, capacitor, contacts and top pad
-proc lemur::mim_unit {x y unit} {
+proc lemur::mimarray::draw_unit {x y unit} {
     variable mim
     set m $mim(margin)
     rect metal3 [expr {$x - $m}] [expr {$y - $m}] [expr {$x + $unit + $m}] [expr {$y + $unit + $m}]
     rect mimcap $x $y [expr {$x + $unit}] [expr {$y + $unit}]
     rect mimcc [expr {$x + 0.2}] [expr {$y + 0.2}] [expr {$x + $unit - 0.2}] [expr {$y + $unit - 0.2}]
     rect metal4 [expr {$x + 0.1}] [expr {$y + 0.1}] [expr {$x + $unit - 0.1}] [expr {$y + $unit - 0.1}]
-}
-
-# Ground pad: metal3 and metal4 tied through vias and down to the metal2 plane
-proc lemur::ground_pad {x0 y0 x1 y1} {
-    rect metal3 $x0 $y0 $x1 $y1
-    rect metal4 $x0 $y0 $x1 $y1
-    set xc [expr {($x0 + $x1) / 2.0}]
-    set yc [expr {($y0 + $y1) / 2.0}]
-    set h [expr {min(0.3, (min($x1 - $x0, $y1 - $y0) - 0.2) / 2.0)}]
-    rect via2 [expr {$xc - $h}] [expr {$yc - $h}] [expr {$xc + $h}] [expr {$yc + $h}]
-    set h [expr {max($h, 0.16)}]
-    rect via3 [expr {$xc - $h}] [expr {$yc - $h}] [expr {$xc + $h}] [expr {$yc + $h}]
 }
 
 # Draw the array: active grid of columns x rows inside a ring of dummy units
@@ -120,9 +116,10 @@ proc lemur::ground_pad {x0 y0 x1 y1} {
 # metal4 to a bus in the gap left of their column, those of B right. Every
 # gap keeps a grounded metal4 line between the two top-plate buses, and a
 # metal2 plane on VSS lies under the whole array.
-proc lemur::mimarray {unit columns rows caps} {
+proc lemur::mimarray::draw {params} {
     variable mim
-    set placed [check_mimarray $unit $columns $rows $caps]
+    set placed [check $params]
+    dict with params {}
     set px [expr {$unit + $mim(gap_x)}]
     set py [expr {$unit + $mim(gap_y)}]
     set nc [expr {$columns + 2}]
@@ -131,8 +128,8 @@ proc lemur::mimarray {unit columns rows caps} {
     set half [expr {$mim(bus) / 2.0}]
     set t $mim(tab)
 
-    # gap and channel lines: in gap i (left of column i) TB, ground, TA;
-    # in channel j (below row j) BB low and BA high
+    # place the gap and channel lines: in gap i (left of column i) TB,
+    # ground, TA; in channel j (below row j) BB low and BA high
     set edge [expr {0.1 + $mim(sense)}]
     for {set i 1} {$i < $nc} {incr i} {
         set pad [expr {($i - 1) * $px + $unit - 0.1}]
@@ -146,7 +143,7 @@ proc lemur::mimarray {unit columns rows caps} {
         set yba($j) [expr {$ybb($j) + $mim(bus) + $mim(space)}]
     }
 
-    # outline of the wiring around the ring
+    # outline the wiring around the ring
     set xmin [expr {-$m - $t - 0.5 - 1.0}]
     set xmax [expr {($nc - 1) * $px + $unit + $m + $t + 0.5 + 1.0}]
     set ymin [expr {-$m - $t - 0.5 - $mim(bus) - 0.5}]
@@ -154,18 +151,18 @@ proc lemur::mimarray {unit columns rows caps} {
     set yta [expr {$ymin + 0.5 + $half}]
     set ytb [expr {$ymax - 0.5 - $half}]
 
-    # units
+    # draw the units
     for {set i 0} {$i < $nc} {incr i} {
         for {set j 0} {$j < $nr} {incr j} {
             set x [expr {$i * $px}]
             set y [expr {$j * $py}]
             set xc [expr {$x + $unit / 2.0}]
             set yc [expr {$y + $unit / 2.0}]
-            mim_unit $x $y $unit
+            draw_unit $x $y $unit
             set ring [expr {$i == 0 || $j == 0 || $i == $nc - 1 || $j == $nr - 1}]
             if {$ring} {
 
-                # dummy: ground tab pointing out of the array
+                # ground a dummy through a tab pointing out of the array
                 if {$i == 0} {
                     ground_pad [expr {$x - $m - $t}] [expr {$yc - 1}] [expr {$x + 0.1}] [expr {$yc + 1}]
                 } elseif {$i == $nc - 1} {
@@ -188,7 +185,7 @@ proc lemur::mimarray {unit columns rows caps} {
         }
     }
 
-    # top-plate buses and ground lines in the gaps
+    # lay the top-plate buses and ground lines in the gaps
     set ylow [expr {$yta + $half + $mim(space)}]
     set yhigh [expr {$ytb - $half - $mim(space)}]
     for {set i 1} {$i < $nc} {incr i} {
@@ -211,7 +208,7 @@ proc lemur::mimarray {unit columns rows caps} {
     rect metal4 $xa0 [expr {$yta - $half}] $xa1 [expr {$yta + $half}]
     rect metal4 $xb0 [expr {$ytb - $half}] $xb1 [expr {$ytb + $half}]
 
-    # bottom-plate buses in the channels, joined at the left (A) and right (B)
+    # lay the bottom-plate buses in the channels, joined at the left (A) and right (B)
     set xba [expr {$xmin + 0.5}]
     set xbb [expr {$xmax - 0.5}]
     for {set j 1} {$j < $nr} {incr j} {
@@ -225,11 +222,29 @@ proc lemur::mimarray {unit columns rows caps} {
     rect metal3 [expr {$xba - 0.5}] [expr {$yba(1) - $half}] [expr {$xba + 0.5}] [expr {$yba($rows) + $half}]
     rect metal3 [expr {$xbb - 0.5}] [expr {$ybb(2) - $half}] [expr {$xbb + 0.5}] [expr {$ybb([expr {$rows + 1}]) + $half}]
 
-    # ground plane and ports
+    # lay the ground plane and mark the ports
     rect metal2 [expr {$xmin - 0.5}] [expr {$ymin - 0.5}] [expr {$xmax + 0.5}] [expr {$ymax + 0.5}]
     pin TA metal4 $xa0 [expr {$yta - 0.1}] [expr {$xa0 + 0.2}] [expr {$yta + 0.1}]
     pin TB metal4 [expr {$xb1 - 0.2}] [expr {$ytb - 0.1}] $xb1 [expr {$ytb + 0.1}]
     pin BA metal3 [expr {$xba - 0.1}] [expr {$yba(1) - 0.1}] [expr {$xba + 0.1}] [expr {$yba(1) + 0.1}]
     pin BB metal3 [expr {$xbb - 0.1}] [expr {$ybb(2) - 0.1}] [expr {$xbb + 0.1}] [expr {$ybb(2) + 0.1}]
     pin VSS metal2 [expr {$xmin - 0.5}] [expr {$ymin - 0.5}] [expr {$xmin - 0.3}] [expr {$ymin - 0.3}]
+}
+
+# Subcircuit lines of an array, with the sense, ground and driven nets that
+# the ring and shield check reads
+proc lemur::mimarray::netlist {cell params} {
+    dict with params {}
+    set ring [expr {($columns + 2) * ($rows + 2) - $columns * $rows}]
+    set lines [list "* sense: TA TB" "* ground: VSS" "* driven: BA BB" ".subckt $cell TA TB BA BB VSS"]
+    foreach {name units} $caps {
+        lappend lines [format "X%s T%s B%s sky130_fd_pr__cap_mim_m3_1 W=%g L=%g m=%d" $name $name $name $unit $unit $units]
+    }
+    lappend lines [format "XDUMMY VSS VSS sky130_fd_pr__cap_mim_m3_1 W=%g L=%g m=%d" $unit $unit $ring]
+    return $lines
+}
+
+# Rings of an array: none, it holds no device diffusion
+proc lemur::mimarray::rings {params} {
+    return {}
 }

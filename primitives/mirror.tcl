@@ -1,7 +1,11 @@
 # Interdigitated current mirror
 
+namespace eval lemur::mirror {
+    namespace path ::lemur
+}
+
 # Spread count items of one kind among other items as evenly as possible
-proc lemur::spread {count other first second} {
+proc lemur::mirror::spread {count other first second} {
     set total [expr {$count + $other}]
     set sequence {}
     set placed 0
@@ -21,7 +25,7 @@ proc lemur::spread {count other first second} {
 # The order is a palindrome, so both devices share one centroid. A middle
 # pair is needed when a device has an odd count of pairs, and two such
 # devices cannot both stand in the middle.
-proc lemur::mirror_pattern {ratio fingers} {
+proc lemur::mirror::pattern {ratio fingers} {
     set ref [expr {$fingers / 2}]
     set out [expr {$ratio * $fingers / 2}]
     if {$ref % 2 == 1 && $out % 2 == 1} {
@@ -34,29 +38,38 @@ proc lemur::mirror_pattern {ratio fingers} {
     return [concat $half $middle [lreverse $half]]
 }
 
-# Check the parameters of a mirror and return its pattern
-proc lemur::check_mirror {type w l ratio fingers} {
+# Check the parameters of a mirror, {type w l ratio fingers}, and return its pattern
+#
+# type is the device type, w the finger W and l the L in um, ratio the N of
+# the ratio 1:N and fingers the count of reference fingers.
+proc lemur::mirror::check {params} {
+    parameters mirror $params {type w l ratio fingers}
+    dict with params {}
     check_device $type $w $l
     count "ratio" $ratio 1 16
     count "fingers" $fingers 2 64
     if {$fingers % 2 != 0} {
         fail "fingers is $fingers, the reference fingers come in pairs around a drain"
     }
-    return [mirror_pattern $ratio $fingers]
+    return [pattern $ratio $fingers]
 }
 
 # Draw an interdigitated mirror with its guard ring
 #
 # The gates of both devices share one bus above the row, which is tied to
 # the reference drain D1. Dummy gates are tied to S below the row.
-proc lemur::mirror {type w l ratio fingers} {
-    variable rule
-    set order [check_mirror $type $w $l $ratio $fingers]
-    set tap [expr {$type eq "nfet_g5v0d10v5" ? "ptap" : "ntap"}]
-    set mh [expr {$rule(m2_w) / 2.0}]
-    set gap 0.40
+proc lemur::mirror::draw {params} {
+    variable ::lemur::rule
+    set order [check $params]
+    dict with params {}
+    set tap [ring_tap $type]
+    set mh [expr {$rule(metal2_width) / 2.0}]
+    set gap $rule(gate_bus_gap)
+    set lh [expr {$rule(li_width) / 2.0}]
+    set pad [expr {$rule(mcon_pad) / 2.0}]
+    set over $rule(strap_overrun)
 
-    # strip nets from left to right
+    # name the strip nets from left to right
     set nets {S S}
     foreach unit $order {
         lappend nets [expr {$unit eq "R" ? "D1" : "D2"}] S
@@ -69,38 +82,39 @@ proc lemur::mirror {type w l ratio fingers} {
     set x0 [dict get $row x0]
     set x1 [dict get $row x1]
 
-    # bus places
+    # place the buses
     set ya [expr {$w + $gap}]
     set yb [expr {-$gap}]
-    set y(D1) [expr {$ya + 0.085 + 0.40 + $mh}]
-    set y(D2) [expr {$y(D1) + 0.70}]
-    set y(S) [expr {$yb - 0.085 - 0.40 - $mh}]
+    set y(D1) [expr {$ya + $lh + $rule(gate_bus_clearance) + $mh}]
+    set y(D2) [expr {$y(D1) + $rule(bus_pitch)}]
+    set y(S) [expr {$yb - $lh - $rule(gate_bus_clearance) - $mh}]
     set xjoin [expr {$x0 - 0.6}]
 
-    # gate contacts: working gates above, dummies below and tied to S
+    # contact the gates: working gates above, dummies below and tied to S
     for {set i 0} {$i < $nf} {incr i} {
         set xg [lindex $gates $i]
         if {$i == 0 || $i == $nf - 1} {
             gate_contact $xg $yb 0 $l
             set xs [expr {$i == 0 ? [lindex $strips 0] : [lindex $strips end]}]
-            rect locali [expr {$xg - 0.17}] [expr {$yb - 0.085}] [expr {$xg + 0.17}] [expr {$yb + 0.085}]
+            set h [expr {$rule(li_pad_length) / 2.0}]
+            rect locali [expr {$xg - $h}] [expr {$yb - $lh}] [expr {$xg + $h}] [expr {$yb + $lh}]
             mcon_at $xg $yb
-            rect metal1 [expr {min($xg, $xs) - 0.145}] [expr {$yb - 0.145}] [expr {max($xg, $xs) + 0.145}] [expr {$yb + 0.145}]
+            rect metal1 [expr {min($xg, $xs) - $pad}] [expr {$yb - $pad}] [expr {max($xg, $xs) + $pad}] [expr {$yb + $pad}]
         } else {
             gate_contact $xg $ya $w $l
         }
     }
-    rect locali [expr {$xjoin - 0.085}] [expr {$ya - 0.085}] [expr {[lindex $gates end-1] + 0.2}] [expr {$ya + 0.085}]
+    rect locali [expr {$xjoin - $lh}] [expr {$ya - $lh}] [expr {[lindex $gates end-1] + 0.2}] [expr {$ya + $lh}]
 
-    # straps: drains up to their buses, sources down to the source bus
+    # strap the drains up to their buses and the sources down to the source bus
     set m0 [dict get $row m0]
     set m1 [dict get $row m1]
     foreach xs $strips net $nets {
         if {$net eq "S"} {
-            strap $xs [expr {$y(S) - 0.15}] [expr {max($m1, $ya - 0.25)}]
+            strap $xs [expr {$y(S) - $over}] [expr {max($m1, $ya - 0.25)}]
             via1 $xs $y(S)
         } else {
-            strap $xs $m0 [expr {$y($net) + 0.15}]
+            strap $xs $m0 [expr {$y($net) + $over}]
             via1 $xs $y($net)
         }
     }
@@ -108,14 +122,29 @@ proc lemur::mirror {type w l ratio fingers} {
     rect metal2 [expr {$xjoin - 0.16}] [expr {$y(D1) - $mh}] $x1 [expr {$y(D1) + $mh}]
     rect metal2 $x0 [expr {$y(D2) - $mh}] $x1 [expr {$y(D2) + $mh}]
 
-    # gate bus to the reference drain at the left
+    # tie the gate bus to the reference drain at the left
     mcon_at $xjoin $ya
-    strap $xjoin [expr {$ya - 0.145}] [expr {$y(D1) + 0.15}]
+    strap $xjoin [expr {$ya - $pad}] [expr {$y(D1) + $over}]
     via1 $xjoin $y(D1)
 
-    # ports and guard ring
+    # mark the ports and enclose the row in the guard ring
     foreach net {D1 D2 S} {
         pin $net metal2 [expr {$x1 - 0.3}] [expr {$y($net) - 0.1}] [expr {$x1 - 0.1}] [expr {$y($net) + 0.1}]
     }
     enclose $tap B
+}
+
+# Subcircuit lines of a mirror: reference, output and the two dummies on body B
+proc lemur::mirror::netlist {cell params} {
+    dict with params {}
+    return [list \
+        ".subckt $cell D1 D2 S B" \
+        [device_line REF D1 D1 S B $type $w $l $fingers] \
+        [device_line OUT D2 D1 S B $type $w $l [expr {$ratio * $fingers}]] \
+        [device_line DUMMY S S S B $type $w $l 2]]
+}
+
+# Ring of a mirror: one ring on B around both devices
+proc lemur::mirror::rings {params} {
+    return [list [list B [ring_tap [dict get $params type]] devices]]
 }

@@ -8,21 +8,8 @@ proc lemur::rings {cell} {
     if {![dict exists $cells $cell]} {
         fail "unknown cell '$cell'"
     }
-    set params [lassign [dict get $cells $cell] kind]
-    switch -- $kind {
-        guardring {
-            return [list [list B [lindex $params 2] bare]]
-        }
-        ccpair - mirror {
-            set tap [expr {[lindex $params 0] eq "nfet_g5v0d10v5" ? "ptap" : "ntap"}]
-            return [list [list B $tap devices]]
-        }
-        tgate {
-            return {{VSS ptap devices} {VDD ntap devices}}
-        }
-        mimarray {
-            return {}
-        }
-    }
-    fail "no rings known for the kind '$kind'"
+    set params [dict get $cells $cell]
+    set kind [kind_of $params]
+    check $params
+    return [::lemur::${kind}::rings $params]
 }

@@ -1,27 +1,30 @@
 # Generated cells and their parameters
+#
+# Each cell maps to a dict: kind names the primitive (primitives/KIND.tcl),
+# and the other keys are exactly the parameters that the kind takes.
 
 namespace eval lemur {
     variable cells {
-        guardring_small    {guardring 4 3 ptap}
-        guardring_medium   {guardring 10 8 ptap}
-        guardring_large    {guardring 30 20 ptap}
-        guardring_n_small  {guardring 4 3 ntap}
-        guardring_n_medium {guardring 10 8 ntap}
-        guardring_n_large  {guardring 30 20 ntap}
-        ccpair_small       {ccpair nfet_g5v0d10v5 1 0.5 4 1}
-        ccpair_medium      {ccpair nfet_g5v0d10v5 2 1 8 2}
-        ccpair_large       {ccpair nfet_g5v0d10v5 0.8 20 4 2}
-        mirror_ratio1      {mirror nfet_g5v0d10v5 2 1 1 4}
-        mirror_ratio2      {mirror nfet_g5v0d10v5 2 1 2 2}
-        mirror_ratio4      {mirror nfet_g5v0d10v5 2 1 4 2}
-        mirror_p_ratio1    {mirror pfet_g5v0d10v5 2 1 1 4}
-        mirror_p_ratio2    {mirror pfet_g5v0d10v5 2 1 2 2}
-        mirror_p_ratio4    {mirror pfet_g5v0d10v5 2 1 4 2}
-        tgate_w1           {tgate 1 1 0.5}
-        tgate_w2           {tgate 2 2 0.5}
-        tgate_w4           {tgate 4 4 0.5}
-        mimarray_2x2       {mimarray 14 2 2 {A 2 B 2}}
-        mimarray_4x4       {mimarray 14 4 4 {A 12 B 4}}
-        mimarray_6x6       {mimarray 14 6 6 {A 24 B 12}}
+        guardring_small    {kind guardring width 4 height 3 tap ptap}
+        guardring_medium   {kind guardring width 10 height 8 tap ptap}
+        guardring_large    {kind guardring width 30 height 20 tap ptap}
+        guardring_n_small  {kind guardring width 4 height 3 tap ntap}
+        guardring_n_medium {kind guardring width 10 height 8 tap ntap}
+        guardring_n_large  {kind guardring width 30 height 20 tap ntap}
+        ccpair_small       {kind ccpair type nfet_g5v0d10v5 w 1 l 0.5 fingers 4 rows 1}
+        ccpair_medium      {kind ccpair type nfet_g5v0d10v5 w 2 l 1 fingers 8 rows 2}
+        ccpair_large       {kind ccpair type nfet_g5v0d10v5 w 0.8 l 20 fingers 4 rows 2}
+        mirror_ratio1      {kind mirror type nfet_g5v0d10v5 w 2 l 1 ratio 1 fingers 4}
+        mirror_ratio2      {kind mirror type nfet_g5v0d10v5 w 2 l 1 ratio 2 fingers 2}
+        mirror_ratio4      {kind mirror type nfet_g5v0d10v5 w 2 l 1 ratio 4 fingers 2}
+        mirror_p_ratio1    {kind mirror type pfet_g5v0d10v5 w 2 l 1 ratio 1 fingers 4}
+        mirror_p_ratio2    {kind mirror type pfet_g5v0d10v5 w 2 l 1 ratio 2 fingers 2}
+        mirror_p_ratio4    {kind mirror type pfet_g5v0d10v5 w 2 l 1 ratio 4 fingers 2}
+        tgate_w1           {kind tgate wn 1 wp 1 l 0.5}
+        tgate_w2           {kind tgate wn 2 wp 2 l 0.5}
+        tgate_w4           {kind tgate wn 4 wp 4 l 0.5}
+        mimarray_2x2       {kind mimarray unit 14 columns 2 rows 2 caps {A 2 B 2}}
+        mimarray_4x4       {kind mimarray unit 14 columns 4 rows 4 caps {A 12 B 4}}
+        mimarray_6x6       {kind mimarray unit 14 columns 6 rows 6 caps {A 24 B 12}}
     }
 }

@@ -31,13 +31,20 @@ test "closedloop: INL of one point off the line against a hand fit" {
     expect {abs([dict get $row inl_pct] - $expected) < 1e-6} "INL [dict get $row inl_pct] %, expected $expected %"
 }
 test "closedloop: too few points fail" {
-    expect_error "*at least 3 points*" {closedloop::figures {{0.25 -0.5} {-0.25 0.5}}}
+    expect_error "closedloop: *at least 3 points*" {closedloop::figures {{0.25 -0.5} {-0.25 0.5}}}
 }
 test "closedloop: no full-scale point fails" {
-    expect_error "*no full-scale point*" {closedloop::figures {{0.1 -0.2} {0 0} {-0.1 0.2}}}
+    expect_error "closedloop: no full-scale point*" {closedloop::figures {{0.1 -0.2} {0 0} {-0.1 0.2}}}
+}
+test "closedloop: an unknown option fails" {
+    expect_error "closedloop: unknown option -bogus" {closedloop::main {-bogus 1}}
+}
+test "closedloop: a trim code past 7 fails" {
+    expect_error "closedloop: trim code '8' is not a whole number from 0 to 7" {closedloop::main {-code 8}}
+    expect_error "closedloop: trim code 'x' is not*" {closedloop::main {-code x}}
 }
 
-# the stage at nine conditions: gain and linearity rows at schematic level
+# run the stage at nine conditions: gain and linearity rows at schematic level
 set closed ""
 test "closedloop: the stage runs at nine conditions" {
     set closed [closedloop::main {}]

@@ -1,7 +1,8 @@
 # Ratio bench of the MiM array: post script and hand check
 
 source [file join $root benches mimratio.tcl]
-source [file join $root analysis mimcap.tcl]
+source [file join $root analysis spice.tcl]
+source [file join $root analysis frontend.tcl]
 
 # Write a bench log with the given lines and run the post script on it
 proc post_on {lines} {
@@ -12,18 +13,10 @@ proc post_on {lines} {
     set code [catch {exec tclsh benches/mimratio.tcl $path 2>@1} output]
     file delete -force [file dirname $path]
     if {$code} { error $output }
-    return [read_figures_text $output]
+    return [spice::parse_log $output {error_pct capacitance_a_pf capacitance_b_pf} "the post script's output"]
 }
 
-proc read_figures_text {text} {
-    set figures [dict create]
-    foreach line [split $text \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} { dict set figures $name $value }
-    }
-    return $figures
-}
-
-set units [lindex [dict get $lemur::cells mimarray_4x4] end]
+set units [dict get [dict get $lemur::cells mimarray_4x4] caps]
 set ratio [expr {double([dict get $units A]) / [dict get $units B]}]
 
 test "mimratio: just past the 0.5 % limit reads 0.501" {
@@ -43,27 +36,40 @@ test "mimratio: A and B in both orders" {
     expect {abs($low - (1.0 / 3.006 / 3.0 - 1.0) * 100.0) < 1e-9 && $low < -88} "B larger gives $low"
 }
 test "mimratio: a log without current_b fails" {
-    expect_error "*no current_b*" {post_on [list "current_a = 3e-6" "frequency_hz = 1e5"]}
+    expect_error "spice: *has no value for current_b*" {post_on [list "current_a = 3e-6" "frequency_hz = 1e5"]}
 }
 test "mimratio: a garbled current fails" {
-    expect_error "*current_a is 'abc'*" {post_on [list "current_a = abc" "current_b = 1e-6" "frequency_hz = 1e5"]}
+    expect_error "spice: *gives current_a = 'abc', not a number*" {post_on [list "current_a = abc" "current_b = 1e-6" "frequency_hz = 1e5"]}
+}
+test "mimratio: a zero current fails" {
+    expect_error "mimratio: current_b is '0', not a positive number*" {post_on [list "current_a = 3e-6" "current_b = 0" "frequency_hz = 1e5"]}
+}
+test "mimratio: a nan current fails" {
+    expect_error "spice: *gives current_b = 'nan', not a number*" {post_on [list "current_a = 3e-6" "current_b = nan" "frequency_hz = 1e5"]}
 }
 test "mimratio: a missing log fails" {
-    expect_error "*no such file*" {exec tclsh benches/mimratio.tcl /nonexistent/run.log 2>@1}
+    expect_error "spice: no ngspice output at /nonexistent/run.log*" {exec tclsh benches/mimratio.tcl /nonexistent/run.log 2>@1}
 }
 test "mimratio: capacitance from a current, against 1/(2 pi f C)" {
     set c [capacitance_pf [expr {2 * acos(-1) * 1e5 * 1e-12}] 1e5]
     expect {abs($c - 1.0) < 1e-9} "1 pF reads $c"
 }
 
-# The bench at tt against the hand value from area and perimeter coefficients.
-# Magic's extraction also counts the top pad's metal4 over the bottom plate,
-# so the bench reads about 4 % above the hand value; 10 % catches a factor of 2.
+# The bench at tt against the hand value of A's units.
+#
+# The hand value is A's unit count times frontend::mim of one 14 um unit at
+# the typical corner, which is the PDK's own area formula of cap_mim_m3_1 (the
+# model the bench simulates each extracted unit with). The bench also holds
+# the wiring capacitance that Magic extracts between the bottom plates and TA,
+# mostly the top pads' metal4 over the bottom plates (about 0.21 pF), so it
+# reads about 4 % above the hand value; 10 % catches a factor of 2 in the unit
+# count or the unit area.
 test "mimratio: capacitance of A at tt within 10 % of the hand calculation" {
     set code [catch {exec signoff sim signoff/primitives.toml mimratio --corner tt 2>@1} output]
     expect {$code == 0} "signoff sim failed: $output"
     expect {[regexp {capacitance_a_pf=([0-9.eE+-]+)} $output -> bench]} "no capacitance_a_pf in: $output"
-    set hand [mimcap::capacitance_pf 14 [dict get $units A]]
-    puts "        bench [format %.3f $bench] pF, hand [format %.3f $hand] pF"
+    set unit [dict get [dict get $lemur::cells mimarray_4x4] unit]
+    set hand [expr {[dict get $units A] * [frontend::mim $unit $unit nom] * 1e12}]
+    puts "        bench [format %.3f $bench] pF, hand [format %.3f $hand] pF ([dict get $units A] units of $unit um)"
     expect {abs($bench / $hand - 1.0) < 0.10} "bench $bench pF against hand $hand pF"
 }

@@ -1,5 +1,7 @@
 # Repeated builds and the guard-ring extraction
 
+source [file join $root primitives generate.tcl]
+
 # Layout text of a .mag file without its timestamp line
 proc layout_text {path} {
     set f [open $path]
@@ -51,7 +53,7 @@ proc ring_is_one_net {dir cell} {
     expect {$devices == 0} "$cell has $devices devices"
 }
 
-set rings [lsearch -all -inline [dict keys $lemur::cells] guardring*]
+set rings [dict keys [dict filter $lemur::cells script {cell params} {expr {[dict get $params kind] eq "guardring"}}]]
 set ringdir [testlib::tempdir rings]
 lassign [testlib::magic tests/extract.tcl [list LEMUR_OUT $ringdir LEMUR_MAG [file normalize build/mag] LEMUR_CELLS $rings]] code output
 foreach cell $rings {

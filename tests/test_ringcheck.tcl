@@ -1,8 +1,7 @@
 # Ring and shield check
 
 source [file join $root checks ringcheck.tcl]
-source [file join $root primitives core.tcl]
-source [file join $root primitives sizes.tcl]
+source [file join $root primitives generate.tcl]
 
 # Run the check as a command; returns {code output}
 proc ringcheck_run {args} {

@@ -34,6 +34,19 @@ test "stage: linear range just under the step is unmet" {
 }
 test "stage: settling just under five time constants is unmet" {
     expect {![verdict_of [list [row_with settle 4.999]] "at least 5 loop"]}
+    expect {[verdict_of [list [row_with settle 5.001]] "at least 5 loop"]}
+}
+test "stage: loop gain just under 100 is unmet" {
+    expect {![verdict_of [list [row_with loop_gain 99.9]] "loop gain A*beta"]}
+    expect {[verdict_of [list [row_with loop_gain 100.1]] "loop gain A*beta"]}
+}
+test "stage: gates of M1, M2 just under 1.4 V at the read-out is unmet" {
+    expect {![verdict_of [list [row_with gate_end 1.399]] "gates of M1, M2"]}
+    expect {[verdict_of [list [row_with gate_end 1.401]] "gates of M1, M2"]}
+}
+test "stage: VCM dip just over 0.35 V is unmet" {
+    expect {![verdict_of [list [row_with vcm_dip 0.3501]] "VCM dip"]}
+    expect {[verdict_of [list [row_with vcm_dip 0.3499]] "VCM dip"]}
 }
 test "stage: the worst corner in both orders" {
     set low [row_with process ss temp -40 zeta 0.55]
@@ -43,22 +56,38 @@ test "stage: the worst corner in both orders" {
         expect {[dict get [stage::worst $order zeta greatest] process] eq "ff"} "greatest zeta picked wrongly"
     }
 }
+test "stage: no condition to pick the worst from fails" {
+    expect_error "stage: no condition to pick the worst zeta from" {stage::worst {} zeta least}
+}
 test "stage: one bad corner among good ones is found" {
     set rows [list [row_with] [row_with process ff temp 125 cm_ratio 0.6] [row_with process ss temp -40]]
     expect {![verdict_of $rows "C_M regeneration"]}
     expect {![verdict_of [lreverse $rows] "C_M regeneration"]}
 }
-test "stage: a log without a value fails" {
-    expect_error "*has no value for gm3*" {stage::read_log tests/cases/stage_missing.txt {gm1 gm3}}
-}
-test "stage: an unparsable value fails" {
-    expect_error "*gm1 = 'nan*not a number*" {stage::read_log tests/cases/stage_garbled.txt {gm1}}
-}
-test "stage: a missing log fails" {
-    expect_error "*no ngspice output*" {stage::read_log tests/cases/nokit.log {gm1}}
-}
 test "stage: a garbled sweep fails" {
-    expect_error "*unreadable line*" {stage::linear_range tests/cases/stage_garbled.sweep}
+    expect_error "stage: *unreadable line*" {stage::linear_range tests/cases/stage_garbled.sweep}
+}
+test "stage: a missing sweep fails" {
+    expect_error "stage: no sweep data at *" {stage::linear_range tests/cases/nokit.sweep}
+}
+test "stage: a sweep of four points fails" {
+    set path [file join [testlib::tempdir sweep] short.sweep]
+    set f [open $path w]
+    puts $f "-0.2 -1\n-0.1 -0.5\n0.1 0.5\n0.2 1"
+    close $f
+    set code [catch {stage::linear_range $path} message]
+    file delete -force [file dirname $path]
+    expect {$code == 1 && [string match "stage: *holds 4 points, too few*" $message]} "got: $message"
+}
+test "stage: gate current interpolated between steps and held beyond them" {
+    set gates {1.9 1.8 1.7}
+    set currents {3e-7 2e-7 1e-7}
+    expect {abs([stage::current_at $gates $currents 1.75] - 1.5e-7) < 1e-15}
+    expect {[stage::current_at $gates $currents 1.6] == 1e-7 && [stage::current_at $gates $currents 2.0] == 3e-7}
+}
+test "stage: a non-positive open-loop gain fails" {
+    expect_error "stage: open-loop gains must be positive*" {stage::openloop_ratio -10 100}
+    expect_error "stage: open-loop gains must be positive*" {stage::openloop_ratio 10 0}
 }
 test "stage: linear range of a tanh pair against its hand value" {
     # tanh(v / 0.1): tanh(x) / x falls to 0.9 at x = 0.5835, so v = 0.05835 V
@@ -73,54 +102,24 @@ test "stage: linear range of a tanh pair against its hand value" {
     file delete -force [file dirname $path]
     expect {abs($range - 0.05835) <= 0.0005} "range $range V, expected 0.05835 V"
 }
-test "stage: MiM capacitance against the area formula" {
-    expect {abs([stage::mim 22.2 22.2] - 2.0e-15 * 22.35 * 22.35) < 1e-18}
+
+test "size_stage: an unknown option fails" {
+    expect_error "size_stage: unknown option -bogus" {size_stage::main {-bogus 1}}
 }
-test "stage: a netlist without csamp fails" {
-    expect_error "*holds no subcircuit csamp*" {stage::read_netlist tests/cases/ccpair_small_wrong_m.spice}
+test "size_stage: a missing netlist fails in the netlist reader" {
+    expect_error "netlist: no netlist at *nokit.spice" {size_stage::main {-netlist tests/cases/nokit.spice}}
 }
 
-# the whole analysis, printed, with the open-loop check against (4.4)
+# run the whole analysis, printed, with the open-loop check against (4.4)
 set analysis ""
 test "stage: the analysis runs at nine conditions" {
-    set analysis [stage::main {}]
+    set analysis [size_stage::main {}]
     expect {[llength [lindex $analysis 0]] == 9}
 }
 test "stage: open-loop gain within 25 % of (4.4)" {
     expect {$analysis ne ""} "the analysis did not run"
     set ratio [lindex $analysis 2]
     expect {abs($ratio - 1) <= 0.25} "simulated over (4.4) is $ratio"
-}
-
-# Compare the csamp netlist with the written expectation, device by device
-proc same_csamp {netlist expect} {
-    set devices [stage::read_netlist $netlist]
-    set wanted [testlib::lines $expect]
-    expect {[dict size $devices] == [llength $wanted]} "[dict size $devices] devices, expected [llength $wanted]"
-    foreach line $wanted {
-        set values [lassign $line name model]
-        expect {[dict exists $devices $name]} "no device $name"
-        expect {[lindex [dict get $devices $name] 1] eq $model} "$name is [lindex [dict get $devices $name] 1], expected $model"
-        set keys [switch -glob -- $model {*fet* {list w l m} *res* {list l} default {list w l}}]
-        foreach key $keys value $values {
-            set got [stage::param $devices $name $key 1]
-            expect {abs($got - $value) < 1e-9} "$name $key is $got, expected $value"
-        }
-    }
-}
-test "stage: the csamp schematic holds the expected devices" {
-    same_csamp build/netlist/csamp.spice tests/cases/csamp.expect
-}
-test "stage: a changed size in the csamp netlist is found" {
-    set path [file join [testlib::tempdir csamp] csamp.spice]
-    set f [open build/netlist/csamp.spice]
-    set text [string map {"L=20 W=0.8" "L=20 W=1.6"} [read $f]]
-    close $f
-    set f [open $path w]
-    puts -nonewline $f $text
-    close $f
-    expect_error "*XM1 w is 1.6, expected 0.8*" {same_csamp $path tests/cases/csamp.expect}
-    file delete -force [file dirname $path]
 }
 test "stage: amplification time within 25 % of the open-loop transient" {
     expect {$analysis ne ""} "the analysis did not run"

@@ -30,14 +30,14 @@ proc keep {name} {
 fresh ring_deleted
 rename lemur::enclose lemur::enclose_drawn
 proc lemur::enclose {tap net {margin 0.45}} {}
-lemur::ccpair $nfet 1 0.5 4 1
+lemur::ccpair::draw [dict create type $nfet w 1 l 0.5 fingers 4 rows 1]
 rename lemur::enclose {}
 rename lemur::enclose_drawn lemur::enclose
 keep ring_deleted
 
 # pair whose ring has a slit of one grid step in its right side
 fresh ring_gap
-lemur::ccpair $nfet 1 0.5 4 1
+lemur::ccpair::draw [dict create type $nfet w 1 l 0.5 fingers 4 rows 1]
 select top cell
 set unit [cif scale out]
 lassign [lmap v [box values] {expr {$v * $unit}}] x0 y0 x1 y1
@@ -80,7 +80,7 @@ keep ring_empty
 
 # pair with its ring and one more device outside the ring
 fresh ring_outside
-lemur::ccpair $nfet 1 0.5 4 1
+lemur::ccpair::draw [dict create type $nfet w 1 l 0.5 fingers 4 rows 1]
 lemur::fingers $nfet 1 0.5 1 30 0
 keep ring_outside
 

@@ -1,0 +1,60 @@
+# Front end around the amplifier: its constants, its conditions and its MiM capacitors
+
+namespace eval frontend {
+    # constants of the front end
+    variable constants
+    array set constants {
+        vdd          3.3
+        vvg          1.9
+        vcm          1.65
+        unit_um      14
+        cin_units    8
+        cf_units     4
+        full_scale   0.25
+        cm_target    1.65
+        code         6
+        decoupling   10e-12
+        readout      5e-6
+    }
+
+    # nine conditions of the specification: process, temperature in C, resistor and capacitor corner
+    variable conditions {
+        {tt 27 nom nom} {tt -40 nom nom} {tt 125 nom nom}
+        {ss 27 high high} {ss -40 high high} {ss 125 high high}
+        {ff 27 low low} {ff -40 low low} {ff 125 low low}
+    }
+
+    # cap_mim_m3_1 at each capacitor corner: area capacitance in F/um2 and the
+    # grow of each side in um (sw_cap_mim_ca and sw_cap_mim_dw of the PDK's
+    # parameters_cap_nom, _high and _low)
+    variable mim_corners {
+        nom  {2.0e-15  0.15}
+        high {2.23e-15 0.245}
+        low  {1.78e-15 0.055}
+    }
+}
+
+# Fail with a message that names this script
+proc frontend::fail {message} {
+    error "frontend: $message"
+}
+
+# MiM capacitance in F of one w x l um capacitor at a capacitor corner
+#
+# This is the PDK's model of cap_mim_m3_1: the area capacitance times the
+# area with each side grown. It has no perimeter term.
+proc frontend::mim {w l {corner nom}} {
+    variable mim_corners
+    if {![dict exists $mim_corners $corner]} {
+        fail "no capacitor corner '$corner'; known: [join [dict keys $mim_corners] {, }]"
+    }
+    lassign [dict get $mim_corners $corner] area grow
+    return [expr {$area * ($w + $grow) * ($l + $grow)}]
+}
+
+# Side in um of a square MiM capacitor of a given capacitance in F at the typical corner
+proc frontend::mim_side {capacitance} {
+    variable mim_corners
+    lassign [dict get $mim_corners nom] area grow
+    return [format %.2f [expr {sqrt($capacitance / $area) - $grow}]]
+}

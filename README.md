@@ -2,7 +2,7 @@
 
 lemur-steer is a library of analog layout primitives for the SkyWater SKY130 thick-oxide devices (nfet_g5v0d10v5, pfet_g5v0d10v5 and cap_mim_m3_1), drawn by Magic Tcl procedures, and the charge-steering switched-capacitor front end built from them. The front end reads a capacitive MEMS sense pair at 3.3 V and 10 kS/s on less than 2 uA. Its amplifier is the two-stage charge-steering amplifier of Chapter 4 of "High-Speed, Low-Power Analog-to-Digital Converters" (Chiang, UCLA 2013).
 
-Every primitive is a Tcl procedure that paints its layout from Magic's own layer types and writes a SPICE netlist from the same parameters. No PCell of the PDK is called and no PDK cell is copied.
+Every primitive is a set of Tcl procedures that paint its layout from Magic's own layer types and write a SPICE netlist from the same parameters. No PCell of the PDK is called and no PDK cell is copied.
 
 ## Quick start
 
@@ -23,7 +23,7 @@ You need these tools on your path:
 | netgen | LVS |
 | ngspice | benches and the hand-analysis decks |
 | xschem | schematics and testbench schematics |
-| tclsh with tcllib | the own checks, analysis and tests |
+| tclsh | the own checks, analysis and tests |
 | signoff | the project's sign-off |
 
 The PDK is sky130A, read from `$PDK_ROOT` (default `/opt/pdk`).
@@ -34,23 +34,66 @@ The PDK is sky130A, read from `$PDK_ROOT` (default `/opt/pdk`).
 
 ## Primitives
 
-| primitive | parameters | generated cells |
+| primitive | kind | parameters | generated cells |
+|---|---|---|---|
+| tap guard ring | `guardring` | `width` and `height`, the inner size in um; `tap`, the tap type (`ptap`, or `ntap` in n-well) | `guardring_small`, `guardring_medium`, `guardring_large` (p-tap) and `guardring_n_small`, `guardring_n_medium`, `guardring_n_large` (n-tap) |
+| common-centroid pair with dummies | `ccpair` | `type`, the device type; `w`, the finger W; `l`, the L; `fingers`, the fingers per device; `rows`, 1 or 2 | `ccpair_small`, `ccpair_medium`, `ccpair_large` |
+| interdigitated mirror | `mirror` | `type`, the device type; `w`, the finger W; `l`, the L; `ratio`, the N of the ratio 1:N; `fingers`, the reference fingers | `mirror_ratio1`, `mirror_ratio2`, `mirror_ratio4` (nfet) and `mirror_p_ratio1`, `mirror_p_ratio2`, `mirror_p_ratio4` (pfet) |
+| transmission-gate switch | `tgate` | `wn` and `wp`, the W of the nfet and of the pfet; `l`, the L of both | `tgate_w1`, `tgate_w2`, `tgate_w4` |
+| MiM unit array with centroid placement and dummy ring | `mimarray` | `unit`, the unit size in um; `columns` and `rows`, the active grid; `caps`, the capacitors A and B with their unit counts | `mimarray_2x2` (A 2, B 2), `mimarray_4x4` (A 12, B 4), `mimarray_6x6` (A 24, B 12), all with 14 um units |
+
+Lengths are in um. The sizes of the generated cells are set in `primitives/sizes.tcl` as one dict a cell, whose key `kind` names the primitive and whose other keys are exactly the parameters of that kind, for example:
+
+```
+ccpair_large {kind ccpair type nfet_g5v0d10v5 w 0.8 l 20 fingers 4 rows 2}
+mimarray_4x4 {kind mimarray unit 14 columns 4 rows 4 caps {A 12 B 4}}
+```
+
+Read a size by its name, as in `dict get [dict get $lemur::cells mimarray_4x4] caps`, and never by its place in the list. `ccpair_large` (4 fingers of W 0.8 um and L 20 um a device, in two rows) is the size of the amplifier's first-stage pair M1, M2.
+
+| cell kind | ports | meaning |
 |---|---|---|
-| tap guard ring | inner width and height in um, tap type (`ptap`, or `ntap` in n-well) | `guardring_small`, `guardring_medium`, `guardring_large` (p-tap) and `guardring_n_small`, `guardring_n_medium`, `guardring_n_large` (n-tap) |
-| common-centroid pair with dummies | device type, finger W, L, fingers per device, rows (1 or 2) | `ccpair_small`, `ccpair_medium`, `ccpair_large` |
-| interdigitated mirror | device type, finger W, L, ratio 1:N, reference fingers | `mirror_ratio1`, `mirror_ratio2`, `mirror_ratio4` (nfet) and `mirror_p_ratio1`, `mirror_p_ratio2`, `mirror_p_ratio4` (pfet) |
-| transmission-gate switch | W of the nfet and of the pfet, L | `tgate_w1`, `tgate_w2`, `tgate_w4` |
-| MiM unit array with centroid placement and dummy ring | unit size in um, active columns and rows, capacitors A and B with their unit counts | `mimarray_2x2` (A 2, B 2), `mimarray_4x4` (A 12, B 4), `mimarray_6x6` (A 24, B 12), all with 14 um units |
+| `guardring` | `B` | the ring's tap, strapped on metal1 |
+| `ccpair` | `DA DB GA GB S B` | drains and gates of the devices A and B; the common source S, to which the dummies' gates, drains and sources are tied; B, the guard-ring net and the body of both devices |
+| `mirror` | `D1 D2 S B` | D1, the reference drain, tied to both gates inside the cell; D2, the output drain; S, the source, with the dummies tied to it; B, the guard-ring net and the body of both devices |
+| `tgate` | `A B GN GP VDD VSS` | A and B, the switched terminals; GN and GP, the gates of the nfet and of the pfet; VDD, the n-tap ring and the pfet's body; VSS, the p-tap ring and the nfet's body |
+| `mimarray` | `TA TB BA BB VSS` | TA and TB, the top plates (metal4) of A and B, which are the sense nets; BA and BB, the bottom plates (metal3), which are driven; VSS, the dummy units, the ground lines and the metal2 plane |
 
-The sizes of the generated cells are set in `primitives/sizes.tcl`. `ccpair_large` (4 fingers of W 0.8 um and L 20 um a device, in two rows) is the size of the amplifier's first-stage pair M1, M2. The netlist ports of the pair are `DA DB GA GB S B`, where B is the guard-ring net and the body of both devices. In a row, each device's fingers come in pairs around a shared drain, and the pairs are placed ABBA. An odd count of finger pairs per row needs two rows, and the second row then swaps A and B. Every row ends in one dummy finger on each side, tied to S.
+In a row of the pair, each device's fingers come in pairs around a shared drain, and the pairs are placed ABBA. An odd count of finger pairs per row needs two rows, and the second row then swaps A and B. Every row ends in one dummy finger on each side, tied to S.
 
-The mirror's ports are `D1 D2 S B`. The reference drain D1 is tied to both gates inside the cell, and D2 is the output. Its finger pairs are placed in a symmetric order (for example `O O R O O` at 1:4), so both devices share one centroid. The switch's ports are `A B GN GP VDD VSS`. Its nfet sits in a p-tap ring on VSS, and its pfet in an n-well with an n-tap ring on VDD.
+The mirror's finger pairs are placed in a symmetric order (for example `O O R O O` at 1:4), so both devices share one centroid. The switch's nfet sits in a p-tap ring on VSS, and its pfet in an n-well with an n-tap ring on VDD.
 
-The array's ports are `TA TB BA BB VSS`. The top plates TA and TB (metal4) are the sense nets, and the bottom plates BA and BB are on metal3. The units of each capacitor are placed in point-symmetric pairs about the centre of the active grid, so both capacitors share one centroid. A ring of dummy units tied to VSS surrounds the active grid, and a metal2 plane on VSS lies under the whole array. Bottom plates of A run down to a metal3 bus in the channel below their row and those of B up to the channel above. Top plates of A run left on metal4 to a bus in the gap beside their column and those of B right, with a grounded metal4 line between the two buses of every gap. Every unit of both capacitors is therefore wired alike.
+In the array, the units of each capacitor are placed in point-symmetric pairs about the centre of the active grid, so both capacitors share one centroid. A ring of dummy units tied to VSS surrounds the active grid, and a metal2 plane on VSS lies under the whole array. Bottom plates of A run down to a metal3 bus in the channel below their row and those of B up to the channel above. Top plates of A run left on metal4 to a bus in the gap beside their column and those of B right, with a grounded metal4 line between the two buses of every gap. Every unit of both capacitors is therefore wired alike.
 
-The ratio bench `mimratio` drives both bottom plates of the extracted `mimarray_4x4` from one AC source and holds both top plates at 0 V. The post script `benches/mimratio.tcl` gives `error_pct`, the ratio of the two top-plate currents against the drawn unit ratio, in percent. In a `signoff sim` run at tt the error was -0.23 %, and at ff it was -0.26 %, against the limit of 0.5 %.
+The ratio bench `mimratio` drives both bottom plates of the extracted `mimarray_4x4` from one AC source and holds both top plates at 0 V. The post script `benches/mimratio.tcl` gives `error_pct`, the ratio of the two top-plate currents against the drawn unit ratio, in percent. The limit is 0.5 %.
 
-A generator stops with an error that starts with `lemur:` and writes nothing when a parameter is out of range: a W under 0.42 um, an L under 0.5 um, a finger count that the pattern cannot place, a negative or non-numeric size, a mirror ratio that is zero or not a whole number, an odd unit count for a capacitor, a MiM unit under 2 um, an array that the units do not fill exactly, or an unknown device or tap type.
+| corner | error_pct | capacitor A | capacitor B |
+|---|---|---|---|
+| tt | -0.231 % | 5.018 pF | 1.676 pF |
+| ss | -0.206 % | 5.643 pF | 1.885 pF |
+| ff | -0.262 % | 4.432 pF | 1.481 pF |
+
+The figures come from `signoff sim signoff/primitives.toml mimratio` on the extracted array, at 27 C.
+
+A generator stops with an error that starts with `lemur:` and writes nothing when the kind is unknown, when a parameter of the kind is missing or a parameter name is unknown to it, or when a parameter is out of range: a W under 0.42 um, an L under 0.5 um, a finger count that the pattern cannot place, a negative or non-numeric size, a mirror ratio that is zero or not a whole number, an odd unit count for a capacitor, a MiM unit under 2 um, an array that the units do not fill exactly, or an unknown device or tap type.
+
+## Adding a primitive
+
+A kind of primitive is found by its name. `primitives/generate.tcl` sources every `primitives/*.tcl` file except the shared ones (`build`, `core`, `generate`, `netlist`, `rings` and `sizes`), takes each file's name as a kind, and calls the kind's procedures by name. To add a kind, touch exactly these three files:
+
+1. `primitives/KIND.tcl`, with the namespace `lemur::KIND` (give it `namespace path ::lemur` to call the shared helpers) and these four procedures, each taking the cell's parameter dict. Loading stops with an error when one of them is missing.
+
+   | procedure | does |
+   |---|---|
+   | `lemur::KIND::check PARAMS` | checks the parameter names with `lemur::parameters` and their values, and stops with a `lemur:` error |
+   | `lemur::KIND::draw PARAMS` | paints the layout into Magic's current cell |
+   | `lemur::KIND::netlist CELL PARAMS` | returns the netlist lines from the `* sense:`, `* ground:` and `* driven:` lines (if any) to the last device; the header comment and `.ends` are added around them |
+   | `lemur::KIND::rings PARAMS` | returns the guard rings as `{net tap kind}`, kind `devices` or `bare`, for the ring and shield check |
+
+2. `primitives/sizes.tcl`, with one line `CELL {kind KIND NAME VALUE ...}` for each generated cell.
+3. `signoff/primitives.toml`, with the same cell names in `cells = [...]`. `tests/test_library.tcl` fails when this list and the cells of `primitives/sizes.tcl` differ.
+
+The shared drawing helpers (`lemur::rect`, `pin`, `fingers`, `strap`, `gate_contact`, `via1`, `mcon_at`, `cut_line` and `ground_pad`) and the rule table `lemur::rule` are in `primitives/core.tcl`, the guard-ring drawing (`lemur::ring` and `lemur::enclose`) in `primitives/guardring.tcl`, and the netlist helpers (`lemur::device_line` and `lemur::model`) in `primitives/netlist.tcl`.
 
 ## Charge-steering amplifier (csamp)
 
@@ -80,7 +123,7 @@ The first-stage pair runs at W/L 0.16 so that its linear range stays above the f
 
 ## Stage analysis
 
-`tclsh analysis/size_stage.tcl` reads the sizes from the csamp netlist, runs ngspice operating points of the devices at tt, ss and ff and at -40, 27 and 125 C, and prints the open-loop gain by (4.4) of the thesis (Section 4.3), the closed-loop w_n and damping with R_Z and the loaded C_L = C3 + C_f(1 - beta), the bound on C_M, the summing-node common-mode drop with the bottom plates tied to VCM, and the first stage's linear range against the full-scale step. It ends with the plan's bounds, each marked met or unmet, and an open-loop transient of csamp at tt, 27 C, whose held output is compared with (4.4).
+`tclsh analysis/size_stage.tcl` reads the sizes from the csamp netlist, runs ngspice operating points of the devices at tt, ss and ff and at -40, 27 and 125 C, and prints the open-loop gain by (4.4) of the thesis (Section 4.3), the closed-loop w_n and damping with R_Z and the loaded C_L = C3 + C_f(1 - beta), the bound on C_M, the summing-node common-mode drop with the bottom plates tied to VCM, and the first stage's linear range against the full-scale step. It ends with the design bounds, each marked met or unmet, and an open-loop transient of csamp at tt, 27 C, whose held output is compared with (4.4).
 
 `tclsh analysis/closedloop_ideal.tcl [-code N]` runs csamp in the front end's capacitor network with ideal switches at the nine conditions and 11 inputs over the 1 Vpp output, and prints the gain ratio, the INL and the output and summing-node common modes at the read-out. The switches are ideal because only the amplifier is under test there.
 
@@ -96,7 +139,7 @@ The first-stage pair runs at W/L 0.16 so that its linear range stays above the f
 | device | its diffusion lies inside at least one closed ring |
 | sense net | every metal shape of the net has ground or driven-plate metal under its whole area, and no metal of another net but ground lies within three times the layer's least spacing on its own layer |
 
-The rings of a generated cell come from its generator parameters (`primitives/rings.tcl`), and the sense, ground and driven-plate nets from the `* sense:`, `* ground:` and `* driven:` lines of its netlist. A cell fails when a listed ring or net has no shapes, when a ring that should hold devices encloses none, when a device lies outside every ring, and when its layout is missing or cannot be read. Magic reads the layout and writes each listed net as CIF, and tclsh does the geometry on a grid made of the edges of the shapes, so a gap of one grid step is found.
+The rings of a generated cell come from its generator parameters (`lemur::KIND::rings`, called through `primitives/rings.tcl`), and the sense, ground and driven-plate nets from the `* sense:`, `* ground:` and `* driven:` lines of its netlist. A cell fails when a listed ring or net has no shapes, when a ring that should hold devices encloses none, when a device lies outside every ring, and when its layout is missing or cannot be read. Magic reads the layout and writes each listed net as CIF, and tclsh does the geometry on a grid made of the edges of the shapes, so a gap of one grid step is found.
 
 Each check prints one line for each cell, `ringcheck CELL: pass` or `ringcheck CELL: FAIL: ...`, and exits non-zero when a cell fails. To check your own layout, give an expected list (see `tests/cases/ring_rings.expect`):
 
@@ -104,11 +147,11 @@ Each check prints one line for each cell, `ringcheck CELL: pass` or `ringcheck C
 tclsh checks/ringcheck.tcl -expect LIST.expect CELL.mag
 ```
 
-## Layout
+## Folders
 
 | folder | contents |
 |---|---|
-| `primitives/` | Magic Tcl procedures for devices, the primitives and their sizes |
+| `primitives/` | Magic Tcl procedures: the shared drawing core with its rule table, one file for each kind of primitive, and the sizes of the generated cells |
 | `xschem/` | schematics and symbols, with the project's `xschemrc` |
 | `benches/` | ngspice decks and post scripts run by signoff |
 | `analysis/` | hand analysis and studies in tclsh |
