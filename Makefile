@@ -40,9 +40,13 @@ test: all
 	tclsh tests/all.tcl
 	$(MAKE) --no-print-directory signoff
 
-# Ring and shield check of every built layout
+# Ring and shield check and dummy check of every built layout
+# Both checks run even when the first one fails.
 ringcheck: all
-	tclsh checks/ringcheck.tcl
+	status=0; \
+	tclsh checks/ringcheck.tcl || status=1; \
+	tclsh checks/dummycheck.tcl || status=1; \
+	exit $$status
 
 # Run both sign-off configurations whole, then print the unmet list
 signoff:

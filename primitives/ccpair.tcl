@@ -233,3 +233,12 @@ proc lemur::ccpair::netlist {cell params} {
 proc lemur::ccpair::rings {params} {
     return [list [list B [ring_tap [dict get $params type]] devices]]
 }
+
+# Dummy rows of a pair, bottom row first: both ends of every row on S
+proc lemur::ccpair::dummies {params} {
+    set pattern [check $params]
+    dict with params {}
+    return [lmap order $pattern {
+        dict create type $type w $w l $l devices [expr {2 * [llength $order] + 2}] left S right S
+    }]
+}

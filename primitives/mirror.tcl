@@ -148,3 +148,10 @@ proc lemur::mirror::netlist {cell params} {
 proc lemur::mirror::rings {params} {
     return [list [list B [ring_tap [dict get $params type]] devices]]
 }
+
+# Dummy row of a mirror: both ends of its one row on S
+proc lemur::mirror::dummies {params} {
+    set order [check $params]
+    dict with params {}
+    return [list [dict create type $type w $w l $l devices [expr {2 * [llength $order] + 2}] left S right S]]
+}

@@ -1,4 +1,4 @@
-# Guard rings of the generated cells
+# Guard rings and dummy rows of the generated cells
 
 # Rings of a cell as {net tap kind}, from its generator parameters
 #
@@ -12,4 +12,23 @@ proc lemur::rings {cell} {
     set kind [kind_of $params]
     check $params
     return [::lemur::${kind}::rings $params]
+}
+
+# Device rows of a cell that end in dummies, from its generator parameters
+#
+# Each row is a dict of the device type, w, l, the count of devices in the
+# row and the nets of its left and right dummy, bottom row first. A kind
+# without dummy devices defines no lemur::KIND::dummies and has no rows.
+proc lemur::dummies {cell} {
+    variable cells
+    if {![dict exists $cells $cell]} {
+        fail "unknown cell '$cell'"
+    }
+    set params [dict get $cells $cell]
+    set kind [kind_of $params]
+    check $params
+    if {[namespace which -command ::lemur::${kind}::dummies] eq ""} {
+        return {}
+    }
+    return [::lemur::${kind}::dummies $params]
 }

@@ -81,7 +81,7 @@ A generator stops with an error that starts with `lemur:` and writes nothing whe
 
 A kind of primitive is found by its name. `primitives/generate.tcl` sources every `primitives/*.tcl` file except the shared ones (`build`, `core`, `generate`, `netlist`, `rings` and `sizes`), takes each file's name as a kind, and calls the kind's procedures by name. To add a kind, touch exactly these three files:
 
-1. `primitives/KIND.tcl`, with the namespace `lemur::KIND` (give it `namespace path ::lemur` to call the shared helpers) and these four procedures, each taking the cell's parameter dict. Loading stops with an error when one of them is missing.
+1. `primitives/KIND.tcl`, with the namespace `lemur::KIND` (give it `namespace path ::lemur` to call the shared helpers) and the procedures below, each taking the cell's parameter dict. Loading stops with an error when one of the first four is missing. `dummies` is defined only by a kind whose device rows end in dummy devices (`ccpair` and `mirror`), and a kind without it has no rows for the dummy check.
 
    | procedure | does |
    |---|---|
@@ -89,6 +89,7 @@ A kind of primitive is found by its name. `primitives/generate.tcl` sources ever
    | `lemur::KIND::draw PARAMS` | paints the layout into Magic's current cell |
    | `lemur::KIND::netlist CELL PARAMS` | returns the netlist lines from the `* sense:`, `* ground:` and `* driven:` lines (if any) to the last device; the header comment and `.ends` are added around them |
    | `lemur::KIND::rings PARAMS` | returns the guard rings as `{net tap kind}`, kind `devices` or `bare`, for the ring and shield check |
+   | `lemur::KIND::dummies PARAMS` | returns the device rows, bottom row first, each as a dict of `type`, `w`, `l`, `devices` (the count of devices in the row, dummies included) and `left` and `right` (the nets of its two end dummies), for the dummy check |
 
 2. `primitives/sizes.tcl`, with one line `CELL {kind KIND NAME VALUE ...}` for each generated cell.
 3. `signoff/primitives.toml`, with the same cell names in `cells = [...]`. `tests/test_library.tcl` fails when this list and the cells of `primitives/sizes.tcl` differ.
@@ -147,6 +148,26 @@ Each check prints one line for each cell, `ringcheck CELL: pass` or `ringcheck C
 tclsh checks/ringcheck.tcl -expect LIST.expect CELL.mag
 ```
 
+## Dummy check
+
+`checks/dummycheck.tcl` proves for every pair and mirror that each row of devices ends in a dummy device on each side whose gate, source and drain are all on S. When a dummy loses its poly, its diffusion stays and joins the outer strip of the edge finger. That finger's source or drain area then grows about tenfold (3.36 um2 against 0.34 um2 in `ccpair_medium`), and the matching of the pair or mirror is lost. LVS does not see this, because it drops shorted dummies, and the ring check does not look at dummies.
+
+The expected rows come from the generator parameters (`lemur::KIND::dummies`, called through `lemur::dummies` in `primitives/rings.tcl`). Magic extracts the layout, and the extracted devices are grouped into rows by their y position, bottom row first.
+
+| item | passes when |
+|---|---|
+| rows | the extraction has as many rows of devices as expected |
+| devices | each row has the expected count of devices, and each device has the row's type, W and L |
+| dummies | the leftmost and the rightmost device of each row have gate, source and drain on the row's dummy net (S) |
+
+The body terminal is not compared, because the pfet mirrors have their bodies on the n-well. A cell fails when its layout is missing or cannot be read, when it holds subcells, when it has no expected rows, and when the extraction holds no device.
+
+The check prints one line for each cell, `dummycheck CELL: pass` or `dummycheck CELL: FAIL: ...`, and exits non-zero when a cell fails. `make ringcheck` runs it on every built pair and mirror after the ring and shield check. Cells named on the command line (`tclsh checks/dummycheck.tcl ccpair_small`) are checked alone. To check your own layout against the rows of a generated cell, give that cell's name:
+
+```
+tclsh checks/dummycheck.tcl -cell ccpair_medium CELL.mag
+```
+
 ## Folders
 
 | folder | contents |
@@ -156,7 +177,7 @@ tclsh checks/ringcheck.tcl -expect LIST.expect CELL.mag
 | `benches/` | ngspice decks and post scripts run by signoff |
 | `analysis/` | hand analysis and studies in tclsh |
 | `benchmarks/` | run-time measurements |
-| `checks/` | the ring and shield check |
+| `checks/` | the ring and shield check and the dummy check, with the Magic scripts that they run |
 | `signoff/` | sign-off configurations, copies of the locked limits and the pending list |
 | `tests/` | tclsh tests (`tests/all.tcl`), own inputs in `tests/cases`, planted faults in `tests/faults` (for example `guard_ring_gap.patch`, which drops one side of every ring's tap) |
 | `doc/` | the design review table |
