@@ -19,7 +19,7 @@ build/primitives.stamp: $(PRIMITIVES)
 	grep '^building' build/primitives.log
 	touch $@
 
-schematics: build/netlist/csamp.spice
+schematics: build/netlist/csamp.spice build/netlist/frontend.spice
 
 # Netlist csamp as a top-level subcircuit
 # xschem exits 0 even when a symbol is not found, so the netlist itself is checked.
@@ -34,6 +34,23 @@ build/netlist/csamp.spice: xschem/csamp.sch xschem/csamp.sym xschem/xschemrc
 		echo "error: $@ lacks devices whose symbol was not found"; grep 'not found' build/xschem.log; rm -f $@; exit 1; \
 	fi
 	@echo "netlisted $@ ($$(grep -c '^X' $@) devices)"
+
+# Netlist the front end as a top-level subcircuit, with phase_driver and csamp below it
+# The log is its own, so that a parallel make does not mix it with the csamp log.
+build/netlist/frontend.spice: xschem/frontend.sch xschem/frontend.sym xschem/phase_driver.sch xschem/phase_driver.sym \
+		xschem/csamp.sch xschem/csamp.sym xschem/xschemrc
+	mkdir -p build/netlist "$(HOME)/.xschem"
+	rm -f $@ build/xschem_frontend.log
+	$(XSCHEM) -l build/xschem_frontend.log -o build/netlist -N frontend.spice xschem/frontend.sch \
+		|| { cat build/xschem_frontend.log; rm -f $@; exit 1; }
+	@for cell in frontend phase_driver csamp; do \
+		grep -q "^\.subckt $$cell " $@ 2> /dev/null \
+			|| { echo "error: xschem wrote no .subckt $$cell to $@"; cat build/xschem_frontend.log; rm -f $@; exit 1; }; \
+	done
+	@if grep 'IS MISSING' $@ || grep 'not found' build/xschem_frontend.log; then \
+		echo "error: $@ lacks devices whose symbol or schematic was not found"; rm -f $@; exit 1; \
+	fi
+	@echo "netlisted $@ ($$(sed -n '/^\.subckt frontend /,/^\.ends/p' $@ | grep -c '^X') instances in frontend)"
 
 # Own tests (the ring and shield check of every built layout among them), then sign-off
 test: all

@@ -1,8 +1,7 @@
 #!/usr/bin/env tclsh
 # Closed-loop full-scale check of csamp with ideal switches
 
-source [file join [file dirname [file normalize [info script]]] spice.tcl]
-source [file join [file dirname [file normalize [info script]]] frontend.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] benches readout.tcl]
 
 namespace eval closedloop {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -17,8 +16,11 @@ proc closedloop::fail {message} {
 # Deck of one condition and one differential input
 #
 # The switches are ideal here because only the amplifier is under test. The
-# period is compressed to 12 us: sample until 4 us, transfer from 4.2 us,
-# PHIA from 5 us, and the output is read 5 us after PHIA in the second period.
+# network is referred to the rails: the summing nodes are precharged to VDD
+# and the bottom plates go to VSS at transfer. The sample and transfer are
+# compressed into a 60 us period (PHI1E falls at 3 us, PHIA rises at 4 us),
+# and the output is read at the end of the real hold, 55 us after PHIA in
+# the second period.
 proc closedloop::deck {netlist condition vin code} {
     namespace upvar ::frontend constants frontend
     lassign $condition process temp res cap
@@ -29,27 +31,27 @@ proc closedloop::deck {netlist condition vin code} {
     set bits [lmap bit {0 1 2} {expr {(($code >> $bit) & 1) ? $vdd : 0}}]
     set lines [list "* csamp closed loop at $process, $temp C, input $vin V" [spice::models $process $res $cap] \
         ".temp $temp" ".include $netlist" ".model ideal sw vt=1.65 vh=0.1 ron=2k roff=1e12" \
-        "VDD vdd 0 $vdd" "VSS vss 0 0" "VVG vvg 0 $frontend(vvg)" "VCM vcm 0 $frontend(vcm)" \
-        "VPHI1 phi1 0 PULSE($vdd 0 4.1u 10n 10n 7.88u 12u)" \
-        "VPHI1E phi1e 0 PULSE($vdd 0 4.0u 10n 10n 7.98u 12u)" \
-        "VPHI2 phi2 0 PULSE(0 $vdd 4.2u 10n 10n 7.68u 12u)" \
-        "VRSTB rstb 0 PULSE(0 $vdd 5.0u 10n 10n 6.88u 12u)" \
-        "VEN en 0 PULSE(0 $vdd 5.02u 10n 10n 6.86u 12u)" \
+        "VDD vdd 0 $vdd" "VSS vss 0 0" \
+        "VPHI1E phi1e 0 PULSE($vdd 0 3.0u 10n 10n 56.98u 60u)" \
+        "VPHI1 phi1 0 PULSE($vdd 0 3.2u 10n 10n 56.78u 60u)" \
+        "VPHI2 phi2 0 PULSE(0 $vdd 3.4u 10n 10n 56.09u 60u)" \
+        "VRSTB rstb 0 PULSE(0 $vdd 3.98u 10n 10n 55.51u 60u)" \
+        "VEN en 0 PULSE(0 $vdd 4.0u 10n 10n 55.49u 60u)" \
         "VINP inp 0 [expr {$frontend(vcm) + $vin / 2.0}]" \
         "VINN inn 0 [expr {$frontend(vcm) - $vin / 2.0}]" \
         "S1P inp bp phi1 0 ideal" "S1N inn bn phi1 0 ideal" \
-        "S2P bp vcm phi2 0 ideal" "S2N bn vcm phi2 0 ideal" \
-        "SEP sump vvg phi1e 0 ideal" "SEN sumn vvg phi1e 0 ideal" \
+        "S2P bp vss phi2 0 ideal" "S2N bn vss phi2 0 ideal" \
+        "SEP sump vdd phi1e 0 ideal" "SEN sumn vdd phi1e 0 ideal" \
         "XCINP sump bp sky130_fd_pr__cap_mim_m3_1 W=$cin L=$cin" \
         "XCINN sumn bn sky130_fd_pr__cap_mim_m3_1 W=$cin L=$cin" \
         "XCFP sump outn sky130_fd_pr__cap_mim_m3_1 W=$cf L=$cf" \
         "XCFN sumn outp sky130_fd_pr__cap_mim_m3_1 W=$cf L=$cf" \
         "VCM0 cm0 0 [lindex $bits 0]" "VCM1 cm1 0 [lindex $bits 1]" "VCM2 cm2 0 [lindex $bits 2]" \
         "XDUT vdd vss sump sumn outp outn rstb en cm0 cm1 cm2 csamp" \
-        ".control" "set num_threads=1" "tran 10n 22u" \
-        "let held = v(outp) - v(outn)" "meas tran vout find held at=22u" \
-        "let outcm = (v(outp) + v(outn)) / 2" "meas tran vcm_out find outcm at=22u" \
-        "let sumcm = (v(sump) + v(sumn)) / 2" "meas tran vcm_sum find sumcm at=22u" \
+        ".control" "set num_threads=1" "tran 100n 119u 0 100n" \
+        "let held = v(outp) - v(outn)" "meas tran vout find held at=119u" \
+        "let outcm = (v(outp) + v(outn)) / 2" "meas tran vcm_out find outcm at=119u" \
+        "let sumcm = (v(sump) + v(sumn)) / 2" "meas tran vcm_sum find sumcm at=119u" \
         "echo \"vout = \$&vout\"" "echo \"vcm_out = \$&vcm_out\"" "echo \"vcm_sum = \$&vcm_sum\"" ".endc" ".end"]
     return "[join $lines \n]\n"
 }
@@ -61,36 +63,8 @@ proc closedloop::deck {netlist condition vin code} {
 # is the largest distance from the least-squares line, in percent of the
 # 1 V full-scale output span.
 proc closedloop::figures {vouts} {
-    namespace upvar ::frontend constants frontend
-    set gain [expr {double($frontend(cin_units)) / $frontend(cf_units)}]
-    set n [llength $vouts]
-    if {$n < 3} {
-        fail "a line needs at least 3 points, got $n"
-    }
-    set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
-    foreach point $vouts {
-        lassign $point x y
-        set sx [expr {$sx + $x}]; set sy [expr {$sy + $y}]
-        set sxx [expr {$sxx + $x * $x}]; set sxy [expr {$sxy + $x * $y}]
-    }
-    set slope [expr {($n * $sxy - $sx * $sy) / ($n * $sxx - $sx * $sx)}]
-    set offset [expr {($sy - $slope * $sx) / $n}]
-    set inl 0.0
-    foreach point $vouts {
-        lassign $point x y
-        set inl [expr {max($inl, abs($y - ($offset + $slope * $x)))}]
-    }
-    set worst ""
-    foreach point $vouts {
-        lassign $point x y
-        if {abs(abs($x) - $frontend(full_scale)) > 1e-9} { continue }
-        set ratio [expr {-$y / ($x * $gain)}]
-        if {$worst eq "" || abs($ratio - 1) > abs($worst - 1)} { set worst $ratio }
-    }
-    if {$worst eq ""} {
-        fail "no full-scale point among the inputs"
-    }
-    return [dict create slope $slope ratio $worst inl_pct [expr {$inl / (2 * $gain * $frontend(full_scale)) * 100}]]
+    lassign [readout::line $vouts] slope
+    return [dict create slope $slope ratio [readout::gain_ratio $vouts] inl_pct [readout::inl_pct $vouts]]
 }
 
 proc closedloop::main {argv} {

@@ -1,19 +1,19 @@
 # Front end around the amplifier: its constants, its conditions and its MiM capacitors
 
 namespace eval frontend {
-    # constants of the front end
+    # constants of the front end; sum_start is the summing-node level at PHIA,
+    # VDD less the input common mode times C_in/C_tot, with the rail references
     variable constants
     array set constants {
         vdd          3.3
-        vvg          1.9
+        sum_start    2.2
         vcm          1.65
         unit_um      14
         cin_units    8
         cf_units     4
         full_scale   0.25
         cm_target    1.65
-        code         6
-        decoupling   10e-12
+        code         4
         readout      5e-6
     }
 

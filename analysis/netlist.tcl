@@ -1,4 +1,4 @@
-# Reader of the csamp netlist: its devices, their sizes and the trim string
+# Reader of the csamp and front-end netlists: devices, sizes and the trim string
 
 namespace eval netlist {}
 
@@ -7,8 +7,8 @@ proc netlist::fail {message} {
     error "netlist: $message"
 }
 
-# Devices of a netlist's csamp subcircuit as a dict from instance to {nodes model params}
-proc netlist::read_netlist {path} {
+# Devices of one subcircuit of a netlist as a dict from instance to {nodes model params}
+proc netlist::read_netlist {path {cell csamp}} {
     if {![file readable $path]} {
         fail "no netlist at $path"
     }
@@ -23,7 +23,7 @@ proc netlist::read_netlist {path} {
     set devices [dict create]
     foreach line [split $text \n] {
         set words [regexp -all -inline {\S+} $line]
-        if {[string tolower [lindex $words 0]] eq ".subckt" && [lindex $words 1] eq "csamp"} {
+        if {[string tolower [lindex $words 0]] eq ".subckt" && [lindex $words 1] eq $cell} {
             set inside 1
             continue
         }
@@ -43,7 +43,7 @@ proc netlist::read_netlist {path} {
         dict set devices [string toupper [lindex $words 0]] [list [lrange $nodes 0 end-1] $model $params]
     }
     if {!$inside} {
-        fail "$path holds no subcircuit csamp"
+        fail "$path holds no subcircuit $cell"
     }
     return $devices
 }

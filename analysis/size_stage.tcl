@@ -65,16 +65,16 @@ proc size_stage::report {sizes rows} {
         [netlist::rcm_length $sizes $frontend(code)] $frontend(code) [expr {[dict get $tt r_rcm] / 1e3}]]
     puts "  R_S        none: the low W/L of M1, M2 gives the linear range, and R_S would add its own 4kT/R noise"
     puts ""
-    puts [format "%-9s %6s %6s %6s %6s %7s %6s %6s %7s %6s %5s %6s %6s %6s %6s %6s" \
-        corner "I1/uA" "gm1/uS" "Vov/mV" "ta/us" "gm3/uS" "A1" "A2" "A(4.4)" "Abeta" zeta "Nsett" "CMrat" "rng/mV" "Vg/V" "dip/V"]
+    puts [format "%-9s %6s %6s %6s %6s %7s %6s %6s %7s %6s %5s %6s %6s %6s %6s" \
+        corner "I1/uA" "gm1/uS" "Vov/mV" "ta/us" "gm3/uS" "A1" "A2" "A(4.4)" "Abeta" zeta "Nsett" "CMrat" "rng/mV" "Vg/V"]
     foreach row $rows {
-        puts [format "%-9s %6.3f %6.2f %6.0f %6.2f %7.2f %6.1f %6.1f %7.0f %6.0f %5.2f %6.1f %6.3f %6.0f %6.2f %6.3f" \
+        puts [format "%-9s %6.3f %6.2f %6.0f %6.2f %7.2f %6.1f %6.1f %7.0f %6.0f %5.2f %6.1f %6.3f %6.0f %6.2f" \
             "[dict get $row process] [dict get $row temp]" \
             [expr {[dict get $row id1] * 1e6}] [expr {[dict get $row gm1] * 1e6}] [expr {[dict get $row vov1] * 1e3}] \
             [expr {[dict get $row ta] * 1e6}] [expr {[dict get $row gm3avg] * 1e6}] \
             [dict get $row stage1] [dict get $row stage2] [dict get $row gain] [dict get $row loop_gain] \
             [dict get $row zeta] [dict get $row settle] [dict get $row cm_ratio] \
-            [expr {[dict get $row range] * 1e3}] [dict get $row gate_end] [dict get $row vcm_dip]]
+            [expr {[dict get $row range] * 1e3}] [dict get $row gate_end]]
     }
     puts ""
     puts [format "Full-scale summing-node step %.0f mV; C_tot %.2f pF, beta %.3f, C_L %.2f pF at tt, 27 C" \

@@ -106,3 +106,40 @@ proc spice::parse_log {text names where} {
     }
     return $values
 }
+
+# Lines of a deck with the project files it includes read in, less its .end
+#
+# An include is looked for beside the including file, as signoff does.
+proc spice::deck_lines {path} {
+    if {![file readable $path]} {
+        fail "no deck at $path"
+    }
+    set f [open $path]
+    set lines [split [read $f] \n]
+    close $f
+    set kept {}
+    foreach line $lines {
+        if {[regexp -nocase {^\.include\s+(\S+)\s*$} $line -> name]} {
+            set included [file join [file dirname $path] $name]
+            if {![file readable $included]} {
+                fail "$path includes $name, which is not at $included"
+            }
+            lappend kept {*}[deck_lines $included]
+        } elseif {[string tolower [string trim $line]] ne ".end"} {
+            lappend kept $line
+        }
+    }
+    return $kept
+}
+
+# A bench deck made whole for one condition, as signoff would run it
+#
+# The deck's title line is dropped, and the models, temperature, supply and
+# netlist go in front. Lines in overrides come last, where a .param wins.
+proc spice::bench_deck {deck netlist condition {overrides {}}} {
+    lassign $condition process temp res cap
+    set body [lrange [deck_lines $deck] 1 end]
+    set lines [list "* [file tail $deck] at $process, $temp C" [models $process $res $cap] \
+        ".temp $temp" ".param vdd=3.3" ".include [file normalize $netlist]" {*}$body {*}$overrides ".end"]
+    return "[join $lines \n]\n"
+}

@@ -14,11 +14,10 @@ namespace eval stage {
         range_margin   1
         loop_gain_min  100
         gate_end_min   1.4
-        vcm_dip_max    0.35
     }
 
     # gate voltages at which the first-stage current is tabulated
-    variable gate_steps {1.9 1.8 1.7 1.6 1.5 1.4 1.3 1.2}
+    variable gate_steps {2.2 2.1 2.0 1.9 1.8 1.7 1.6 1.5 1.4 1.3 1.2}
 }
 
 # Fail with a message that names this script
@@ -44,7 +43,7 @@ proc stage::op_deck {sizes condition gates datafile} {
     set rt1 [dict get $sizes rt1]
     set rcm [netlist::rcm_length $sizes $frontend(code)]
     set vdd $frontend(vdd)
-    set vvg $frontend(vvg)
+    set start $frontend(sum_start)
 
     set deck [list "* stage sizing operating points at $process, $temp C" [spice::models $process $res $cap] \
         ".option scale=1e-6" ".temp $temp" "VDD vdd 0 $vdd"]
@@ -70,7 +69,7 @@ proc stage::op_deck {sizes condition gates datafile} {
     lappend deck "VGTH gth 0 0.9" "VDTH dth 0 1.65" "XQT dth gth 0 0 $nfet W=$w3 L=$l3 m=$m3"
 
     # drive a pair differentially
-    lappend deck "VDIFF dp 0 0" "EDA ga 0 VOL='$vvg + v(dp) / 2'" "EDB gb 0 VOL='$vvg - v(dp) / 2'" \
+    lappend deck "VDIFF dp 0 0" "EDA ga 0 VOL='$start + v(dp) / 2'" "EDB gb 0 VOL='$start - v(dp) / 2'" \
         "VIA vdd ia 0" "VIB vdd ib 0" \
         "XLA ia ga tl 0 $nfet W=$w1 L=$l1 m=$m1" "XLB ib gb tl 0 $nfet W=$w1 L=$l1 m=$m1" \
         "XRTL tl rl 0 $xhigh L=$rt1" "XENL rl vdd 0 0 $nfet W=$we L=$le"
@@ -224,10 +223,8 @@ proc stage::figures {sizes op range condition} {
     # find the summing-node common-mode drop at the read-out: the outputs
     # fall to the target, X and Y to the threshold of M3, and the tail from VDD
     set drop [expr {(($vdd - $frontend(cm_target)) * $cf + ($vdd - $vth3) * $cm + ($vdd - $vt1) * $cgg1) / $ctot}]
-    set gate_end [expr {$frontend(vvg) - $drop}]
+    set gate_end [expr {$frontend(sum_start) - $drop}]
     set id1_end [current_at $gate_steps $currents $gate_end]
-    set vcm_charge [expr {2 * $cin * $drop}]
-    set vcm_dip [expr {$vcm_charge / ($frontend(decoupling) + 2 * $cin)}]
 
     # compute the amplification time, the gains by (4.4) and the closed loop
     set c1x [expr {$c1 + $cm}]
@@ -238,7 +235,7 @@ proc stage::figures {sizes op range condition} {
     set ro3 [expr {1.0 / $gds3}]
     lassign [gain44 $gm1 $ro1 $c1x $gm3avg $ro3 $cl $ta] stage1 stage2 gain
 
-    # repeat (4.4) for the open loop, gates held at VVG and each output loaded by C_f(1 - beta)
+    # repeat (4.4) for the open loop, gates held at the summing-node start and each output loaded by C_f(1 - beta)
     set ta_open [expr {$c1x * ($vdd - $vth3) / $id1}]
     set gain_bench [lindex [gain44 $gm1 $ro1 $c1x $gm3avg $ro3 $cl $ta_open] 2]
 
@@ -253,7 +250,7 @@ proc stage::figures {sizes op range condition} {
         ta_open $ta_open gain_bench $gain_bench load [expr {$cf * (1 - $beta)}] \
         beta $beta cl $cl ctot $ctot wn $wn zeta $zeta sigma $sigma settle [expr {$sigma * min($ta, $frontend(readout))}] \
         cm_ratio $cm_ratio step $step range $range drop $drop gate_end $gate_end id1_end $id1_end \
-        vcm_charge $vcm_charge vcm_dip $vcm_dip r_rz $r_rz r_rt1 $r_rt1 r_rcm $r_rcm c1 $c1 cm $cm c3 $c3]
+        r_rz $r_rz r_rt1 $r_rt1 r_rcm $r_rcm c1 $c1 cm $cm c3 $c3]
 }
 
 # Row with the least or greatest value of a figure
@@ -284,8 +281,7 @@ proc stage::verdicts {rows} {
         cm_ratio greatest $bounds(cm_ratio_max) < %.3f "C_M regeneration g_m1*C_M*t_a/(C_tot*C1) under $bounds(cm_ratio_max)" \
         range_margin least $bounds(range_margin) >= %.2f "first-stage linear range over the full-scale step at least $bounds(range_margin) times" \
         loop_gain least $bounds(loop_gain_min) >= %.0f "loop gain A*beta above $bounds(loop_gain_min) for a settled gain error under 1 %" \
-        gate_end least $bounds(gate_end_min) >= "%.2f V" "gates of M1, M2 at the read-out at $bounds(gate_end_min) V or above" \
-        vcm_dip greatest $bounds(vcm_dip_max) < "%.3f V" "VCM dip under $bounds(vcm_dip_max) V with its decoupling"]
+        gate_end least $bounds(gate_end_min) >= "%.2f V" "gates of M1, M2 at the read-out at $bounds(gate_end_min) V or above"]
     set rows [lmap row $rows {dict set row range_margin [expr {[dict get $row range] / [dict get $row step]}]}]
     set lines {}
     foreach {key sense limit compare form text} $checks {
@@ -299,20 +295,20 @@ proc stage::verdicts {rows} {
 
 # Open-loop deck at tt, 27 C: csamp driven through reset and amplification
 #
-# The gates are held at VVG +- vin/2 and each output is loaded by a MiM
+# The gates are held at the summing-node level of PHIA +- vin/2 and each output is loaded by a MiM
 # capacitor of C_f(1 - beta), the load that the front end's feedback
 # capacitors present, so the outputs fall as far as they will in the loop.
 # The amplification time is taken where X falls through the freeze level.
 proc stage::openloop_deck {netlist load vin code freeze} {
     namespace upvar ::frontend constants frontend
     set side [frontend::mim_side $load]
-    set vvg $frontend(vvg)
+    set start $frontend(sum_start)
     set vdd $frontend(vdd)
     set bits [lmap bit {0 1 2} {expr {(($code >> $bit) & 1) ? $vdd : 0}}]
     set deck [list "* csamp open loop at tt, 27 C" [spice::models tt nom nom] ".temp 27" ".include $netlist" \
         "VDD vdd 0 $vdd" "VSS vss 0 0" \
         "VRSTB rstb 0 PWL(0 0 5u 0 5.01u $vdd)" "VEN en 0 PWL(0 0 5.02u 0 5.03u $vdd)" \
-        "VINP inp 0 [expr {$vvg + $vin / 2.0}]" "VINN inn 0 [expr {$vvg - $vin / 2.0}]" \
+        "VINP inp 0 [expr {$start + $vin / 2.0}]" "VINN inn 0 [expr {$start - $vin / 2.0}]" \
         "VCM0 cm0 0 [lindex $bits 0]" "VCM1 cm1 0 [lindex $bits 1]" "VCM2 cm2 0 [lindex $bits 2]" \
         "XLP outp vss sky130_fd_pr__cap_mim_m3_1 W=$side L=$side" \
         "XLN outn vss sky130_fd_pr__cap_mim_m3_1 W=$side L=$side" \

@@ -16,12 +16,12 @@ The plan of lemur-steer was reviewed before any design work by three reviewers, 
      - With the bottom plates of C_in floating in common mode, the summing nodes fell to about -0.06 V at tt, 27 C and +50 mV, and the gain ratio was 0.34 with PHI2 open.
      - high
      - PHI2 ties each bottom plate to VCM (1.65 V, a decoupled divider tap) from transfer until 99 us.
-     - The closedloop bench with its common-mode prints and the hand analysis of the common-mode drop. Not built yet.
+     - The plan now refers the bottom plates to VSS and the summing nodes to VDD (second plan review, finding 12). The closedloop bench prints the output and summing-node common modes at PHIA and at the read-out, and ``analysis/size_stage.tcl`` prints the summing-node level at the read-out.
    * - 2
      - At full scale the first stage slewed and the freeze captured the ringing, so inputs of 0.05 to 0.25 V held 0.099 to 0.479 V, not monotonic, with an INL of 5 to 8 %.
      - high
      - Keep the first stage linear over the full-scale step (lower W/L at the same W*L, or R_S), size the damping with the loaded C_L, and freeze five loop time constants after slewing ends. The sizing is accepted by full-scale transients at all nine conditions before any csamp layout.
-     - ``analysis/closedloop_ideal.tcl`` and tests/test_closedloop.tcl run csamp at 11 inputs over the 1 Vpp output at all nine conditions with ideal switches, at schematic level. The acceptance run with the front end's own switches, the linearity bench and a full-scale point of the freeze study are not built yet.
+     - ``analysis/closedloop_ideal.tcl`` and tests/test_closedloop.tcl run csamp at 11 inputs over the 1 Vpp output at all nine conditions with ideal switches, at schematic level. The linearity bench repeats the acceptance with the front end's own switches and phase drivers at the end of the hold, at all nine conditions. The full-scale point of the freeze study is not built yet.
    * - 3
      - A slope-based gain missed one open C_f unit (ratio 1.15 to 1.16).
      - high
@@ -56,7 +56,7 @@ The plan of lemur-steer was reviewed before any design work by three reviewers, 
      - The held output common mode sat at 2.24 to 2.82 V at tt over the planned R_CM range.
      - medium
      - The R_CM range is set by transient so that 1.65 V can be reached at every corner.
-     - The trim range (R_CM of L 105 to 245 um) was set from ``analysis/closedloop_ideal.tcl -code N`` runs, which print the output common mode at the read-out. The closedloop bench's print and the R_CM sweep bench are not built yet.
+     - The trim range (R_CM of L 76 to 104 um) was set from transient sweeps of the front end at transistor level. The trim bench prints the held common mode of all eight codes at the nine conditions in ``tests/test_benches.tcl``, which also requires 1.65 V inside the range at each corner.
    * - 10
      - The output froze 1.8 to 2.4 us after PHIA, missing the 1 us stretch row.
      - low
@@ -66,7 +66,7 @@ The plan of lemur-steer was reviewed before any design work by three reviewers, 
      - The first conversion starts from the DC operating point and differs from the steady state.
      - low
      - Benches read the second or a later conversion.
-     - Every closed-loop bench. Not built yet.
+     - The closedloop, linearity, trim and supply benches, which read the second conversion or average after one settling period.
 
 Second review
 -------------
@@ -88,8 +88,43 @@ A second review read the plan and the specification without simulating. Each cas
    * - 2
      - The binding rows run at one fixed trim code, not at the code a user picks for a 1.65 V output common mode, where the gates of M1, M2 sit lower.
      - Held in part. ``tclsh analysis/closedloop_ideal.tcl -code N`` for codes 5, 6 and 7 (ideal switches, 11 inputs, nine conditions) put the output common mode at the read-out, with code 6, at 1.75 to 1.84 V at tt, 2.00 to 2.08 V at ss and 1.48 to 1.56 V at ff, because R_CM follows the resistor corner. The code nearest 1.65 V is therefore 6 at tt and ff and 7 at ss. At those codes the gain ratio was 0.991 to 1.006 and the INL at most 0.062 %, with the summing nodes at 1.28 to 1.40 V, below the plan's 1.4 V as the case expected, and the loop still settled.
-     - Not built yet. The closedloop, linearity, noise and sign benches must first find the code whose held common mode is nearest 1.65 V at each condition and measure there. The rule stands in the pending rows of those benches.
+     - Built for the closedloop, linearity and supply benches, which include ``benches/trim_search.inc``. It finds the code whose held common mode at the read-out is nearest 1.65 V at 27 C for the run's corner and measures there. With the moved R_CM range the codes are 4 at tt, 5 at ss and 3 at ff, and ``tests/test_benches.tcl`` holds the search to the trim table at each corner. The noise bench is not built yet.
    * - 3
      - The CI budget undercounts the offset runs (40 samples x 3 temperatures x 3 corners, 360 runs) and leaves no time for simulation after model loading.
      - Wrong in its count. signoff draws a row's mismatch samples at the typical corner only, so the offset row takes 40 x 3 = 120 runs and offset_peak 40 at tt, 27 C. The loading cost is real. ``tclsh benchmarks/model_load.tcl`` measured 6.8 to 8.6 s for one operating point with the PDK's whole library section, which signoff loads, against 0.1 to 0.2 s with the continuous models alone.
      - Wrong. The whole sign-off run timed on 2 CPUs before release 0.2 stays in the plan. If signoff's loading of the whole library section keeps the run over budget, that becomes a 'tool:' row.
+
+Review of the front-end plan after stage sizing
+-----------------------------------------------
+
+The front-end part of the plan was reviewed again after the stage sizing. The reviewer ran csamp in the closed loop with ideal switches and the divider-fed references of the earlier plan, in the real period. The plan was then changed to rail references and a read-out at the end of the hold. Each finding is covered as below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - The VCM tap of the divider fell by about 0.24 V during amplification and dragged the summing nodes down. The gain ratio was 0.78 at ss, 125 C, and the output collapsed to VSS after the read-out.
+     - high
+     - Both references are rails: the bottom plates go to VSS on PHI2 and the summing nodes are precharged to VDD on PHI1E.
+     - ``xschem/frontend.sch`` has no divider. The closedloop bench prints the hold at the nine conditions (at most 0.97 mV, ff, 125 C), and ``tests/test_benches.tcl`` holds the hold under 1 % of full scale at input common modes of 1.45 V and 1.85 V, and the held common mode of each production code above 1 V with a drift of at most 50 mV at -40, 27 and 125 C.
+   * - 13
+     - The compressed periods could not represent the divider's 20 us time constant. The compressed bench read a gain ratio of 0.40 against 0.99 in the real period.
+     - high
+     - Removed with the divider. The compressed benches keep the real hold and are compared once with the real period.
+     - ``tests/test_benches.tcl``: the compressed closedloop bench against a real 100 us period at tt, 27 C, gain ratios within 1 % (0.99915 against 0.99918).
+   * - 14
+     - The output was still falling 5 us after PHIA, so the trim rule read a snapshot, and at ss it chose a code at which the output later collapsed.
+     - medium
+     - The read-out moves to the end of the hold, 55 us after PHIA, and the R_CM range is moved so that 1.65 V lies inside it at every corner.
+     - Every bench reads 55 us after PHIA. The trim bench prints each code's drift from 10 us after PHIA to the read-out, and ``tests/test_benches.tcl`` requires 1.65 V inside the range at tt, ss and ff and the search to pick the nearest code of the trim table.
+   * - 15
+     - The gain-error budget assumed a loop gain above 100, while (4.4) gives 58 to 64 at 125 C, a static error of about 1.8 %.
+     - low
+     - Budget restated; the 0.8 to 1.2 row keeps a wide margin.
+     - ``analysis/size_stage.tcl`` prints the loop gain at each condition and marks the 100 bound unmet (48 at ff, 125 C, with the pair biased at the rail-referenced 2.2 V). ``tests/test_benches.tcl`` holds the gain ratio at tt, 27 C within the 1.8 % budget, and the closedloop bench gave 0.9954 to 0.9997 over the nine conditions.

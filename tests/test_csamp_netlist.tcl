@@ -3,15 +3,16 @@
 source [file join $root analysis netlist.tcl]
 
 # Compare the csamp netlist with the written expectation, device by device
-proc same_csamp {netlist expect} {
-    set devices [netlist::read_netlist $netlist]
+proc same_csamp {netlist expect {cell csamp}} {
+    set devices [netlist::read_netlist $netlist $cell]
     set wanted [testlib::lines $expect]
     expect {[dict size $devices] == [llength $wanted]} "[dict size $devices] devices, expected [llength $wanted]"
     foreach line $wanted {
         set values [lassign $line name model]
         expect {[dict exists $devices $name]} "no device $name"
         expect {[lindex [dict get $devices $name] 1] eq $model} "$name is [lindex [dict get $devices $name] 1], expected $model"
-        set keys [switch -glob -- $model {*fet* {list w l m} *res* {list l} default {list w l}}]
+        set keys [switch -glob -- $model {*fet* {list w l m} *res* {list l} *cap* {list w l m} default {list}}]
+        expect {[llength $values] == [llength $keys]} "$name gives [llength $values] sizes, expected [llength $keys]"
         foreach key $keys value $values {
             set got [netlist::param $devices $name $key 1]
             expect {abs($got - $value) < 1e-9} "$name $key is $got, expected $value"
@@ -32,6 +33,13 @@ proc one_device {line} {
 
 test "netlist: the csamp schematic holds the expected devices" {
     same_csamp build/netlist/csamp.spice tests/cases/csamp.expect
+}
+test "netlist: the frontend schematic holds the expected devices" {
+    same_csamp build/netlist/frontend.spice tests/cases/frontend.expect frontend
+}
+test "netlist: the frontend's capacitors are 8 and 4 units" {
+    set devices [netlist::read_netlist build/netlist/frontend.spice frontend]
+    expect {[netlist::param $devices XCIN1 m] == 8 && [netlist::param $devices XCF2 m] == 4}
 }
 test "netlist: a changed size in the csamp netlist is found" {
     set path [file join [testlib::tempdir csamp] csamp.spice]

@@ -5,7 +5,7 @@ source [file join $root analysis size_stage.tcl]
 # A row of figures with everything inside the bounds, then one figure changed
 proc row_with {args} {
     set row [dict create process tt temp 27 zeta 0.8 settle 10.0 cm_ratio 0.1 range 0.2 step 0.16 \
-        loop_gain 150 gate_end 1.5 vcm_dip 0.2]
+        loop_gain 150 gate_end 1.5]
     foreach {key value} $args { dict set row $key $value }
     return $row
 }
@@ -43,10 +43,6 @@ test "stage: loop gain just under 100 is unmet" {
 test "stage: gates of M1, M2 just under 1.4 V at the read-out is unmet" {
     expect {![verdict_of [list [row_with gate_end 1.399]] "gates of M1, M2"]}
     expect {[verdict_of [list [row_with gate_end 1.401]] "gates of M1, M2"]}
-}
-test "stage: VCM dip just over 0.35 V is unmet" {
-    expect {![verdict_of [list [row_with vcm_dip 0.3501]] "VCM dip"]}
-    expect {[verdict_of [list [row_with vcm_dip 0.3499]] "VCM dip"]}
 }
 test "stage: the worst corner in both orders" {
     set low [row_with process ss temp -40 zeta 0.55]

@@ -301,22 +301,22 @@ model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1260 200 2 0 {name=RCM0
-L=105
+L=76
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1260 300 2 0 {name=RCM1
-L=20
+L=4
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1260 400 2 0 {name=RCM2
-L=40
+L=8
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1260 500 2 0 {name=RCM3
-L=80
+L=16
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}

@@ -118,17 +118,77 @@ The amplifier is the two-stage charge-steering amplifier of Fig. 4.7 of the thes
 | C1, C2 and C3, C4 | cap_mim_m3_1, 22.2 um x 22.2 um (1.0 pF) |
 | C_M | cap_mim_m3_1, 3 um x 3 um (20 fF) |
 | R_Z, R_T1 | xhigh_po 0.35 um, L 90 um each (about 660 kOhm at tt, 27 C) |
-| R_CM | xhigh_po 0.35 um, L 105 um plus segments of 20, 40 and 80 um |
+| R_CM | xhigh_po 0.35 um, L 76 um plus segments of 4, 8 and 16 um (88 um at code 4) |
 
-The first-stage pair runs at W/L 0.16 so that its linear range stays above the full-scale summing-node step (about 162 mV) at every condition. R_Z damps the closed loop, and C1 sets the amplification time. Code 6 (R_CM of L 125 um) is the working code.
+The first-stage pair runs at W/L 0.16 so that its linear range stays above the full-scale summing-node step (about 162 mV) at every condition. R_Z damps the closed loop, and C1 sets the amplification time. R_CM sets the charge that the second stage takes from C3 and C4 before X and Y cut off M3 and M4, and so the held output common mode. Its range puts 1.65 V near the middle of the eight codes at every process corner (see the trim table below).
 
 ## Stage analysis
 
-`tclsh analysis/size_stage.tcl` reads the sizes from the csamp netlist, runs ngspice operating points of the devices at tt, ss and ff and at -40, 27 and 125 C, and prints the open-loop gain by (4.4) of the thesis (Section 4.3), the closed-loop w_n and damping with R_Z and the loaded C_L = C3 + C_f(1 - beta), the bound on C_M, the summing-node common-mode drop with the bottom plates tied to VCM, and the first stage's linear range against the full-scale step. It ends with the design bounds, each marked met or unmet, and an open-loop transient of csamp at tt, 27 C, whose held output is compared with (4.4).
+`tclsh analysis/size_stage.tcl` reads the sizes from the csamp netlist, runs ngspice operating points of the devices at tt, ss and ff and at -40, 27 and 125 C, and prints the open-loop gain by (4.4) of the thesis (Section 4.3), the closed-loop w_n and damping with R_Z and the loaded C_L = C3 + C_f(1 - beta), the bound on C_M, the summing-node level at the read-out, and the first stage's linear range against the full-scale step. The pair is biased at the summing-node level of PHIA with the rail references (2.2 V, VDD less the input common mode times C_in/C_tot), and R_CM is taken at code 4, the production code of the typical corner. It ends with the design bounds, each marked met or unmet, and an open-loop transient of csamp at tt, 27 C, whose held output is compared with (4.4).
 
-`tclsh analysis/closedloop_ideal.tcl [-code N]` runs csamp in the front end's capacitor network with ideal switches at the nine conditions and 11 inputs over the 1 Vpp output, and prints the gain ratio, the INL and the output and summing-node common modes at the read-out. The switches are ideal because only the amplifier is under test there.
+`tclsh analysis/closedloop_ideal.tcl [-code N]` runs csamp in the front end's capacitor network with ideal switches at the nine conditions and 11 inputs over the 1 Vpp output, and prints the gain ratio, the INL and the output and summing-node common modes at the read-out. The switches are ideal because only the amplifier is under test there. The network is referred to the rails and timed like the front-end benches below (default code 4).
 
 `tclsh benchmarks/model_load.tcl` times one ngspice operating point with the PDK's whole library section and with the continuous models alone.
+
+## Front end (frontend)
+
+The front end is a closed-loop switched-capacitor amplifier around csamp, drawn in `xschem/frontend.sch` with the PDK's device symbols and two cells of its own (csamp and `phase_driver`). `make` netlists it to `build/netlist/frontend.spice`. The differential input is sampled on C_in (8 units of 14 um MiM a side, 3.2 pF) and moved onto C_f (4 units, 1.6 pF) by the amplifier, so the held output is -C_in/C_f = -2 times the input. A 1 Vpp differential output needs 0.5 Vpp at the input.
+
+| pin | direction | description |
+|---|---|---|
+| VDD, VSS | supply | 3.3 V and ground |
+| INP, INN | input | differential input, common mode 1.65 V (1.45 V to 1.85 V) |
+| OUTP, OUTN | output | held differential output |
+| PHIR, PHI1, PHI1E, PHI2, PHIA | input | phases, 3.3 V logic |
+| CM0, CM1, CM2 | input | R_CM trim code of csamp |
+
+Both references of the network are rails, so the block draws no static current. The summing nodes (SUMP, SUMN) are precharged to VDD by pfets (W 1 um) on PHI1E, the bottom plates of C_in follow the input through transmission gates (W 2 um) on PHI1, and nfets (W 2 um) on PHI2 tie the bottom plates to VSS from the transfer to the end of the hold. The top plate of every capacitor faces a summing node. Each phase pin drives an inverter pair (`phase_driver`, nfet W 1 um and pfet W 2 um, L 0.5 um) that gives the true and the complement phase. csamp's RSTB is the complement of PHIR and its EN is PHIA, both from the drivers, so the gate charge of every switch comes from the block's own VDD.
+
+| phase | asserted in the 100 us period | what happens |
+|---|---|---|
+| PHIR, PHI1, PHI1E | 0 to 36 us (PHI1 to 36.2 us) | the amplifier and the summing nodes are held at VDD, and the bottom plates of C_in follow the input |
+| PHI2 | 36.4 to 99 us | the bottom plates go to VSS, which moves the differential charge to the summing nodes |
+| PHIA | 40 to 99 us | PHIR is released and the tails are enabled; the output freezes when X and Y cut off M3 and M4 |
+
+The output is read 55 us after PHIA rises (the read-out instant), where a following converter samples it. The summing nodes start at about 2.2 V at PHIA and fall to 1.55 to 1.65 V at the read-out as the output common mode falls.
+
+### Trim
+
+The held output common mode is set by the R_CM code. For each process corner the production code is the one whose held common mode at the read-out, at 0 V input and 27 C, is nearest 1.65 V, and that code is kept at -40 C and 125 C. The benches find it in their own run: `benches/trim_search.inc` walks from code 4 towards 1.65 V at 27 C, one conversion pair a code, and then sets the code and returns to the run's temperature.
+
+The trim bench `benches/trim.sp` prints the held common mode and its drift from 10 us after PHIA to the read-out for all eight codes. It carries no limit, and signoff runs no bench that no row uses, so `tests/test_benches.tcl` runs it at the nine conditions and prints the whole table. From that run, at 27 C:
+
+| corner | code 0 | code 3 | code 4 | code 5 | code 7 | production code |
+|---|---|---|---|---|---|---|
+| tt | 1.974 V | 1.761 V | 1.661 V | 1.557 V | 1.285 V | 4 |
+| ss | 2.050 V | 1.851 V | 1.759 V | 1.664 V | 1.416 V | 5 |
+| ff | 1.907 V | 1.681 V | 1.574 V | 1.464 V | 1.173 V | 3 |
+
+At the production codes the held common mode stays between 1.41 V and 1.75 V over -40 C to 125 C, and drifts by at most 12.2 mV over the hold (ss, 125 C).
+
+### Benches
+
+Every bench but supply compresses the sample and transfer into a 60 us period (PHI1E falls at 3 us, PHIA rises at 4 us) and keeps the real hold, so the read-out is 55 us after PHIA as in the real period. Each run starts from the DC operating point, and the second conversion is read. The deck `benches/frontend.inc` holds the testbench circuit, with the timing as parameters.
+
+| bench | deck and post script | figures | method |
+|---|---|---|---|
+| closedloop | `benches/closedloop.sp`, `benches/readout.tcl closedloop` | `gain_ratio`, `sign_errors`, `hold_mv`, output and summing-node common modes at PHIA and at the read-out | conversions at +0.25 V, -0.25 V, +0.5 V and -0.5 V. The gain is the worse of -vout/(vin*C_in/C_f) at the two full-scale points. The hold is the change of the differential output from 10 us after PHIA to the read-out |
+| linearity | `benches/linearity.sp`, `benches/readout.tcl linearity` | `inl_pct` | 11 inputs from -0.25 V to +0.25 V, largest deviation from the least-squares line in percent of the 1 V output span |
+| supply | `benches/supply.sp` | `iavg_ua` | average VDD current over four real 100 us periods after one, at +0.25 V |
+| trim | `benches/trim.sp` | `held_cm_codeN`, `drift_codeN` | one conversion pair a code at 0 V, no limit |
+
+The schematic passes the four rows that these benches measure. From `signoff run signoff/frontend.toml` on the schematic:
+
+| row | limit | worst | where | range over nine conditions |
+|---|---|---|---|---|
+| gain | 0.8 to 1.2 | 0.9954 | ff, 125 C | 0.9954 to 0.9997 |
+| sign | 0 | 0 | | 0 |
+| linearity | at most 1 % | 0.0021 % | tt, 27 C | 0.0006 to 0.0021 % |
+| supply_current | at most 2 uA | 0.186 uA | ss, 125 C | 0.141 to 0.186 uA |
+
+The worst hold was 0.97 mV (ff, 125 C). The rows after extraction stay open until the front end is laid out.
+
+`tests/test_benches.tcl` runs the benches outside signoff, with `spice::bench_deck` putting the models, the supply and the netlist in front of a deck as signoff does. In that run at tt, 27 C, the compressed closedloop bench gave a gain ratio of 0.99915 and the real 100 us period 0.99918. At input common modes of 1.45 V and 1.85 V the gain ratio was 0.9983 and 0.9998, and the hold 0.11 mV. The supply bench gave 0.161 uA against 0.138 uA from a charge count (C1, C2 and C_M recharged from VSS, C3 and C4 from 1.65 V, C_f charged through the output resets by the 1.1 V fall of the summing nodes at transfer, and the gates driven by the phase drivers).
 
 ## Ring and shield check
 
@@ -174,7 +234,7 @@ tclsh checks/dummycheck.tcl -cell ccpair_medium CELL.mag
 |---|---|
 | `primitives/` | Magic Tcl procedures: the shared drawing core with its rule table, one file for each kind of primitive, and the sizes of the generated cells |
 | `xschem/` | schematics and symbols, with the project's `xschemrc` |
-| `benches/` | ngspice decks and post scripts run by signoff |
+| `benches/` | ngspice decks and post scripts run by signoff, with the front end's shared testbench (`frontend.inc`) and trim search (`trim_search.inc`) |
 | `analysis/` | hand analysis and studies in tclsh |
 | `benchmarks/` | run-time measurements |
 | `checks/` | the ring and shield check and the dummy check, with the Magic scripts that they run |
