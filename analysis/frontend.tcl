@@ -2,7 +2,9 @@
 
 namespace eval frontend {
     # constants of the front end; sum_start is the summing-node level at PHIA,
-    # VDD less the input common mode times C_in/C_tot, with the rail references
+    # VDD less the input common mode times C_in/C_tot, with the rail references;
+    # oxide is the gate capacitance of the thick oxide in F/um2 (3.9 e0 over
+    # the models' toxe of 11.6 nm)
     variable constants
     array set constants {
         vdd          3.3
@@ -11,6 +13,7 @@ namespace eval frontend {
         unit_um      14
         cin_units    8
         cf_units     4
+        oxide        2.98e-15
         full_scale   0.25
         cm_target    1.65
         code         4

@@ -10,6 +10,10 @@
 .csparam read_time={period + tphia + 55u}
 .csparam stop_time={period + tphia + 55.5u}
 
+* read-out and end of a run of one conversion, started from the reset operating point
+.csparam first_read={tphia + 55u}
+.csparam first_stop={tphia + 55.5u}
+
 * supply, inputs and trim code
 VDD vdd 0 {vdd}
 VSS vss 0 0

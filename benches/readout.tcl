@@ -7,7 +7,7 @@ source [file join $here .. analysis frontend.tcl]
 
 namespace eval readout {
     # conversions printed by each bench, as vin_K and vout_K
-    variable conversions {closedloop 4 linearity 11}
+    variable conversions {closedloop 4 linearity 11 offset 3}
 }
 
 # Fail with a message that names this script
@@ -97,6 +97,26 @@ proc readout::sign_errors {points} {
     return $errors
 }
 
+# Input-referred offset in mV: the output at 0 V over the gain between +-50 mV
+proc readout::offset_mv {points} {
+    foreach level {0 0.05 -0.05} {
+        set found ""
+        foreach point $points {
+            lassign $point x y
+            if {abs($x - $level) < 1e-9} { set found $y }
+        }
+        if {$found eq ""} {
+            fail "no point at $level V input"
+        }
+        set out($level) $found
+    }
+    set gain [expr {($out(0.05) - $out(-0.05)) / 0.1}]
+    if {abs($gain) < 0.1 * [ideal_gain]} {
+        fail "the gain between +-50 mV is $gain, too small to refer an offset to the input"
+    }
+    return [list [expr {$out(0) / $gain * 1e3}] $gain]
+}
+
 # Value of largest magnitude among numbers
 proc readout::largest {values} {
     if {[llength $values] == 0} {
@@ -131,6 +151,12 @@ proc readout::figures {bench text} {
 
     # gather the figures
     set figures [dict create]
+    if {$bench eq "offset"} {
+        lassign [offset_mv $points] offset gain
+        dict set figures offset_mv $offset
+        dict set figures offset_gain $gain
+        return $figures
+    }
     if {$bench eq "linearity"} {
         lassign [line $points] slope
         dict set figures inl_pct [inl_pct $points]

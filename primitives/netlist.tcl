@@ -7,7 +7,7 @@ proc lemur::model {type} {
 
 # One device line
 proc lemur::device_line {name d g s b type w l m} {
-    return [format "X%s %s %s %s %s %s W=%g L=%g m=%d" $name $d $g $s $b [model $type] $w $l $m]
+    return [format "X%s %s %s %s %s %s W=%g L=%g mult=%d m=%d" $name $d $g $s $b [model $type] $w $l $m $m]
 }
 
 # Netlist of a cell from its parameter dict

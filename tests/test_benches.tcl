@@ -109,13 +109,11 @@ proc supply_hand_count {} {
             }
         }
     }
-    set oxide 2.98e-15
-
     set parts [dict create \
         first_stage [expr {2 * ($c1 + $cm) * $vdd}] \
         outputs [expr {2 * $c3 * ($vdd - $frontend(cm_target))}] \
         feedback [expr {2 * $cf * $fall}] \
-        gates [expr {$area * $oxide * $vdd}]]
+        gates [expr {$area * $frontend(oxide) * $vdd}]]
     return $parts
 }
 

@@ -1,0 +1,93 @@
+# Offset bench: its figure, the lone-pair hand check and the front end's sigma
+
+source [file join $root benches readout.tcl]
+source [file join $root analysis netlist.tcl]
+source [file join $root primitives sizes.tcl]
+
+# Points of the offset bench: the output at 0 V and at +-50 mV
+proc offset_points {zero plus minus} {
+    return [list [list 0 $zero] [list 0.05 $plus] [list -0.05 $minus]]
+}
+
+test "offset: the output at 0 V referred to the input by a hand gain" {
+    # gain -2 between +-50 mV, so 4 mV at the output is -2 mV at the input
+    lassign [readout::offset_mv [offset_points 0.004 -0.1 0.1]] offset gain
+    expect {abs($gain + 2) < 1e-12 && abs($offset + 2) < 1e-9} "offset $offset mV, gain $gain"
+}
+test "offset: a sample just past the 12 mV bound reads past it, in both signs" {
+    lassign [readout::offset_mv [offset_points -0.02402 -0.1 0.1]] offset
+    expect {$offset > 12 && $offset < 12.02} "offset $offset mV"
+    lassign [readout::offset_mv [offset_points 0.02402 -0.1 0.1]] offset
+    expect {$offset < -12 && $offset > -12.02} "offset $offset mV"
+}
+test "offset: an unequal gain on the two sides is the gain between them" {
+    # outputs -0.09 and +0.11 give a gain of -2 and an output offset at 0 V of its own
+    lassign [readout::offset_mv [offset_points 0.01 -0.09 0.11]] offset gain
+    expect {abs($gain + 2) < 1e-12 && abs($offset + 5) < 1e-9} "offset $offset mV, gain $gain"
+}
+test "offset: a missing point fails" {
+    expect_error "readout: no point at -0.05 V input" {readout::offset_mv {{0 0.001} {0.05 -0.1}}}
+}
+test "offset: a gain near zero fails" {
+    expect_error "*too small to refer an offset*" {readout::offset_mv [offset_points 0.001 0.001 0.001]}
+}
+test "offset: a garbled log fails" {
+    expect_error "*vout_1 = 'inf'*not a number*" {readout::figures offset "vin_0 = 0\nvout_0 = 0.001\nvin_1 = 0.05\nvout_1 = inf\nvin_2 = -0.05\nvout_2 = 0.1"}
+}
+
+# Kit's threshold mismatch coefficient of one nfet_g5v0d10v5, in V um
+proc vth_coefficient {} {
+    set path [file join $::env(PDK_ROOT) sky130A libs.tech combined continuous models_global.spice]
+    set f [open $path]
+    set text [read $f]
+    close $f
+    if {![regexp {sw_mm_vth0_sky130_fd_pr__nfet_g5v0d10v5\s*=\s*([0-9.eE+-]+)} $text -> value]} {
+        error "no sw_mm_vth0 of nfet_g5v0d10v5 in $path"
+    }
+    return $value
+}
+
+# Sigma of a figure from the summary line of a signoff sim run
+proc sim_sigma {output bench figure} {
+    if {![regexp -line "^$bench .*mismatch: .*\\m$figure=\[^ ,\]+\\(sigma (\[0-9.eE+-\]+)\\)" $output -> sigma]} {
+        error "signoff sim printed no sigma of $figure:\n$output"
+    }
+    return $sigma
+}
+
+set pair [dict get $lemur::cells ccpair_large]
+set pair_area [expr {[dict get $pair w] * [dict get $pair l] * [dict get $pair fingers]}]
+set pair_hand [expr {sqrt(2) * [vth_coefficient] * 1e3 / sqrt($pair_area)}]
+set pair_sigma ""
+test "offset: the lone pair's threshold spread against the kit's coefficient" {
+    puts "  signoff sim of the extracted ccpair_large, 200 samples"
+    set code [catch {exec signoff sim signoff/primitives.toml pairvth --samples 200 2>@1} output]
+    expect {$code == 0} "signoff sim failed: $output"
+    set pair_sigma [sim_sigma $output pairvth dvth_mv]
+    puts [format "  threshold difference sigma: simulated %.3f mV, kit's coefficient over sqrt(W*L) %.3f mV (W*L %.0f um2)" \
+        $pair_sigma $pair_hand $pair_area]
+    expect {$pair_sigma > 0 && abs($pair_sigma / $pair_hand - 1) <= 0.2} "ratio [expr {$pair_sigma / $pair_hand}]"
+}
+
+test "offset: the front end's sigma beside the hand budget at tt, 27 C" {
+    # the pair's spread reaches the input scaled by C_tot/C_in, where C_tot
+    # holds C_in, C_f, C_M and the gate of M1
+    namespace upvar ::frontend constants frontend
+    set unit [frontend::mim $frontend(unit_um) $frontend(unit_um)]
+    set amplifier [netlist::sizes [netlist::read_netlist build/netlist/csamp.spice]]
+    set cin [expr {$frontend(cin_units) * $unit}]
+    lassign [dict get $amplifier pair] w l fingers
+    set gate [expr {$w * $l * $fingers * $frontend(oxide)}]
+    set ctot [expr {$cin + $frontend(cf_units) * $unit + [frontend::mim {*}[dict get $amplifier cm]] + $gate}]
+    set budget [expr {$pair_hand * $ctot / $cin}]
+    puts "  signoff sim of the offset bench on the schematic, 40 samples at tt, 27 C"
+    set code [catch {exec signoff sim signoff/frontend.toml offset --schematic --samples 40 --corner tt --at temp=27 2>@1} output]
+    expect {$code == 0} "signoff sim failed: $output"
+    set sigma [sim_sigma $output offset offset_mv]
+    puts [format "  input-referred offset sigma: front end %.3f mV, hand budget %.3f mV (pair %.3f mV times C_tot/C_in %.3f)" \
+        $sigma $budget $pair_hand [expr {$ctot / $cin}]]
+    expect {abs($sigma / $budget - 1) <= 0.3} "ratio [expr {$sigma / $budget}]"
+}
+test "offset: a sim summary without the figure fails" {
+    expect_error "*printed no sigma of offset_mv*" {sim_sigma "offset tt mismatch: gain_ratio=0.99(sigma 0.1)" offset offset_mv}
+}

@@ -65,6 +65,8 @@ The mirror's finger pairs are placed in a symmetric order (for example `O O R O 
 
 In the array, the units of each capacitor are placed in point-symmetric pairs about the centre of the active grid, so both capacitors share one centroid. A ring of dummy units tied to VSS surrounds the active grid, and a metal2 plane on VSS lies under the whole array. Bottom plates of A run down to a metal3 bus in the channel below their row and those of B up to the channel above. Top plates of A run left on metal4 to a bus in the gap beside their column and those of B right, with a grounded metal4 line between the two buses of every gap. Every unit of both capacitors is therefore wired alike.
 
+Each device line of a generated netlist carries its finger count both as `m` and as `mult`, because the kit's models scale a device's mismatch by its whole area through `mult`. With `m` alone, the threshold spread of a simulated `ccpair_large` was about twice that of its extracted layout.
+
 The ratio bench `mimratio` drives both bottom plates of the extracted `mimarray_4x4` from one AC source and holds both top plates at 0 V. The post script `benches/mimratio.tcl` gives `error_pct`, the ratio of the two top-plate currents against the drawn unit ratio, in percent. The limit is 0.5 %.
 
 | corner | error_pct | capacitor A | capacitor B |
@@ -175,6 +177,7 @@ Every bench but supply compresses the sample and transfer into a 60 us period (P
 | closedloop | `benches/closedloop.sp`, `benches/readout.tcl closedloop` | `gain_ratio`, `sign_errors`, `hold_mv`, output and summing-node common modes at PHIA and at the read-out | conversions at +0.25 V, -0.25 V, +0.5 V and -0.5 V. The gain is the worse of -vout/(vin*C_in/C_f) at the two full-scale points. The hold is the change of the differential output from 10 us after PHIA to the read-out |
 | linearity | `benches/linearity.sp`, `benches/readout.tcl linearity` | `inl_pct` | 11 inputs from -0.25 V to +0.25 V, largest deviation from the least-squares line in percent of the 1 V output span |
 | supply | `benches/supply.sp` | `iavg_ua` | average VDD current over four real 100 us periods after one, at +0.25 V |
+| offset | `benches/offset.sp`, `benches/readout.tcl offset` | `offset_mv` | conversions at 0 V and +-50 mV, each started from the reset operating point with no settling period and read at the end of its hold. The offset is the output at 0 V over the gain between the two other points, referred to the input |
 | trim | `benches/trim.sp` | `held_cm_codeN`, `drift_codeN` | one conversion pair a code at 0 V, no limit |
 
 The schematic passes the four rows that these benches measure. From `signoff run signoff/frontend.toml` on the schematic:
@@ -185,8 +188,14 @@ The schematic passes the four rows that these benches measure. From `signoff run
 | sign | 0 | 0 | | 0 |
 | linearity | at most 1 % | 0.0021 % | tt, 27 C | 0.0006 to 0.0021 % |
 | supply_current | at most 2 uA | 0.186 uA | ss, 125 C | 0.141 to 0.186 uA |
+| offset (sigma of 40 samples at tt) | at most 4 mV | 3.17 mV | 125 C | 2.52 mV at -40 C, 2.60 mV at 27 C |
+| offset_peak (40 samples at tt, 27 C) | within 12 mV | -7.07 mV | sample 38 | -7.07 to 5.12 mV |
 
-The worst hold was 0.97 mV (ff, 125 C). The rows after extraction stay open until the front end is laid out.
+The worst hold was 0.97 mV (ff, 125 C). The mean offset of the 40 samples was -0.08 mV at -40 C, -0.09 mV at 27 C and -0.18 mV at 125 C, and the largest sample at 125 C was -9.96 mV. The rows after extraction stay open until the front end is laid out.
+
+The offset rows draw the kit's mismatch in signoff with fixed seeds, at the typical corner. Each sample finds its own trim code, as a production trim of that die would. Two tests in `tests/test_offset.tcl` check the spread against hand figures. The bench `pairvth` of `signoff/primitives.toml` puts the two devices of the extracted `ccpair_large` (M1's size) just under threshold and gives their threshold difference from the current difference over g_m. Over 200 samples its sigma was 1.450 mV, against 1.450 mV from the kit's coefficient for nfet_g5v0d10v5 (8.2 mV um a device, so 11.6 mV um for the difference) over sqrt(W*L) of 64 um2. The front end's sigma at tt, 27 C over 40 samples is compared with that pair sigma times C_tot/C_in, where C_tot holds C_in, C_f, C_M and the gate of M1.
+
+The fault `pair_width_halved` (`tests/faults/pair_width_halved.patch`) leaves M1 with two of its four fingers in the csamp schematic, which halves its W, and the offset_peak row must fail. In the sign-off run it read 141 to 155 mV over the 40 samples. A finger of W 0.4 um cannot stand in, because the kit's models have no bin under W 0.42 um.
 
 `tests/test_benches.tcl` runs the benches outside signoff, with `spice::bench_deck` putting the models, the supply and the netlist in front of a deck as signoff does. In that run at tt, 27 C, the compressed closedloop bench gave a gain ratio of 0.99915 and the real 100 us period 0.99918. At input common modes of 1.45 V and 1.85 V the gain ratio was 0.9983 and 0.9998, and the hold 0.11 mV. The supply bench gave 0.161 uA against 0.138 uA from a charge count (C1, C2 and C_M recharged from VSS, C3 and C4 from 1.65 V, C_f charged through the output resets by the 1.1 V fall of the summing nodes at transfer, and the gates driven by the phase drivers).
 
@@ -239,7 +248,7 @@ tclsh checks/dummycheck.tcl -cell ccpair_medium CELL.mag
 | `benchmarks/` | run-time measurements |
 | `checks/` | the ring and shield check and the dummy check, with the Magic scripts that they run |
 | `signoff/` | sign-off configurations, copies of the locked limits and the pending list |
-| `tests/` | tclsh tests (`tests/all.tcl`), own inputs in `tests/cases`, planted faults in `tests/faults` (for example `guard_ring_gap.patch`, which drops one side of every ring's tap) |
+| `tests/` | tclsh tests (`tests/all.tcl`), own inputs in `tests/cases`, planted faults in `tests/faults` (`guard_ring_gap.patch`, which drops one side of every ring's tap, and `pair_width_halved.patch`) |
 | `doc/` | the design review table |
 
 The tests end with a line `N passed, N failed`. A test listed in `tests/misses` is a known miss: it is printed and does not fail the run.
