@@ -65,11 +65,14 @@ ringcheck: all
 	tclsh checks/dummycheck.tcl || status=1; \
 	exit $$status
 
-# Run both sign-off configurations whole, then print the unmet list
+# Run both sign-off configurations whole, compare the measured noise with its
+# hand budget, then print the unmet list
 signoff:
 	status=0; \
 	signoff run signoff/primitives.toml || status=1; \
 	signoff run signoff/frontend.toml || status=1; \
+	echo "== noise: bench against the hand budget and the thesis"; \
+	tclsh analysis/noise.tcl -measured build/signoff/frontend/spec/noise || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
 

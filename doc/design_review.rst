@@ -36,12 +36,12 @@ The plan of lemur-steer was reviewed before any design work by three reviewers, 
      - Noise sources sized at the first instant of PHIA are zero for M1 to M4.
      - medium
      - S/I_D is taken from .noise at the reset operating point with the tails released, each pair source follows its device's drain current, switches use 4kT/R_on, the step is 20 ns or less, and a zero pair amplitude fails the command.
-     - The kT/C and .noise cases, the single-stage check against (4.26) and the zero-amplitude test. Not built yet.
+     - ``benches/noise.tcl`` sizes each pair source from ``.noise`` at the reset operating point with the tails released and fails on a zero pair amplitude. ``tests/test_noise.tcl`` holds the source writer to kT/C (63.7 against 64.4 uV), to integrated ``.noise`` for a biased device with a capacitive load (231.4 against 234.5 uV) and to (4.26) for an integrating stage (216.3 against 217.8 uV), and has the zero-amplitude case.
    * - 6
      - The noise budget used the open-loop integration of (4.40), which missed the 7 MHz closed-loop bandwidth.
      - medium
      - The budget uses the closed-loop bandwidth with the R_Z and R_S terms and prints (4.37) and (4.40) as the thesis's reference.
-     - analysis/noise.tcl and the noise row. Not built yet.
+     - ``analysis/noise.tcl`` budgets M1, M2 and R_Z with the closed-loop noise bandwidth w_n(1 + 4 zeta^2)/(8 zeta), 1.1 to 3.6 MHz for the sized stage, and prints (4.37) and (4.40) beside it. The budget is 0.236 to 0.315 mV and the noise bench 0.108 to 0.221 mV over the nine conditions.
    * - 7
      - About 235 to 275 ngspice runs did not fit CI's 60 minutes on 2 cores.
      - high
@@ -84,7 +84,7 @@ A second review read the plan and the specification without simulating. Each cas
    * - 1
      - The noise bench adds sources only across transistor channels, so the thermal noise of R_Z, R_S, R_T1 and R_CM and the 1/f noise of M1, M2 are never measured. An R_S of 500 kOhm a side alone gives 4kT x 1 MOhm x 7 MHz, 0.34 mV, or 0.55 mV at the input.
      - Held. The arithmetic needs no simulation. The sizing uses no R_S, and R_Z is about 660 kOhm each side at tt, 27 C (``tclsh analysis/size_stage.tcl``), so its thermal noise is a real term of the budget.
-     - Not built yet. The noise bench must give every extracted resistor a 4kT/R source and every pair source a 1/f term fitted to .noise, and fail when one lacks its source. The rule stands in the pending rows frontend:spec:noise* and unbuilt:study:noise.
+     - Built. ``benches/noise.tcl`` gives every resistor of the netlist a 4kT/R source and every pair source a 1/f term fitted to ``.noise``, and fails when a transistor or resistor lacks its source. R_Z adds 86 to 133 uV to the hand budget.
    * - 2
      - The binding rows run at one fixed trim code, not at the code a user picks for a 1.65 V output common mode, where the gates of M1, M2 sit lower.
      - Held in part. ``tclsh analysis/closedloop_ideal.tcl -code N`` for codes 5, 6 and 7 (ideal switches, 11 inputs, nine conditions) put the output common mode at the read-out, with code 6, at 1.75 to 1.84 V at tt, 2.00 to 2.08 V at ss and 1.48 to 1.56 V at ff, because R_CM follows the resistor corner. The code nearest 1.65 V is therefore 6 at tt and ff and 7 at ss. At those codes the gain ratio was 0.991 to 1.006 and the INL at most 0.062 %, with the summing nodes at 1.28 to 1.40 V, below the plan's 1.4 V as the case expected, and the loop still settled.

@@ -178,9 +178,10 @@ Every bench but supply compresses the sample and transfer into a 60 us period (P
 | linearity | `benches/linearity.sp`, `benches/readout.tcl linearity` | `inl_pct` | 11 inputs from -0.25 V to +0.25 V, largest deviation from the least-squares line in percent of the 1 V output span |
 | supply | `benches/supply.sp` | `iavg_ua` | average VDD current over four real 100 us periods after one, at +0.25 V |
 | offset | `benches/offset.sp`, `benches/readout.tcl offset` | `offset_mv` | conversions at 0 V and +-50 mV, each started from the reset operating point with no settling period and read at the end of its hold. The offset is the output at 0 V over the gain between the two other points, referred to the input |
+| noise | `benches/noise.tcl` (a command) | `noise_mv` | see Noise below |
 | trim | `benches/trim.sp` | `held_cm_codeN`, `drift_codeN` | one conversion pair a code at 0 V, no limit |
 
-The schematic passes the four rows that these benches measure. From `signoff run signoff/frontend.toml` on the schematic:
+The schematic passes every row that these benches measure. From `signoff run signoff/frontend.toml` on the schematic:
 
 | row | limit | worst | where | range over nine conditions |
 |---|---|---|---|---|
@@ -190,6 +191,7 @@ The schematic passes the four rows that these benches measure. From `signoff run
 | supply_current | at most 2 uA | 0.186 uA | ss, 125 C | 0.141 to 0.186 uA |
 | offset (sigma of 40 samples at tt) | at most 4 mV | 3.17 mV | 125 C | 2.52 mV at -40 C, 2.60 mV at 27 C |
 | offset_peak (40 samples at tt, 27 C) | within 12 mV | -7.07 mV | sample 38 | -7.07 to 5.12 mV |
+| noise | at most 0.5 mV | 0.221 mV | ff, 125 C | 0.108 to 0.221 mV |
 
 The worst hold was 0.97 mV (ff, 125 C). The mean offset of the 40 samples was -0.08 mV at -40 C, -0.09 mV at 27 C and -0.18 mV at 125 C, and the largest sample at 125 C was -9.96 mV. The rows after extraction stay open until the front end is laid out.
 
@@ -198,6 +200,37 @@ The offset rows draw the kit's mismatch in signoff with fixed seeds, at the typi
 The fault `pair_width_halved` (`tests/faults/pair_width_halved.patch`) leaves M1 with two of its four fingers in the csamp schematic, which halves its W, and the offset_peak row must fail. In the sign-off run it read 141 to 155 mV over the 40 samples. A finger of W 0.4 um cannot stand in, because the kit's models have no bin under W 0.42 um.
 
 `tests/test_benches.tcl` runs the benches outside signoff, with `spice::bench_deck` putting the models, the supply and the netlist in front of a deck as signoff does. In that run at tt, 27 C, the compressed closedloop bench gave a gain ratio of 0.99915 and the real 100 us period 0.99918. At input common modes of 1.45 V and 1.85 V the gain ratio was 0.9983 and 0.9998, and the hold 0.11 mV. The supply bench gave 0.161 uA against 0.138 uA from a charge count (C1, C2 and C_M recharged from VSS, C3 and C4 from 1.65 V, C_f charged through the output resets by the 1.1 V fall of the summing nodes at transfer, and the gates driven by the phase drivers).
+
+### Noise
+
+The amplifier is dynamic, so its noise is measured in the time domain. ngspice makes transient noise only from its random sources, so the command bench `benches/noise.tcl` writes a noisy copy of the netlist it is given and simulates that copy. Each transistor gets a zero-volt source in its drain and a noise current from drain to source, and each resistor a white 4kT/R current across it. The command fails when a transistor or resistor is left without its source, when a pair source has zero amplitude, when it meets a device model or element it does not know, and when a simulation fails.
+
+| device | noise current |
+|---|---|
+| pair devices (M1 to M4, found by connectivity: every transistor not gated by a control net) | white density S/I_D times the transient drain current, plus a 1/f term fitted to `.noise`. S/I_D comes from `.noise` at the reset operating point with the tails released, where g_m is not near zero. The source follows sqrt(\|I_D(t)\|), so it stops when its device stops at the freeze |
+| switches (gated by a phase, an inverter output or a trim pin) | 4kT/R_on, with R_on from an `.op` of the device when on, gated smoothly by its gate drive. The kit gives a fully-on nfet_g5v0d10v5 negative thermal noise, so `.noise` is not used for switches |
+| resistors (R_Z, R_T1, R_CM and its segments) | 4kT/R, with R from an `.op` at the run's corner and temperature |
+
+Every white part is a Gaussian source held for one step of 20 ns or less (19.9937 ns, to keep source breakpoints off the phase edges), whose one-sided density is its variance times twice the step. The 1/f part of a pair source is a sum of first-order sections, one a decade from 1 kHz to 10 MHz, whose sum follows K/f within about 1 dB. All parts follow `.option seed`, so a run repeats exactly. The bench finds the production trim code with `benches/trim_search.inc` on the clean netlist, then runs 32 conversions of a 13.5 us period at 0 V input. Each conversion is read 10 us after PHIA instead of 55 us, because the closedloop bench shows the differential output frozen by then (at most 0.97 mV change from 10 us after PHIA to the read-out at every condition). The figure `noise_mv` is the rms of the held differential output over the conversions, less its mean, over the gain of 2. With 32 conversions it carries about 13 % of statistical spread.
+
+`tests/test_noise.tcl` checks the source writer on cases with a known answer, each within 10 %:
+
+| case | transient | reference |
+|---|---|---|
+| xhigh_po resistor (663.6 kOhm) across 1 pF | 63.7 uV | sqrt(kT/C), 64.4 uV |
+| nfet of M1's size, 1 MOhm and 1 pF on its drain | 231.4 uV | `.noise` integrated from 1 kHz, 234.5 uV |
+| the same device integrating on 1 pF for 0.5 us | 216.3 uV | (4.26), 217.8 uV |
+
+`tclsh analysis/noise.tcl` gives the hand budget at the nine conditions, referred to the differential input. The sampled charge on the summing nodes is 2kT C_tot/C_in^2. M1, M2 and R_Z reach the output through the damped closed loop, whose noise bandwidth is w_n(1 + 4 zeta^2)/(8 zeta). The tail resistors add only common-mode noise, and the reset kT/C of X, Y and the outputs decays over the at least seven loop time constants before the freeze. The thesis's (4.37) referred to the input and (4.40) are printed beside it, for the amplifier alone. Note that (4.40) is used with g_m3 to the first power in its first term, as (4.37) divided by the square of (4.2) gives. With `-measured build/signoff/frontend/spec/noise` it also prints the bench's figures of a sign-off run, which `make test` does after `signoff run`.
+
+From `signoff run signoff/frontend.toml` on the schematic and `tclsh analysis/noise.tcl -measured build/signoff/frontend/spec/noise`, in mV rms at the input:
+
+| condition | bench | hand budget | (4.37) referred to the input | (4.40) |
+|---|---|---|---|---|
+| tt, 27 C | 0.134 | 0.268 | 0.082 | 0.070 |
+| ff, 125 C (worst) | 0.221 | 0.315 | 0.117 | 0.099 |
+
+The bench gave 0.108 to 0.221 mV over the nine conditions against the limit of 0.5 mV. It reads about half the hand budget, whose closed-loop bandwidth assumes the loop runs with the average g_m3 until it is stationary, while the freeze ends the integration about 5 us after PHIA. The thesis's open-loop figures omit the loop's bandwidth, the sampled charge and the switches, and read lower.
 
 ## Ring and shield check
 
