@@ -1,17 +1,22 @@
 # Guard rings and dummy rows of the generated cells
 
-# Rings of a cell as {net tap kind}, from its generator parameters
-#
-# A bare ring is the guard-ring primitive alone, which holds no device.
-proc lemur::rings {cell} {
+# Checked generator parameters of a generated cell
+proc lemur::cell_params {cell} {
     variable cells
     if {![dict exists $cells $cell]} {
         fail "unknown cell '$cell'"
     }
     set params [dict get $cells $cell]
-    set kind [kind_of $params]
     check $params
-    return [::lemur::${kind}::rings $params]
+    return $params
+}
+
+# Rings of a cell as {net tap kind}, from its generator parameters
+#
+# A bare ring is the guard-ring primitive alone, which holds no device.
+proc lemur::rings {cell} {
+    set params [cell_params $cell]
+    return [::lemur::[kind_of $params]::rings $params]
 }
 
 # Device rows of a cell that end in dummies, from its generator parameters
@@ -20,13 +25,8 @@ proc lemur::rings {cell} {
 # row and the nets of its left and right dummy, bottom row first. A kind
 # without dummy devices defines no lemur::KIND::dummies and has no rows.
 proc lemur::dummies {cell} {
-    variable cells
-    if {![dict exists $cells $cell]} {
-        fail "unknown cell '$cell'"
-    }
-    set params [dict get $cells $cell]
+    set params [cell_params $cell]
     set kind [kind_of $params]
-    check $params
     if {[namespace which -command ::lemur::${kind}::dummies] eq ""} {
         return {}
     }
