@@ -179,6 +179,7 @@ Every bench but supply compresses the sample and transfer into a 60 us period (P
 | supply | `benches/supply.sp` | `iavg_ua` | average VDD current over four real 100 us periods after one, at +0.25 V |
 | offset | `benches/offset.sp`, `benches/readout.tcl offset` | `offset_mv` | conversions at 0 V and +-50 mV, each started from the reset operating point with no settling period and read at the end of its hold. The offset is the output at 0 V over the gain between the two other points, referred to the input |
 | noise | `benches/noise.tcl` (a command) | `noise_mv` | see Noise below |
+| timing | `benches/timing.sp`, `benches/timing.tcl` | `reset_to_hold_us` | one conversion pair at +0.25 V, written out. The post script times from the last rise of PHIA before the read-out to the point after which the differential output stays within 0.1 % of its value at the read-out |
 | trim | `benches/trim.sp` | `held_cm_codeN`, `drift_codeN` | one conversion pair a code at 0 V, no limit |
 
 The schematic passes every row that these benches measure. From `signoff run signoff/frontend.toml` on the schematic:
@@ -200,6 +201,24 @@ The offset rows draw the kit's mismatch in signoff with fixed seeds, at the typi
 The fault `pair_width_halved` (`tests/faults/pair_width_halved.patch`) leaves M1 with two of its four fingers in the csamp schematic, which halves its W, and the offset_peak row must fail. In the sign-off run it read 141 to 155 mV over the 40 samples. A finger of W 0.4 um cannot stand in, because the kit's models have no bin under W 0.42 um.
 
 `tests/test_benches.tcl` runs the benches outside signoff, with `spice::bench_deck` putting the models, the supply and the netlist in front of a deck as signoff does. In that run at tt, 27 C, the compressed closedloop bench gave a gain ratio of 0.99915 and the real 100 us period 0.99918. At input common modes of 1.45 V and 1.85 V the gain ratio was 0.9983 and 0.9998, and the hold 0.11 mV. The supply bench gave 0.161 uA against 0.138 uA from a charge count (C1, C2 and C_M recharged from VSS, C3 and C4 from 1.65 V, C_f charged through the output resets by the 1.1 V fall of the summing nodes at transfer, and the gates driven by the phase drivers).
+
+### Reset to hold
+
+The stretch row reset_to_hold asks for the output to freeze within 1 us of PHIA. The sized stage needs several microseconds, so the row is printed and gates nothing. From `signoff sim signoff/frontend.toml timing --schematic` at the production codes:
+
+| corner | -40 C | 27 C | 125 C |
+|---|---|---|---|
+| tt | 4.00 us | 3.66 us | 6.89 us |
+| ss | 5.14 us | 4.72 us | 8.13 us |
+| ff | 3.03 us | 2.72 us | 8.06 us |
+
+At 125 C the output keeps creeping after the loop has settled, and it enters the 0.1 % band only later. Meeting the row would need a faster first stage (less C1 or more tail current), which costs supply current and linear range. `tests/test_timing.tcl` checks the post script on an exponential settling (tau ln(1000)), on excursions just past and just inside the band, and on missing or garbled waveforms. At tt, 27 C it compares the bench's amplification time with C1 times the X swing over the first-stage current from the stage analysis. In that run X and Y reached the threshold of M3 5.38 us after PHIA, against 5.35 us by that product, and the same waveforms timed from the fall of PHI1E instead of the rise of PHIA read 1.00 us longer.
+
+### Freeze study
+
+`tclsh analysis/freeze.tcl` sets the closed-loop model (4.43) beside the circuit's step. The model takes g_m1, the average g_m3, r_o, C1 + C_M and the loaded C_L from the stage analysis, is integrated with a fixed-step RK4 with and without r_o, and stops at the amplification time t_a, where the circuit freezes. The circuit is the front end at its production code, at 25 mV and 0.25 V input, at tt, 27 C and at the slowest condition (the longest t_a, ss, -40 C). The study prints the output as a fraction of the ideal -C_in/C_f times the input at a set of times after PHIA, and the freeze times, and it carries no pass mark. `tests/test_freeze.tcl` checks the integrator against G(1 - cos(w_n t)) for the undamped loop and against the exact matrix exponential with r_o, and runs the whole study in CI.
+
+In that run the model's t_a (5.35 us at tt, 27 C and 6.99 us at ss, -40 C) matched the time at which X and Y reached the threshold of M3 within 3 %. The held values did not agree. The circuit held 0.9992 to 0.9998 of the ideal gain, while the model held 1.50 (1.44 with r_o) at tt, 27 C and 1.62 (1.53) at ss, -40 C. The model has no R_Z, so its loop is still swinging between 0 and twice the ideal output when it freezes (w_n t_a is 16.8 and 21.1), and r_o damps it with time constants of about 17 us and 700 us, far longer than t_a. This is why the front end carries R_Z.
 
 ### Noise
 
