@@ -6,9 +6,9 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky1
 PRIMITIVES = $(wildcard primitives/*.tcl)
 XSCHEM = xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all primitives schematics test ringcheck signoff pending clean
+.PHONY: all primitives schematics layout test ringcheck signoff pending clean
 
-all: primitives schematics
+all: primitives schematics layout
 
 primitives: build/primitives.stamp
 
@@ -20,6 +20,19 @@ build/primitives.stamp: $(PRIMITIVES)
 	touch $@
 
 schematics: build/netlist/csamp.spice build/netlist/frontend.spice
+
+layout: build/gds/csamp.gds
+
+# Lay out csamp from the primitives; one Magic run writes both views
+build/mag/csamp.mag: layout/csamp.tcl $(PRIMITIVES)
+	@test -d $(PDK_ROOT)/sky130A || { echo "sky130A not found under PDK_ROOT=$(PDK_ROOT)"; exit 1; }
+	mkdir -p build
+	rm -f build/mag/csamp.mag build/gds/csamp.gds
+	$(MAGIC) layout/csamp.tcl < /dev/null > build/csamp.log 2>&1 || { cat build/csamp.log; rm -f build/mag/csamp.mag build/gds/csamp.gds; exit 1; }
+	grep '^built' build/csamp.log
+
+build/gds/csamp.gds: build/mag/csamp.mag
+	@test -f $@ || { echo "error: the csamp layout run wrote no $@"; exit 1; }
 
 # Netlist csamp as a top-level subcircuit
 # xschem exits 0 even when a symbol is not found, so the netlist itself is checked.
@@ -62,6 +75,7 @@ test: all
 ringcheck: all
 	status=0; \
 	tclsh checks/ringcheck.tcl || status=1; \
+	tclsh checks/ringcheck.tcl -expect layout/csamp.expect build/mag/csamp.mag || status=1; \
 	tclsh checks/dummycheck.tcl || status=1; \
 	exit $$status
 

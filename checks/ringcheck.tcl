@@ -221,7 +221,8 @@ proc ringcheck::ring_encloses {tap devices reached_name} {
 # Check the rings of a cell; returns a list of problems
 proc ringcheck::check_rings {all nets rings} {
     set problems {}
-    set devices [layer $all DIFF]
+    # devices are diffusion and poly resistor bodies
+    set devices [concat [layer $all DIFF] [layer $all POLYRES]]
     set enclosed_any {}
     foreach ring $rings {
         lassign $ring net tap kind
@@ -236,7 +237,7 @@ proc ringcheck::check_rings {all nets rings} {
         }
         set enclosed [ring_encloses $tapboxes $devices reached]
         foreach box $reached {
-            lappend problems "ring $net is open: the outside reaches device diffusion at [where $box]"
+            lappend problems "ring $net is open: the outside reaches a device at [where $box]"
         }
 
         # a bare ring holds no device, so a probe at its centre stands in for one
@@ -265,7 +266,7 @@ proc ringcheck::check_rings {all nets rings} {
     }
     foreach box $devices {
         if {$box ni $enclosed_any} {
-            lappend problems "device diffusion at [where $box] lies outside every closed ring"
+            lappend problems "device at [where $box] lies outside every closed ring"
         }
     }
     return $problems

@@ -44,6 +44,13 @@ namespace eval lemur {
     set rule(ring_side_start)     0.3   ;# inner bottom edge to the start of a left or right contact row, clear of the corner
     set rule(ring_side_end)       0.5   ;# end of a left or right contact row to the inner top edge: ring_side_start and the mcon shift
     set rule(well_overlap)        0.33  ;# n-well beyond an n-tap ring (diff/tap.19)
+    # Poly resistors
+    set rule(resistor_minimum_length) 0.5 ;# least xhigh_po body L (lmin of the kit's Magic device generator)
+    set rule(resistor_head)       2.16  ;# poly contact beyond each end of a body (licon.1c + li.5)
+    set rule(resistor_length_delta) 0.16 ;# Magic extracts a body as its drawn length and this
+    set rule(resistor_spacing)    0.48  ;# resistor poly to other poly, diffusion or tap (poly.9)
+    set rule(resistor_ring_margin) 0.5 ;# resistor poly to the inner edge of its ring, over poly.9
+    set rule(resistor_track_gap)  0.5   ;# end of a head to the centre line of the first join track
 }
 
 # Snap a length in um to the manufacturing grid

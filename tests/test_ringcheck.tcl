@@ -22,6 +22,7 @@ test "ringcheck: a gap of one grid step" { refused_case $rings tests/cases/ring_
 test "ringcheck: a ring closed only at a corner" { refused_case $rings tests/cases/ring_corner.mag "ring B is open" }
 test "ringcheck: a ring that encloses no device" { refused_case $rings tests/cases/ring_empty.mag "ring B encloses no device" }
 test "ringcheck: a device outside every ring" { refused_case $rings tests/cases/ring_outside.mag "(30.000, 0.000) lies outside every closed ring" }
+test "ringcheck: a poly resistor body outside every ring" { refused_case no_rings.expect build/mag/resistor_l20.mag "lies outside every closed ring" }
 test "ringcheck: a missing SUMP label" { refused_case sense.expect tests/cases/sense_missing.mag "sense net SUMP has no shapes" }
 test "ringcheck: a sense net with an unshielded neighbour" { refused_case sense.expect tests/cases/sense_neighbour.mag "has a non-ground neighbour" }
 test "ringcheck: a sense net off its ground plane" { refused_case sense.expect tests/cases/sense_uncovered.mag "no ground or driven plate below" }

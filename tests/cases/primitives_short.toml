@@ -10,5 +10,6 @@ cells = [
   "mirror_p_ratio1", "mirror_p_ratio2", "mirror_p_ratio4",
   "tgate_w1", "tgate_w2", "tgate_w4",
   "mimarray_2x2", "mimarray_4x4", "nokit_cell",
+  "resistor_l20", "resistor_l90", "resistor_pair_l90",
 ]
 layout = "build/gds/{cell}.gds"

@@ -1,0 +1,112 @@
+# Laid-out csamp against its schematic
+
+source [file join $root analysis size_stage.tcl]
+
+namespace eval csamp_layout {
+    variable schematic build/netlist/csamp.spice
+    variable extracted build/extracted/csamp.spice
+    variable coupling 20e-15
+}
+
+# Load and freeze level of the open-loop bench, from the stage figures at tt, 27 C
+proc csamp_layout::bench_figures {dir} {
+    variable schematic
+    set sizes [netlist::sizes [netlist::read_netlist $schematic]]
+    set condition [lindex $::frontend::conditions 0]
+    set sweep [file join $dir tt_27.sweep]
+    set deck [file join $dir tt_27.sp]
+    set f [open $deck w]
+    puts -nonewline $f [stage::op_deck $sizes $condition $stage::gate_steps $sweep]
+    close $f
+    set names [list gm1 gds1 vth1 cgg1 id3 gm3 gds3 vth3 vt1 r_rz r_rt1 r_rcm]
+    for {set i 0} {$i < [llength $stage::gate_steps]} {incr i} { lappend names id1_$i }
+    set op [spice::read_log [spice::run_deck $deck] $names]
+    set row [stage::figures $sizes $op [stage::linear_range $sweep] $condition]
+    return [list [dict get $row load] [dict get $row vth3]]
+}
+
+# Open-loop gain, amplification time and output offset of one csamp netlist
+#
+# The gain is taken from two runs at +-vin, because the layout's own offset
+# is larger than the held output of one small input.
+proc csamp_layout::openloop {netlist name load freeze dir} {
+    namespace upvar ::frontend constants frontend
+    set vin 0.2e-3
+    foreach sign {1 -1} tag {plus minus} {
+        set deck [file join $dir ${name}_$tag.sp]
+        set f [open $deck w]
+        puts -nonewline $f [stage::openloop_deck [file normalize $netlist] $load [expr {$sign * $vin}] $frontend(code) $freeze]
+        close $f
+        set run($tag) [spice::read_log [spice::run_deck $deck] {gain_sim ta_sim}]
+        set held($tag) [expr {[dict get $run($tag) gain_sim] * $sign * $vin}]
+    }
+    set gain [expr {($held(plus) - $held(minus)) / (2 * $vin)}]
+    set ta [expr {([dict get $run(plus) ta_sim] + [dict get $run(minus) ta_sim]) / 2.0}]
+    return [dict create gain_sim $gain ta_sim $ta offset [expr {($held(plus) + $held(minus)) / 2.0}]]
+}
+
+# Wiring capacitance of an extracted netlist between two nets, or from one net to all
+proc csamp_layout::wiring {netlist net {other ""}} {
+    set f [open $netlist]
+    set lines [split [read $f] \n]
+    close $f
+    set total 0.0
+    set found 0
+    foreach line $lines {
+        if {![regexp -nocase {^C\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> a b value]} { continue }
+        if {![string is double -strict $value]} {
+            error "cannot read the capacitor line '$line' of $netlist"
+        }
+        incr found
+        set pair [list [string tolower $a] [string tolower $b]]
+        if {[string tolower $net] ni $pair} { continue }
+        if {$other ne "" && [string tolower $other] ni $pair} { continue }
+        set total [expr {$total + $value}]
+    }
+    if {$found == 0} {
+        error "$netlist holds no wiring capacitance"
+    }
+    return $total
+}
+
+test "csamp layout: both views are built" {
+    foreach path {build/mag/csamp.mag build/gds/csamp.gds} {
+        expect {[file size $path] > 0} "no layout at $path (make layout)"
+    }
+}
+
+test "csamp layout: signoff extracts the layout" {
+    file delete $csamp_layout::extracted
+    if {[catch {exec signoff extract signoff/frontend.toml csamp 2>@1} output]} {
+        error "signoff extract failed: $output"
+    }
+    expect {[file exists $csamp_layout::extracted]} "signoff extract wrote no $csamp_layout::extracted"
+    puts "        [lindex [split [string trim $output] \n] end]"
+}
+
+test "csamp layout: extracted coupling beside C_M" {
+    set netlist $csamp_layout::extracted
+    puts [format "        C_M %.1f fF; wiring X to INN %.3f fF, Y to INP %.3f fF" \
+        [expr {$csamp_layout::coupling * 1e15}] \
+        [expr {[csamp_layout::wiring $netlist x INN] * 1e15}] [expr {[csamp_layout::wiring $netlist y INP] * 1e15}]]
+    foreach net {x y INP INN} {
+        puts [format "        wiring on %s: %.2f fF" $net [expr {[csamp_layout::wiring $netlist $net] * 1e15}]]
+    }
+}
+
+test "csamp layout: open loop of the extracted csamp within 10 % of the schematic" {
+    set dir [testlib::tempdir csamp_layout]
+    lassign [csamp_layout::bench_figures $dir] load freeze
+    set schematic [csamp_layout::openloop $csamp_layout::schematic schematic $load $freeze $dir]
+    set extracted [csamp_layout::openloop $csamp_layout::extracted extracted $load $freeze $dir]
+    foreach key {gain_sim ta_sim} text {gain "amplification time"} scale {1 1e6} unit {"" " us"} {
+        set a [dict get $schematic $key]
+        set b [dict get $extracted $key]
+        set ratio [stage::openloop_ratio $b $a]
+        puts [format "        %s: schematic %.3f%s, extracted %.3f%s, ratio %.3f" $text \
+            [expr {$a * $scale}] $unit [expr {$b * $scale}] $unit $ratio]
+        expect {abs($ratio - 1) <= 0.10} "$text of the extracted csamp is off by more than 10 %"
+    }
+    puts [format "        held output at zero input: schematic %.2f mV, extracted %.2f mV" \
+        [expr {[dict get $schematic offset] * 1e3}] [expr {[dict get $extracted offset] * 1e3}]]
+}

@@ -41,6 +41,7 @@ The PDK is sky130A, read from `$PDK_ROOT` (default `/opt/pdk`).
 | interdigitated mirror | `mirror` | `type`, the device type; `w`, the finger W; `l`, the L; `ratio`, the N of the ratio 1:N; `fingers`, the reference fingers | `mirror_ratio1`, `mirror_ratio2`, `mirror_ratio4` (nfet) and `mirror_p_ratio1`, `mirror_p_ratio2`, `mirror_p_ratio4` (pfet) |
 | transmission-gate switch | `tgate` | `wn` and `wp`, the W of the nfet and of the pfet; `l`, the L of both | `tgate_w1`, `tgate_w2`, `tgate_w4` |
 | MiM unit array with centroid placement and dummy ring | `mimarray` | `unit`, the unit size in um; `columns` and `rows`, the active grid; `caps`, the capacitors A and B with their unit counts | `mimarray_2x2` (A 2, B 2), `mimarray_4x4` (A 12, B 4), `mimarray_6x6` (A 24, B 12), all with 14 um units |
+| xhigh_po poly resistor, single or matched pair | `resistor` | `width`, the body width in um (0.35, 0.69, 1.41, 2.85 or 5.73); `length`, the total body length of one resistor; `bodies`, the straight bodies of one resistor, joined in series on metal; `pair`, 0 for one resistor or 1 for two matched resistors A and B whose bodies are interleaved on one centroid | `resistor_l20` (2 bodies), `resistor_l90` (3 bodies) and `resistor_pair_l90` (a pair of 3 bodies each), all 0.35 um wide and 20 or 90 um long |
 
 Lengths are in um. The sizes of the generated cells are set in `primitives/sizes.tcl` as one dict a cell, whose key `kind` names the primitive and whose other keys are exactly the parameters of that kind, for example:
 
@@ -58,6 +59,7 @@ Read a size by its name, as in `dict get [dict get $lemur::cells mimarray_4x4] c
 | `mirror` | `D1 D2 S B` | D1, the reference drain, tied to both gates inside the cell; D2, the output drain; S, the source, with the dummies tied to it; B, the guard-ring net and the body of both devices |
 | `tgate` | `A B GN GP VDD VSS` | A and B, the switched terminals; GN and GP, the gates of the nfet and of the pfet; VDD, the n-tap ring and the pfet's body; VSS, the p-tap ring and the nfet's body |
 | `mimarray` | `TA TB BA BB VSS` | TA and TB, the top plates (metal4) of A and B, which are the sense nets; BA and BB, the bottom plates (metal3), which are driven; VSS, the dummy units, the ground lines and the metal2 plane |
+| `resistor` | `P N B` (pair 0) or `PA NA PB NB B` (pair 1) | P and N, the two ends of the resistor (PA, NA and PB, NB of A and B), on metal2 pads past the join tracks; B, the p-tap ring and the body terminal of every body |
 
 In a row of the pair, each device's fingers come in pairs around a shared drain, and the pairs are placed ABBA. An odd count of finger pairs per row needs two rows, and the second row then swaps A and B. Every row ends in one dummy finger on each side, tied to S.
 
@@ -77,7 +79,9 @@ The ratio bench `mimratio` drives both bottom plates of the extracted `mimarray_
 
 The figures come from `signoff sim signoff/primitives.toml mimratio` on the extracted array, at 27 C.
 
-A generator stops with an error that starts with `lemur:` and writes nothing when the kind is unknown, when a parameter of the kind is missing or a parameter name is unknown to it, or when a parameter is out of range: a W under 0.42 um, an L under 0.5 um, a finger count that the pattern cannot place, a negative or non-numeric size, a mirror ratio that is zero or not a whole number, an odd unit count for a capacitor, a MiM unit under 2 um, an array that the units do not fill exactly, or an unknown device or tap type.
+A generator stops with an error that starts with `lemur:` and writes nothing when the kind is unknown, when a parameter of the kind is missing or a parameter name is unknown to it, or when a parameter is out of range: a W under 0.42 um, an L under 0.5 um, a finger count that the pattern cannot place, a negative or non-numeric size, a mirror ratio that is zero or not a whole number, an odd unit count for a capacitor, a MiM unit under 2 um, an array that the units do not fill exactly, an unknown device or tap type, a resistor width that the kit has no xhigh_po model for, a resistor body under 0.5 um, a body count that does not divide the length onto the 0.005 um grid, or a matched pair of one body.
+
+Each body of the resistor primitive is a straight strip of xhigh_po (Magic's `xpolyres`) with a poly contact head of 2.16 um at each end, and the bodies stand side by side at a pitch of the width plus 0.48 um. The heads are joined in series on metal2 tracks past the body ends, so no body is bent. The drawn strip is 0.16 um shorter than the body length of the netlist, because Magic extracts a body as its drawn length plus that much. With `pair 1` the bodies of A and B are placed ABBA, and with an odd body count one empty slot keeps both centroids on one point (`resistor_pair_l90` is `ABB-AAB`). The pair is point-symmetric with A and B swapped, so both resistors are wired alike. The netlist has one device line a body, in series through inner nets. In `tests/test_resistor.tcl` the extracted `resistor_l90` came to 663.2 kOhm at tt, 27 C, the same as its netlist and as the kit's equations with their effective width and heads (the drawn width alone would give 514 kOhm).
 
 ## Adding a primitive
 
@@ -123,6 +127,25 @@ The amplifier is the two-stage charge-steering amplifier of Fig. 4.7 of the thes
 | R_CM | xhigh_po 0.35 um, L 76 um plus segments of 4, 8 and 16 um (88 um at code 4) |
 
 The first-stage pair runs at W/L 0.16 so that its linear range stays above the full-scale summing-node step (about 162 mV) at every condition. R_Z damps the closed loop, and C1 sets the amplification time. R_CM sets the charge that the second stage takes from C3 and C4 before X and Y cut off M3 and M4, and so the held output common mode. Its range puts 1.65 V near the middle of the eight codes at every process corner (see the trim table below).
+
+## Layout of csamp
+
+`layout/csamp.tcl` draws the amplifier from the primitives with the sizes of the schematic, and `make` writes `build/mag/csamp.mag` and `build/gds/csamp.gds`. Each block is drawn by its primitive's procedure in a scratch cell, then placed and flattened.
+
+| part | layout |
+|---|---|
+| M1, M2 | the two-row common-centroid pair of `ccpair_large`, in its own p-tap ring, with C_M (INP over Y, INN over X) at its two ends |
+| M3, M4 | a common-centroid pair of 4 fingers of W 2 um, L 1 um, in one row, in its own p-tap ring |
+| M5 to M10 | one n-well with an n-tap ring on VDD, inside a p-tap ring on VSS |
+| M11, M12, MS0 to MS2 | one diffusion of five fingers in a p-tap ring |
+| R_Z, R_T1, R_CM | the resistor primitive: R_Z as the matched pair of 90 um, R_T1 of 90 um, R_CM of 76 um and its segments of 4, 8 and 16 um, each in its own ring |
+| C1 to C4 | 22.2 um MiM squares placed C3 C1 and C2 C4 about the cell's axis, bottom plates on VSS |
+
+Every net but INP and INN runs on a metal2 track in one of three channels, reached by a metal3 drop from each pin. All eleven ports and the inner nets are labelled. In `signoff run signoff/frontend.toml` csamp passes drc, lvs (28 devices, 11 ports) and pex (477 fF of wiring), and its area is 14,308 um2 (135.5 um by 105.4 um).
+
+`tests/test_csamp_layout.tcl` extracts csamp with `signoff extract` and runs the open-loop check of the stage analysis on the extracted and on the schematic netlist at tt, 27 C. In that run the extracted gain was 136.3 against 148.6 (ratio 0.918), and the amplification time 4.19 us against 3.84 us (1.089), both inside 10 %. The extracted wiring was 55.0 fF on X, 42.6 fF on Y, 34.5 fF on INP and 36.7 fF on INN, and the coupling from X to INN 2.32 fF and from Y to INP 1.38 fF, beside C_M of 20 fF. X carries more wiring than Y, and the extracted amplifier holds about 0.54 mV of input-referred offset at zero input.
+
+The layout does not yet pass every layout check. Its rings pass the ring check, but the sense nets INP and INN fail the shield check of `layout/csamp.expect` (`make ringcheck`). Most failures lie at the via stacks that bring INP and INN down to the gates of M1 and M2, where each pad sits over the net's own metal, and the rule as written has no case for that. The two pairs inside csamp are not yet held to the dummy check, because the check reads a whole generated cell. Both stand in `signoff/pending`.
 
 ## Stage analysis
 
@@ -257,8 +280,8 @@ The bench gave 0.108 to 0.221 mV over the nine conditions against the limit of 0
 
 | item | passes when |
 |---|---|
-| guard ring | an eight-connected flood fill from outside the ring, over the grid cells that the ring's tap does not fully cover, reaches no device diffusion inside it. A bare ring (the guard-ring primitive alone) must keep the fill from its centre |
-| device | its diffusion lies inside at least one closed ring |
+| guard ring | an eight-connected flood fill from outside the ring, over the grid cells that the ring's tap does not fully cover, reaches no device (diffusion or a poly resistor body) inside it. A bare ring (the guard-ring primitive alone) must keep the fill from its centre |
+| device | its diffusion or poly resistor body lies inside at least one closed ring |
 | sense net | every metal shape of the net has ground or driven-plate metal under its whole area, and no metal of another net but ground lies within three times the layer's least spacing on its own layer |
 
 The rings of a generated cell come from its generator parameters (`lemur::KIND::rings`, called through `primitives/rings.tcl`), and the sense, ground and driven-plate nets from the `* sense:`, `* ground:` and `* driven:` lines of its netlist. A cell fails when a listed ring or net has no shapes, when a ring that should hold devices encloses none, when a device lies outside every ring, and when its layout is missing or cannot be read. Magic reads the layout and writes each listed net as CIF, and tclsh does the geometry on a grid made of the edges of the shapes, so a gap of one grid step is found.
@@ -294,6 +317,7 @@ tclsh checks/dummycheck.tcl -cell ccpair_medium CELL.mag
 | folder | contents |
 |---|---|
 | `primitives/` | Magic Tcl procedures: the shared drawing core with its rule table, one file for each kind of primitive, and the sizes of the generated cells |
+| `layout/` | Magic Tcl that lays out csamp from the primitives, and its expected list for the ring and shield check |
 | `xschem/` | schematics and symbols, with the project's `xschemrc` |
 | `benches/` | ngspice decks and post scripts run by signoff, with the front end's shared testbench (`frontend.inc`) and trim search (`trim_search.inc`) |
 | `analysis/` | hand analysis and studies in tclsh |

@@ -9,3 +9,5 @@ The `primitives_*.toml` files are broken copies of the cell list of `signoff/pri
 `trim_search_only.sp` is a deck that holds only the front end's testbench and its trim search, for the test that compares the search with the trim table.
 
 The `noise_*.spice` netlists are inputs of the noise bench's source writer in `tests/test_noise.tcl`: a resistor across a capacitor, a biased transistor of M1's size with a capacitive load, an integrating stage, and three netlists that must be refused (a transistor of an unknown model, a diode, and a garbled line).
+
+`no_rings.expect` lists no ring, so that every device of the layout it is used with lies outside the rings (the test uses it with the generated `resistor_l20`, whose devices are poly resistor bodies).
