@@ -70,13 +70,14 @@ test: all
 	tclsh tests/all.tcl
 	$(MAKE) --no-print-directory signoff
 
-# Ring and shield check and dummy check of every built layout
-# Both checks run even when the first one fails.
+# Ring and shield check and dummy check of every built layout, csamp's pairs among them
+# Every check runs even when an earlier one fails.
 ringcheck: all
 	status=0; \
 	tclsh checks/ringcheck.tcl || status=1; \
 	tclsh checks/ringcheck.tcl -expect layout/csamp.expect build/mag/csamp.mag || status=1; \
 	tclsh checks/dummycheck.tcl || status=1; \
+	tclsh checks/dummycheck.tcl -pairs build/mag/csamp.pairs build/mag/csamp.mag || status=1; \
 	exit $$status
 
 # Run both sign-off configurations whole, compare the measured noise with its

@@ -7,10 +7,11 @@ namespace eval dummycheck {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
 
-# Devices of a .ext file as dicts {model x y w l gate terminals}
+# Devices of a .ext file as dicts {class model x y w l gate terminals}
 #
 # Positions, W and L are in Magic's internal units. The first quoted name of
 # a device line is its body, the second its gate and the rest its terminals.
+# Resistors carry no W, so W and L are required of transistors only.
 proc dummycheck::read_ext {path} {
     set f [open $path]
     set text [read $f]
@@ -18,22 +19,40 @@ proc dummycheck::read_ext {path} {
     set devices {}
     foreach line [split $text \n] {
         if {![string match "device *" $line]} { continue }
-        if {![regexp {^device\s+\S+\s+(\S+)\s+(-?\d+)\s+(-?\d+)\s+-?\d+\s+-?\d+\s+(.*)$} $line -> model x y rest]
-                || ![regexp {(?:^|\s)w=(\d+)(?:\s|$)} $rest -> w]
-                || ![regexp {(?:^|\s)l=(\d+)(?:\s|$)} $rest -> l]} {
+        if {![regexp {^device\s+(\S+)\s+(\S+)\s+(-?\d+)\s+(-?\d+)\s+-?\d+\s+-?\d+\s+(.*)$} $line -> class model x y rest]} {
             error "$path: cannot read '$line'"
         }
+        set w ""
+        set l ""
+        regexp {(?:^|\s)w=(\d+)(?:\s|$)} $rest -> w
+        regexp {(?:^|\s)l=(\d+)(?:\s|$)} $rest -> l
         set names [lmap {match name} [regexp -all -inline {"([^"]*)"} $rest] {set name}]
-        if {[llength $names] < 3} {
+        if {[llength $names] < 3 || ($class eq "msubckt" && ($w eq "" || $l eq ""))} {
             error "$path: cannot read '$line'"
         }
-        lappend devices [dict create model $model x $x y $y w $w l $l \
+        lappend devices [dict create class $class model $model x $x y $y w $w l $l \
             gate [lindex $names 1] terminals [lrange $names 2 end]]
     }
     return $devices
 }
 
-# Extract a layout through Magic; returns its devices and the um per unit
+# Names of the nodes of a .ext file, labels and merged labels among them
+proc dummycheck::read_nodes {path} {
+    set f [open $path]
+    set text [read $f]
+    close $f
+    set nodes {}
+    foreach line [split $text \n] {
+        if {[regexp {^node\s+"([^"]*)"} $line -> name]} {
+            lappend nodes $name
+        } elseif {[regexp {^equiv\s+"([^"]*)"\s+"([^"]*)"} $line -> first second]} {
+            lappend nodes $first $second
+        }
+    }
+    return [lsort -unique $nodes]
+}
+
+# Extract a layout through Magic; returns its devices, its nets and the um per unit
 proc dummycheck::extract {mag dir} {
     variable root
     set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
@@ -55,7 +74,60 @@ proc dummycheck::extract {mag dir} {
     if {![string is double -strict $unit] || $unit <= 0} {
         error "Magic gave no unit size for $mag, got '$unit'"
     }
-    return [list [read_ext $ext] $unit]
+    return [list [read_ext $ext] [read_nodes $ext] $unit]
+}
+
+# Extract a layout in a scratch folder that is removed afterwards
+proc dummycheck::extraction {mag} {
+    set dir [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] dummycheck-[pid]-[file rootname [file tail $mag]]]
+    file delete -force $dir
+    try {
+        return [extract $mag $dir]
+    } finally {
+        file delete -force $dir
+    }
+}
+
+# Expected rows of a generated cell, given by name, or of a parameter dict
+proc dummycheck::rows_of {spec} {
+    if {[llength $spec] == 1} {
+        return [::lemur::dummies $spec]
+    }
+    ::lemur::check $spec
+    set kind [::lemur::kind_of $spec]
+    if {[namespace which -command ::lemur::${kind}::dummies] eq ""} {
+        return {}
+    }
+    return [::lemur::${kind}::dummies $spec]
+}
+
+# Window {x0 y0 x1 y1} in um from its text
+proc dummycheck::parse_window {text} {
+    if {[llength $text] != 4} {
+        error "cannot read the window '$text', expected {X0 Y0 X1 Y1} in um"
+    }
+    foreach value $text {
+        if {![string is double -strict $value]} {
+            error "cannot read the window '$text', expected {X0 Y0 X1 Y1} in um"
+        }
+    }
+    lassign $text x0 y0 x1 y1
+    if {$x0 >= $x1 || $y0 >= $y1} {
+        error "the window '$text' is empty"
+    }
+    return $text
+}
+
+# Net map from words FROM=TO, as a dict from a row's net to a layout net
+proc dummycheck::parse_nets {words} {
+    set map [dict create]
+    foreach word $words {
+        if {![regexp {^([^=\s]+)=([^=\s]+)$} $word -> from to]} {
+            error "cannot read the net map entry '$word', expected FROM=TO"
+        }
+        dict set map $from $to
+    }
+    return $map
 }
 
 # Problems of one end device of a row, or none
@@ -100,34 +172,76 @@ proc dummycheck::check_row {name devices expected unit} {
     return $problems
 }
 
-# Check one layout against its expected rows; returns a list of problems
-proc dummycheck::check {mag rows} {
+# Check an extraction against expected rows; returns a list of problems
+#
+# window is {x0 y0 x1 y1} in um, or empty for the whole layout, and nets
+# maps the dummy nets of the rows onto the nets of the layout.
+proc dummycheck::check_extraction {extraction rows {window ""} {nets {}}} {
+    lassign $extraction devices nodes unit
     if {$rows eq ""} {
         return [list "no dummy rows are expected for this layout"]
-    }
-    set dir [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] dummycheck-[pid]-[file rootname [file tail $mag]]]
-    file delete -force $dir
-    try {
-        lassign [extract $mag $dir] devices unit
-    } on error message {
-        return [list $message]
-    } finally {
-        file delete -force $dir
     }
     if {$devices eq ""} {
         return [list "the extraction holds no device"]
     }
 
-    # group the devices into rows by their y, bottom row first
+    # map the dummy nets of the rows onto the layout
+    set ends [lsort -unique [concat {*}[lmap row $rows {list [dict get $row left] [dict get $row right]}]]]
+    set problems {}
+    dict for {from to} $nets {
+        if {$from ni $ends} {
+            lappend problems "the net map names $from, which ends no expected row"
+        }
+        if {$to ni $nodes} {
+            lappend problems "the net map names $to, which is no net of the layout"
+        }
+    }
+    if {$problems ne ""} {
+        return $problems
+    }
+    set rows [lmap row $rows {
+        foreach side {left right} {
+            if {[dict exists $nets [dict get $row $side]]} {
+                dict set row $side [dict get $nets [dict get $row $side]]
+            }
+        }
+        set row
+    }]
+
+    # keep the devices whose place lies in the window
+    if {$window ne ""} {
+        lassign $window x0 y0 x1 y1
+        set inside {}
+        foreach device $devices {
+            set x [expr {[dict get $device x] * $unit}]
+            set y [expr {[dict get $device y] * $unit}]
+            if {$x >= $x0 && $x <= $x1 && $y >= $y0 && $y <= $y1} {
+                lappend inside $device
+            }
+        }
+        if {$inside eq ""} {
+            return [list "the window {$window} holds no device"]
+        }
+        set devices $inside
+    }
+
+    # refuse any device but a transistor, then group the rows by y, bottom row first
     set found [dict create]
     foreach device $devices {
+        if {[dict get $device class] ne "msubckt"} {
+            lappend problems [format "%s at (%.3f, %.3f) is not a transistor" [dict get $device model] \
+                [expr {[dict get $device x] * $unit}] [expr {[dict get $device y] * $unit}]]
+            continue
+        }
         dict lappend found [dict get $device y] $device
+    }
+    if {$problems ne ""} {
+        return $problems
     }
     set ys [lsort -integer [dict keys $found]]
     if {[llength $ys] != [llength $rows]} {
         return [list "[llength $ys] device rows found, expected [llength $rows]"]
     }
-    set problems {}
     set number 0
     foreach y $ys expected $rows {
         incr number
@@ -136,17 +250,55 @@ proc dummycheck::check {mag rows} {
     return $problems
 }
 
-proc dummycheck::main {argv} {
-    variable root
-    uplevel #0 [list source [file join $root primitives generate.tcl]]
-    set jobs {}
-    if {[lindex $argv 0] eq "-cell"} {
-        if {[llength $argv] != 3} {
-            error "usage: dummycheck.tcl ?-cell CELL LAYOUT.mag? ?CELL ...?"
+# Pairs of a pair list, each {name rows window nets}
+#
+# Every line of the list is a name followed by the keys rows (a generated
+# cell's name or a parameter dict), window ({x0 y0 x1 y1} in um) and
+# optionally nets (FROM=TO words).
+proc dummycheck::read_pairs {path} {
+    if {![file readable $path]} {
+        error "no pair list at $path"
+    }
+    set f [open $path]
+    set text [read $f]
+    close $f
+    set pairs {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} { continue }
+        if {[catch {llength $line} count] || $count % 2 != 1} {
+            error "$path: cannot read '$line'"
         }
-        lassign $argv - cell mag
-        lappend jobs [list [file rootname [file tail $mag]] $mag [::lemur::dummies $cell]]
-    } else {
+        set keys [lrange $line 1 end]
+        foreach key [dict keys $keys] {
+            if {$key ni {rows window nets}} {
+                error "$path: unknown key '$key' in '$line'"
+            }
+        }
+        if {![dict exists $keys rows] || ![dict exists $keys window]} {
+            error "$path: '$line' lacks rows or window"
+        }
+        set nets [expr {[dict exists $keys nets] ? [dict get $keys nets] : {}}]
+        lappend pairs [list [lindex $line 0] [rows_of [dict get $keys rows]] \
+            [parse_window [dict get $keys window]] [parse_nets $nets]]
+    }
+    if {$pairs eq ""} {
+        error "$path lists no pair"
+    }
+    return $pairs
+}
+
+# Jobs of a command line, each {name layout rows window nets}
+proc dummycheck::jobs {argv} {
+    variable root
+    set usage [join {
+        "usage: dummycheck.tcl ?CELL ...?"
+        "   or: dummycheck.tcl ?-cell CELL | -params PARAMS? ?-window {X0 Y0 X1 Y1}? ?-nets {FROM=TO ...}? LAYOUT.mag"
+        "   or: dummycheck.tcl -pairs PAIRS LAYOUT.mag"
+    } \n]
+
+    # check generated cells by name, all of those with rows by default
+    if {[string index [lindex $argv 0] 0] ne "-"} {
         set names $argv
         if {$names eq ""} {
             foreach cell [dict keys $::lemur::cells] {
@@ -156,14 +308,78 @@ proc dummycheck::main {argv} {
                 error "no generated cell has dummy rows"
             }
         }
-        foreach cell $names {
-            lappend jobs [list $cell [file join $root build mag $cell.mag] [::lemur::dummies $cell]]
+        return [lmap cell $names {
+            list $cell [file join $root build mag $cell.mag] [::lemur::dummies $cell] {} {}
+        }]
+    }
+
+    # read the options before the layout
+    if {[llength $argv] % 2 != 1} {
+        error $usage
+    }
+    set options [lrange $argv 0 end-1]
+    set mag [lindex $argv end]
+    foreach key [dict keys $options] {
+        if {$key ni {-cell -params -window -nets -pairs}} {
+            error "unknown option $key\n$usage"
         }
     }
+    set given {}
+    foreach key {-cell -params -pairs} {
+        if {[dict exists $options $key]} { lappend given $key }
+    }
+    if {[llength $given] != 1} {
+        error "give exactly one of -cell, -params and -pairs\n$usage"
+    }
+    set layout [file rootname [file tail $mag]]
+    if {$given eq "-pairs"} {
+        if {[dict exists $options -window] || [dict exists $options -nets]} {
+            error "-window and -nets come from the pair list\n$usage"
+        }
+        return [lmap pair [read_pairs [dict get $options -pairs]] {
+            lassign $pair name rows window nets
+            list $layout/$name $mag $rows $window $nets
+        }]
+    }
+    set rows [rows_of [dict get $options $given]]
+    set window ""
+    if {[dict exists $options -window]} {
+        set window [parse_window [dict get $options -window]]
+    }
+    set nets {}
+    if {[dict exists $options -nets]} {
+        set nets [parse_nets [dict get $options -nets]]
+    }
+    return [list [list $layout $mag $rows $window $nets]]
+}
+
+proc dummycheck::main {argv} {
+    variable root
+    uplevel #0 [list source [file join $root primitives generate.tcl]]
+    set jobs [jobs $argv]
+
+    # extract each layout once, however many windows it is checked in
+    set extracted [dict create]
     set failed 0
     foreach job $jobs {
-        lassign $job name mag rows
-        set problems [check $mag $rows]
+        lassign $job name mag rows window nets
+        if {$rows eq ""} {
+            set problems [list "no dummy rows are expected for this layout"]
+        } else {
+            if {![dict exists $extracted $mag]} {
+                try {
+                    dict set extracted $mag [list ok [extraction $mag]]
+                } on error message {
+                    dict set extracted $mag [list error $message]
+                }
+            }
+            lassign [dict get $extracted $mag] status result
+            if {$status eq "ok"} {
+                set problems [check_extraction $result $rows $window $nets]
+            } else {
+                set problems [list $result]
+            }
+        }
         if {$problems eq ""} {
             puts "dummycheck $name: pass"
         } else {

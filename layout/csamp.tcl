@@ -39,6 +39,12 @@ namespace eval csamp {
         cap_clear     1.34
     }
 
+    # common-centroid pairs: the scratch block, the name and the tail net
+    variable pairs {
+        pair1 {name M1M2 tail T1 params {kind ccpair type nfet_g5v0d10v5 w 0.8 l 20 fingers 4 rows 2}}
+        pair2 {name M3M4 tail T2 params {kind ccpair type nfet_g5v0d10v5 w 2 l 1 fingers 4 rows 1}}
+    }
+
     # nets of each channel, top track first
     variable channels {
         1 {VSS X Y EN CM0 CM1 CM2}
@@ -383,9 +389,10 @@ proc csamp::build {out} {
     set gap $size(block_gap)
 
     # draw the blocks
-    set pairports {GA GB DA DB S}
-    block pair1 $pairports { ::lemur::ccpair::draw {type nfet_g5v0d10v5 w 0.8 l 20 fingers 4 rows 2} }
-    block pair2 $pairports { ::lemur::ccpair::draw {type nfet_g5v0d10v5 w 2 l 1 fingers 4 rows 1} }
+    variable pairs
+    dict for {name pair} $pairs {
+        block $name {GA GB DA DB S} [list ::lemur::ccpair::draw [dict get $pair params]]
+    }
     block pfets {} { set ::csamp::pfet_pins [reset_pfets] }
     block nfets {} { set ::csamp::nfet_pins [tail_nfets] }
     variable resistors
@@ -518,6 +525,19 @@ proc csamp::build {out} {
     save csamp
     cd $back
     gds write [file join $out gds csamp.gds]
+    write_pairs [file join $out mag csamp.pairs]
+}
+
+# Write the pair list of checks/dummycheck.tcl: rows, ring box in um and tail of each pair
+proc csamp::write_pairs {path} {
+    variable pairs
+    set f [open $path w]
+    puts $f "# Pairs of csamp for the dummy check"
+    dict for {block pair} $pairs {
+        set window [lmap v [box_of $block] {format %.3f $v}]
+        puts $f [list [dict get $pair name] rows [dict get $pair params] window $window nets [list S=[dict get $pair tail]]]
+    }
+    close $f
 }
 
 # Place the resistors from y upwards: R_Z on the axis, R_T1 left, R_CM right
@@ -555,13 +575,22 @@ proc csamp::coupling_caps {} {
     variable size
     set side $size(coupling)
     lassign [box_of pair1] x0 y0 x1 y1
-    foreach {gate drain plate sign} {GA DB INP -1 GB DA INN 1} {
+    foreach {gate drain plate sign drop} {GA DB INP -1 0.25 GB DA INN 1 0} {
         lassign [port_of pair1 $gate] xg yg
         lassign [port_of pair1 $drain] xd yd
         set xedge [expr {$sign < 0 ? $x0 : $x1}]
         set xnear [expr {$xedge + $sign * 1.5}]
         set xfar [expr {$xnear + $sign * $side}]
-        set yc [expr {($y0 + $y1) / 2.0 - $side / 2.0}]
+
+        # Drop the INP stack 0.25 um below its gate contact, because the X
+        # drain bus runs 0.3 um above that contact on metal2, inside the
+        # 0.42 um that the shield check keeps clear of other nets.
+        set ys [expr {$yg - $drop}]
+
+        # centre the plate on the strap and the drain tab, so that it lies under both
+        set lo [expr {min($ys - 0.2, $yd - 0.3)}]
+        set hi [expr {max($ys + 0.2, $yd + 0.3)}]
+        set yc [snap [expr {($lo + $hi - $side) / 2.0}]]
         capacitor [expr {min($xnear, $xfar)}] $yc $side 0
 
         # drain bus out to a tab of the bottom plate, clear of the MiM layer
@@ -572,18 +601,27 @@ proc csamp::coupling_caps {} {
         via2 $xv $yd
 
         # gate up to the top plate
-        via1 $xg $yg
-        via2 $xg $yg
-        via3 $xg $yg
-        rect metal3 [expr {$xg - 0.3}] [expr {$yg - 0.3}] [expr {$xg + 0.3}] [expr {$yg + 0.3}]
+        if {$drop > 0} {
+            rect metal1 [expr {$xg - 0.145}] $ys [expr {$xg + 0.145}] $yg
+        }
+        via1 $xg $ys
+        via2 $xg $ys
+        via3 $xg $ys
+        rect metal3 [expr {$xg - 0.3}] [expr {$ys - 0.3}] [expr {$xg + 0.3}] [expr {$ys + 0.3}]
         set xt [expr {$xnear + $sign * ($side / 2.0)}]
         set ym [expr {$yc + $side / 2.0}]
-        rect metal4 [expr {min($xg, $xt)}] [expr {$yg - 0.2}] [expr {max($xg, $xt)}] [expr {$yg + 0.2}]
-        rect metal4 [expr {$xt - 0.2}] [expr {min($yg, $ym) - 0.2}] [expr {$xt + 0.2}] [expr {max($yg, $ym) + 0.2}]
+        rect metal4 [expr {min($xg, $xt)}] [expr {$ys - 0.2}] [expr {max($xg, $xt)}] [expr {$ys + 0.2}]
+        rect metal4 [expr {$xt - 0.2}] [expr {min($ys, $ym) - 0.2}] [expr {$xt + 0.2}] [expr {max($ys, $ym) + 0.2}]
+
+        # Ground the strap's run from the plate to the stack with a metal1
+        # plane on the ring. It stops 0.14 um (the metal1 spacing) from the
+        # stack's via1 pad, under the edge of the stack's metal3 pad.
+        set xstop [expr {$xg + $sign * 0.3}]
+        rect metal1 [expr {min($xnear, $xstop)}] [expr {$ys - 0.3}] [expr {max($xnear, $xstop)}] [expr {$ys + 0.3}]
 
         # label the strap, because the plate itself reads as the MiM contact
         set xl [expr {($xnear + $xedge) / 2.0}]
-        box [snap [expr {$xl - 0.1}]]um [snap [expr {$yg - 0.1}]]um [snap [expr {$xl + 0.1}]]um [snap [expr {$yg + 0.1}]]um
+        box [snap [expr {$xl - 0.1}]]um [snap [expr {$ys - 0.1}]]um [snap [expr {$xl + 0.1}]]um [snap [expr {$ys + 0.1}]]um
         label $plate c metal4
         port make
     }

@@ -128,6 +128,118 @@ foreach cell $paired {
     }
 }
 
+# csamp's pairs, checked in their ring boxes with the dummies on their tails
+test "dummycheck: both pairs of the built csamp pass" {
+    lassign [dummycheck_run -pairs build/mag/csamp.pairs build/mag/csamp.mag] code output
+    expect {$code == 0} $output
+    foreach pair {M1M2 M3M4} {
+        expect {[string match "*dummycheck csamp/$pair: pass*" $output]} "no pass for $pair in: $output"
+    }
+}
+test "dummycheck: csamp without the poly of an end dummy of M1/M2" {
+    set pair [lsearch -inline -index 0 [dummycheck::read_pairs build/mag/csamp.pairs] M1M2]
+    lassign $pair name rows window nets
+    lassign $window x0 y0 x1 y1
+
+    # find the right end of the upper row in the extraction of the built layout
+    lassign [dummycheck::extraction [file normalize build/mag/csamp.mag]] devices nodes unit
+    set upper {}
+    set ytop ""
+    foreach device $devices {
+        if {[dict get $device class] ne "msubckt"} { continue }
+        set x [expr {[dict get $device x] * $unit}]
+        set y [expr {[dict get $device y] * $unit}]
+        if {$x < $x0 || $x > $x1 || $y < $y0 || $y > $y1} { continue }
+        if {$ytop eq "" || $y > $ytop + 1e-6} {
+            set ytop $y
+            set upper [list $device]
+        } elseif {abs($y - $ytop) < 1e-6} {
+            lappend upper $device
+        }
+    }
+    expect {[llength $upper] == 6} "[llength $upper] devices in the upper row of M1/M2, expected 6"
+    set dummy [lindex [lsort -decreasing -command {apply {{a b} {expr {[dict get $a x] - [dict get $b x]}}}} $upper] 0]
+    foreach key {x y w l} { set $key [expr {[dict get $dummy $key] * $unit}] }
+
+    # erase its poly and gate in a copy, and leave its diffusion
+    set dir [testlib::tempdir csamp_dummy]
+    file copy build/mag/csamp.mag [file join $dir csamp.mag]
+    set reach [expr {$lemur::rule(gate_bus_gap) + $lemur::rule(poly_pad)}]
+    set half [expr {max($lemur::rule(poly_pad), $l) / 2.0}]
+    set xc [expr {$x + $l / 2.0}]
+    array set layer [lemur::layers [dict get [lindex $rows 1] type]]
+    set script [file join $dir erase.tcl]
+    set f [open $script w]
+    puts $f [join [list \
+        [list cd $dir] \
+        "load csamp -silent" \
+        [format "box %.3fum %.3fum %.3fum %.3fum" [lemur::snap [expr {$xc - $half}]] [lemur::snap [expr {$y - $reach}]] \
+            [lemur::snap [expr {$xc + $half}]] [lemur::snap [expr {$y + $w + $reach}]]] \
+        "erase pc" "erase poly" "erase $layer(gate)" \
+        [format "box %.3fum %.3fum %.3fum %.3fum" [lemur::snap [expr {$xc - $half}]] [lemur::snap $y] \
+            [lemur::snap [expr {$xc + $half}]] [lemur::snap [expr {$y + $w}]]] \
+        "paint $layer(diff)" \
+        "save csamp" \
+        "quit -noprompt"] \n]
+    close $f
+    lassign [testlib::magic $script] code output
+    expect {$code == 0} "the layout was not written: $output"
+
+    lassign [dummycheck_run -pairs build/mag/csamp.pairs [file join $dir csamp.mag]] code output
+    file delete -force $dir
+    expect {$code != 0} "the check passed: $output"
+    expect {[string match "*dummycheck csamp/M1M2: FAIL: row 2 right end is not a dummy on T1*" $output]} $output
+    expect {[string match "*dummycheck csamp/M1M2: FAIL: row 2 has 5 devices, expected 6*" $output]} $output
+    expect {[string match "*dummycheck csamp/M3M4: pass*" $output]} $output
+}
+test "dummycheck: a window of csamp without devices" {
+    lassign [dummycheck_run -cell ccpair_large -window {-66 60 -60 66} -nets S=T1 build/mag/csamp.mag] code output
+    expect {$code != 0} "the check passed: $output"
+    expect {[string match "*the window {-66 60 -60 66} holds no device*" $output]} $output
+}
+test "dummycheck: a net map onto a net that csamp does not have" {
+    lassign [dummycheck_run -cell ccpair_large -window {-63.1 95.73 63.105 104.28} -nets S=T9 build/mag/csamp.mag] code output
+    expect {$code != 0} "the check passed: $output"
+    expect {[string match "*the net map names T9, which is no net of the layout*" $output]} $output
+}
+test "dummycheck: a net map from a net that ends no row" {
+    lassign [dummycheck_run -cell ccpair_large -window {-63.1 95.73 63.105 104.28} -nets D=T1 build/mag/csamp.mag] code output
+    expect {$code != 0} "the check passed: $output"
+    expect {[string match "*the net map names D, which ends no expected row*" $output]} $output
+}
+test "dummycheck: a window over a MiM capacitor of csamp" {
+    lassign [dummycheck_run -cell ccpair_large -window {-50 -2 -24 24} build/mag/csamp.mag] code output
+    expect {$code != 0} "the check passed: $output"
+    expect {[string match "*sky130_fd_pr__cap_mim_m3_1 at * is not a transistor*" $output]} $output
+}
+test "dummycheck: a pair list over a missing layout" {
+    lassign [dummycheck_run -pairs build/mag/csamp.pairs tests/cases/nokit.mag] code output
+    expect {$code != 0} "the check passed: $output"
+    foreach pair {M1M2 M3M4} {
+        expect {[string match "*dummycheck nokit/$pair: FAIL: no layout at*" $output]} $output
+    }
+}
+test "dummycheck: a missing pair list" {
+    lassign [dummycheck_run -pairs tests/cases/nokit.pairs build/mag/csamp.mag] code output
+    expect {$code != 0} "the check passed: $output"
+    expect {[string match "*no pair list at tests/cases/nokit.pairs*" $output]} $output
+}
+test "dummycheck: an unreadable window" {
+    lassign [dummycheck_run -cell ccpair_large -window {-63.1 95.73 63.105} build/mag/csamp.mag] code output
+    expect {$code != 0} "the check passed: $output"
+    expect {[string match "*cannot read the window*" $output]} $output
+}
+test "dummycheck: csamp's pair list names the rows of its pairs" {
+    set pairs [dummycheck::read_pairs build/mag/csamp.pairs]
+    expect {[lmap pair $pairs {lindex $pair 0}] eq "M1M2 M3M4"} "pairs [lmap pair $pairs {lindex $pair 0}]"
+    lassign [lsearch -inline -index 0 $pairs M1M2] - rows - nets
+    expect {$rows eq [lemur::dummies ccpair_large]} "M1/M2 rows are not those of ccpair_large: $rows"
+    expect {$nets eq {S T1}} "M1/M2 net map $nets"
+    lassign [lsearch -inline -index 0 $pairs M3M4] - rows - nets
+    expect {[lmap row $rows {dict get $row devices}] eq "10"} "M3/M4 rows [lmap row $rows {dict get $row devices}], expected one of 10"
+    expect {$nets eq {S T2}} "M3/M4 net map $nets"
+}
+
 test "dummycheck: the case layouts regenerate unchanged" {
     set dir [testlib::tempdir dummycases]
     lassign [testlib::magic tests/cases/make_dummy_cases.tcl [list LEMUR_OUT $dir]] code output

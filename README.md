@@ -145,7 +145,7 @@ Every net but INP and INN runs on a metal2 track in one of three channels, reach
 
 `tests/test_csamp_layout.tcl` extracts csamp with `signoff extract` and runs the open-loop check of the stage analysis on the extracted and on the schematic netlist at tt, 27 C. In that run the extracted gain was 136.3 against 148.6 (ratio 0.918), and the amplification time 4.19 us against 3.84 us (1.089), both inside 10 %. The extracted wiring was 55.0 fF on X, 42.6 fF on Y, 34.5 fF on INP and 36.7 fF on INN, and the coupling from X to INN 2.32 fF and from Y to INP 1.38 fF, beside C_M of 20 fF. X carries more wiring than Y, and the extracted amplifier holds about 0.54 mV of input-referred offset at zero input.
 
-The layout does not yet pass every layout check. Its rings pass the ring check, but the sense nets INP and INN fail the shield check of `layout/csamp.expect` (`make ringcheck`). Most failures lie at the via stacks that bring INP and INN down to the gates of M1 and M2, where each pad sits over the net's own metal, and the rule as written has no case for that. The two pairs inside csamp are not yet held to the dummy check, because the check reads a whole generated cell. Both stand in `signoff/pending`.
+The two C_M sit on their own straps over a metal1 VSS plane on the pair's ring. The layout writes `build/mag/csamp.pairs` beside itself, with the rows, the ring box and the tail net of each of its two pairs, and `make ringcheck` holds both pairs to the dummy check (M1/M2 with its dummies on T1, M3/M4 on T2). The rings pass the ring check. The sense nets INP and INN still fail the shield check of `layout/csamp.expect` at the via stacks that bring them down to the gates of M1 and M2 (four pads of each net, metal1 to metal4), because each pad sits over the net's own metal and the rule as written has no case for that. That item stands in `signoff/pending`.
 
 ## Stage analysis
 
@@ -221,7 +221,7 @@ The worst hold was 0.97 mV (ff, 125 C). The mean offset of the 40 samples was -0
 
 The offset rows draw the kit's mismatch in signoff with fixed seeds, at the typical corner. Each sample finds its own trim code, as a production trim of that die would. Two tests in `tests/test_offset.tcl` check the spread against hand figures. The bench `pairvth` of `signoff/primitives.toml` puts the two devices of the extracted `ccpair_large` (M1's size) just under threshold and gives their threshold difference from the current difference over g_m. Over 200 samples its sigma was 1.450 mV, against 1.450 mV from the kit's coefficient for nfet_g5v0d10v5 (8.2 mV um a device, so 11.6 mV um for the difference) over sqrt(W*L) of 64 um2. The front end's sigma at tt, 27 C over 40 samples is compared with that pair sigma times C_tot/C_in, where C_tot holds C_in, C_f, C_M and the gate of M1.
 
-The fault `pair_width_halved` (`tests/faults/pair_width_halved.patch`) leaves M1 with two of its four fingers in the csamp schematic, which halves its W, and the offset_peak row must fail. In the sign-off run it read 141 to 155 mV over the 40 samples. A finger of W 0.4 um cannot stand in, because the kit's models have no bin under W 0.42 um.
+The fault `pair_width_halved` (`tests/faults/pair_width_halved.patch`) leaves M1 with two of its four fingers in the csamp schematic and in `layout/csamp.tcl` (where the cut finger pair becomes two more dummies on the tail), which halves its W on both sides, and the offset_peak row must fail. In the sign-off run it read 141 to 155 mV over the 40 samples. A finger of W 0.4 um cannot stand in, because the kit's models have no bin under W 0.42 um.
 
 `tests/test_benches.tcl` runs the benches outside signoff, with `spice::bench_deck` putting the models, the supply and the netlist in front of a deck as signoff does. In that run at tt, 27 C, the compressed closedloop bench gave a gain ratio of 0.99915 and the real 100 us period 0.99918. At input common modes of 1.45 V and 1.85 V the gain ratio was 0.9983 and 0.9998, and the hold 0.11 mV. The supply bench gave 0.161 uA against 0.138 uA from a charge count (C1, C2 and C_M recharged from VSS, C3 and C4 from 1.65 V, C_f charged through the output resets by the 1.1 V fall of the summing nodes at transfer, and the gates driven by the phase drivers).
 
@@ -311,6 +311,8 @@ The check prints one line for each cell, `dummycheck CELL: pass` or `dummycheck 
 ```
 tclsh checks/dummycheck.tcl -cell ccpair_medium CELL.mag
 ```
+
+A pair inside a larger flat layout is checked in a window. `-window {X0 Y0 X1 Y1}` (in um) keeps the devices inside the box, `-nets {S=T1}` maps the check's S onto the layout's net, and `-params DICT` gives the rows from a parameter dict in place of `-cell`. `-pairs LIST LAYOUT.mag` reads one pair a line from a list such as `build/mag/csamp.pairs` and extracts the layout once for all of them. A window with no device, a net map onto or from a net that is not there, and a device in the window that is not a transistor fail.
 
 ## Folders
 
