@@ -6,7 +6,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky1
 PRIMITIVES = $(wildcard primitives/*.tcl)
 XSCHEM = xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all primitives schematics layout test ringcheck signoff pending clean
+.PHONY: all primitives schematics layout test ringcheck primitive-checks layout-checks signoff pending clean
 
 all: primitives schematics layout
 
@@ -70,13 +70,25 @@ test: all
 	tclsh tests/all.tcl
 	$(MAKE) --no-print-directory signoff
 
-# Ring and shield check and dummy check of every built layout, csamp's pairs among them
-# Every check runs even when an earlier one fails.
+# Ring and shield check and dummy check of every built layout
+# Both groups run even when the first one fails.
 ringcheck: all
 	status=0; \
+	$(MAKE) --no-print-directory primitive-checks || status=1; \
+	$(MAKE) --no-print-directory layout-checks || status=1; \
+	exit $$status
+
+# Ring and shield check and dummy check of every generated primitive
+primitive-checks: all
+	status=0; \
 	tclsh checks/ringcheck.tcl || status=1; \
-	tclsh checks/ringcheck.tcl -expect layout/csamp.expect build/mag/csamp.mag || status=1; \
 	tclsh checks/dummycheck.tcl || status=1; \
+	exit $$status
+
+# Ring and shield check of csamp, and the dummy check of its two pairs
+layout-checks: all
+	status=0; \
+	tclsh checks/ringcheck.tcl -expect layout/csamp.expect build/mag/csamp.mag || status=1; \
 	tclsh checks/dummycheck.tcl -pairs build/mag/csamp.pairs build/mag/csamp.mag || status=1; \
 	exit $$status
 

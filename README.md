@@ -286,7 +286,7 @@ The bench gave 0.108 to 0.221 mV over the nine conditions against the limit of 0
 
 The rings of a generated cell come from its generator parameters (`lemur::KIND::rings`, called through `primitives/rings.tcl`), and the sense, ground and driven-plate nets from the `* sense:`, `* ground:` and `* driven:` lines of its netlist. A cell fails when a listed ring or net has no shapes, when a ring that should hold devices encloses none, when a device lies outside every ring, and when its layout is missing or cannot be read. Magic reads the layout and writes each listed net as CIF, and tclsh does the geometry on a grid made of the edges of the shapes, so a gap of one grid step is found.
 
-Each check prints one line for each cell, `ringcheck CELL: pass` or `ringcheck CELL: FAIL: ...`, and exits non-zero when a cell fails. To check your own layout, give an expected list (see `tests/cases/ring_rings.expect`):
+Each check prints one line for each cell, `ringcheck CELL: pass` or `ringcheck CELL: FAIL: ...`, and exits non-zero when a cell fails. `make ringcheck` runs two groups: `make primitive-checks` (the ring and the dummy check of every generated primitive, which the guard_ring_gap fault must fail) and `make layout-checks` (csamp against `layout/csamp.expect`, and the dummy check of its two pairs). To check your own layout, give an expected list (see `tests/cases/ring_rings.expect`):
 
 ```
 tclsh checks/ringcheck.tcl -expect LIST.expect CELL.mag
