@@ -21,6 +21,39 @@ foreach condition $frontend::conditions {
     lappend cases trim_[join [lrange $condition 0 1] _] benches/trim.sp $condition {}
 }
 
+# The kit's xhigh_po body is a voltage-dependent resistor, for which ngspice
+# drops the temperature coefficients of its model card (resbody: tc1 of
+# -1.47e-3 - 5e-7 * 2000 Ohm/sq, tc2 of 2.7e-6, at 25 C), so every other bench
+# runs R_Z, R_T1 and R_CM at their 27 C value. These cases scale the bodies
+# by that card at -40 C and 125 C and keep the code chosen at 27 C.
+proc resistor_factor {temp} {
+    set delta [expr {$temp - 25.0}]
+    return [expr {1 + (-1.47e-3 - 5e-7 * 2000) * $delta + 2.7e-6 * $delta * $delta}]
+}
+proc scaled_netlist {temp} {
+    set f [open $::frontend_netlist]
+    set text [read $f]
+    close $f
+    set factor [resistor_factor $temp]
+    set count 0
+    set out {}
+    foreach line [split $text \n] {
+        if {[regexp {^(X\S+ .* sky130_fd_pr__res_xhigh_po_0p35 L=)([0-9.]+)( .*)$} $line -> head length tail]} {
+            set line "$head[format %.4f [expr {$length * $factor}]]$tail"
+            incr count
+        }
+        lappend out $line
+    }
+    if {$count != 7} {
+        error "expected the 7 xhigh_po bodies of csamp in $::frontend_netlist, found $count"
+    }
+    set path [file join $::benchdir frontend_$temp.spice]
+    set f [open $path w]
+    puts -nonewline $f [join $out \n]
+    close $f
+    return $path
+}
+
 # Write every case's deck and run them together
 set benchdir [testlib::tempdir benches]
 set decks {}
@@ -32,6 +65,32 @@ test "benches: the decks run at their conditions" {
         puts -nonewline $f [spice::bench_deck $deck $frontend_netlist $condition $overrides]
         close $f
         lappend decks $path
+    }
+
+    # closedloop and trim with the resistors at temperature, at tt's code 4
+    set f [open benches/closedloop.sp]
+    set closedloop {}
+    foreach line [split [read $f] \n] {
+        if {[regexp {^\.include\s+trim_search} $line]} { continue }
+        if {[regexp {^\.include\s+frontend\.inc} $line]} {
+            set line ".include [file normalize benches/frontend.inc]\n.param code=4"
+        }
+        lappend closedloop $line
+    }
+    close $f
+    set fixed [file join $benchdir closedloop_fixed_code.sp]
+    set f [open $fixed w]
+    puts $f [join $closedloop \n]
+    close $f
+    foreach temp {-40 125} {
+        set netlist [scaled_netlist $temp]
+        foreach {name deck} [list resistor_closedloop_$temp $fixed resistor_trim_$temp benches/trim.sp] {
+            set path [file join $benchdir $name.sp]
+            set f [open $path w]
+            puts -nonewline $f [spice::bench_deck $deck $netlist [list tt $temp nom nom]]
+            close $f
+            lappend decks $path
+        }
     }
     puts "  ngspice on [llength $decks] bench decks"
     spice::run_decks $decks
@@ -132,8 +191,8 @@ test "benches: the supply current against a hand charge count at tt, 27 C" {
 }
 
 # Held common mode and drift of every code at one condition, from the trim bench
-proc trim_table {condition} {
-    set name trim_[join [lrange $condition 0 1] _]
+proc trim_table {condition {name ""}} {
+    if {$name eq ""} { set name trim_[join [lrange $condition 0 1] _] }
     set names {}
     for {set code 0} {$code < 8} {incr code} { lappend names held_cm_code$code drift_code$code }
     set values [spice::parse_log [case_log $name] $names "the trim log of $name"]
@@ -192,6 +251,18 @@ foreach process {tt ss ff} corner {nom high low} {
             lassign [lindex [trim_table [list $process $temp $corner $corner]] [dict get $chosen $process]] held drift
             expect {abs($drift) <= 0.05 && $held > 1.0} "held $held V, drift [expr {$drift * 1e3}] mV"
         }
+    }
+}
+foreach temp {-40 125} {
+    test "benches: the hold with the resistors' temperature coefficients at tt, $temp C" {
+        set figures [closedloop_case resistor_closedloop_$temp]
+        lassign [lindex [trim_table [list tt $temp nom nom] resistor_trim_$temp] 4] held drift
+        puts [format "  R x %.3f at %d C, code 4: gain ratio %.4f, sign errors %d, hold %.3f mV, held common mode %.3f V (drift %+.2f mV)" \
+            [resistor_factor $temp] $temp [dict get $figures gain_ratio] [dict get $figures sign_errors] \
+            [dict get $figures hold_mv] $held [expr {$drift * 1e3}]]
+        expect {[dict get $figures gain_ratio] >= 0.8 && [dict get $figures gain_ratio] <= 1.2} "gain ratio [dict get $figures gain_ratio]"
+        expect {[dict get $figures sign_errors] == 0} "[dict get $figures sign_errors] sign errors"
+        expect {abs($drift) <= 0.05 && $held > 1.0} "held $held V, drift [expr {$drift * 1e3}] mV"
     }
 }
 file delete -force $benchdir

@@ -191,6 +191,8 @@ The trim bench `benches/trim.sp` prints the held common mode and its drift from 
 
 At the production codes the held common mode stays between 1.41 V and 1.75 V over -40 C to 125 C, and drifts by at most 12.2 mV over the hold (ss, 125 C).
 
+Note that every bench runs the xhigh_po resistors at their 27 C value at every temperature. The kit models the body of xhigh_po as a voltage-dependent resistor, and ngspice drops the temperature coefficients of its model card for such a resistor (in a plain operating point, 90 um of xhigh_po 0.35 measured 663.6, 663.6 and 663.6 kOhm at -40, 27 and 125 C). The card (tc1 of -1.47e-3 - 5e-7 times 2000 Ohm/sq, tc2 of 2.7e-6, at 25 C) puts the bodies at 1.172 times their value at -40 C and 0.780 times at 125 C. `tests/test_benches.tcl` therefore also runs the closedloop and trim benches at tt, -40 C and 125 C with every body scaled by the card and the code of 27 C held. In that run the held common mode at code 4 was 1.808 V at -40 C and 1.395 V at 125 C (against 1.750 V and 1.510 V without the scaling), the gain ratio 0.9996 and 0.9980, and the hold 0.10 mV and 0.53 mV, so the trim rule and the hold survive the resistors' real drift.
+
 ### Benches
 
 Every bench but supply compresses the sample and transfer into a 60 us period (PHI1E falls at 3 us, PHIA rises at 4 us) and keeps the real hold, so the read-out is 55 us after PHIA as in the real period. Each run starts from the DC operating point, and the second conversion is read. The deck `benches/frontend.inc` holds the testbench circuit, with the timing as parameters.
