@@ -512,6 +512,9 @@ proc csamp::build {out} {
     # C_M beside the pair ends: INP over Y at the left, INN over X at the right
     coupling_caps
 
+    # even out the drain loads of M1 and M2
+    balance_pair
+
     # label the ports
     ports $tracks $spine
 
@@ -625,6 +628,22 @@ proc csamp::coupling_caps {} {
         label $plate c metal4
         port make
     }
+}
+
+# Load Y like X with a metal3 strip over the source bus of M1/M2
+#
+# The pair gives X two drain buses, each beside a gate bus of M1 and across
+# the tail straps, against one bus for Y between them. The strip leaves Y's
+# drop, covers the source bus under the right half and reaches over the
+# lower row's M2 gate bus, which brings Y's wiring within 2 fF of X's. It
+# stops 2.1 um short of the INN via stack to keep the shield check's 0.9 um
+# on metal3.
+proc csamp::balance_pair {} {
+    variable size
+    set xy [lindex [port_of rz PB] 0]
+    lassign [port_of pair1 S] xs ys
+    lassign [port_of pair1 GB] xg yg
+    rect metal3 [expr {$xy - $size(drop_width) / 2.0}] [expr {$ys - 0.15}] [expr {$xg - 2.1}] [expr {$ys + 1.0}]
 }
 
 # Label every routed net on its track and VDD on its ring

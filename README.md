@@ -141,9 +141,9 @@ The first-stage pair runs at W/L 0.16 so that its linear range stays above the f
 | R_Z, R_T1, R_CM | the resistor primitive: R_Z as the matched pair of 90 um, R_T1 of 90 um, R_CM of 76 um and its segments of 4, 8 and 16 um, each in its own ring |
 | C1 to C4 | 22.2 um MiM squares placed C3 C1 and C2 C4 about the cell's axis, bottom plates on VSS |
 
-Every net but INP and INN runs on a metal2 track in one of three channels, reached by a metal3 drop from each pin. All eleven ports and the inner nets are labelled. In `signoff run signoff/frontend.toml` csamp passes drc, lvs (28 devices, 11 ports) and pex (477 fF of wiring), and its area is 14,308 um2 (135.5 um by 105.4 um).
+Every net but INP and INN runs on a metal2 track in one of three channels, reached by a metal3 drop from each pin. All eleven ports and the inner nets are labelled. In `signoff run signoff/frontend.toml` csamp passes drc, lvs (28 devices, 11 ports) and pex (488 fF of wiring), and its area is 14,308 um2 (135.5 um by 105.4 um).
 
-`tests/test_csamp_layout.tcl` extracts csamp with `signoff extract` and runs the open-loop check of the stage analysis on the extracted and on the schematic netlist at tt, 27 C. In that run the extracted gain was 136.3 against 148.6 (ratio 0.918), and the amplification time 4.19 us against 3.84 us (1.089), both inside 10 %. The extracted wiring was 55.0 fF on X, 42.6 fF on Y, 34.5 fF on INP and 36.7 fF on INN, and the coupling from X to INN 2.32 fF and from Y to INP 1.38 fF, beside C_M of 20 fF. X carries more wiring than Y, and the extracted amplifier holds about 0.54 mV of input-referred offset at zero input.
+The two-row pair gives M1's drain X more metal than M2's drain Y, and a difference in the capacitance of X and Y turns their common-mode fall into a differential error. A metal3 strip on Y over the pair's tail bus balances them. `tests/test_csamp_layout.tcl` extracts csamp with `signoff extract` and runs the open-loop check of the stage analysis on the extracted and on the schematic netlist at tt, 27 C. In that run the extracted gain was 136.9 against 148.6 (ratio 0.921), and the amplification time 4.19 us against 3.84 us (1.091), both inside 10 %. The extracted wiring was 55.3 fF on X, 53.6 fF on Y, 34.9 fF on INP and 37.8 fF on INN, and the coupling from X to INN 2.31 fF and from Y to INP 1.69 fF, beside C_M of 20 fF. The held open-loop output at zero input was -24 mV, about 0.18 mV at the input (-73 mV before the strip).
 
 The two C_M sit on their own straps over a metal1 VSS plane on the pair's ring. The layout writes `build/mag/csamp.pairs` beside itself, with the rows, the ring box and the tail net of each of its two pairs, and `make ringcheck` holds both pairs to the dummy check (M1/M2 with its dummies on T1, M3/M4 on T2). The rings pass the ring check. The sense nets INP and INN still fail the shield check of `layout/csamp.expect` at the via stacks that bring them down to the gates of M1 and M2 (four pads of each net, metal1 to metal4), because each pad sits over the net's own metal and the rule as written has no case for that. That item stands in `signoff/pending`.
 
