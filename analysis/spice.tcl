@@ -74,6 +74,22 @@ proc spice::run_decks {decks} {
     }
 }
 
+# Path of the ngspice log that a post script reads: the given one, or the
+# run.log of the signoff run folder in SIGNOFF_DIR
+proc spice::post_log {{given ""}} {
+    set path $given
+    if {$path eq ""} {
+        if {![info exists ::env(SIGNOFF_DIR)]} {
+            fail "give a log, or run under signoff with SIGNOFF_DIR set"
+        }
+        set path [file join $::env(SIGNOFF_DIR) run.log]
+    }
+    if {![file readable $path]} {
+        fail "no ngspice log at $path"
+    }
+    return $path
+}
+
 # Figures printed as "name = value" in an ngspice log
 #
 # Every name must be given as a finite number; the last line of a name wins.

@@ -179,16 +179,7 @@ proc readout::figures {bench text} {
 
 proc readout::main {argv} {
     lassign $argv bench log
-    if {$log eq ""} {
-        if {![info exists ::env(SIGNOFF_DIR)]} {
-            fail "give a log, or run under signoff with SIGNOFF_DIR set"
-        }
-        set log [file join $::env(SIGNOFF_DIR) run.log]
-    }
-    if {![file readable $log]} {
-        fail "no ngspice log at $log"
-    }
-    set f [open $log]
+    set f [open [spice::post_log $log]]
     set text [read $f]
     close $f
     dict for {name value} [figures $bench $text] {

@@ -1,6 +1,8 @@
 #!/usr/bin/env tclsh
 # Reset-to-hold time of the front end from its waveforms
 
+source [file join [file dirname [file normalize [info script]]] .. analysis spice.tcl]
+
 namespace eval timing {
     # columns of the bench's wrdata file, after time
     variable columns {output phia phi1e first_stage}
@@ -130,16 +132,7 @@ proc timing::main {argv} {
             fail "give a waveform file and the read-out time, or run under signoff with SIGNOFF_DIR set"
         }
         set path [file join $::env(SIGNOFF_DIR) timing_waveforms.txt]
-        set log [file join $::env(SIGNOFF_DIR) run.log]
-        if {![file readable $log]} {
-            fail "no ngspice log at $log"
-        }
-        set f [open $log]
-        set text [read $f]
-        close $f
-        if {![regexp -line {^read_time_s = (\S+)$} $text -> read_time] || ![string is double -strict $read_time]} {
-            fail "$log gives no read-out time"
-        }
+        set read_time [dict get [spice::read_log [spice::post_log] read_time_s] read_time_s]
     }
     lassign [reset_to_hold [read_waveforms $path] $read_time] delay edge held
     puts [format "reset_to_hold_us = %.4f" [expr {$delay * 1e6}]]

@@ -76,3 +76,27 @@ test "spice: among decks run together the failing one is named" {
     expect {![string match "*more decks*" $message]} "more than one deck named: $message"
     expect {$logs == 5} "$logs logs written, expected 5"
 }
+
+test "spice: a post script's log comes from SIGNOFF_DIR, and a missing one fails" {
+    set saved [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : ""}]
+    unset -nocomplain ::env(SIGNOFF_DIR)
+    expect_error "spice: give a log, or run under signoff*" {spice::post_log}
+    set dir [testlib::tempdir postlog]
+    set ::env(SIGNOFF_DIR) $dir
+    expect_error "spice: no ngspice log at $dir/run.log" {spice::post_log}
+    close [open [file join $dir run.log] w]
+    expect {[spice::post_log] eq [file join $dir run.log]}
+    expect {[spice::post_log tests/cases/stage_missing.txt] eq "tests/cases/stage_missing.txt"}
+    if {$saved eq ""} { unset ::env(SIGNOFF_DIR) } else { set ::env(SIGNOFF_DIR) $saved }
+    file delete -force $dir
+}
+test "spice: the timing post script fails on a garbled read-out time" {
+    set dir [testlib::tempdir timingpost]
+    set f [open [file join $dir run.log] w]
+    puts $f "read_time_s = soon"
+    close $f
+    close [open [file join $dir timing_waveforms.txt] w]
+    set code [catch {exec env SIGNOFF_DIR=$dir tclsh benches/timing.tcl 2>@1} output]
+    file delete -force $dir
+    expect {$code != 0 && [string match "*read_time_s = 'soon'*not a number*" $output]} "exit $code: $output"
+}
