@@ -4,16 +4,16 @@
 namespace eval ringcheck {
     # CIF units per um
     variable scale 2000
-    # distance within which a neighbour on the same layer must be ground, in um:
-    # three times the layer's least spacing
-    variable beside {MET1 0.42 MET2 0.42 MET3 0.9 MET4 0.9}
-    # layers below each sense layer
-    variable below {
-        MET1 {LI}
-        MET2 {MET1 LI}
-        MET3 {MET2 MET1 LI}
-        MET4 {MET3 MET2 MET1 LI}
-    }
+    # conductors from the top down, and the distance within which a
+    # neighbour on the same layer must be ground, in um: three times the
+    # layer's least spacing
+    variable stack {MET5 MET4 CAPM MET3 MET2 MET1 LI}
+    variable beside {MET1 0.42 MET2 0.42 MET3 0.9 CAPM 2.52 MET4 0.9 MET5 4.8}
+    variable cuts {MCON VIA1 VIA2 VIA3 VIA4}
+    # reach of a via stack's pads from their cuts, and the metal3 surround of
+    # a MiM top plate, in um
+    variable pad_reach 0.5
+    variable surround 0.14
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
 
@@ -272,10 +272,66 @@ proc ringcheck::check_rings {all nets rings} {
     return $problems
 }
 
+# Boxes grown by a margin in doubled CIF units
+proc ringcheck::grow {boxes margin} {
+    lmap box $boxes {
+        lassign $box x0 y0 x1 y1
+        list [expr {$x0 - $margin}] [expr {$y0 - $margin}] [expr {$x1 + $margin}] [expr {$y1 + $margin}]
+    }
+}
+
+# Overlaps of the parts with the boxes
+proc ringcheck::overlap {parts boxes} {
+    set result {}
+    foreach part $parts {
+        lassign $part ax0 ay0 ax1 ay1
+        foreach box $boxes {
+            lassign $box bx0 by0 bx1 by1
+            set x0 [expr {max($ax0, $bx0)}]
+            set y0 [expr {max($ay0, $by0)}]
+            set x1 [expr {min($ax1, $bx1)}]
+            set y1 [expr {min($ay1, $by1)}]
+            if {$x0 < $x1 && $y0 < $y1} { lappend result [list $x0 $y0 $x1 $y1] }
+        }
+    }
+    return $result
+}
+
+# Parts not covered by any of the boxes
+proc ringcheck::uncovered_all {parts boxes} {
+    set left {}
+    foreach part $parts {
+        lappend left {*}[uncovered $part $boxes]
+    }
+    return $left
+}
+
+# Boxes of a layer that touch a box, to keep the geometry local
+proc ringcheck::near {boxes box} {
+    lassign $box ax0 ay0 ax1 ay1
+    set result {}
+    foreach other $boxes {
+        lassign $other bx0 by0 bx1 by1
+        if {$bx0 < $ax1 && $bx1 > $ax0 && $by0 < $ay1 && $by1 > $ay0} { lappend result $other }
+    }
+    return $result
+}
+
 # Check the sense nets of a cell; returns a list of problems
+#
+# Going down from a sense shape, the first conductor met on each part of it
+# must be ground, a driven plate, a pad of the net's own via stack (within
+# pad_reach of one of its cuts) or the net's own MiM top plate, whose bottom
+# plate and surround count as the capacitor's own. Other shapes of the net
+# are looked through. Going up, the first conductor met, if any, must be
+# ground or the net's own. Beside it on its own layer only its own and ground
+# shapes may lie.
 proc ringcheck::check_sense {all nets sense ground driven} {
     variable beside
-    variable below
+    variable stack
+    variable cuts
+    variable pad_reach
+    variable surround
     variable scale
     set problems {}
     foreach net $sense {
@@ -284,41 +340,80 @@ proc ringcheck::check_sense {all nets sense ground driven} {
             continue
         }
         set own [dict get $nets $net]
+
+        # ground and driven-plate shapes by layer, the reach of the net's
+        # cuts and the footprints of its MiM top plates
+        set pads {}
+        foreach cut $cuts {
+            lappend pads {*}[grow [layer $own $cut] [expr {$pad_reach * 2 * $scale}]]
+        }
+        set plates [grow [layer $own CAPM] [expr {$surround * 2 * $scale}]]
+        foreach metal $stack {
+            set grounds($metal) {}
+            foreach other $ground {
+                if {[dict exists $nets $other]} {
+                    lappend grounds($metal) {*}[layer [dict get $nets $other] $metal]
+                }
+            }
+            set shields($metal) $grounds($metal)
+            foreach other $driven {
+                if {[dict exists $nets $other]} {
+                    lappend shields($metal) {*}[layer [dict get $nets $other] $metal]
+                }
+            }
+        }
+
         set count 0
         foreach {metal distance} $beside {
             set limit [expr {$distance * 2 * $scale}]
-
-            # ground and driven-plate shapes under this layer
-            set under {}
-            foreach lower [dict get $below $metal] {
-                foreach other [concat $ground $driven] {
-                    if {[dict exists $nets $other]} {
-                        lappend under {*}[layer [dict get $nets $other] $lower]
-                    }
-                }
-            }
-            set grounds {}
-            foreach other $ground {
-                if {[dict exists $nets $other]} {
-                    lappend grounds {*}[layer [dict get $nets $other] $metal]
-                }
-            }
+            set index [lsearch $stack $metal]
             set mine [layer $own $metal]
             incr count [llength $mine]
 
             # every other shape near this layer's sense shapes, less own and ground metal
             set strangers {}
             foreach box [layer $all $metal] {
-                lappend strangers {*}[uncovered $box [concat $mine $grounds]]
+                lappend strangers {*}[uncovered $box [concat $mine $grounds($metal)]]
             }
             foreach box $mine {
-                set left [uncovered $box $under]
-                if {$left ne ""} {
-                    lappend problems "sense net $net on $metal at [where [lindex $left 0]] has no ground or driven plate below it"
+                set at [where $box]
+
+                # down to the first conductor under each part
+                set parts [list $box]
+                set reach [near $pads $box]
+                foreach lower [lrange $stack $index+1 end] {
+                    set cover [concat [near $shields($lower) $box] [overlap [near [layer $own $lower] $box] $reach]]
+                    if {$lower eq "CAPM"} {
+                        lappend cover {*}[near [layer $own CAPM] $box]
+                    } elseif {$lower eq "MET3"} {
+                        lappend cover {*}[overlap [near [layer $all MET3] $box] [near $plates $box]]
+                    }
+                    set parts [uncovered_all $parts $cover]
+                    set foreign [overlap [uncovered_all $parts [layer $own $lower]] [near [layer $all $lower] $box]]
+                    if {$foreign ne ""} {
+                        lappend problems "sense net $net on $metal at $at has another net on $lower at [where [lindex $foreign 0]] below it"
+                        set parts {}
+                        break
+                    }
                 }
+                if {$parts ne ""} {
+                    lappend problems "sense net $net on $metal at $at has no ground or driven plate below it at [where [lindex $parts 0]]"
+                }
+
+                # up to the first conductor over each part
+                set parts [list $box]
+                foreach upper [lreverse [lrange $stack 0 $index-1]] {
+                    set parts [uncovered_all $parts [concat [near $grounds($upper) $box] [near [layer $own $upper] $box]]]
+                    set foreign [overlap $parts [near [layer $all $upper] $box]]
+                    if {$foreign ne ""} {
+                        lappend problems "sense net $net on $metal at $at has another net on $upper at [where [lindex $foreign 0]] above it"
+                        break
+                    }
+                }
+
                 foreach stranger $strangers {
                     if {[distance $box $stranger] < $limit} {
-                        lappend problems "sense net $net on $metal at [where $box] has a non-ground neighbour at [where $stranger]"
+                        lappend problems "sense net $net on $metal at $at has a non-ground neighbour at [where $stranger]"
                         break
                     }
                 }

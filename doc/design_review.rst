@@ -128,3 +128,70 @@ The front-end part of the plan was reviewed again after the stage sizing. The re
      - low
      - Budget restated; the 0.8 to 1.2 row keeps a wide margin.
      - ``analysis/size_stage.tcl`` prints the loop gain at each condition and marks the 100 bound unmet (48 at ff, 125 C, with the pair biased at the rail-referenced 2.2 V). ``tests/test_benches.tcl`` holds the gain ratio at tt, 27 C within the 1.8 % budget, and the closedloop bench gave 0.9954 to 0.9997 over the nine conditions.
+
+Review of the shield rule at via stacks
+---------------------------------------
+
+The plan says that a sense net is shielded when every shape of it has a ground or driven-plate shape below it. Read that way, no sense net that reaches a gate can pass, because each pad of the via stack from a C_M top plate down to the gate of M1 or M2 stands over the net's own pad below it. csamp failed the check at exactly these stacks. A reading that let the net's own shapes count as cover anywhere below was written down as an amendment and reviewed by two reviewers, who saw only the requirements, the plan and the amendment. Both drew small Magic layouts of their cases and extracted them, and both found that the amendment changed the plan and opened holes. The couplings below are from their extractions and were not rerun here. The check was run here after the fix on the drawn cases of one reviewer. It reported another net below or above the sense net for X between INN and its plane, X under the stack's pad, INP over its own li beside PHI1, X over the INN gate bus, INN on metal5 over X and X under the C_M exit, and it passed the plain C_M unit, X one layer down beside INN and X on metal4 0.95 um away, and each case below now has a layout of its own in ``tests/cases`` drawn by ``make_ring_cases.tcl``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - Every via stack from a C_M top plate down to the gate of M1 or M2 failed, because its pads stand over their own net.
+     - high
+     - The net's own shapes count as cover only within 0.5 um of one of its cuts (mcon, via1 to via4), and csamp lands each stack on a local-interconnect patch of the gate bus as large as the stack's metal3 pad.
+     - ``sense_stack`` must pass, ``sense_stack_overhang`` and ``sense_stack_chain`` must fail (tests/test_ringcheck.tcl). ``tests/test_csamp_layout.tcl`` runs ``make layout-checks``, in which csamp passes.
+   * - 17
+     - Ground on any lower layer counted as cover, so X on metal3 between INN on metal4 and a VSS metal2 plane passed (0.68 and 1.68 fF in the two reviewers' geometries), and so did X on metal2 under the stack's metal3 pad (1.08 fF).
+     - high
+     - Going down from each point of a sense shape, the first conductor met decides. Other shapes of the net itself are looked through.
+     - ``sense_between`` and ``sense_under_pad`` must fail.
+   * - 18
+     - With its own cover counted anywhere, INP on metal4 over its own li run passed beside a PHI1 li and poly run (3.69 fF, about 3.8 mV of systematic offset at the input).
+     - high
+     - Own cover holds only within the reach of a cut, so the metal4 run is looked through to the li and fails.
+     - ``sense_stack_chain``. The li run itself is not checked, so a li run beside another net passes, and ``sense_li_run`` is a listed miss.
+   * - 19
+     - Nothing above a sense shape was checked, so X on metal2 over an INN metal1 gate bus passed (1.34 to 1.61 fF).
+     - high
+     - Going up from each point, the first conductor met, if any, must be ground or the net's own.
+     - ``sense_over`` must fail.
+   * - 20
+     - Metal5 and the MiM top plate were not checked, so INN bridged on metal5 across the X top plate of C1 passed (5.05 fF).
+     - high
+     - Metal5 (4.8 um side distance) and the MiM top plate (2.52 um) are checked like metal1 to metal4.
+     - ``sense_metal5`` must fail.
+   * - 21
+     - A C_M unit could pass only with X and Y listed as driven plates, because its metal4 exit crosses the 0.14 um metal3 surround of its bottom plate. With that listing, X carried on under the exit passed as well (0.92 against 1.37 fF).
+     - medium
+     - Under the net's own top plate and its 0.14 um surround, the metal3 bottom plate counts as the capacitor's own. ``layout/csamp.expect`` lists no driven plate.
+     - ``sense_capacitor`` must pass and ``sense_capacitor_exit`` must fail.
+   * - 22
+     - The side test looks only at the shape's own layer, so X on metal3 0.05 to 0.2 um outside the edge of INN on metal4 passes (0.91 to 1.12 fF).
+     - medium
+     - Not fixed. A side test on the layers above and below would also see the part of C_M's own bottom plate outside its surround (the tab where the drain bus joins it), and the check has no list of each top plate's bottom-plate net.
+     - ``sense_beside_below`` is a listed miss.
+   * - 23
+     - A fixed side distance bounds no length. X on metal4 0.95 um from INN for 100 um passes (6.2 fF, 31 % of C_M).
+     - medium
+     - Not fixed. The reviewers proposed a limit on the extracted coupling into INP and INN, which would be a new number in the plan.
+     - ``tests/test_csamp_layout.tcl`` prints the extracted X to INN and Y to INP coupling beside C_M (2.31 and 1.69 fF in its last run), with no limit.
+   * - 24
+     - In the front end, the front end's INP port and csamp's INP (joined to the summing node) are different nodes with the same label.
+     - medium
+     - The check takes a net as the shapes connected to its label, so the front end's expected list must name its summing nodes, not INP.
+     - Not built yet (no front-end layout).
+   * - 25
+     - Magic reports about 0.8 fF of metal4 to metal3 coupling beside a 3 um C_M unit, although the MiM top plate lies between.
+     - low
+     - None. The printed X to INN coupling can read a few percent of C_M high.
+     - Not rerun here.
+
+The reviewers also asked that the side distances be written once and that the layout rule of the li landing be stated with the layout. Both are in the README, under the ring and shield check and under the layout of csamp.

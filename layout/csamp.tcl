@@ -611,6 +611,11 @@ proc csamp::coupling_caps {} {
         via2 $xg $ys
         via3 $xg $ys
         rect metal3 [expr {$xg - 0.3}] [expr {$ys - 0.3}] [expr {$xg + 0.3}] [expr {$ys + 0.3}]
+
+        # Land the stack on a local-interconnect patch of the gate bus under
+        # the whole metal3 pad and the metal1 strip up to the gate contact,
+        # so that every pad of the stack stands over the net's own wiring.
+        rect li [expr {$xg - 0.3}] [expr {$ys - 0.3}] [expr {$xg + 0.3}] [expr {max($ys + 0.3, $yg + 0.16)}]
         set xt [expr {$xnear + $sign * ($side / 2.0)}]
         set ym [expr {$yc + $side / 2.0}]
         rect metal4 [expr {min($xg, $xt)}] [expr {$ys - 0.2}] [expr {max($xg, $xt)}] [expr {$ys + 0.2}]

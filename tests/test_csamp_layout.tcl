@@ -75,6 +75,15 @@ test "csamp layout: both views are built" {
     }
 }
 
+test "csamp layout: rings, shield of INP and INN, and dummies of both pairs" {
+    if {[catch {exec make --no-print-directory -s layout-checks 2>@1} output]} {
+        error "make layout-checks failed: $output"
+    }
+    foreach line {"ringcheck csamp: pass" "dummycheck csamp/M1M2: pass" "dummycheck csamp/M3M4: pass"} {
+        expect {[string first $line $output] >= 0} "no '$line' in: $output"
+    }
+}
+
 test "csamp layout: signoff extracts the layout" {
     file delete $csamp_layout::extracted
     if {[catch {exec signoff extract signoff/frontend.toml csamp 2>@1} output]} {

@@ -26,6 +26,27 @@ test "ringcheck: a poly resistor body outside every ring" { refused_case no_ring
 test "ringcheck: a missing SUMP label" { refused_case sense.expect tests/cases/sense_missing.mag "sense net SUMP has no shapes" }
 test "ringcheck: a sense net with an unshielded neighbour" { refused_case sense.expect tests/cases/sense_neighbour.mag "has a non-ground neighbour" }
 test "ringcheck: a sense net off its ground plane" { refused_case sense.expect tests/cases/sense_uncovered.mag "no ground or driven plate below" }
+test "ringcheck: a via stack over its own landing passes" {
+    lassign [ringcheck_run -expect tests/cases/sense.expect tests/cases/sense_stack.mag] code output
+    expect {$code == 0} $output
+}
+test "ringcheck: via stack pads hanging past their own landing" { refused_case sense.expect tests/cases/sense_stack_overhang.mag "SUMP on MET3 at (14.600, 4.600) has no ground or driven plate below it at (14.600, 5.300)" }
+test "ringcheck: a sense run over its own metal1 that has no ground below" {
+    refused_case sense.expect tests/cases/sense_stack_chain.mag "SUMP on MET1 at (2.000, 4.800) has no ground or driven plate below"
+}
+test "ringcheck: another net between a sense net and its ground plane" { refused_case sense.expect tests/cases/sense_between.mag "SUMP on MET4 at (0.000, 0.000) has another net on MET3 at (5.000, 0.250) below it" }
+test "ringcheck: another net under the metal3 pad of a via stack" { refused_case sense.expect tests/cases/sense_under_pad.mag "SUMP on MET3 at (11.350, 1.350) has another net on MET2" }
+test "ringcheck: another net over a sense net" { refused_case sense.expect tests/cases/sense_over.mag "SUMP on MET1 at (0.000, 0.000) has another net on MET2 at (0.000, 0.000) above it" }
+test "ringcheck: a sense net on metal5 over another net" { refused_case sense.expect tests/cases/sense_metal5.mag "SUMP on MET5 at (-2.000, 10.600) has another net on MET4" }
+test "ringcheck: a MiM top plate over its own bottom plate passes" {
+    lassign [ringcheck_run -expect tests/cases/sense.expect tests/cases/sense_capacitor.mag] code output
+    expect {$code == 0} $output
+}
+test "ringcheck: the bottom-plate net carried on under the top plate's exit" {
+    refused_case sense.expect tests/cases/sense_capacitor_exit.mag "SUMP on MET4 at (0.240, 1.390) has another net on MET3 at (3.280, 1.390) below it"
+}
+test "ringcheck: another net one layer down just outside a sense net's edge" { refused_case sense.expect tests/cases/sense_beside_below.mag "SUMP on MET4" }
+test "ringcheck: a sense net's li run beside another net's li" { refused_case sense.expect tests/cases/sense_li_run.mag "SUMP on LI" }
 test "ringcheck: a missing file" { refused_case sense.expect tests/cases/nokit.mag "no layout at" }
 test "ringcheck: a garbled layout file" { refused_case sense.expect tests/cases/garbled.mag "cannot be read" }
 test "ringcheck: a garbled expected list" {
@@ -45,6 +66,14 @@ test "ringcheck: box subtraction leaves the frame around a hole" {
     set area 0
     foreach part $parts { lassign $part x0 y0 x1 y1; incr area [expr {($x1 - $x0) * ($y1 - $y0)}] }
     expect {$area == 64} "area $area, expected 100 - 36 = 64"
+}
+test "ringcheck: overlap of two boxes in both orders, and of boxes that only touch" {
+    expect {[ringcheck::overlap {{0 0 10 10}} {{5 -5 20 5}}] eq "{5 0 10 5}"}
+    expect {[ringcheck::overlap {{5 -5 20 5}} {{0 0 10 10}}] eq "{5 0 10 5}"}
+    expect {[ringcheck::overlap {{0 0 10 10}} {{10 0 20 10}}] eq ""}
+}
+test "ringcheck: a cut grown by its pad reach" {
+    expect {[ringcheck::grow {{0 0 600 600}} 2000] eq "{-2000 -2000 2600 2600}"}
 }
 test "ringcheck: distance between boxes in both orders" {
     expect {[ringcheck::distance {0 0 1 1} {4 5 6 6}] == 5.0}

@@ -115,4 +115,143 @@ foreach {name variant} {sense_ok ok sense_missing missing sense_neighbour neighb
     }
     keep $name
 }
+# SUMP on metal4 taken down a via stack to a local-interconnect landing in a
+# hole of a grounded metal1 plane; the variants shrink the landing so that
+# the pads above hang over the hole, or leave a metal1 run of SUMP with no
+# ground below it under its own metal2
+foreach {name variant} {sense_stack ok sense_stack_overhang overhang sense_stack_chain chain} {
+    fresh $name
+    if {$variant eq "chain"} {
+        lemur::rect metal1 0 9 1 10
+        lemur::pin VSS metal1 0 9 0.5 9.5
+        lemur::rect metal1 2 4.8 15 5.2
+        lemur::rect via1 14.5 4.85 14.8 5.15
+        lemur::rect metal2 2 4.8 15 5.2
+        lemur::pin SUMP metal2 2 4.8 2.5 5.2
+        keep $name
+        continue
+    }
+    foreach bar {{0 0 20 4.5} {0 5.5 20 10} {0 4.5 14.5 5.5} {15.5 4.5 20 5.5}} {
+        lemur::rect metal1 {*}$bar
+    }
+    lemur::pin VSS metal1 0 0 0.5 0.5
+    set h [expr {$variant eq "ok" ? 0.6 : 0.25}]
+    lemur::rect locali [expr {15 - $h}] [expr {5 - $h}] [expr {15 + $h}] [expr {5 + $h}]
+    lemur::rect mcon 14.83 4.83 15.17 5.17
+    lemur::rect metal1 14.7 4.7 15.3 5.3
+    lemur::rect via1 14.85 4.85 15.15 5.15
+    lemur::rect metal2 14.7 4.7 15.3 5.3
+    lemur::rect via2 14.8 4.8 15.2 5.2
+    lemur::rect metal3 14.6 4.6 15.4 5.4
+    lemur::rect via3 14.8 4.8 15.2 5.2
+    lemur::rect metal4 14.6 4.6 15.4 5.4
+    lemur::rect metal4 2 4.8 14.6 5.2
+    lemur::pin SUMP metal4 2 4.8 2.5 5.2
+    keep $name
+}
+# SUMP on metal4 over a grounded metal2 plane with X routed against it; the
+# variants put X between SUMP and the plane, under the stack's metal3 pad,
+# over SUMP's metal1, one layer down just outside SUMP's edge, or bridge SUMP
+# on metal5 over X on metal4
+foreach {name variant} {sense_between between sense_under_pad under_pad sense_over over sense_beside_below beside_below sense_metal5 metal5} {
+    fresh $name
+    if {$variant ni {under_pad over}} {
+        lemur::rect metal2 -2 -3 22 4
+        lemur::pin VSS metal2 -2 -3 -1.5 -2.5
+    }
+    switch $variant {
+        between {
+            lemur::rect metal4 0 0 20 1
+            lemur::pin SUMP metal4 0 0 0.5 1
+            lemur::rect metal3 5 0.25 15 0.75
+            lemur::pin X metal3 5 0.25 5.5 0.75
+        }
+        beside_below {
+            lemur::rect metal4 0 0 20 1
+            lemur::pin SUMP metal4 0 0 0.5 1
+            lemur::rect metal3 0 1.2 20 1.7
+            lemur::pin X metal3 0 1.2 0.5 1.7
+        }
+        under_pad {
+            # stack in a hole of a grounded metal1 plane, with X on metal2
+            # 0.15 um from the metal2 pad and under the metal3 pad
+            lemur::rect metal1 -2 -3 22 1.46
+            lemur::rect metal1 -2 2.54 22 4
+            lemur::rect metal1 -2 1.46 11.46 2.54
+            lemur::rect metal1 12.54 1.46 22 2.54
+            lemur::pin VSS metal1 -2 -3 -1.5 -2.5
+            lemur::rect locali 11.35 1.35 12.65 2.65
+            lemur::rect mcon 11.83 1.83 12.17 2.17
+            lemur::rect metal1 11.6 1.6 12.4 2.4
+            lemur::rect via1 11.85 1.85 12.15 2.15
+            lemur::rect metal2 11.6 1.6 12.4 2.4
+            lemur::rect via2 11.8 1.8 12.2 2.2
+            lemur::rect metal3 11.35 1.35 12.65 2.65
+            lemur::rect via3 11.8 1.8 12.2 2.2
+            lemur::rect metal4 11.35 1.35 12.65 2.65
+            lemur::rect metal4 0 1.6 11.35 2.4
+            lemur::pin SUMP metal4 0 1.6 0.5 2.4
+            lemur::rect metal2 4 0.8 12.5 1.45
+            lemur::pin X metal2 4 0.8 4.5 1.45
+        }
+        over {
+            # SUMP's metal1 over a grounded li plane, with X on metal2 over it
+            lemur::rect locali -2 -3 22 4
+            lemur::pin VSS locali -2 -3 -1.5 -2.5
+            lemur::rect metal1 0 0 20 0.6
+            lemur::pin SUMP metal1 0 0 0.5 0.6
+            lemur::rect metal2 0 0 20 0.6
+            lemur::pin X metal2 19.5 0 20 0.6
+        }
+        metal5 {
+            lemur::rect metal4 0 0 22.2 22.2
+            lemur::pin X metal4 0 0 0.5 0.5
+            lemur::rect metal5 -2 10.6 24.2 12.2
+            lemur::pin SUMP metal5 -2 10.6 -1.5 12.2
+        }
+    }
+    keep $name
+}
+
+# SUMP as the top plate of a MiM unit whose bottom plate is X, leaving over
+# the grounded metal2 plane; the variant carries X on under the exit
+foreach {name variant} {sense_capacitor ok sense_capacitor_exit exit} {
+    fresh $name
+    lemur::rect metal2 2 -1 10 4.28
+    lemur::pin VSS metal2 9.5 -1 10 -0.5
+    lemur::rect metal3 0 0 3.28 3.28
+    lemur::pin X metal3 0 0 0.1 0.1
+    lemur::rect mimcap 0.14 0.14 3.14 3.14
+    lemur::rect mimcc 0.5 0.5 2.78 2.78
+    lemur::rect metal4 0.24 0.24 3.04 3.04
+    lemur::rect metal4 3.04 1.39 9 1.89
+    lemur::pin SUMP metal4 8.5 1.39 9 1.89
+    if {$variant eq "exit"} {
+        lemur::rect metal3 3.28 1.14 9 2.14
+    }
+    keep $name
+}
+
+# SUMP with a via stack and a local-interconnect run beside a foreign one;
+# the metal of SUMP passes, and only its li lies beside PHI1
+fresh sense_li_run
+lemur::rect metal2 -2 -3 32 -0.3
+lemur::rect metal2 -2 0.9 32 4
+lemur::rect metal2 -2 -0.3 -0.3 0.9
+lemur::rect metal2 0.9 -0.3 32 0.9
+lemur::pin VSS metal2 -2 -3 -1.5 -2.5
+lemur::rect locali 0 0 30 0.6
+lemur::rect mcon 0.13 0.13 0.47 0.47
+lemur::rect metal1 0 0 0.6 0.6
+lemur::rect via1 0.15 0.15 0.45 0.45
+lemur::rect metal2 0 0 0.6 0.6
+lemur::rect via2 0.1 0.1 0.5 0.5
+lemur::rect metal3 0 0 0.6 0.6
+lemur::rect via3 0.1 0.1 0.5 0.5
+lemur::rect metal4 0 0 0.6 0.6
+lemur::rect metal4 0.6 0 10 0.6
+lemur::pin SUMP metal4 9.5 0 10 0.6
+lemur::rect locali 2 0.8 30 1.2
+lemur::pin PHI1 locali 29.5 0.8 30 1.2
+keep sense_li_run
 quit -noprompt

@@ -143,9 +143,9 @@ The first-stage pair runs at W/L 0.16 so that its linear range stays above the f
 
 Every net but INP and INN runs on a metal2 track in one of three channels, reached by a metal3 drop from each pin. All eleven ports and the inner nets are labelled. In `signoff run signoff/frontend.toml` csamp passes drc, lvs (28 devices, 11 ports) and pex (488 fF of wiring), and its area is 14,308 um2 (135.5 um by 105.4 um).
 
-The two-row pair gives M1's drain X more metal than M2's drain Y, and a difference in the capacitance of X and Y turns their common-mode fall into a differential error. A metal3 strip on Y over the pair's tail bus balances them. `tests/test_csamp_layout.tcl` extracts csamp with `signoff extract` and runs the open-loop check of the stage analysis on the extracted and on the schematic netlist at tt, 27 C. In that run the extracted gain was 136.9 against 148.6 (ratio 0.921), and the amplification time 4.19 us against 3.84 us (1.091), both inside 10 %. The extracted wiring was 55.3 fF on X, 53.6 fF on Y, 34.9 fF on INP and 37.8 fF on INN, and the coupling from X to INN 2.31 fF and from Y to INP 1.69 fF, beside C_M of 20 fF. The held open-loop output at zero input was -24 mV, about 0.18 mV at the input (-73 mV before the strip).
+The two-row pair gives M1's drain X more metal than M2's drain Y, and a difference in the capacitance of X and Y turns their common-mode fall into a differential error. A metal3 strip on Y over the pair's tail bus balances them. `tests/test_csamp_layout.tcl` extracts csamp with `signoff extract` and runs the open-loop check of the stage analysis on the extracted and on the schematic netlist at tt, 27 C. In that run the extracted gain was 136.9 against 148.6 (ratio 0.921), and the amplification time 4.19 us against 3.84 us (1.091), both inside 10 %. The extracted wiring was 55.3 fF on X, 53.6 fF on Y, 35.0 fF on INP and 37.9 fF on INN, and the coupling from X to INN 2.31 fF and from Y to INP 1.69 fF, beside C_M of 20 fF. The held open-loop output at zero input was -24 mV, about 0.18 mV at the input (-73 mV before the strip).
 
-The two C_M sit on their own straps over a metal1 VSS plane on the pair's ring. The layout writes `build/mag/csamp.pairs` beside itself, with the rows, the ring box and the tail net of each of its two pairs, and `make ringcheck` holds both pairs to the dummy check (M1/M2 with its dummies on T1, M3/M4 on T2). The rings pass the ring check. The sense nets INP and INN still fail the shield check of `layout/csamp.expect` at the via stacks that bring them down to the gates of M1 and M2 (four pads of each net, metal1 to metal4), because each pad sits over the net's own metal and the rule as written has no case for that. That item stands in `signoff/pending`.
+The two C_M sit on their own straps over a metal1 VSS plane on the pair's ring. Each strap reaches its gate over a via stack (metal4 to metal1) that lands on a local-interconnect patch of the gate bus as large as the stack's metal3 pad, so every pad of the stack stands over the net's own wiring. The layout writes `build/mag/csamp.pairs` beside itself, with the rows, the ring box and the tail net of each of its two pairs, and `make layout-checks` holds both pairs to the dummy check (M1/M2 with its dummies on T1, M3/M4 on T2), the rings to the ring check and INP and INN to the shield check of `layout/csamp.expect`. `tests/test_csamp_layout.tcl` runs these checks.
 
 ## Stage analysis
 
@@ -284,7 +284,11 @@ The bench gave 0.108 to 0.221 mV over the nine conditions against the limit of 0
 |---|---|
 | guard ring | an eight-connected flood fill from outside the ring, over the grid cells that the ring's tap does not fully cover, reaches no device (diffusion or a poly resistor body) inside it. A bare ring (the guard-ring primitive alone) must keep the fill from its centre |
 | device | its diffusion or poly resistor body lies inside at least one closed ring |
-| sense net | every metal shape of the net has ground or driven-plate metal under its whole area, and no metal of another net but ground lies within three times the layer's least spacing on its own layer |
+| sense net | going down from every point of each metal1 to metal5 and MiM top-plate shape of the net, the first conductor met is ground, a driven plate, a pad of the net's own via stack or the net's own MiM capacitor. Going up, the first conductor met, if any, is ground or the net's own. No shape of another net but ground lies within three times the layer's least spacing on its own layer |
+
+A via stack is the only place where a sense net may stand over itself. The net's own shapes count as cover within 0.5 um of one of its cuts (mcon, via1 to via4), so a stack that lands on a local-interconnect patch of a gate bus passes, while a run of the net over its own lower metal is looked through to whatever lies under it. Under the net's own MiM top plate, the metal3 bottom plate and its 0.14 um surround belong to the capacitor and count as cover, so C_M passes without its bottom plate being listed as a driven plate anywhere else. The side distances are 0.42 um on metal1 and metal2, 0.9 um on metal3 and metal4, 2.52 um on the MiM top plate and 4.8 um on metal5.
+
+Two kinds of coupling are not found, and each has a test case listed in `tests/misses`: a shape of another net one layer above or below, just outside the sense shape's edge, and a local-interconnect run of the sense net itself beside another net. Local interconnect and poly are not checked, because the gate contacts sit on them inside the pair's ring. A long parallel run of another net just beyond the side distance is not found either. For csamp, the extracted coupling from X to INN and from Y to INP is printed beside C_M, with no limit, so that such coupling shows in the figures.
 
 The rings of a generated cell come from its generator parameters (`lemur::KIND::rings`, called through `primitives/rings.tcl`), and the sense, ground and driven-plate nets from the `* sense:`, `* ground:` and `* driven:` lines of its netlist. A cell fails when a listed ring or net has no shapes, when a ring that should hold devices encloses none, when a device lies outside every ring, and when its layout is missing or cannot be read. Magic reads the layout and writes each listed net as CIF, and tclsh does the geometry on a grid made of the edges of the shapes, so a gap of one grid step is found.
 
