@@ -132,7 +132,7 @@ The front-end part of the plan was reviewed again after the stage sizing. The re
 Review of the shield rule at via stacks
 ---------------------------------------
 
-The plan says that a sense net is shielded when every shape of it has a ground or driven-plate shape below it. Read that way, no sense net that reaches a gate can pass, because each pad of the via stack from a C_M top plate down to the gate of M1 or M2 stands over the net's own pad below it. csamp failed the check at exactly these stacks. A reading that let the net's own shapes count as cover anywhere below was written down as an amendment and reviewed by two reviewers, who saw only the requirements, the plan and the amendment. Both drew small Magic layouts of their cases and extracted them, and both found that the amendment changed the plan and opened holes. The couplings below are from their extractions and were not rerun here. The check was run here after the fix on the drawn cases of one reviewer. It reported another net below or above the sense net for X between INN and its plane, X under the stack's pad, INP over its own li beside PHI1, X over the INN gate bus, INN on metal5 over X and X under the C_M exit, and it passed the plain C_M unit, X one layer down beside INN and X on metal4 0.95 um away, and each case below now has a layout of its own in ``tests/cases`` drawn by ``make_ring_cases.tcl``.
+The plan says that a sense net is shielded when every shape of it has a ground or driven-plate shape below it. Read that way, no sense net that reaches a gate can pass, because each pad of the via stack from a C_M top plate down to the gate of M1 or M2 stands over the net's own pad below it. csamp failed the check at exactly these stacks. A reading that let the net's own shapes count as cover anywhere below was written down as an amendment and given to two reviewers together with the requirements and the plan, and with nothing else. Both drew small Magic layouts of their cases and extracted them, and both found that the amendment changed the plan and opened holes. The couplings below are from their extractions and were not rerun here. The check was run here after the fix on the drawn cases of one reviewer. It failed X between INN and its plane, X under the stack's pad, X over the INN gate bus, INN on metal5 over X and X under the C_M exit, each with another net below or above the sense net, and INP over its own li beside PHI1 for want of cover under the metal4. Four of these cells carry no VSS label, which the check reported as well. It passed the plain C_M unit, X one layer down beside INN and X on metal4 0.95 um away, and each case below now has a layout of its own in ``tests/cases`` drawn by ``make_ring_cases.tcl``.
 
 .. list-table::
    :header-rows: 1

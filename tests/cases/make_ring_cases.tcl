@@ -26,6 +26,14 @@ proc keep {name} {
     cd $back
 }
 
+# Draw a via stack from li to metal4 centred at (xc, yc), with metal1 and
+# metal2 pads of half-width low and metal3 and metal4 pads of half-width high
+proc via_stack {xc yc low high} {
+    foreach {layer half} [list mcon 0.17 via1 0.15 via2 0.2 via3 0.2 metal1 $low metal2 $low metal3 $high metal4 $high] {
+        lemur::rect $layer [expr {$xc - $half}] [expr {$yc - $half}] [expr {$xc + $half}] [expr {$yc + $half}]
+    }
+}
+
 # pair with its ring drawn, then the whole ring taken away again
 fresh ring_deleted
 rename lemur::enclose lemur::enclose_drawn
@@ -137,14 +145,7 @@ foreach {name variant} {sense_stack ok sense_stack_overhang overhang sense_stack
     lemur::pin VSS metal1 0 0 0.5 0.5
     set h [expr {$variant eq "ok" ? 0.6 : 0.25}]
     lemur::rect locali [expr {15 - $h}] [expr {5 - $h}] [expr {15 + $h}] [expr {5 + $h}]
-    lemur::rect mcon 14.83 4.83 15.17 5.17
-    lemur::rect metal1 14.7 4.7 15.3 5.3
-    lemur::rect via1 14.85 4.85 15.15 5.15
-    lemur::rect metal2 14.7 4.7 15.3 5.3
-    lemur::rect via2 14.8 4.8 15.2 5.2
-    lemur::rect metal3 14.6 4.6 15.4 5.4
-    lemur::rect via3 14.8 4.8 15.2 5.2
-    lemur::rect metal4 14.6 4.6 15.4 5.4
+    via_stack 15 5 0.3 0.4
     lemur::rect metal4 2 4.8 14.6 5.2
     lemur::pin SUMP metal4 2 4.8 2.5 5.2
     keep $name
@@ -181,14 +182,7 @@ foreach {name variant} {sense_between between sense_under_pad under_pad sense_ov
             lemur::rect metal1 12.54 1.46 22 2.54
             lemur::pin VSS metal1 -2 -3 -1.5 -2.5
             lemur::rect locali 11.35 1.35 12.65 2.65
-            lemur::rect mcon 11.83 1.83 12.17 2.17
-            lemur::rect metal1 11.6 1.6 12.4 2.4
-            lemur::rect via1 11.85 1.85 12.15 2.15
-            lemur::rect metal2 11.6 1.6 12.4 2.4
-            lemur::rect via2 11.8 1.8 12.2 2.2
-            lemur::rect metal3 11.35 1.35 12.65 2.65
-            lemur::rect via3 11.8 1.8 12.2 2.2
-            lemur::rect metal4 11.35 1.35 12.65 2.65
+            via_stack 12 2 0.4 0.65
             lemur::rect metal4 0 1.6 11.35 2.4
             lemur::pin SUMP metal4 0 1.6 0.5 2.4
             lemur::rect metal2 4 0.8 12.5 1.45
@@ -241,14 +235,7 @@ lemur::rect metal2 -2 -0.3 -0.3 0.9
 lemur::rect metal2 0.9 -0.3 32 0.9
 lemur::pin VSS metal2 -2 -3 -1.5 -2.5
 lemur::rect locali 0 0 30 0.6
-lemur::rect mcon 0.13 0.13 0.47 0.47
-lemur::rect metal1 0 0 0.6 0.6
-lemur::rect via1 0.15 0.15 0.45 0.45
-lemur::rect metal2 0 0 0.6 0.6
-lemur::rect via2 0.1 0.1 0.5 0.5
-lemur::rect metal3 0 0 0.6 0.6
-lemur::rect via3 0.1 0.1 0.5 0.5
-lemur::rect metal4 0 0 0.6 0.6
+via_stack 0.3 0.3 0.3 0.3
 lemur::rect metal4 0.6 0 10 0.6
 lemur::pin SUMP metal4 9.5 0 10 0.6
 lemur::rect locali 2 0.8 30 1.2
