@@ -16,6 +16,12 @@ proc refused_case {expect mag pattern} {
     expect {[string match "*$pattern*" $output]} "no '$pattern' in: $output"
 }
 
+# The check must pass a case
+proc passed_case {expect mag} {
+    lassign [ringcheck_run -expect tests/cases/$expect $mag] code output
+    expect {$code == 0} $output
+}
+
 set rings ring_rings.expect
 test "ringcheck: a whole ring deleted" { refused_case $rings tests/cases/ring_deleted.mag "ring B has no shapes" }
 test "ringcheck: a gap of one grid step" { refused_case $rings tests/cases/ring_gap.mag "ring B is open" }
@@ -27,8 +33,7 @@ test "ringcheck: a missing SUMP label" { refused_case sense.expect tests/cases/s
 test "ringcheck: a sense net with an unshielded neighbour" { refused_case sense.expect tests/cases/sense_neighbour.mag "has a non-ground neighbour" }
 test "ringcheck: a sense net off its ground plane" { refused_case sense.expect tests/cases/sense_uncovered.mag "no ground or driven plate below" }
 test "ringcheck: a via stack over its own landing passes" {
-    lassign [ringcheck_run -expect tests/cases/sense.expect tests/cases/sense_stack.mag] code output
-    expect {$code == 0} $output
+    passed_case sense.expect tests/cases/sense_stack.mag
 }
 test "ringcheck: via stack pads hanging past their own landing" { refused_case sense.expect tests/cases/sense_stack_overhang.mag "SUMP on MET3 at (14.600, 4.600) has no ground or driven plate below it at (14.600, 5.300)" }
 test "ringcheck: a sense run over its own metal1 that has no ground below" {
@@ -39,8 +44,7 @@ test "ringcheck: another net under the metal3 pad of a via stack" { refused_case
 test "ringcheck: another net over a sense net" { refused_case sense.expect tests/cases/sense_over.mag "SUMP on MET1 at (0.000, 0.000) has another net on MET2 at (0.000, 0.000) above it" }
 test "ringcheck: a sense net on metal5 over another net" { refused_case sense.expect tests/cases/sense_metal5.mag "SUMP on MET5 at (-2.000, 10.600) has another net on MET4" }
 test "ringcheck: a MiM top plate over its own bottom plate passes" {
-    lassign [ringcheck_run -expect tests/cases/sense.expect tests/cases/sense_capacitor.mag] code output
-    expect {$code == 0} $output
+    passed_case sense.expect tests/cases/sense_capacitor.mag
 }
 test "ringcheck: the bottom-plate net carried on under the top plate's exit" {
     refused_case sense.expect tests/cases/sense_capacitor_exit.mag "SUMP on MET4 at (0.240, 1.390) has another net on MET3 at (3.280, 1.390) below it"
@@ -56,8 +60,7 @@ test "ringcheck: a garbled CIF statement" {
     expect_error "*cannot read 'B 10 20 x 5'*" {ringcheck::read_cif tests/cases/garbled.cif}
 }
 test "ringcheck: a shielded sense net passes" {
-    lassign [ringcheck_run -expect tests/cases/sense.expect tests/cases/sense_ok.mag] code output
-    expect {$code == 0} $output
+    passed_case sense.expect tests/cases/sense_ok.mag
 }
 
 # geometry against hand-worked answers
