@@ -256,16 +256,16 @@ proc freeze::report {model circuit input readout code} {
     puts ""
     puts [format "%s, %s C, input %g mV, trim code %d: ideal output %.1f mV; outputs as fractions of it" \
         [dict get $model process] [dict get $model temp] [expr {$input * 1e3}] $code [expr {$ideal * 1e3}]]
-    puts [format "  %-16s %9s %9s %9s" "after PHIA" circuit "no r_o" "with r_o"]
+    puts [format "  %-16s %9s %19s %19s" "after PHIA" circuit "(4.43) without r_o" "(4.43) with r_o"]
     foreach time $all a $measured b $plain c $damped {
         set label [format "%.1f us" [expr {$time * 1e6}]]
         if {$time == $readout} { append label " read-out" }
-        puts [format "  %-16s %9.4f %9.4f %9.4f" $label [expr {$a / $ideal}] [expr {$b / $ideal}] [expr {$c / $ideal}]]
+        puts [format "  %-16s %9.4f %19.4f %19.4f" $label [expr {$a / $ideal}] [expr {$b / $ideal}] [expr {$c / $ideal}]]
     }
     puts [format "  freeze: model at t_a %.2f us; circuit X at vth3 (%.3f V) %.2f us, Y %.2f us, within 0.1 %% of held from %.2f us" \
         [expr {[dict get $model ta] * 1e6}] [dict get $model vth3] [expr {[dict get $circuit x_cross] * 1e6}] \
         [expr {[dict get $circuit y_cross] * 1e6}] [expr {[dict get $circuit settled] * 1e6}]]
-    puts [format "  held: circuit %.4f, model without r_o %.4f, with r_o %.4f" \
+    puts [format "  held: circuit %.4f, model (4.43) without r_o %.4f, with r_o %.4f" \
         [expr {[lindex $measured end] / $ideal}] [expr {[lindex $plain end] / $ideal}] [expr {[lindex $damped end] / $ideal}]]
     return [dict create process [dict get $model process] temp [dict get $model temp] input $input ideal $ideal \
         times $all circuit $measured plain $plain damped $damped x_cross [dict get $circuit x_cross] \
@@ -317,7 +317,7 @@ proc freeze::main {argv} {
     set models [lmap row $chosen {model $row}]
 
     puts ""
-    puts "Model figures (C1 includes C_M, g_m3 is the average over the amplification)"
+    puts "Figures of the closed-loop model (4.43) (C1 includes C_M, g_m3 is the average over the amplification)"
     puts [format "%-10s %7s %7s %8s %7s %7s %7s %6s %6s %6s %6s" \
         condition "gm1/uS" "gm3/uS" "ro1/MO" "ro3/MO" "C1/pF" "CL/pF" beta "fn/kHz" "ta/us" "wn*ta"]
     foreach model $models {

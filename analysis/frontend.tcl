@@ -20,6 +20,15 @@ namespace eval frontend {
         readout      5e-6
     }
 
+    # record of the noise bench, which the noise study reads too: the count
+    # of conversions, their period, the fall of PHI1E and the rise of PHIA in
+    # each, and the read time after PHIA, all in s. The closedloop bench shows
+    # the differential output frozen 10 us after PHIA (at most 0.97 mV change
+    # from there to the read-out over the nine conditions), so the period is
+    # cut to match, and the reset to 3 us, which moved a full-scale output by
+    # 0.06 mV against the benches' 4 us.
+    variable noise_record {conversions 32 period 13.5e-6 sample 2e-6 phia 3e-6 read 10e-6}
+
     # nine conditions of the specification: process, temperature in C, resistor and capacitor corner
     variable conditions {
         {tt 27 nom nom} {tt -40 nom nom} {tt 125 nom nom}

@@ -2,6 +2,7 @@
 # Noise budget of the front end
 
 source [file join [file dirname [file normalize [info script]]] size_stage.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] benches noise.tcl]
 
 namespace eval noise_budget {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -16,9 +17,6 @@ namespace eval noise_budget {
     variable white_hz 1e8
     variable flicker_hz 1e3
 
-    # A record of 64 conversions of the compressed 60 us period sets the
-    # lowest frequency of the flicker noise that the noise bench can see.
-    variable record_s 3.84e-3
 
     # terms of the budget: key and column heading
     variable terms {
@@ -131,6 +129,13 @@ proc noise_budget::read_densities {log temp} {
         flicker1 $flicker ron $ron s_id1 [expr {$white1 / $id1}] s_id3 [expr {$white3 / $id3}]]
 }
 
+# Length in s of the noise bench's record, whose inverse is the lowest
+# frequency of the flicker noise that the bench can see
+proc noise_budget::record_s {} {
+    set record $::frontend::noise_record
+    return [expr {[dict get $record conversions] * [dict get $record period]}]
+}
+
 # Noise bandwidth in Hz of the closed loop, from a summing-node voltage to the output over 1/beta
 #
 # With R_Z in series with C1, the loop gain is w_n^2 (1 + s R_Z C1) / s^2,
@@ -157,7 +162,6 @@ proc noise_budget::band_pass {wn zeta} {
 # doubled for the two sides.
 proc noise_budget::terms {inputs} {
     variable boltzmann
-    variable record_s
     foreach name {temp ctot cin cf c1 c1x c3 cl gm1 gm3 wn zeta settle r_rz ta gain gamma1 gamma3 flicker1 ron} {
         if {![dict exists $inputs $name]} {
             fail "no $name for the budget"
@@ -181,7 +185,7 @@ proc noise_budget::terms {inputs} {
     set sampled [expr {2 * $kt * $ctot / ($cin * $cin)}]
 
     set pair [expr {2 * 4 * $kt * $gamma1 / $gm1 * $summing * $nbw}]
-    set lowest [expr {1.0 / $record_s}]
+    set lowest [expr {1.0 / [record_s]}]
     if {$nbw <= $lowest} {
         fail [format "noise bandwidth of %.4g Hz is under the record's lowest frequency of %.4g Hz" $nbw $lowest]
     }
@@ -335,6 +339,202 @@ proc noise_budget::report {rows} {
     return $met
 }
 
+# Response of the held output to a charge at the drain of M1, and the M1, M2 term from it
+#
+# Two noiseless transients of the bench's record, one conversion for each
+# instant after PHIA, inject a short current pulse of +charge and -charge
+# from M1's drain to its source at that instant of its conversion, as the
+# bench's noise source of M1 is connected. Half their difference over the
+# charge is h(t) of the held differential output, read at the bench's read
+# time. The first conversion starts from the operating point and carries no
+# pulse. M1's white density is the bench's own, S(t) = S/I_D |I_D(t)|, with
+# I_D(t) the mean of the two runs at the start of each pulse. A white
+# current of one-sided density S gives the output a variance of the
+# integral of S(t)/2 h(t)^2, and M2 adds the same by symmetry at 0 V input.
+proc noise_budget::pulse_response {setup folder header {spacing 0.2e-6} {charge 5e-15}} {
+    namespace upvar ::frontend constants frontend
+    set record $::frontend::noise_record
+    set period [dict get $record period]
+    set phia [dict get $record phia]
+    set read [dict get $record read]
+    set width $::noise::step
+
+    # find M1 and its sizing
+    set index 0
+    set m1 ""
+    foreach device [dict get $setup devices] {
+        incr index
+        if {[dict get $device role] eq "pair" && [regexp -nocase {(^|\.)xm1$} [dict get $device name]]} {
+            set m1 $index
+            lassign [dict get $device nodes] drain gate source
+        }
+    }
+    if {$m1 eq ""} {
+        fail "the front end has no pair device M1"
+    }
+    set figures [dict get $setup sources $m1]
+    set per_amp [expr {[dict get $figures density] / [dict get $figures current]}]
+
+    # one instant a conversion, from PHIA to the read time
+    set instants {}
+    for {set k 0} {$k * $spacing <= $read + 1e-12} {incr k} {
+        lappend instants [expr {$k * $spacing}]
+    }
+    set count [expr {[llength $instants] + 1}]
+
+    # write the two transients
+    set decks {}
+    foreach {tag sign} {plus 1 minus -1} {
+        set amplitude [format %.6g [expr {$sign * $charge / $width}]]
+        set wave {0 0}
+        set k 0
+        foreach instant $instants {
+            incr k
+            set start [expr {$k * $period + $phia + $instant}]
+            foreach {time level} [list $start 0 [expr {$start + 1e-9}] $amplitude \
+                    [expr {$start + $width}] $amplitude [expr {$start + $width + 1e-9}] 0] {
+                lappend wave [format %.9e $time] $level
+            }
+        }
+        set cell [noise::write_cell frontend [dict get $setup ports] [dict get $setup devices] {} \
+            [list "Ipulse $drain $source PWL([join $wave])"]]
+        set lines [list "noise: held output after a charge at the drain of M1 ($tag)" $header $cell \
+            ".include [file join $::noise::here frontend.inc]" \
+            ".param period=$period tsample=[dict get $record sample] tphia=$phia tend=[expr {$phia + $read + 0.2e-6}] code=[dict get $setup code]" \
+            ".control" "set num_threads=1" "save v(outp) v(outn) v.xdut.vsense$m1#branch" \
+            "tran $width [expr {$count * $period}] 0 $width" "let vdiff = v(outp) - v(outn)"]
+        set k 0
+        foreach instant $instants {
+            incr k
+            set at [expr {$k * $period + $phia + $read}]
+            set start [expr {$k * $period + $phia + $instant}]
+            lappend lines "meas tran vout_$k find vdiff at=$at" \
+                "meas tran drain_$k find i(v.xdut.vsense$m1) at=$start"
+        }
+        lappend lines ".endc" ".end"
+        set deck [file join $folder pulse_$tag.sp]
+        set f [open $deck w]
+        puts $f [join $lines \n]
+        close $f
+        lappend decks $deck
+    }
+    puts "two transients of $count conversions, a charge of [expr {$charge * 1e15}] fC at the drain of M1"
+    spice::run_decks $decks
+
+    # response and density at each instant
+    set names {}
+    for {set k 1} {$k <= [llength $instants]} {incr k} { lappend names vout_$k drain_$k }
+    set plus [spice::read_log [file join $folder pulse_plus.log] $names]
+    set minus [spice::read_log [file join $folder pulse_minus.log] $names]
+    set points {}
+    set k 0
+    foreach instant $instants {
+        incr k
+        set response [expr {([dict get $plus vout_$k] - [dict get $minus vout_$k]) / (2 * $charge)}]
+        set current [expr {abs([dict get $plus drain_$k] + [dict get $minus drain_$k]) / 2}]
+        lappend points [list [expr {$instant + $width / 2}] $response [expr {$per_amp * $current}]]
+    }
+    set variance [weighted_integral $points]
+    set gain [expr {double($frontend(cin_units)) / $frontend(cf_units)}]
+    return [dict create points $points variance $variance noise_mv [expr {sqrt(2 * $variance) / $gain * 1e3}]]
+}
+
+# Integral of S(t)/2 h(t)^2 over points {t h S}, by the trapezoid rule
+proc noise_budget::weighted_integral {points} {
+    if {[llength $points] < 2} {
+        fail "an integral needs two or more points, not [llength $points]"
+    }
+    set sum 0.0
+    foreach first [lrange $points 0 end-1] second [lrange $points 1 end] {
+        lassign $first t0 h0 s0
+        lassign $second t1 h1 s1
+        foreach value [list $t0 $h0 $s0 $t1 $h1 $s1] {
+            if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+                fail "a point of the integral holds '$value', not a number"
+            }
+        }
+        if {$t1 <= $t0} {
+            fail "the points of the integral are not in time order at $t1 s"
+        }
+        set sum [expr {$sum + ($t1 - $t0) * ($s0 * $h0 * $h0 + $s1 * $h1 * $h1) / 4.0}]
+    }
+    return $sum
+}
+
+# The M1, M2 term at tt, 27 C by two simulations: the pulse response, and
+# the noise bench with the white sources of M1 and M2 alone
+#
+# Both use the sources sized by the bench, with the models and seed that
+# signoff gives the noise row at that condition.
+proc noise_budget::pulse_study {netlist folder {conversions 64}} {
+    file mkdir $folder
+    set header [file join $folder header.spice]
+    set f [open $header w]
+    puts $f [join [list [spice::models tt nom nom] ".option seed=1" ".temp 27" ".param vdd=$::frontend::constants(vdd)"] \n]
+    close $f
+    set header ".include $header"
+    puts "Second simulation of the M1, M2 term at tt, 27 C"
+    set setup [noise::prepare $folder $header [file normalize $netlist] 27 $::frontend::constants(vdd)]
+    set pulse [pulse_response $setup $folder $header]
+
+    # the bench with M1 and M2 alone, white parts only
+    set pair {}
+    foreach device [dict get $setup devices] {
+        if {[dict get $device role] eq "pair" && [regexp -nocase {(^|\.)xm[12]$} [dict get $device name]]} {
+            lappend pair [dict get $device name]
+        }
+    }
+    if {[llength $pair] != 2} {
+        fail "the front end has pair devices [join $pair {, }], not M1 and M2"
+    }
+    set outputs [noise::conversions $folder $header [noise::select $setup $pair 0] $conversions]
+    lassign [noise::input_rms $outputs] bench
+    return [dict merge $pulse [dict create bench_mv $bench conversions $conversions]]
+}
+
+# Spread of the noise bench's figure over seeds at tt, 27 C
+#
+# The sizing has no random part, so it is done once, and each seed runs the
+# bench's record with every source on. Returns the figure of each seed and
+# the figure pooled over all their conversions.
+proc noise_budget::seed_spread {netlist folder seeds} {
+    file mkdir $folder
+    set vdd $::frontend::constants(vdd)
+    set figures {}
+    set pooled {}
+    set setup ""
+    for {set seed 1} {$seed <= $seeds} {incr seed} {
+        set run [file join $folder seed$seed]
+        file mkdir $run
+        set header [file join $run header.spice]
+        set f [open $header w]
+        puts $f [join [list [spice::models tt nom nom] ".option seed=$seed" ".temp 27" ".param vdd=$vdd"] \n]
+        close $f
+        if {$setup eq ""} {
+            set setup [noise::prepare $run ".include $header" [file normalize $netlist] 27 $vdd]
+        }
+        puts "seed $seed"
+        set outputs [noise::conversions $run ".include $header" $setup]
+        lappend figures [lindex [noise::input_rms $outputs] 0]
+        lappend pooled {*}[lmap value $outputs {expr {$value - [tcl::mathop::+ {*}$outputs] / [llength $outputs]}}]
+    }
+    return [dict create figures $figures pooled [lindex [noise::input_rms $pooled] 0] conversions [llength $pooled]]
+}
+
+# Print the second simulation beside the budget's M1, M2 term and the thesis
+proc noise_budget::pulse_report {study row} {
+    puts ""
+    puts "M1, M2 term at tt, 27 C, in mV rms at the differential input"
+    puts [format "  %-52s %7.3f" "pulse response, integral of S(t) h(t)^2" [dict get $study noise_mv]]
+    puts [format "  %-52s %7.3f" "noise bench, white sources of M1, M2 alone ([dict get $study conversions] conv.)" [dict get $study bench_mv]]
+    puts [format "  %-52s %7.3f" "stationary closed-loop budget, M1, M2 white" [expr {sqrt([dict get $row pair]) * 1e3}]]
+    puts [format "  %-52s %7.3f" "stationary closed-loop budget, M1, M2 1/f" [expr {sqrt([dict get $row flicker]) * 1e3}]]
+    puts [format "  %-52s %7.3f" "(4.37) over the (4.4) gain, whole amplifier" [expr {sqrt([dict get $row ref437]) * 1e3}]]
+    puts [format "  %-52s %7.3f" "(4.40), whole amplifier" [expr {sqrt([dict get $row ref440]) * 1e3}]]
+    puts "The held output sees the first stage only in the last microseconds before the freeze,"
+    puts "which the stationary budget does not model."
+}
+
 # Measured noise_mv of every condition from a folder of signoff runs
 #
 # The folder holds one subfolder a condition, named as signoff names them
@@ -403,6 +603,8 @@ proc noise_budget::main {argv} {
     set frontend_netlist [file join $root build netlist frontend.spice]
     set dir [file join $root build analysis noise]
     set measured_folder ""
+    set pulse 0
+    set seeds 0
     if {[llength $argv] % 2 != 0} {
         fail "options come in pairs: $argv"
     }
@@ -412,8 +614,17 @@ proc noise_budget::main {argv} {
             -frontend { set frontend_netlist $value }
             -dir { set dir $value }
             -measured { set measured_folder $value }
+            -pulse {
+                if {![string is boolean -strict $value]} { fail "-pulse takes 1 or 0, not '$value'" }
+                set pulse [string is true $value]
+            }
+            -seeds { set seeds $value }
             default { fail "unknown option $key" }
         }
+    }
+
+    if {![string is integer -strict $seeds] || $seeds < 0 || $seeds == 1} {
+        fail "-seeds takes a count of 2 or more, not '$seeds'"
     }
 
     # read the measurements first, so that a missing one fails before any run
@@ -428,7 +639,23 @@ proc noise_budget::main {argv} {
     if {$measured ne ""} {
         compare $rows $measured
     }
-    return [list $rows $met]
+    set study ""
+    if {$pulse} {
+        set study [pulse_study $frontend_netlist [file join $dir pulse]]
+        pulse_report $study [lindex $rows 0]
+    }
+    if {$seeds > 0} {
+        set spread [seed_spread $frontend_netlist [file join $dir seeds] $seeds]
+        puts ""
+        puts "Noise bench at tt, 27 C, every source on, [dict get $::frontend::noise_record conversions] conversions a seed, in mV rms at the input"
+        set index 0
+        foreach figure [dict get $spread figures] {
+            incr index
+            puts [format "  seed %d: %.3f" $index $figure]
+        }
+        puts [format "  pooled over %d conversions: %.3f" [dict get $spread conversions] [dict get $spread pooled]]
+    }
+    return [list $rows $met $study]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

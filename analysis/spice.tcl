@@ -12,19 +12,43 @@ proc spice::fail {message} {
 # The continuous model files are included directly rather than the kit's
 # library section: loading the whole section takes 7 to 9 s a run
 # (benchmarks/model_load.tcl measured 6.8 to 8.6 s), the continuous models
-# alone 0.1 to 0.2 s.
-proc spice::models {process res cap} {
+# alone 0.1 to 0.2 s. With mismatch set, the kit's mismatch switch is on,
+# and .option seed then draws the sample that signoff draws for that seed.
+proc spice::models {process res cap {mismatch 0}} {
     set folder [file join $::env(PDK_ROOT) sky130A libs.tech combined continuous]
-    set lines {
-        ".param MC_MM_SWITCH=0" ".param MC_PR_SWITCH=0" ".param corner_factor=1"
-        ".param process_mc_factor=1" ".param mismatch_factor=1"
-    }
+    set lines [list ".param MC_MM_SWITCH=[expr {$mismatch ? 1 : 0}]" ".param MC_PR_SWITCH=0" ".param corner_factor=1" \
+        ".param process_mc_factor=1" ".param mismatch_factor=1"]
     foreach file [list parameters_fet_$process parameters_res_$res parameters_cap_$cap \
             models_global models_fet models_resistors models_capacitors] {
         lappend lines ".include [file join $folder $file.spice]"
     }
     lappend lines ".include [file join [file dirname $folder] rescap sky130_fd_pr__model__res.model.spice]"
     return [join $lines \n]
+}
+
+# The kit's ngspice start-up file
+proc spice::kit_init {} {
+    return [file join $::env(PDK_ROOT) sky130A libs.tech ngspice spinit]
+}
+
+# Put the kit's start-up file in a run folder as its .spiceinit
+#
+# The kit's file selects the compatibility mode (ngbehavior=hsa) that
+# signoff runs in. Without it a deck with mismatch or random sources draws
+# other numbers for the same seed, while deterministic decks agree.
+proc spice::init_folder {folder} {
+    set kit [kit_init]
+    if {![file readable $kit]} {
+        fail "no kit start-up file at $kit, which every ngspice run reads"
+    }
+    set f [open $kit]
+    set text [read $f]
+    close $f
+    set f [open [file join $folder .spiceinit] w]
+    puts $f [string trimright $text \n]
+    puts $f "set num_threads=1"
+    close $f
+    return [file normalize $folder]
 }
 
 # ngspice's own message in a log: its error lines, else its last line
@@ -47,9 +71,13 @@ proc spice::message {log {fallback ""}} {
 }
 
 # Run ngspice on one deck, writing DECK.log beside it; returns the log
+#
+# ngspice reads the .spiceinit of SPICE_USERINIT_DIR before that of the
+# current folder, so the deck's own folder is named there.
 proc spice::run_deck {deck} {
     set log [file rootname $deck].log
-    if {[catch {exec ngspice -b $deck > $log 2>@1} output]} {
+    set folder [init_folder [file dirname $deck]]
+    if {[catch {exec env SPICE_USERINIT_DIR=$folder ngspice -b $deck > $log 2>@1} output]} {
         fail "ngspice failed on $deck: [message $log $output]"
     }
     return $log
@@ -58,11 +86,16 @@ proc spice::run_deck {deck} {
 # Run ngspice on decks named *.sp, four processes at a time, each writing DECK.log
 proc spice::run_decks {decks} {
     if {[llength $decks] == 0} { return }
+    foreach folder [lsort -unique [lmap deck $decks {file dirname $deck}]] {
+        init_folder $folder
+    }
+
     # name each deck whose run fails, so that its log can be read after
-    set command {ngspice -b "$0" > "${0%.sp}.log" 2>&1 || echo "$0"}
+    set command {SPICE_USERINIT_DIR="$(cd "$(dirname "$0")" && pwd)" ngspice -b "$0" > "${0%.sp}.log" 2>&1 || echo "$0"}
     if {[catch {exec xargs -P 4 -n 1 sh -c $command << [join $decks \n]} failed]} {
         fail "ngspice failed: $failed"
     }
+
     # name the first failed deck in the given order, and count the others
     set failed [split $failed \n]
     set failed [lmap deck $decks {expr {$deck in $failed ? $deck : [continue]}}]
@@ -150,12 +183,19 @@ proc spice::deck_lines {path} {
 
 # A bench deck made whole for one condition, as signoff would run it
 #
-# The deck's title line is dropped, and the models, temperature, supply and
-# netlist go in front. Lines in overrides come last, where a .param wins.
-proc spice::bench_deck {deck netlist condition {overrides {}}} {
+# The deck's title line is dropped, and the models, seed, temperature,
+# supply and netlist go in front. A seed of 1 or more draws that mismatch
+# sample, as signoff's sample of the same number. Lines in overrides come
+# last, where a .param wins.
+proc spice::bench_deck {deck netlist condition {overrides {}} {seed ""}} {
     lassign $condition process temp res cap
+    set mismatch [expr {$seed ne ""}]
+    if {$mismatch && !([string is integer -strict $seed] && $seed >= 1)} {
+        fail "a mismatch seed is a whole number of 1 or more, not '$seed'"
+    }
     set body [lrange [deck_lines $deck] 1 end]
-    set lines [list "* [file tail $deck] at $process, $temp C" [models $process $res $cap] \
-        ".temp $temp" ".param vdd=3.3" ".include [file normalize $netlist]" {*}$body {*}$overrides ".end"]
+    set lines [list "* [file tail $deck] at $process, $temp C" [models $process $res $cap $mismatch] \
+        ".option seed=[expr {$mismatch ? $seed : 1}]" ".temp $temp" ".param vdd=3.3" ".include [file normalize $netlist]" \
+        {*}$body {*}$overrides ".end"]
     return "[join $lines \n]\n"
 }

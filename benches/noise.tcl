@@ -332,7 +332,7 @@ proc noise::write_cell {name ports devices sources {extra {}}} {
         } else {
             lappend lines [device_line $device $index]
         }
-        if {[dict size $sources] == 0 || $role eq "capacitor"} { continue }
+        if {$role eq "capacitor" || ![dict exists $sources $index]} { continue }
 
         # unit generator of the device
         #
@@ -563,23 +563,18 @@ proc noise::bench_ports {ports} {
     return $map
 }
 
-proc noise::main {} {
+# Devices, trim code and sized noise sources of a front end
+#
+# folder is the run folder, header the line that loads the models and the
+# condition, netlist the file that holds the subcircuit frontend. Returns a
+# dict of ports, devices (classified), code and sources.
+proc noise::prepare {folder header netlist temp vdd} {
     variable here
-    variable step
     namespace upvar ::frontend constants frontend
-    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_TEMP SIGNOFF_VDD} {
-        if {![info exists ::env($name)] || $::env($name) eq ""} {
-            fail "$name is not set; run the bench under signoff"
-        }
-    }
-    set folder $::env(SIGNOFF_DIR)
-    set temp $::env(SIGNOFF_TEMP)
-    set vdd $::env(SIGNOFF_VDD)
-    set header ".include $::env(SIGNOFF_HEADER)"
     set inc [file join $here frontend.inc]
 
     # read and classify the devices
-    set cells [read_cells $::env(SIGNOFF_NETLIST)]
+    set cells [read_cells $netlist]
     if {![dict exists $cells frontend]} {
         fail "the netlist holds no subcircuit frontend"
     }
@@ -610,7 +605,7 @@ proc noise::main {} {
     }
     puts "trim search and net levels, clean netlist"
     set values [run $folder noise_trim [list "noise: trim code and net levels" $header \
-        ".include $::env(SIGNOFF_NETLIST)" ".include $inc" ".include [file join $here trim_search.inc]" \
+        ".include $netlist" ".include $inc" ".include [file join $here trim_search.inc]" \
         ".csparam reset_time={period + tsample - 0.5u}" ".csparam hold_time={period + tphia + 10u}" \
         ".control" "tran 100n \$&stop_time 0 100n" {*}$control ".endc" ".end"] $names]
     set code [dict get $values trim_code]
@@ -695,52 +690,95 @@ proc noise::main {} {
             [dict get $device name] [dict get $figures current] [dict get $figures density] \
             [dict get $figures corner] [expr {100 * [dict get $figures fit]}]]
     }
+    return [dict create ports $ports devices $devices code $code sources $sources]
+}
 
-    # run the conversions
-    #
-    # Each conversion is read 10 us after PHIA instead of 55 us, because the
-    # closedloop bench shows the differential output frozen by then (at most
-    # 0.97 mV change from 10 us to the read-out over the nine conditions). The
-    # period is cut to match and the reset to 3 us, which keeps a run inside
-    # the CI budget. A 3 us reset moved a full-scale output by 0.06 mV against
-    # the benches' 4 us.
-    set period 13.5e-6
-    set sample 2e-6
-    set phia 3e-6
-    set conversions 32
+# Sources of some devices only, by name, with or without their 1/f parts
+proc noise::select {setup names {flicker 1}} {
+    set kept [dict create]
+    set index 0
+    foreach device [dict get $setup devices] {
+        incr index
+        if {[dict get $device name] ni $names || ![dict exists $setup sources $index]} { continue }
+        set figures [dict get $setup sources $index]
+        if {!$flicker && [dict exists $figures flicker]} {
+            dict set figures flicker 0
+        }
+        dict set kept $index $figures
+    }
+    if {[dict size $kept] != [llength $names]} {
+        fail "of the devices [join $names {, }] only [dict size $kept] have noise sources"
+    }
+    return [dict replace $setup sources $kept]
+}
+
+# Held differential outputs of a run of conversions with the noise sources of a setup
+#
+# Each conversion is read a fixed time after PHIA, where the closedloop
+# bench shows the differential output already frozen, so the period is cut
+# to match (see frontend::noise_record).
+proc noise::conversions {folder header setup {count ""}} {
+    variable here
+    variable step
+    set record $::frontend::noise_record
+    if {$count eq ""} { set count [dict get $record conversions] }
+    set period [dict get $record period]
+    set phia [dict get $record phia]
+    set read [dict get $record read]
     set noisy [file join $folder noise_frontend.spice]
     set f [open $noisy w]
     puts $f "* front end with noise sources"
-    puts -nonewline $f [write_cell frontend $ports $devices $sources]
+    puts -nonewline $f [write_cell frontend [dict get $setup ports] [dict get $setup devices] [dict get $setup sources]]
     close $f
-    puts "note: each conversion is read 10 us after PHIA, where the closedloop bench shows the differential output already frozen"
-    set lines [list "noise: held output of the front end with device noise" $header ".include $noisy" ".include $inc" \
-        ".param period=$period tsample=$sample tphia=$phia tend=[expr {$phia + 10.2e-6}] code=$code" \
+    set lines [list "noise: held output of the front end with device noise" $header ".include $noisy" \
+        ".include [file join $here frontend.inc]" \
+        ".param period=$period tsample=[dict get $record sample] tphia=$phia tend=[expr {$phia + $read + 0.2e-6}] code=[dict get $setup code]" \
         ".control" "set num_threads=1" "save v(outp) v(outn)" \
-        "tran $step [expr {$conversions * $period}] 0 $step"]
+        "tran $step [expr {$count * $period}] 0 $step"]
     set names {}
-    for {set k 0} {$k < $conversions} {incr k} {
-        set at [expr {$k * $period + $phia + 10e-6}]
+    for {set k 0} {$k < $count} {incr k} {
+        set at [expr {$k * $period + $phia + $read}]
         lappend lines "meas tran p$k find v(outp) at=$at" "meas tran n$k find v(outn) at=$at" \
             "let v$k = p$k - n$k" "echo \"vout_$k = \$&v$k\""
         lappend names vout_$k
     }
     lappend lines ".endc" ".end"
-    puts "transient of $conversions conversions, step [expr {$step * 1e9}] ns"
+    puts "transient of $count conversions, step [expr {$step * 1e9}] ns"
     set values [run $folder noise_transient $lines $names]
+    return [lmap name $names {dict get $values $name}]
+}
 
-    # input-referred rms
-    set outputs [lmap name $names {dict get $values $name}]
+# Input-referred rms in mV of held outputs, less their mean, and their mean in mV at the output
+proc noise::input_rms {outputs} {
+    namespace upvar ::frontend constants frontend
     set count [llength $outputs]
-    set mean [expr {[tcl::mathop::+ {*}$outputs] / $count}]
+    if {$count < 2} {
+        fail "an rms needs two or more conversions, not $count"
+    }
+    set mean [expr {[tcl::mathop::+ {*}$outputs] / double($count)}]
     set sum 0.0
     foreach value $outputs { set sum [expr {$sum + ($value - $mean) ** 2}] }
     set rms [expr {sqrt($sum / ($count - 1))}]
     set gain [expr {double($frontend(cin_units)) / $frontend(cf_units)}]
-    puts [format "conversions = %d" $count]
-    puts [format "mean_mv = %.6g" [expr {$mean * 1e3}]]
-    puts [format "output_rms_mv = %.6g" [expr {$rms * 1e3}]]
-    puts [format "noise_mv = %.6g" [expr {$rms / $gain * 1e3}]]
+    return [list [expr {$rms / $gain * 1e3}] [expr {$mean * 1e3}] [expr {$rms * 1e3}]]
+}
+
+proc noise::main {} {
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_TEMP SIGNOFF_VDD} {
+        if {![info exists ::env($name)] || $::env($name) eq ""} {
+            fail "$name is not set; run the bench under signoff"
+        }
+    }
+    set folder $::env(SIGNOFF_DIR)
+    set header ".include $::env(SIGNOFF_HEADER)"
+    set setup [prepare $folder $header $::env(SIGNOFF_NETLIST) $::env(SIGNOFF_TEMP) $::env(SIGNOFF_VDD)]
+    puts "note: each conversion is read [expr {[dict get $::frontend::noise_record read] * 1e6}] us after PHIA, where the closedloop bench shows the differential output already frozen"
+    set outputs [conversions $folder $header $setup]
+    lassign [input_rms $outputs] noise mean rms
+    puts [format "conversions = %d" [llength $outputs]]
+    puts [format "mean_mv = %.6g" $mean]
+    puts [format "output_rms_mv = %.6g" $rms]
+    puts [format "noise_mv = %.6g" $noise]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -79,8 +79,10 @@ test "noise: M1, M2 through the closed-loop bandwidth" {
     expect {[budget_near [dict get $hand pair] 5.68810e-8]} "got [dict get $hand pair]"
 }
 test "noise: flicker of M1, M2 over the record" {
-    # 2 * 2e-22 / (4e-6)^2 * 2.4414 * ln(1.875e6 * 3.84e-3 = 7200) = 5.42104e-10 V^2
-    expect {[budget_near [dict get $hand flicker] 5.42104e-10]} "got [dict get $hand flicker]"
+    # the bench's record is 32 conversions of 13.5 us, 0.432 ms, so
+    # 2 * 2e-22 / (4e-6)^2 * 2.4414 * ln(1.875e6 * 0.432e-3 = 810) = 4.08755e-10 V^2
+    expect {[budget_near [noise_budget::record_s] 0.432e-3 1e-9]} "record [noise_budget::record_s] s"
+    expect {[budget_near [dict get $hand flicker] 4.08755e-10]} "got [dict get $hand flicker]"
 }
 test "noise: R_Z in series with C1, C2" {
     # 2 * 4kT * 600e3 * (16e-6 / 2e-12)^2 * 4.1667e-8 * 0.25 = 1.32542e-8 V^2 (115.1 uV)
@@ -103,8 +105,8 @@ test "noise: reset state left after five loop time constants" {
     expect {[budget_near [dict get $hand reset] 7.62623e-13]} "got [dict get $hand reset]"
 }
 test "noise: total is the sum of the variances" {
-    # 7.61657e-8 V^2, 276.0 uV
-    expect {[budget_near [dict get $hand total] 7.61657e-8]} "got [dict get $hand total]"
+    # 7.60324e-8 V^2, 275.7 uV
+    expect {[budget_near [dict get $hand total] 7.60324e-8]} "got [dict get $hand total]"
 }
 test "noise: (4.37) over the (4.4) gain" {
     # (4.37) gives 1.72640e-4 V^2 at the output; over 250^2, times 2.4414: 6.74377e-9 V^2
@@ -120,7 +122,7 @@ test "noise: (4.40) is (4.37) over the (4.2) gain" {
 }
 
 test "noise: a loop slower than the record fails" {
-    # w_n 100 rad/s and zeta 1 give 62.5 Hz, under 1 / 3.84 ms = 260 Hz
+    # w_n 100 rad/s and zeta 1 give 62.5 Hz, under 1 / 0.432 ms = 2315 Hz
     expect_error "noise: noise bandwidth of 62.5 Hz is under*" {noise_budget::terms [budget_inputs wn 100]}
 }
 
@@ -184,13 +186,50 @@ test "noise: a garbled measurement fails" {
 test "noise: an unknown option fails" {
     expect_error "noise: unknown option -bogus" {noise_budget::main {-bogus 1}}
 }
+test "noise: a garbled pulse or seed option fails" {
+    expect_error "noise: -pulse takes 1 or 0, not 'often'" {noise_budget::main {-pulse often}}
+    expect_error "noise: -seeds takes a count of 2 or more, not '1'" {noise_budget::main {-seeds 1}}
+    expect_error "noise: -seeds takes a count of 2 or more, not 'three'" {noise_budget::main {-seeds three}}
+}
+
+test "noise: the pulse-response integral against a hand value" {
+    # S/2 h^2 is 1e-26 / 2 * 1e24 = 5e-3 V^2/s over 0 to 2 us, then falls
+    # linearly to 0 at 3 us, so 5e-3 * 2e-6 + 5e-3 * 1e-6 / 2 = 1.25e-8 V^2;
+    # the trapezoid is exact for the first part and gives 2.5e-9 for the second
+    set points {{0 1e12 1e-26} {1e-6 1e12 1e-26} {2e-6 1e12 1e-26} {3e-6 1e12 0}}
+    expect {[budget_near [noise_budget::weighted_integral $points] 1.25e-8 1e-9]} "got [noise_budget::weighted_integral $points]"
+    # the sign of h does not count, and a doubled h counts four times
+    set points {{0 -2e12 1e-26} {1e-6 -2e12 1e-26}}
+    expect {[budget_near [noise_budget::weighted_integral $points] 2e-8 1e-9]} "got [noise_budget::weighted_integral $points]"
+}
+test "noise: a pulse-response integral of one point, unordered or garbled points fails" {
+    expect_error "noise: an integral needs two or more points, not 1" {noise_budget::weighted_integral {{0 1 1}}}
+    expect_error "noise: the points of the integral are not in time order at 0 s" {noise_budget::weighted_integral {{1e-6 1 1} {0 1 1}}}
+    expect_error "noise: a point of the integral holds 'nan', not a number" {noise_budget::weighted_integral {{0 1 1} {1e-6 nan 1}}}
+}
+test "noise: the bench's rms over conversions against a hand value" {
+    # outputs 1, 3, 5 mV: mean 3 mV, sample deviation 2 mV, over the gain of 2: 1 mV
+    lassign [noise::input_rms {0.001 0.003 0.005}] noise mean rms
+    expect {abs($noise - 1.0) < 1e-9 && abs($mean - 3.0) < 1e-9 && abs($rms - 2.0) < 1e-9} "noise $noise, mean $mean, rms $rms"
+    expect_error "noise: an rms needs two or more conversions, not 1" {noise::input_rms {0.001}}
+}
+test "noise: the sources of some devices only, with or without 1/f" {
+    set setup [dict create devices {{name A role pair} {name B role pair} {name C role resistor}} \
+        sources {1 {sigma 1 flicker 2} 2 {sigma 3 flicker 4} 3 {sigma 5}}]
+    set kept [noise::select $setup {A C} 0]
+    expect {[dict keys [dict get $kept sources]] eq {1 3}} "kept [dict get $kept sources]"
+    expect {[dict get $kept sources 1 flicker] == 0 && [dict get $kept sources 1 sigma] == 1}
+    set kept [noise::select $setup {B} 1]
+    expect {[dict get $kept sources 2 flicker] == 4}
+    expect_error "noise: of the devices A, D only 1 have noise sources" {noise::select $setup {A D}}
+}
 
 # run the whole budget, printed, with a comparison against measured values
 set budget ""
 test "noise: the budget runs at nine conditions" {
     set dir [testlib::tempdir budget]
     set folder [budget_folder [budget_measured ss_temp_125 0.41 tt_temp_-40 0.22]]
-    set budget [noise_budget::main [list -dir $dir -measured $folder]]
+    set budget [noise_budget::main [list -dir $dir -measured $folder -pulse 1]]
     file delete -force $dir $folder
     set rows [lindex $budget 0]
     expect {[llength $rows] == 9}
@@ -208,6 +247,14 @@ test "noise: the comparison reads tt, 27 C and the worst measurement" {
         set picked [concat {*}[lmap row $chosen {list [dict get $row process] [dict get $row temp]}]]
         expect {$picked eq $expected} "picked $picked, expected $expected"
     }
+}
+test "noise: the pulse response and the bench agree on M1, M2 within 25 %" {
+    expect {$budget ne ""} "the budget did not run"
+    set study [lindex $budget 2]
+    set pulse [dict get $study noise_mv]
+    set bench [dict get $study bench_mv]
+    puts [format "  M1, M2 at tt, 27 C: pulse response %.3f mV, bench with M1, M2 alone %.3f mV (ratio %.3f)" $pulse $bench [expr {$pulse / $bench}]]
+    expect {$pulse > 0 && abs($pulse / $bench - 1) <= 0.25} "ratio [expr {$pulse / $bench}]"
 }
 test "noise: the budget is within the specification's limit" {
     expect {$budget ne ""} "the budget did not run"

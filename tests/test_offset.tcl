@@ -91,3 +91,53 @@ test "offset: the front end's sigma beside the hand budget at tt, 27 C" {
 test "offset: a sim summary without the figure fails" {
     expect_error "*printed no sigma of offset_mv*" {sim_sigma "offset tt mismatch: gain_ratio=0.99(sigma 0.1)" offset offset_mv}
 }
+
+# Offset of one sample in a signoff values.csv, by its condition and sample number
+proc csv_sample {path where} {
+    if {![file readable $path]} {
+        error "no values.csv at $path"
+    }
+    set f [open $path]
+    set lines [split [read $f] \n]
+    close $f
+    foreach line $lines {
+        if {[regexp {^offset_peak,"?([^",]+)"?,([^,]+),mV,} $line -> place value] && $place eq $where} {
+            if {![string is double -strict $value]} {
+                error "$path gives '$value' for $where"
+            }
+            return $value
+        }
+    }
+    error "$path has no offset_peak of $where"
+}
+
+test "offset: one mismatch sample through the own runner gives signoff's figure" {
+    # sample 1 at tt, 125 C, where the kit's compatibility mode moves the draw
+    puts "  signoff sim of the offset bench on the schematic, samples 1 and 2 at tt, 125 C"
+    set code [catch {exec signoff sim signoff/frontend.toml offset --schematic --samples 2 --corner tt --at temp=125 2>@1} output]
+    expect {$code == 0} "signoff sim failed: $output"
+    set signed [csv_sample build/signoff/frontend.sim.offset/spec/values.csv "tt temp=125.0 sample 1"]
+
+    set dir [testlib::tempdir offset_seed]
+    set deck [file join $dir offset_seed1.sp]
+    set f [open $deck w]
+    puts -nonewline $f [spice::bench_deck benches/offset.sp build/netlist/frontend.spice {tt 125 nom nom} {} 1]
+    close $f
+    set f [open [spice::run_deck $deck]]
+    set own [dict get [readout::figures offset [read $f]] offset_mv]
+    close $f
+    file delete -force $dir
+    puts [format "  seed 1: signoff %.6f mV, own runner %.6f mV" $signed $own]
+    expect {abs($own - $signed) <= 0.001} "differ by [expr {$own - $signed}] mV"
+}
+test "offset: a values.csv without the sample or with a garbled figure fails" {
+    set dir [testlib::tempdir offset_csv]
+    set path [file join $dir values.csv]
+    set f [open $path w]
+    puts $f "row,where,value,unit,netlist\noffset_peak,tt temp=125.0 sample 1,abc,mV,schematic"
+    close $f
+    expect_error "*gives 'abc' for tt temp=125.0 sample 1" {csv_sample $path "tt temp=125.0 sample 1"}
+    expect_error "*has no offset_peak of tt temp=125.0 sample 2" {csv_sample $path "tt temp=125.0 sample 2"}
+    file delete -force $dir
+    expect_error "no values.csv at *" {csv_sample $path "tt temp=125.0 sample 1"}
+}

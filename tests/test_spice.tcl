@@ -50,6 +50,55 @@ test "spice: one deck runs and its log is read" {
     file delete -force [file dirname $deck]
     expect {abs([dict get $values vb] - 1.0) < 1e-9} "vb is [dict get $values vb]"
 }
+test "spice: a run reads the kit's start-up file and selects its compatibility mode" {
+    set deck [spice_case compat mode.sp "* divider\nV1 a 0 2\nR1 a 0 1k\n.control\nop\n.endc\n.end\n"]
+    set f [open [spice::run_deck $deck]]
+    set text [read $f]
+    close $f
+    set init [file join [file dirname $deck] .spiceinit]
+    expect {[file readable $init]} "no .spiceinit beside $deck"
+    file delete -force [file dirname $deck]
+    expect {[string match "*Compatibility modes selected: hs a*" $text]} "the log has no compatibility line:\n$text"
+}
+test "spice: decks run together each select the compatibility mode" {
+    set dir [testlib::tempdir compatdecks]
+    set decks {}
+    foreach name {a b} {
+        set f [open [file join $dir $name.sp] w]
+        puts $f "* good\nV1 a 0 1\nR1 a 0 1k\n.control\nop\n.endc\n.end"
+        close $f
+        lappend decks [file join $dir $name.sp]
+    }
+    spice::run_decks $decks
+    set found 0
+    foreach deck $decks {
+        set f [open [file rootname $deck].log]
+        incr found [string match "*Compatibility modes selected: hs a*" [read $f]]
+        close $f
+    }
+    file delete -force $dir
+    expect {$found == 2} "$found of 2 logs show the compatibility mode"
+}
+test "spice: a missing kit start-up file fails and names it" {
+    set saved $::env(PDK_ROOT)
+    set ::env(PDK_ROOT) [testlib::tempdir nokit]
+    set deck [spice_case nostart mode.sp "* divider\nV1 a 0 2\nR1 a 0 1k\n.end\n"]
+    set code [catch {spice::run_deck $deck} message]
+    file delete -force $::env(PDK_ROOT) [file dirname $deck]
+    set ::env(PDK_ROOT) $saved
+    expect {$code == 1} "no error"
+    expect {[string match "spice: no kit start-up file at *nokit/sky130A/libs.tech/ngspice/spinit*" $message]} "got: $message"
+}
+test "spice: a bench deck with a seed switches the kit's mismatch on" {
+    set deck [spice_case seeded bench.sp "* bench\nR1 a 0 1k\n"]
+    set seeded [spice::bench_deck $deck /nonexistent/cell.spice {tt 27 nom nom} {} 7]
+    set plain [spice::bench_deck $deck /nonexistent/cell.spice {tt 27 nom nom}]
+    expect {[string match "*.param MC_MM_SWITCH=1*.option seed=7*" $seeded]} "seeded deck:\n$seeded"
+    expect {[string match "*.param MC_MM_SWITCH=0*" $plain] && ![string match "*MC_MM_SWITCH=1*" $plain]} "plain deck:\n$plain"
+    expect_error "spice: a mismatch seed is a whole number of 1 or more, not '0'" {spice::bench_deck $deck x {tt 27 nom nom} {} 0}
+    expect_error "spice: a mismatch seed is a whole number of 1 or more, not 'one'" {spice::bench_deck $deck x {tt 27 nom nom} {} one}
+    file delete -force [file dirname $deck]
+}
 test "spice: a failing deck names itself and ngspice's message" {
     set deck [spice_case run bad.sp "* bad\nR1 a 0 1k\nXBAD a 0 nosuchmodel\n.control\nset num_threads=1\nop\n.endc\n.end\n"]
     set code [catch {spice::run_deck $deck} message]

@@ -130,16 +130,16 @@ The first-stage pair runs at W/L 0.16 so that its linear range stays above the f
 
 ## Layout of csamp
 
-`layout/csamp.tcl` draws the amplifier from the primitives with the sizes of the schematic, and `make` writes `build/mag/csamp.mag` and `build/gds/csamp.gds`. Each block is drawn by its primitive's procedure in a scratch cell, then placed and flattened.
+`layout/csamp.tcl` draws the amplifier with the sizes of the schematic, and `make` writes `build/mag/csamp.mag` and `build/gds/csamp.gds`. The two pairs and the resistors are drawn by their primitives' procedures (`ccpair` and `resistor`) and the MiM squares by the unit procedure of `mimarray`. The reset pfets and the tail and trim nfets have no primitive, so csamp draws them as its own device rows (`csamp::reset_pfets` and `csamp::tail_nfets`). Each block is drawn in a scratch cell, then placed and flattened.
 
-| part | layout |
-|---|---|
-| M1, M2 | the two-row common-centroid pair of `ccpair_large`, in its own p-tap ring, with C_M (INP over Y, INN over X) at its two ends |
-| M3, M4 | a common-centroid pair of 4 fingers of W 2 um, L 1 um, in one row, in its own p-tap ring |
-| M5 to M10 | one n-well with an n-tap ring on VDD, inside a p-tap ring on VSS |
-| M11, M12, MS0 to MS2 | one diffusion of five fingers in a p-tap ring |
-| R_Z, R_T1, R_CM | the resistor primitive: R_Z as the matched pair of 90 um, R_T1 of 90 um, R_CM of 76 um and its segments of 4, 8 and 16 um, each in its own ring |
-| C1 to C4 | 22.2 um MiM squares placed C3 C1 and C2 C4 about the cell's axis, bottom plates on VSS |
+| part | drawn by | layout |
+|---|---|---|
+| M1, M2 | `ccpair` | the two-row common-centroid pair of `ccpair_large`, in its own p-tap ring, with C_M (INP over Y, INN over X) at its two ends |
+| M3, M4 | `ccpair` | a common-centroid pair of 4 fingers of W 2 um, L 1 um, in one row, in its own p-tap ring |
+| M5 to M10 | csamp's own rows | one n-well with an n-tap ring on VDD, inside a p-tap ring on VSS |
+| M11, M12, MS0 to MS2 | csamp's own row | one diffusion of five fingers in a p-tap ring |
+| R_Z, R_T1, R_CM | `resistor` | R_Z as the matched pair of 90 um, R_T1 of 90 um, R_CM of 76 um and its segments of 4, 8 and 16 um, each in its own ring |
+| C1 to C4 | the `mimarray` unit | 22.2 um MiM squares placed C3 C1 and C2 C4 about the cell's axis, bottom plates on VSS |
 
 Every net but INP and INN runs on a metal2 track in one of three channels, reached by a metal3 drop from each pin. All eleven ports and the inner nets are labelled. In `signoff run signoff/frontend.toml` csamp passes drc, lvs (28 devices, 11 ports) and pex (488 fF of wiring), and its area is 14,308 um2 (135.5 um by 105.4 um).
 
