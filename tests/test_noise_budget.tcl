@@ -256,6 +256,19 @@ test "noise: the pulse response and the bench agree on M1, M2 within 25 %" {
     puts [format "  M1, M2 at tt, 27 C: pulse response %.3f mV, bench with M1, M2 alone %.3f mV (ratio %.3f)" $pulse $bench [expr {$pulse / $bench}]]
     expect {$pulse > 0 && abs($pulse / $bench - 1) <= 0.25} "ratio [expr {$pulse / $bench}]"
 }
+test "noise: every other pulse gives the same M1, M2 term within 1 %" {
+    expect {$budget ne ""} "the budget did not run"
+    set study [lindex $budget 2]
+    set coarse {}
+    set index 0
+    foreach point [dict get $study points] {
+        if {$index % 2 == 0} { lappend coarse $point }
+        incr index
+    }
+    set ratio [expr {sqrt([noise_budget::weighted_integral $coarse] / [dict get $study variance])}]
+    puts [format "  pulses 0.4 us apart against 0.2 us: ratio %.5f" $ratio]
+    expect {abs($ratio - 1) < 0.01} "ratio $ratio"
+}
 test "noise: the budget is within the specification's limit" {
     expect {$budget ne ""} "the budget did not run"
     expect {[lindex $budget 1]} "the worst total is over 0.5 mV"
