@@ -270,13 +270,13 @@ One 32-conversion figure is itself a random draw, with a relative standard error
 
 The sign-off figure is therefore good to about 15 % a condition. Its worst figure on the schematic, 0.221 mV at ff, 125 C, would still be about 0.31 mV three standard errors up, against the limit of 0.5 mV.
 
-`tests/test_noise.tcl` checks the source writer on cases with a known answer, each within 10 %:
+`tests/test_noise.tcl` checks the source writer on cases with a known answer, each within 10 %. The figures come from the clean-clone CI run of the commit that moved every own run into the kit's compatibility mode, which changed the random draws of the two transistor cases:
 
 | case | transient | reference |
 |---|---|---|
 | xhigh_po resistor (663.6 kOhm) across 1 pF | 63.7 uV | sqrt(kT/C), 64.4 uV |
-| nfet of M1's size, 1 MOhm and 1 pF on its drain | 231.4 uV | `.noise` integrated from 1 kHz, 234.5 uV |
-| the same device integrating on 1 pF for 0.5 us | 216.3 uV | (4.26), 217.8 uV |
+| nfet of M1's size, 1 MOhm and 1 pF on its drain | 231.7 uV | `.noise` integrated from 1 kHz, 234.5 uV |
+| the same device integrating on 1 pF for 0.5 us | 219.2 uV | (4.26), 217.8 uV |
 
 `tclsh analysis/noise.tcl` gives the hand budget at the nine conditions, referred to the differential input. The sampled charge on the summing nodes is 2kT C_tot/C_in^2. M1, M2 and R_Z reach the output through the damped closed loop, whose noise bandwidth is w_n(1 + 4 zeta^2)/(8 zeta). The tail resistors add only common-mode noise, and the reset kT/C of X, Y and the outputs decays over the at least seven loop time constants before the freeze. The thesis's (4.37) referred to the input and (4.40) are printed beside it, for the amplifier alone. Note that (4.40) is used with g_m3 to the first power in its first term, as (4.37) divided by the square of (4.2) gives. With `-measured build/signoff/frontend/spec/noise` it also prints the bench's figures of a sign-off run, which `make test` does after `signoff run`.
 
