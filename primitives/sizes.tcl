@@ -26,6 +26,7 @@ namespace eval lemur {
         mimarray_2x2       {kind mimarray unit 14 columns 2 rows 2 caps {A 2 B 2}}
         mimarray_4x4       {kind mimarray unit 14 columns 4 rows 4 caps {A 12 B 4}}
         mimarray_6x6       {kind mimarray unit 14 columns 6 rows 6 caps {A 24 B 12}}
+        mimarray_frontend  {kind mimarray unit 20 columns 3 rows 4 caps {CFP 2 CFN 2 CINP 4 CINN 4}}
         resistor_l20       {kind resistor width 0.35 length 20 bodies 2 pair 0}
         resistor_l90       {kind resistor width 0.35 length 90 bodies 3 pair 0}
         resistor_pair_l90  {kind resistor width 0.35 length 90 bodies 3 pair 1}

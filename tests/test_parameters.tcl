@@ -72,12 +72,51 @@ test "mimarray: odd unit count" { refused [dict replace $good_array columns 2 ro
 test "mimarray: unit below the least capm size" { refused [dict replace $good_array unit 1.5 columns 2 rows 2 caps {A 2 B 2}] "unit size is 1.5, below*" }
 test "mimarray: array too small" { refused [dict replace $good_array caps {A 12 B 8}] "20 units do not fit*" }
 test "mimarray: array not filled" { refused [dict replace $good_array caps {A 8 B 4}] "12 units leave 4*" }
-test "mimarray: three capacitors" { refused [dict replace $good_array caps {A 8 B 4 C 4}] "*exactly two capacitors*" }
+test "mimarray: odd unit count in a list of four" { refused [dict replace $good_array columns 3 rows 4 caps {CFP 2 CFN 2 CINP 4 CINN 3}] "CINN has 3 units*pairs" }
+test "mimarray: repeated name" { refused [dict replace $good_array caps {A 8 B 4 A 4}] "capacitor 'A' is named twice*" }
+test "mimarray: names that differ only in case" { refused [dict replace $good_array caps {cinp 8 CINP 8}] "capacitor 'CINP' is named twice*" }
+test "mimarray: name with a dash" { refused [dict replace $good_array caps {C-IN 12 B 4}] "capacitor name 'C-IN' is not a word*" }
+test "mimarray: name that starts with a digit" { refused [dict replace $good_array caps {1A 12 B 4}] "capacitor name '1A' is not a word*" }
+test "mimarray: name with a space" { refused [dict replace $good_array caps {{A B} 12 C 4}] "capacitor name 'A B' is not a word*" }
+test "mimarray: name of the dummy units" { refused [dict replace $good_array caps {A 12 dummy 4}] "capacitor name 'dummy' is taken by the dummy units" }
+test "mimarray: caps without a count" { refused [dict replace $good_array caps {A 12 B}] "caps must be a list of capacitor names and unit counts*" }
+test "mimarray: two capacitors of one side in a column" { refused [dict replace $good_array caps {A 8 B 4 C 4}] "column 0 holds C and A, which both take their top plates to the low side*" }
+test "mimarray: two capacitors of one side taking turns in a row" { refused [dict replace $good_array columns 6 rows 2 caps {A 4 B 4 C 2 D 2}] "row 0 mixes the units of A and C, which both take their bottom plates to the low side" }
+test "mimarray: underscores and digits in a name are accepted" {
+    lemur::check [dict replace $good_array caps {C_in1 12 c_f2 4}]
+}
+test "mimarray: spines that take turns along an edge" {
+    expect_error "lemur: A and C take turns along the bottom edge*" {lemur::mimarray::nesting {A C A C} bottom}
+}
+test "mimarray: spines nest, and a name on one tooth lies inside" {
+    set depth [lemur::mimarray::nesting {A C C A B A} left]
+    expect {[dict get $depth A] == 0 && [dict get $depth C] == 1 && [dict get $depth B] == 1} "depths $depth"
+    set depth [lemur::mimarray::nesting {A A C C} left]
+    expect {[dict get $depth A] == 0 && [dict get $depth C] == 0} "depths $depth"
+}
 test "mimarray: pairs are point-symmetric" {
     set placed [lemur::mimarray::placement 4 4 {A 12 B 4}]
     foreach key [dict keys $placed] {
         lassign [split $key ,] c r
         expect {[dict get $placed $key] eq [dict get $placed [expr {3 - $c}],[expr {3 - $r}]]} "$key has no partner of its capacitor"
+    }
+}
+
+test "mimarray: the front end's array places each capacitor about the centre, and CINN mirrors CINP" {
+    set params [dict get $lemur::cells mimarray_frontend]
+    set columns [dict get $params columns]
+    set rows [dict get $params rows]
+    set placed [lemur::mimarray::placement $columns $rows [dict get $params caps]]
+    dict for {key name} $placed {
+        lassign [split $key ,] c r
+        set other [dict get $placed [expr {$columns - 1 - $c}],[expr {$rows - 1 - $r}]]
+        expect {$other eq $name} "$key holds $name, its point image $other"
+        set image [dict get $placed [expr {$columns - 1 - $c}],$r]
+        set swap [dict get {CINP CINN CINN CINP CFP CFP CFN CFN} $name]
+        expect {$image eq $swap} "$key holds $name, its mirror image $image"
+    }
+    foreach r {0 1 2 3} name {CFP CFN CFN CFP} {
+        expect {[dict get $placed 1,$r] eq $name} "the centre column holds [dict get $placed 1,$r] in row $r"
     }
 }
 

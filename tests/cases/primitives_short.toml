@@ -9,7 +9,7 @@ cells = [
   "mirror_ratio1", "mirror_ratio2", "mirror_ratio4",
   "mirror_p_ratio1", "mirror_p_ratio2", "mirror_p_ratio4",
   "tgate_w1", "tgate_w2", "tgate_w4",
-  "mimarray_2x2", "mimarray_4x4", "nokit_cell",
+  "mimarray_2x2", "mimarray_4x4", "mimarray_frontend", "nokit_cell",
   "resistor_l20", "resistor_l90", "resistor_pair_l90",
 ]
 layout = "build/gds/{cell}.gds"
