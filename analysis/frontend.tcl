@@ -10,9 +10,9 @@ namespace eval frontend {
         vdd          3.3
         sum_start    2.2
         vcm          1.65
-        unit_um      14
-        cin_units    8
-        cf_units     4
+        unit_um      20
+        cin_units    4
+        cf_units     2
         oxide        2.98e-15
         full_scale   0.25
         cm_target    1.65
@@ -23,7 +23,7 @@ namespace eval frontend {
     # record of the noise bench, which the noise study reads too: the count
     # of conversions, their period, the fall of PHI1E and the rise of PHIA in
     # each, and the read time after PHIA, all in s. The closedloop bench shows
-    # the differential output frozen 10 us after PHIA (at most 0.97 mV change
+    # the differential output frozen 10 us after PHIA (at most 0.95 mV change
     # from there to the read-out over the nine conditions), so the period is
     # cut to match, and the reset to 3 us, which moved a full-scale output by
     # 0.06 mV against the benches' 4 us.

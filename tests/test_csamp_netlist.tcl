@@ -37,9 +37,9 @@ test "netlist: the csamp schematic holds the expected devices" {
 test "netlist: the frontend schematic holds the expected devices" {
     same_csamp build/netlist/frontend.spice tests/cases/frontend.expect frontend
 }
-test "netlist: the frontend's capacitors are 8 and 4 units" {
+test "netlist: the frontend's capacitors are 4 and 2 units" {
     set devices [netlist::read_netlist build/netlist/frontend.spice frontend]
-    expect {[netlist::param $devices XCIN1 m] == 8 && [netlist::param $devices XCF2 m] == 4}
+    expect {[netlist::param $devices XCIN1 m] == 4 && [netlist::param $devices XCF2 m] == 2}
 }
 test "netlist: a changed size in the csamp netlist is found" {
     set path [file join [testlib::tempdir csamp] csamp.spice]

@@ -216,10 +216,10 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {sky130_fd_pr/cap_mim_m3_1.sym} 880 -430 0 0 {name=CIN1 model=cap_mim_m3_1 W=14 L=14 MF=8 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 880 370 0 0 {name=CIN2 model=cap_mim_m3_1 W=14 L=14 MF=8 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1170 -680 3 0 {name=CF1 model=cap_mim_m3_1 W=14 L=14 MF=4 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1170 120 3 0 {name=CF2 model=cap_mim_m3_1 W=14 L=14 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 880 -430 0 0 {name=CIN1 model=cap_mim_m3_1 W=20 L=20 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 880 370 0 0 {name=CIN2 model=cap_mim_m3_1 W=20 L=20 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1170 -680 3 0 {name=CF1 model=cap_mim_m3_1 W=20 L=20 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1170 120 3 0 {name=CF2 model=cap_mim_m3_1 W=20 L=20 MF=2 spiceprefix=X}
 C {csamp.sym} 1450 -100 0 0 {name=XAMP}
 C {lab_pin.sym} -200 -700 0 0 {name=l1 sig_type=std_logic lab=PHIR}
 C {lab_pin.sym} 0 -720 0 1 {name=l2 sig_type=std_logic lab=RSTB}
