@@ -4,9 +4,10 @@ source [file join $root analysis freeze.tcl]
 
 # Stage-analysis row of round figures at tt, 27 C, with figures changed by pairs
 proc freeze_row {args} {
-    set unit [frontend::mim 14 14 nom]
+    namespace upvar ::frontend constants frontend
+    set unit [frontend::mim $frontend(unit_um) $frontend(unit_um) nom]
     set row [dict create process tt temp 27 gm1 4e-6 gm3avg 1.5e-5 ro1 6e8 ro3 8e6 c1 1e-12 cm 2e-14 \
-        cl 2e-12 beta [expr {4 * $unit / 5e-12}] ctot 5e-12 ta 6e-6 vth3 0.8]
+        cl 2e-12 beta [expr {$frontend(cf_units) * $unit / 5e-12}] ctot 5e-12 ta 6e-6 vth3 0.8]
     foreach {key value} $args { dict set row $key $value }
     return $row
 }
