@@ -154,7 +154,7 @@ proc lemur::mimarray::placement {columns rows caps} {
     return $placed
 }
 
-# Next free pair in order other than one given, if asked one that is its own mirror image
+# Next free pair in order other than skip; with own_image set, the next that is its own mirror image, if one is left
 proc lemur::mimarray::free_pair {pairs placed skip own_image columns rows} {
     foreach pair $pairs {
         lassign $pair d c r mc mr

@@ -40,7 +40,7 @@ The PDK is sky130A, read from `$PDK_ROOT` (default `/opt/pdk`).
 | common-centroid pair with dummies | `ccpair` | `type`, the device type; `w`, the finger W; `l`, the L; `fingers`, the fingers per device; `rows`, 1 or 2 | `ccpair_small`, `ccpair_medium`, `ccpair_large` |
 | interdigitated mirror | `mirror` | `type`, the device type; `w`, the finger W; `l`, the L; `ratio`, the N of the ratio 1:N; `fingers`, the reference fingers | `mirror_ratio1`, `mirror_ratio2`, `mirror_ratio4` (nfet) and `mirror_p_ratio1`, `mirror_p_ratio2`, `mirror_p_ratio4` (pfet) |
 | transmission-gate switch | `tgate` | `wn` and `wp`, the W of the nfet and of the pfet; `l`, the L of both | `tgate_w1`, `tgate_w2`, `tgate_w4` |
-| MiM unit array with centroid placement and dummy ring | `mimarray` | `unit`, the unit size in um; `columns` and `rows`, the active grid; `caps`, the capacitors A and B with their unit counts | `mimarray_2x2` (A 2, B 2), `mimarray_4x4` (A 12, B 4), `mimarray_6x6` (A 24, B 12), all with 14 um units |
+| MiM unit array with centroid placement and dummy ring | `mimarray` | `unit`, the unit size in um; `columns` and `rows`, the active grid; `caps`, the capacitors as a list of names and unit counts | `mimarray_2x2` (A 2, B 2), `mimarray_4x4` (A 12, B 4), `mimarray_6x6` (A 24, B 12), all with 14 um units, and `mimarray_frontend` (CFP 2, CFN 2, CINP 4, CINN 4 of 20 um, 3 columns by 4 rows), the front end's C_in and C_f |
 | xhigh_po poly resistor, single or matched pair | `resistor` | `width`, the body width in um (0.35, 0.69, 1.41, 2.85 or 5.73); `length`, the total body length of one resistor; `bodies`, the straight bodies of one resistor, joined in series on metal; `pair`, 0 for one resistor or 1 for two matched resistors A and B whose bodies are interleaved on one centroid | `resistor_l20` (2 bodies), `resistor_l90` (3 bodies) and `resistor_pair_l90` (a pair of 3 bodies each), all 0.35 um wide and 20 or 90 um long |
 
 Lengths are in um. The sizes of the generated cells are set in `primitives/sizes.tcl` as one dict a cell, whose key `kind` names the primitive and whose other keys are exactly the parameters of that kind, for example:
@@ -58,14 +58,18 @@ Read a size by its name, as in `dict get [dict get $lemur::cells mimarray_4x4] c
 | `ccpair` | `DA DB GA GB S B` | drains and gates of the devices A and B; the common source S, to which the dummies' gates, drains and sources are tied; B, the guard-ring net and the body of both devices |
 | `mirror` | `D1 D2 S B` | D1, the reference drain, tied to both gates inside the cell; D2, the output drain; S, the source, with the dummies tied to it; B, the guard-ring net and the body of both devices |
 | `tgate` | `A B GN GP VDD VSS` | A and B, the switched terminals; GN and GP, the gates of the nfet and of the pfet; VDD, the n-tap ring and the pfet's body; VSS, the p-tap ring and the nfet's body |
-| `mimarray` | `TA TB BA BB VSS` | TA and TB, the top plates (metal4) of A and B, which are the sense nets; BA and BB, the bottom plates (metal3), which are driven; VSS, the dummy units, the ground lines and the metal2 plane |
+| `mimarray` | `TNAME ... BNAME ... VSS`, for example `TA TB BA BB VSS` | TNAME, the top plate (metal4) of capacitor NAME, a sense net; BNAME, its bottom plate (metal3), which is driven; the top plates come first and then the bottom plates, each in the order of `caps`; VSS, the dummy units, the ground lines and the metal2 plane |
 | `resistor` | `P N B` (pair 0) or `PA NA PB NB B` (pair 1) | P and N, the two ends of the resistor (PA, NA and PB, NB of A and B), on metal2 pads past the join tracks; B, the p-tap ring and the body terminal of every body |
 
 In a row of the pair, each device's fingers come in pairs around a shared drain, and the pairs are placed ABBA. An odd count of finger pairs per row needs two rows, and the second row then swaps A and B. Every row ends in one dummy finger on each side, tied to S.
 
 The mirror's finger pairs are placed in a symmetric order (for example `O O R O O` at 1:4), so both devices share one centroid. The switch's nfet sits in a p-tap ring on VSS, and its pfet in an n-well with an n-tap ring on VDD.
 
-In the array, the units of each capacitor are placed in point-symmetric pairs about the centre of the active grid, so both capacitors share one centroid. A ring of dummy units tied to VSS surrounds the active grid, and a metal2 plane on VSS lies under the whole array. Bottom plates of A run down to a metal3 bus in the channel below their row and those of B up to the channel above. Top plates of A run left on metal4 to a bus in the gap beside their column and those of B right, with a grounded metal4 line between the two buses of every gap. Every unit of both capacitors is therefore wired alike.
+In the array, the units of each capacitor are placed in point-symmetric pairs about the centre of the active grid, so every capacitor has its centroid there. The pairs nearest the centre are handed out first, each to the capacitor that is least filled so far. The list is read in couples (the first and second capacitor, the third and fourth, and so on). When the two of a couple have the same unit count, the second takes the mirror image about the vertical centre line of every pair that the first takes. A pair on that line, or on the horizontal one, is its own image, so it goes to the second of the couple and the first takes the next free pair of that kind. A ring of dummy units tied to VSS surrounds the active grid, and a metal2 plane on VSS lies under the whole array.
+
+The first capacitor of each couple is routed on the low side and the second on the high side. Top plates of the low side run left on metal4 to a tooth in the gap beside their column, and the teeth run down to a spine below the array. Those of the high side run right and up to a spine above it. Every gap keeps a grounded metal4 line between its two teeth, and every tooth runs the whole height of the array over the metal2 plane and across the bottom-plate tracks. A column without a unit of one side still gets a tooth of that side's first capacitor, so an array of two capacitors is wired the same whatever the placement. Bottom plates of the low side run down on metal3 to tracks in the channel below their row and left to spines beside the array, those of the high side up and right. Where two capacitors of one side share a row, their tracks are stacked, and the channels grow by 0.8 um for each track past one a side. The spines of one edge are nested, the capacitor whose teeth or tracks lie outermost taking the outer spine, and a capacitor with a single tooth or track needs no spine. Each spine level outside the first adds 1.5 um below or above the array (top plates) or 1.3 um beside it (bottom plates). The ports lie on the spines, or at the end of a single tooth or track.
+
+The routing needs each column to hold at most one capacitor of each side, and the capacitors of one side must not take turns along a row or along an edge. A list that breaks this stops with an error that names the column, the row or the two capacitors. `mimarray_2x2`, `mimarray_4x4` and `mimarray_6x6` have one capacitor a side and are laid out as before the list was generalised.
 
 Each device line of a generated netlist carries its finger count both as `m` and as `mult`, because the kit's models scale a device's mismatch by its whole area through `mult`. With `m` alone, the threshold spread of a simulated `ccpair_large` was about twice that of its extracted layout.
 
@@ -79,7 +83,19 @@ The ratio bench `mimratio` drives both bottom plates of the extracted `mimarray_
 
 The figures come from `signoff sim signoff/primitives.toml mimratio` on the extracted array, at 27 C.
 
-A generator stops with an error that starts with `lemur:` and writes nothing when the kind is unknown, when a parameter of the kind is missing or a parameter name is unknown to it, or when a parameter is out of range: a W under 0.42 um, an L under 0.5 um, a finger count that the pattern cannot place, a negative or non-numeric size, a mirror ratio that is zero or not a whole number, an odd unit count for a capacitor, a MiM unit under 2 um, an array that the units do not fill exactly, an unknown device or tap type, a resistor width that the kit has no xhigh_po model for, a resistor body under 0.5 um, a body count that does not divide the length onto the 0.005 um grid, or a matched pair of one body.
+`mimarray_frontend` holds the front end's capacitors: CINP and CINN of 4 units and CFP and CFN of 2 units of 20 um, with 12 active units in 4 rows of 3 columns inside a ring of 18 dummy units. CFP and CFN fill the centre column (CFP in the outer rows and CFN in the inner ones), and CINN is the mirror image of CINP in the outer columns. Every column then holds one capacitor of each side, so each gap holds exactly one tooth a side, as in the two-capacitor arrays. The top-plate wiring of CINN is that of CINP turned by 180 degrees, and that of CFN the same turn of CFP's, with only the straps of the units at other rows. The two halves cannot be exact mirror images, because a point-symmetric capacitor has units on both sides of each centre line and the two wirings would meet on it. The top plates of CINP and CFP (SUMP in the front end) end at the bottom edge, where the tooth of CFP stops 1.0 um inside the spine of CINP, and those of CINN and CFN (SUMN) at the top edge. The bottom-plate spines of CINP (left) and CFN (right) lie inside those of CFP and CINN, so the front end reaches BCINP and BCFN across the outer spine. The array is 126.48 um by 159.28 um (20,146 um2, the area figure of `signoff run signoff/primitives.toml --only drc,lvs,pex`, in which it passed drc, lvs and pex).
+
+The ratio bench `frontratio` (`benches/frontratio.sp`) drives every bottom plate of the extracted `mimarray_frontend` from one AC source and holds every top plate at 0 V. The post script `benches/frontratio.tcl` gives the errors of CINP/CFP and CINN/CFN against 2 and of CINP/CINN against 1, in percent, and each capacitance. No locked row uses the bench, so `tests/test_frontratio.tcl` runs it with `signoff sim signoff/primitives.toml frontratio` at tt, ss and ff and fails past 0.5 %. The table comes from that run, at 27 C.
+
+| corner | CINP/CFP | CINN/CFN | CINP/CINN | CFP | CFN | CINP | CINN |
+|---|---|---|---|---|---|---|---|
+| tt | -0.0072 % | -0.0105 % | +0.0004 % | 1.6952 pF | 1.6953 pF | 3.3902 pF | 3.3901 pF |
+| ss | -0.0065 % | -0.0094 % | +0.0004 % | 1.8991 pF | 1.8991 pF | 3.7979 pF | 3.7979 pF |
+| ff | -0.0082 % | -0.0118 % | +0.0005 % | 1.5030 pF | 1.5030 pF | 3.0057 pF | 3.0057 pF |
+
+The same test extracts the array with `signoff extract` and fails when the wiring capacitance of TCINP and TCFP together, to every other net, differs from that of TCINN and TCFN by more than 4 fF. In that run it read 315.73 fF against 315.11 fF (CINP and CINN 211.81 fF each, CFP 103.98 fF and CFN 103.35 fF). The wiring between the two halves (10.1 fF from TCINP to TCINN and 5.3 fF from TCFP to TCFN, across the channels between vertically adjacent units) is counted on both sides.
+
+A generator stops with an error that starts with `lemur:` and writes nothing when the kind is unknown, when a parameter of the kind is missing or a parameter name is unknown to it, or when a parameter is out of range: a W under 0.42 um, an L under 0.5 um, a finger count that the pattern cannot place, a negative or non-numeric size, a mirror ratio that is zero or not a whole number, an odd unit count for a capacitor, a capacitor list that is not of names and counts, a capacitor name that is repeated (names that differ only in case are the same to SPICE), that is not a word of letters, digits and underscores starting with a letter, or that is DUMMY (the dummy units' instance), a MiM unit under 2 um, an array that the units do not fill exactly or that the routing cannot wire, an unknown device or tap type, a resistor width that the kit has no xhigh_po model for, a resistor body under 0.5 um, a body count that does not divide the length onto the 0.005 um grid, or a matched pair of one body.
 
 Each body of the resistor primitive is a straight strip of xhigh_po (Magic's `xpolyres`) with a poly contact head of 2.16 um at each end, and the bodies stand side by side at a pitch of the width plus 0.48 um. The heads are joined in series on metal2 tracks past the body ends, so no body is bent. The drawn strip is 0.16 um shorter than the body length of the netlist, because Magic extracts a body as its drawn length plus that much. With `pair 1` the bodies of A and B are placed ABBA, and with an odd body count one empty slot keeps both centroids on one point (`resistor_pair_l90` is `ABB-AAB`). The pair is point-symmetric with A and B swapped, so both resistors are wired alike. The netlist has one device line a body, in series through inner nets. In `tests/test_resistor.tcl` the extracted `resistor_l90` came to 663.2 kOhm at tt, 27 C, the same as its netlist and as the kit's equations with their effective width and heads (the drawn width alone would give 514 kOhm).
 
@@ -157,7 +173,7 @@ The two C_M sit on their own straps over a metal1 VSS plane on the pair's ring. 
 
 ## Front end (frontend)
 
-The front end is a closed-loop switched-capacitor amplifier around csamp, drawn in `xschem/frontend.sch` with the PDK's device symbols and two cells of its own (csamp and `phase_driver`). `make` netlists it to `build/netlist/frontend.spice`. The differential input is sampled on C_in (8 units of 14 um MiM a side, 3.2 pF) and moved onto C_f (4 units, 1.6 pF) by the amplifier, so the held output is -C_in/C_f = -2 times the input. A 1 Vpp differential output needs 0.5 Vpp at the input.
+The front end is a closed-loop switched-capacitor amplifier around csamp, drawn in `xschem/frontend.sch` with the PDK's device symbols and two cells of its own (csamp and `phase_driver`). `make` netlists it to `build/netlist/frontend.spice`. The differential input is sampled on C_in (4 units of 20 um MiM a side, 3.25 pF) and moved onto C_f (2 units, 1.62 pF) by the amplifier, so the held output is -C_in/C_f = -2 times the input. The units are as large as this so that one open C_f unit halves the C_f of its side, which the gain row catches (design review, finding 26). They are the units of `mimarray_frontend`. A 1 Vpp differential output needs 0.5 Vpp at the input.
 
 | pin | direction | description |
 |---|---|---|
@@ -181,17 +197,17 @@ The output is read 55 us after PHIA rises (the read-out instant), where a follow
 
 The held output common mode is set by the R_CM code. For each process corner the production code is the one whose held common mode at the read-out, at 0 V input and 27 C, is nearest 1.65 V, and that code is kept at -40 C and 125 C. The benches find it in their own run: `benches/trim_search.inc` walks from code 4 towards 1.65 V at 27 C, one conversion pair a code, and then sets the code and returns to the run's temperature.
 
-The trim bench `benches/trim.sp` prints the held common mode and its drift from 10 us after PHIA to the read-out for all eight codes. It carries no limit, and signoff runs no bench that no row uses, so `tests/test_benches.tcl` runs it at the nine conditions and prints the whole table. From that run, at 27 C:
+The trim bench `benches/trim.sp` prints the held common mode and its drift from 10 us after PHIA to the read-out for all eight codes. It carries no limit, and signoff runs no bench that no row uses, so `tests/test_benches.tcl` runs it at the nine conditions and prints the whole table. From that run with the 20 um units, at 27 C:
 
 | corner | code 0 | code 3 | code 4 | code 5 | code 7 | production code |
 |---|---|---|---|---|---|---|
-| tt | 1.974 V | 1.761 V | 1.661 V | 1.557 V | 1.285 V | 4 |
-| ss | 2.050 V | 1.851 V | 1.759 V | 1.664 V | 1.416 V | 5 |
-| ff | 1.907 V | 1.681 V | 1.574 V | 1.464 V | 1.173 V | 3 |
+| tt | 1.987 V | 1.776 V | 1.677 V | 1.575 V | 1.309 V | 4 |
+| ss | 2.058 V | 1.860 V | 1.769 V | 1.675 V | 1.430 V | 5 |
+| ff | 1.924 V | 1.702 V | 1.597 V | 1.490 V | 1.206 V | 3 |
 
-At the production codes the held common mode stays between 1.41 V and 1.75 V over -40 C to 125 C, and drifts by at most 12.2 mV over the hold (ss, 125 C).
+At the production codes the held common mode stays between 1.53 V and 1.79 V over -40 C to 125 C, and drifts by at most 12.1 mV over the hold (ss, 125 C).
 
-Note that every bench runs the xhigh_po resistors at their 27 C value at every temperature. The kit models the body of xhigh_po as a voltage-dependent resistor, and ngspice drops the temperature coefficients of its model card for such a resistor (in a plain operating point, 90 um of xhigh_po 0.35 measured 663.6, 663.6 and 663.6 kOhm at -40, 27 and 125 C). The card (tc1 of -1.47e-3 - 5e-7 times 2000 Ohm/sq, tc2 of 2.7e-6, at 25 C) puts the bodies at 1.172 times their value at -40 C and 0.780 times at 125 C. `tests/test_benches.tcl` therefore also runs the closedloop and trim benches at tt, -40 C and 125 C with every body scaled by the card and the code of 27 C held. In that run the held common mode at code 4 was 1.808 V at -40 C and 1.395 V at 125 C (against 1.750 V and 1.510 V without the scaling), the gain ratio 0.9996 and 0.9980, and the hold 0.10 mV and 0.53 mV, so the trim rule and the hold survive the resistors' real drift.
+Note that every bench runs the xhigh_po resistors at their 27 C value at every temperature. The kit models the body of xhigh_po as a voltage-dependent resistor, and ngspice drops the temperature coefficients of its model card for such a resistor (in a plain operating point, 90 um of xhigh_po 0.35 measured 663.6, 663.6 and 663.6 kOhm at -40, 27 and 125 C). The card (tc1 of -1.47e-3 - 5e-7 times 2000 Ohm/sq, tc2 of 2.7e-6, at 25 C) puts the bodies at 1.172 times their value at -40 C and 0.780 times at 125 C. `tests/test_benches.tcl` therefore also runs the closedloop and trim benches at tt, -40 C and 125 C with every body scaled by the card and the code of 27 C held. In that run the held common mode at code 4 was 1.823 V at -40 C and 1.414 V at 125 C (against 1.766 V and 1.528 V without the scaling), the gain ratio 0.9996 and 0.9980, and the hold 0.10 mV and 0.52 mV, so the trim rule and the hold survive the resistors' real drift.
 
 ### Benches
 
@@ -207,43 +223,43 @@ Every bench but supply compresses the sample and transfer into a 60 us period (P
 | timing | `benches/timing.sp`, `benches/timing.tcl` | `reset_to_hold_us` | one conversion pair at +0.25 V, written out. The post script times from the last rise of PHIA before the read-out to the point after which the differential output stays within 0.1 % of its value at the read-out |
 | trim | `benches/trim.sp` | `held_cm_codeN`, `drift_codeN` | one conversion pair a code at 0 V, no limit |
 
-The schematic passes every row that these benches measure. From `signoff run signoff/frontend.toml` on the schematic:
+The schematic passes every row that these benches measure. From `signoff run signoff/frontend.toml` on the schematic with C_in of 4 and C_f of 2 units of 20 um:
 
 | row | limit | worst | where | range over nine conditions |
 |---|---|---|---|---|
-| gain | 0.8 to 1.2 | 0.9954 | ff, 125 C | 0.9954 to 0.9997 |
+| gain | 0.8 to 1.2 | 0.9953 | ff, 125 C | 0.9953 to 0.9997 |
 | sign | 0 | 0 | | 0 |
-| linearity | at most 1 % | 0.0021 % | tt, 27 C | 0.0006 to 0.0021 % |
+| linearity | at most 1 % | 0.0031 % | ff, 125 C | 0.0007 to 0.0031 % |
 | supply_current | at most 2 uA | 0.186 uA | ss, 125 C | 0.141 to 0.186 uA |
 | offset (sigma of 40 samples at tt) | at most 4 mV | 3.17 mV | 125 C | 2.52 mV at -40 C, 2.60 mV at 27 C |
-| offset_peak (40 samples at tt, 27 C) | within 12 mV | -7.07 mV | sample 38 | -7.07 to 5.12 mV |
-| noise | at most 0.5 mV | 0.221 mV | ff, 125 C | 0.108 to 0.221 mV |
+| offset_peak (40 samples at tt, 27 C) | within 12 mV | -7.10 mV | sample 38 | -7.10 to 5.08 mV |
+| noise | at most 0.5 mV | 0.222 mV | ff, 125 C | 0.109 to 0.222 mV |
 
-The worst hold was 0.97 mV (ff, 125 C). The mean offset of the 40 samples was -0.08 mV at -40 C, -0.09 mV at 27 C and -0.18 mV at 125 C, and the largest sample at 125 C was -9.96 mV. The rows after extraction stay open until the front end is laid out.
+The worst hold was 0.95 mV (ff, 125 C). The mean offset of the 40 samples was -0.07 mV at -40 C, -0.09 mV at 27 C and -0.18 mV at 125 C, and the largest sample at 125 C was -10.02 mV. The rows after extraction stay open until the front end is laid out.
 
 The offset rows draw the kit's mismatch in signoff with fixed seeds, at the typical corner. Each sample finds its own trim code, as a production trim of that die would. Two tests in `tests/test_offset.tcl` check the spread against hand figures. The bench `pairvth` of `signoff/primitives.toml` puts the two devices of the extracted `ccpair_large` (M1's size) just under threshold and gives their threshold difference from the current difference over g_m. Over 200 samples its sigma was 1.450 mV, against 1.450 mV from the kit's coefficient for nfet_g5v0d10v5 (8.2 mV um a device, so 11.6 mV um for the difference) over sqrt(W*L) of 64 um2. The front end's sigma at tt, 27 C over 40 samples is compared with that pair sigma times C_tot/C_in, where C_tot holds C_in, C_f, C_M and the gate of M1.
 
-The fault `pair_width_halved` (`tests/faults/pair_width_halved.patch`) leaves M1 with two of its four fingers in the csamp schematic and in `layout/csamp.tcl` (where the cut finger pair becomes two more dummies on the tail), which halves its W on both sides, and the offset_peak row must fail. In the sign-off run it read 141 to 155 mV over the 40 samples. A finger of W 0.4 um cannot stand in, because the kit's models have no bin under W 0.42 um.
+The fault `pair_width_halved` (`tests/faults/pair_width_halved.patch`) leaves M1 with two of its four fingers in the csamp schematic and in `layout/csamp.tcl` (where the cut finger pair becomes two more dummies on the tail), which halves its W on both sides, and the offset_peak row must fail. In the sign-off run it read 139 to 156 mV over the 40 samples. A finger of W 0.4 um cannot stand in, because the kit's models have no bin under W 0.42 um.
 
-`tests/test_benches.tcl` runs the benches outside signoff, with `spice::bench_deck` putting the models, the supply and the netlist in front of a deck as signoff does. In that run at tt, 27 C, the compressed closedloop bench gave a gain ratio of 0.99915 and the real 100 us period 0.99918. At input common modes of 1.45 V and 1.85 V the gain ratio was 0.9983 and 0.9998, and the hold 0.11 mV. The supply bench gave 0.161 uA against 0.138 uA from a charge count (C1, C2 and C_M recharged from VSS, C3 and C4 from 1.65 V, C_f charged through the output resets by the 1.1 V fall of the summing nodes at transfer, and the gates driven by the phase drivers).
+`tests/test_benches.tcl` runs the benches outside signoff, with `spice::bench_deck` putting the models, the supply and the netlist in front of a deck as signoff does. In that run at tt, 27 C, with the 20 um units, the compressed closedloop bench gave a gain ratio of 0.99913 and the real 100 us period 0.99916. At input common modes of 1.45 V and 1.85 V the gain ratio was 0.9983 and 0.9998, and the hold 0.11 mV. The supply bench gave 0.161 uA against 0.138 uA from a charge count (C1, C2 and C_M recharged from VSS, C3 and C4 from 1.65 V, C_f charged through the output resets by the 1.1 V fall of the summing nodes at transfer, and the gates driven by the phase drivers).
 
 ### Reset to hold
 
-The stretch row reset_to_hold asks for the output to freeze within 1 us of PHIA. The sized stage needs several microseconds, so the row is printed and gates nothing. From `signoff sim signoff/frontend.toml timing --schematic` at the production codes:
+The stretch row reset_to_hold asks for the output to freeze within 1 us of PHIA. The sized stage needs several microseconds, so the row is printed and gates nothing. From the stretch row of `signoff run signoff/frontend.toml` on the schematic with the 20 um units, at the production codes:
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 4.00 us | 3.66 us | 6.89 us |
-| ss | 5.14 us | 4.72 us | 8.13 us |
-| ff | 3.03 us | 2.72 us | 8.06 us |
+| tt | 4.00 us | 3.66 us | 6.85 us |
+| ss | 5.14 us | 4.72 us | 8.10 us |
+| ff | 3.03 us | 2.72 us | 7.70 us |
 
-At 125 C the output keeps creeping after the loop has settled, and it enters the 0.1 % band only later. Meeting the row would need a faster first stage (less C1 or more tail current), which costs supply current and linear range. `tests/test_timing.tcl` checks the post script on an exponential settling (tau ln(1000)), on excursions just past and just inside the band, and on missing or garbled waveforms. At tt, 27 C it compares the bench's amplification time with C1 times the X swing over the first-stage current from the stage analysis. In that run X and Y reached the threshold of M3 5.38 us after PHIA, against 5.35 us by that product, and the same waveforms timed from the fall of PHI1E instead of the rise of PHIA read 1.00 us longer.
+At 125 C the output keeps creeping after the loop has settled, and it enters the 0.1 % band only later. Meeting the row would need a faster first stage (less C1 or more tail current), which costs supply current and linear range. `tests/test_timing.tcl` checks the post script on an exponential settling (tau ln(1000)), on excursions just past and just inside the band, and on missing or garbled waveforms. At tt, 27 C it compares the bench's amplification time with C1 times the X swing over the first-stage current from the stage analysis. In that run, with the 20 um units, X and Y reached the threshold of M3 5.36 us after PHIA, against 5.35 us by that product, and the same waveforms timed from the fall of PHI1E instead of the rise of PHIA read 1.00 us longer.
 
 ### Freeze study
 
 `tclsh analysis/freeze.tcl` sets the closed-loop model (4.43) beside the circuit's step. The model takes g_m1, the average g_m3, r_o, C1 + C_M and the loaded C_L from the stage analysis, is integrated with a fixed-step RK4 with and without r_o, and stops at the amplification time t_a, where the circuit freezes. The circuit is the front end at its production code, at 25 mV and 0.25 V input, at tt, 27 C and at the slowest condition (the longest t_a, ss, -40 C). The study prints the output as a fraction of the ideal -C_in/C_f times the input at a set of times after PHIA, and the freeze times, and it carries no pass mark. `tests/test_freeze.tcl` checks the integrator against G(1 - cos(w_n t)) for the undamped loop and against the exact matrix exponential with r_o, and runs the whole study in CI.
 
-In that run the model's t_a (5.35 us at tt, 27 C and 6.99 us at ss, -40 C) matched the time at which X and Y reached the threshold of M3 within 3 %. The held values did not agree. The circuit held 0.9992 to 0.9998 of the ideal gain, while the model held 1.50 (1.44 with r_o) at tt, 27 C and 1.62 (1.53) at ss, -40 C. The model has no R_Z, so its loop is still swinging between 0 and twice the ideal output when it freezes (w_n t_a is 16.8 and 21.1), and r_o damps it with time constants of about 17 us and 700 us, far longer than t_a. This is why the front end carries R_Z.
+In that run, with the 20 um units, the model's t_a (5.35 us at tt, 27 C and 6.99 us at ss, -40 C) matched the time at which X and Y reached the threshold of M3 within 4 %. The held values did not agree. The circuit held 0.9991 to 0.9998 of the ideal gain, while the model held 1.55 (1.48 with r_o) at tt, 27 C and 1.58 (1.49) at ss, -40 C. The model has no R_Z, so its loop is still swinging between 0 and twice the ideal output when it freezes (w_n t_a is 16.7 and 21.0), and r_o damps it with time constants of about 17 us and 700 us, far longer than t_a. This is why the front end carries R_Z.
 
 ### Noise
 
@@ -255,7 +271,7 @@ The amplifier is dynamic, so its noise is measured in the time domain. ngspice m
 | switches (gated by a phase, an inverter output or a trim pin) | 4kT/R_on, with R_on from an `.op` of the device when on, gated smoothly by its gate drive. The kit gives a fully-on nfet_g5v0d10v5 negative thermal noise, so `.noise` is not used for switches |
 | resistors (R_Z, R_T1, R_CM and its segments) | 4kT/R, with R from an `.op` at the run's corner and temperature |
 
-Every white part is a Gaussian source held for one step of 20 ns or less (19.9937 ns, to keep source breakpoints off the phase edges), whose one-sided density is its variance times twice the step. The 1/f part of a pair source is a sum of first-order sections, one a decade from 1 kHz to 10 MHz, whose sum follows K/f within about 1 dB. All parts follow `.option seed`, so a run repeats exactly. The bench finds the production trim code with `benches/trim_search.inc` on the clean netlist, then runs 32 conversions of a 13.5 us period at 0 V input. Each conversion is read 10 us after PHIA instead of 55 us, because the closedloop bench shows the differential output frozen by then (at most 0.97 mV change from 10 us after PHIA to the read-out at every condition). The figure `noise_mv` is the rms of the held differential output over the conversions, less its mean, over the gain of 2. With 32 conversions it carries about 13 % of statistical spread.
+Every white part is a Gaussian source held for one step of 20 ns or less (19.9937 ns, to keep source breakpoints off the phase edges), whose one-sided density is its variance times twice the step. The 1/f part of a pair source is a sum of first-order sections, one a decade from 1 kHz to 10 MHz, whose sum follows K/f within about 1 dB. All parts follow `.option seed`, so a run repeats exactly. The bench finds the production trim code with `benches/trim_search.inc` on the clean netlist, then runs 32 conversions of a 13.5 us period at 0 V input. Each conversion is read 10 us after PHIA instead of 55 us, because the closedloop bench shows the differential output frozen by then (at most 0.95 mV change from 10 us after PHIA to the read-out at every condition). The figure `noise_mv` is the rms of the held differential output over the conversions, less its mean, over the gain of 2. With 32 conversions it carries about 13 % of statistical spread.
 
 `tests/test_noise.tcl` checks the source writer on cases with a known answer, each within 10 %:
 
@@ -271,10 +287,10 @@ From `signoff run signoff/frontend.toml` on the schematic and `tclsh analysis/no
 
 | condition | bench | hand budget | (4.37) referred to the input | (4.40) |
 |---|---|---|---|---|
-| tt, 27 C | 0.134 | 0.268 | 0.082 | 0.070 |
-| ff, 125 C (worst) | 0.221 | 0.315 | 0.117 | 0.099 |
+| tt, 27 C | 0.135 | 0.267 | 0.082 | 0.070 |
+| ff, 125 C (worst) | 0.222 | 0.314 | 0.116 | 0.099 |
 
-The bench gave 0.108 to 0.221 mV over the nine conditions against the limit of 0.5 mV. It reads about half the hand budget, whose closed-loop bandwidth assumes the loop runs with the average g_m3 until it is stationary, while the freeze ends the integration about 5 us after PHIA. The thesis's open-loop figures omit the loop's bandwidth, the sampled charge and the switches, and read lower.
+The bench gave 0.109 to 0.222 mV over the nine conditions against the limit of 0.5 mV. It reads about half the hand budget, whose closed-loop bandwidth assumes the loop runs with the average g_m3 until it is stationary, while the freeze ends the integration about 5 us after PHIA. The thesis's open-loop figures omit the loop's bandwidth, the sampled charge and the switches, and read lower.
 
 ## Ring and shield check
 
