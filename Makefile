@@ -19,9 +19,9 @@ build/primitives.stamp: $(PRIMITIVES)
 	grep '^building' build/primitives.log
 	touch $@
 
-schematics: build/netlist/csamp.spice build/netlist/frontend.spice
+schematics: build/netlist/csamp.spice build/netlist/frontend.spice build/netlist/phase_driver.spice
 
-layout: build/gds/csamp.gds
+layout: build/gds/csamp.gds build/gds/phase_driver.gds
 
 # Lay out csamp from the primitives; one Magic run writes both views
 build/mag/csamp.mag: layout/csamp.tcl $(PRIMITIVES)
@@ -34,6 +34,17 @@ build/mag/csamp.mag: layout/csamp.tcl $(PRIMITIVES)
 build/gds/csamp.gds: build/mag/csamp.mag
 	@test -f $@ || { echo "error: the csamp layout run wrote no $@"; exit 1; }
 
+# Lay out phase_driver through the layout entry, which writes both views and the manifest
+build/mag/phase_driver.mag: layout/phase_driver.tcl layout/build.tcl $(PRIMITIVES)
+	@test -d $(PDK_ROOT)/sky130A || { echo "sky130A not found under PDK_ROOT=$(PDK_ROOT)"; exit 1; }
+	mkdir -p build
+	CELL=phase_driver OUT=build $(MAGIC) layout/build.tcl < /dev/null > build/phase_driver.log 2>&1 \
+		|| { cat build/phase_driver.log; rm -f build/mag/phase_driver.mag build/gds/phase_driver.gds build/mag/phase_driver.manifest; exit 1; }
+	grep '^built' build/phase_driver.log
+
+build/gds/phase_driver.gds: build/mag/phase_driver.mag
+	@test -f $@ || { echo "error: the phase_driver layout run wrote no $@"; exit 1; }
+
 # Netlist csamp as a top-level subcircuit
 # xschem exits 0 even when a symbol is not found, so the netlist itself is checked.
 build/netlist/csamp.spice: xschem/csamp.sch xschem/csamp.sym xschem/xschemrc
@@ -45,6 +56,19 @@ build/netlist/csamp.spice: xschem/csamp.sch xschem/csamp.sym xschem/xschemrc
 		|| { echo "error: xschem wrote no .subckt csamp to $@"; cat build/xschem.log; rm -f $@; exit 1; }
 	@if grep 'IS MISSING' $@; then \
 		echo "error: $@ lacks devices whose symbol was not found"; grep 'not found' build/xschem.log; rm -f $@; exit 1; \
+	fi
+	@echo "netlisted $@ ($$(grep -c '^X' $@) devices)"
+
+# Netlist phase_driver as a top-level subcircuit
+build/netlist/phase_driver.spice: xschem/phase_driver.sch xschem/phase_driver.sym xschem/xschemrc
+	mkdir -p build/netlist "$(HOME)/.xschem"
+	rm -f $@ build/xschem_phase_driver.log
+	$(XSCHEM) -l build/xschem_phase_driver.log -o build/netlist -N phase_driver.spice xschem/phase_driver.sch \
+		|| { cat build/xschem_phase_driver.log; rm -f $@; exit 1; }
+	@grep -q '^\.subckt phase_driver ' $@ 2> /dev/null \
+		|| { echo "error: xschem wrote no .subckt phase_driver to $@"; cat build/xschem_phase_driver.log; rm -f $@; exit 1; }
+	@if grep 'IS MISSING' $@; then \
+		echo "error: $@ lacks devices whose symbol was not found"; grep 'not found' build/xschem_phase_driver.log; rm -f $@; exit 1; \
 	fi
 	@echo "netlisted $@ ($$(grep -c '^X' $@) devices)"
 
@@ -85,11 +109,14 @@ primitive-checks: all
 	tclsh checks/dummycheck.tcl || status=1; \
 	exit $$status
 
-# Ring and shield check of csamp, and the dummy check of its two pairs
+# Ring and shield check of csamp and phase_driver, and the dummy check of csamp's two pairs
+# The ring check reads no pairs, so that line of the manifest is left out.
 layout-checks: all
 	status=0; \
 	tclsh checks/ringcheck.tcl -expect layout/csamp.expect build/mag/csamp.mag || status=1; \
 	tclsh checks/dummycheck.tcl -pairs build/mag/csamp.pairs build/mag/csamp.mag || status=1; \
+	grep -v '^pairs ' build/mag/phase_driver.manifest > build/phase_driver.expect; \
+	tclsh checks/ringcheck.tcl -expect build/phase_driver.expect build/mag/phase_driver.mag || status=1; \
 	exit $$status
 
 # Run both sign-off configurations whole, compare the measured noise with its

@@ -147,6 +147,52 @@ The two-row pair gives M1's drain X more metal than M2's drain Y, and a differen
 
 The two C_M sit on their own straps over a metal1 VSS plane on the pair's ring. Each strap reaches its gate over a via stack (metal4 to metal1) that lands on a local-interconnect patch of the gate bus as large as the stack's metal3 pad, so every pad of the stack stands over the net's own wiring. The layout writes `build/mag/csamp.pairs` beside itself, with the rows, the ring box and the tail net of each of its two pairs, and `make layout-checks` holds both pairs to the dummy check (M1/M2 with its dummies on T1, M3/M4 on T2), the rings to the ring check and INP and INN to the shield check of `layout/csamp.expect`. `tests/test_csamp_layout.tcl` runs these checks.
 
+## Layout of phase_driver
+
+`xschem/phase_driver.sch` is the inverter pair that drives one phase of the front end (IN to B to T), with nfets of W 1 um and pfets of W 2 um, both L 0.5 um. `layout/phase_driver.tcl` draws it from the shared drawing helpers, and `make` builds it through the layout entry into `build/mag/phase_driver.mag`, `build/gds/phase_driver.gds` and the manifest `build/mag/phase_driver.manifest`. The cell is 4.40 um wide and 10.35 um high.
+
+The two nfets share one diffusion around a VSS source and sit in a p-tap ring on VSS. The two pfets share a VDD source in the same way and sit above them in the n-well of an n-tap ring on VDD. Each row has its gate contacts and the metal1 run that joins B's drain to B's gate on the side that faces the other row, and IN, B and T cross the rings on metal2.
+
+| port | layer | place |
+|---|---|---|
+| VDD | metal1 | the top side of the n-tap ring, carried out to both sides of the cell |
+| VSS | metal1 | the bottom side of the p-tap ring, carried out to both sides of the cell |
+| IN | metal2 | the top edge, 1.78 um from the left side |
+| B | metal2 | the bottom edge, 2.20 um from the left side |
+| T | metal2 | the bottom edge, 3.04 um from the left side |
+
+Both rails reach the left and right edges, so cells placed side by side at a pitch of 4.40 um join their rails.
+
+In `signoff run signoff/frontend.toml` phase_driver passes drc, lvs (4 devices, 5 ports) and pex (10.26 fF of wiring). Its area there is 46.35 um2, because signoff measures the GDS, in which the thick-oxide layer reaches 0.185 um below the VSS rail. The cell's box in Magic does not show that margin. The ring check (`make layout-checks`) passes with the rings and nets of the manifest (a p-tap ring on VSS and an n-tap ring on VDD, ground VSS).
+
+`tests/test_phase_driver.tcl` builds the cell through `layout/build.tcl`, checks the size, ports and manifest that the build returns, runs Magic's full rules on a row of five cells placed edge to edge, and runs the ring check on the built cell. It then extracts the cell with `signoff extract` and steps IN from 0 V to 3.3 V and back (1 ns edges) with 1 pF on T in ngspice at tt, 27 C (`tests/cases/phase_driver_step.sp`). The test requires B to settle within 33 mV (1 % of VDD) of the rail opposite IN and T within 33 mV of the rail of IN, before the step, after it and after the return. In that run every settled level was within 1 mV of its rail, and the delays from IN to T at the 1.65 V crossings were:
+
+| edge of T | delay after IN |
+|---|---|
+| rising | 5.86 ns |
+| falling | 5.21 ns |
+
+B follows IN by 0.13 ns (falling) and 0.22 ns (rising), because it carries only the gates of MP2 and MN2.
+
+### Layout entry
+
+`layout/build.tcl` builds one cell of `layout/` in Magic. Run it from the project's root with the cell's name in `CELL` and, if you want another folder than `build`, that folder in `OUT`:
+
+```
+CELL=phase_driver magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/build.tcl < /dev/null
+```
+
+The entry sources `layout/NAME.tcl`, calls `NAME::build`, saves `mag/NAME.mag`, writes `gds/NAME.gds` and `mag/NAME.manifest` under the folder, and prints `built NAME: W um x H um`. It exits non-zero with a message that starts with `build:` when `CELL` is not set, when there is no such source, or when the build fails. Sourcing `layout/NAME.tcl` draws nothing. `NAME::build` draws the cell, labels every port on metal and returns a dict:
+
+| key | value |
+|---|---|
+| `size` | `{WIDTH HEIGHT}` in um |
+| `box` | `{X0 Y0 X1 Y1}` in um, in the cell's frame |
+| `ports` | a dict from each port to its labelled shape, `{LAYER X0 Y0 X1 Y1}` in um |
+| `manifest` | a dict of `rings` (each `{NET TAP KIND}`), `sense`, `ground` and `driven` (lists of nets) and `pairs` (each `{NAME ROWS WINDOW NETS}`) |
+
+The manifest file holds one line a key of the manifest, as a Tcl list of the key and its value.
+
 ## Stage analysis
 
 `tclsh analysis/size_stage.tcl` reads the sizes from the csamp netlist, runs ngspice operating points of the devices at tt, ss and ff and at -40, 27 and 125 C, and prints the open-loop gain by (4.4) of the thesis (Section 4.3), the closed-loop w_n and damping with R_Z and the loaded C_L = C3 + C_f(1 - beta), the bound on C_M, the summing-node level at the read-out, and the first stage's linear range against the full-scale step. The pair is biased at the summing-node level of PHIA with the rail references (2.2 V, VDD less the input common mode times C_in/C_tot), and R_CM is taken at code 4, the production code of the typical corner. It ends with the design bounds, each marked met or unmet, and an open-loop transient of csamp at tt, 27 C, whose held output is compared with (4.4).
@@ -292,7 +338,7 @@ Two kinds of coupling are not found, and each has a test case listed in `tests/m
 
 The rings of a generated cell come from its generator parameters (`lemur::KIND::rings`, called through `primitives/rings.tcl`), and the sense, ground and driven-plate nets from the `* sense:`, `* ground:` and `* driven:` lines of its netlist. A cell fails when a listed ring or net has no shapes, when a ring that should hold devices encloses none, when a device lies outside every ring, and when its layout is missing or cannot be read. Magic reads the layout and writes each listed net as CIF, and tclsh does the geometry on a grid made of the edges of the shapes, so a gap of one grid step is found.
 
-Each check prints one line for each cell, `ringcheck CELL: pass` or `ringcheck CELL: FAIL: ...`, and exits non-zero when a cell fails. `make ringcheck` runs two groups: `make primitive-checks` (the ring and the dummy check of every generated primitive, which the guard_ring_gap fault must fail) and `make layout-checks` (csamp against `layout/csamp.expect`, and the dummy check of its two pairs). To check your own layout, give an expected list (see `tests/cases/ring_rings.expect`):
+Each check prints one line for each cell, `ringcheck CELL: pass` or `ringcheck CELL: FAIL: ...`, and exits non-zero when a cell fails. `make ringcheck` runs two groups: `make primitive-checks` (the ring and the dummy check of every generated primitive, which the guard_ring_gap fault must fail) and `make layout-checks` (csamp against `layout/csamp.expect` and the dummy check of its two pairs, and phase_driver against the rings and nets of its manifest). To check your own layout, give an expected list (see `tests/cases/ring_rings.expect`):
 
 ```
 tclsh checks/ringcheck.tcl -expect LIST.expect CELL.mag
@@ -325,7 +371,7 @@ A pair inside a larger flat layout is checked in a window. `-window {X0 Y0 X1 Y1
 | folder | contents |
 |---|---|
 | `primitives/` | Magic Tcl procedures: the shared drawing core with its rule table, one file for each kind of primitive, and the sizes of the generated cells |
-| `layout/` | Magic Tcl that lays out csamp from the primitives, and its expected list for the ring and shield check |
+| `layout/` | Magic Tcl that lays out csamp and phase_driver from the primitives, the layout entry `build.tcl`, and csamp's expected list for the ring and shield check |
 | `xschem/` | schematics and symbols, with the project's `xschemrc` |
 | `benches/` | ngspice decks and post scripts run by signoff, with the front end's shared testbench (`frontend.inc`) and trim search (`trim_search.inc`) |
 | `analysis/` | hand analysis and studies in tclsh |
