@@ -11,3 +11,5 @@ The `primitives_*.toml` files are broken copies of the cell list of `signoff/pri
 The `noise_*.spice` netlists are inputs of the noise bench's source writer in `tests/test_noise.tcl`: a resistor across a capacitor, a biased transistor of M1's size with a capacitive load, an integrating stage, and three netlists that must be refused (a transistor of an unknown model, a diode, and a garbled line).
 
 `no_rings.expect` lists no ring, so that every device of the layout it is used with lies outside the rings (the test uses it with the generated `resistor_l20`, whose devices are poly resistor bodies).
+
+`phase_driver_step.sp` is the step deck of `tests/test_phase_driver.tcl`. It drives IN of one phase_driver with a pulse, loads T with 1 pF, and prints the settled levels of B and T and their delays after IN.
