@@ -28,6 +28,13 @@ namespace eval lemur {
     set rule(mcon_pad)            0.29  ;# side of the metal1 pad over an mcon: the contact and mcon_enclosure twice
     set rule(via_size)            0.26  ;# side of a via1 as Magic draws it (via.1a + 2 * via.4a)
     set rule(via_enclosure)       0.03  ;# metal1 and metal2 beyond a via1 (via.5a - via.4a)
+    set rule(via2_size)           0.28  ;# side of a via2 as Magic draws it (via2.1a + 2 * via2.4)
+    set rule(via2_pad)            0.38  ;# metal2 and metal3 pad over a via2, past met3.4 on every side
+    set rule(via3_size)           0.32  ;# side of a via3 as Magic draws it (via3.1 + 2 * via3.4)
+    set rule(via3_pad)            0.40  ;# metal3 and metal4 pad over a via3, past via3.5 on every side
+    set rule(via4_size)           1.18  ;# side of a via4 as Magic draws it (via4.1 + 2 * via4.4)
+    set rule(via4_pad)            1.60  ;# metal4 and metal5 pad over a via4: the least metal5 width (met5.1)
+    set rule(stack_pad)           0.50  ;# metal3 or metal4 between two vias of a stack: the least area 0.24 um2 (met3.6, met4.4a)
     # Wires and buses
     set rule(li_width)            0.17  ;# local interconnect gate bus (li.1)
     set rule(li_pad_length)       0.34  ;# local interconnect along the bus over a lone gate contact
@@ -37,6 +44,11 @@ namespace eval lemur {
     set rule(gate_bus_gap)        0.40  ;# diffusion edge to the centre line of a row's gate contacts
     set rule(gate_bus_clearance)  0.40  ;# edge of a gate bus to the edge of the nearest metal2 bus
     set rule(strap_overrun)       0.15  ;# a strap's run past the centre of the via at its end
+    # Device rows
+    set rule(row_pin_gap)         0.60  ;# diffusion edge to the via pads of a row's lifted strips
+    set rule(row_gap)             1.20  ;# diffusion of one row to the next in one ring
+    set rule(row_ring_margin)     0.80  ;# a row's gate contacts and strip pads to the inner edge of its ring
+    set rule(well_ring_gap)       1.20  ;# n-tap ring to a p-tap ring around it: the n-well 0.87 um clear of the p-tap
     # Guard rings
     set rule(tap_width)           0.41  ;# side of a ring's tap: a contact and 0.12 each side (licon.7)
     set rule(ring_margin)         0.45  ;# a cell's drawing to the inner edge of its enclosing ring
@@ -220,16 +232,6 @@ proc lemur::gate_contact {xc yc yedge l} {
     rect poly [expr {$xc - $lh}] $yedge [expr {$xc + $lh}] $yc
     rect poly [expr {$xc - $pad}] [expr {$yc - $rule(poly_pad) / 2.0}] [expr {$xc + $pad}] [expr {$yc + $rule(poly_pad) / 2.0}]
     rect pc [expr {$xc - $half}] [expr {$yc - $half}] [expr {$xc + $half}] [expr {$yc + $half}]
-}
-
-# Via between metal1 and metal2 centred at (xc, yc)
-proc lemur::via1 {xc yc} {
-    variable rule
-    set h [expr {$rule(via_size) / 2.0}]
-    set p [expr {$h + $rule(via_enclosure)}]
-    rect metal1 [expr {$xc - $p}] [expr {$yc - $p}] [expr {$xc + $p}] [expr {$yc + $p}]
-    rect metal2 [expr {$xc - $p}] [expr {$yc - $p}] [expr {$xc + $p}] [expr {$yc + $p}]
-    rect via1 [expr {$xc - $h}] [expr {$yc - $h}] [expr {$xc + $h}] [expr {$yc + $h}]
 }
 
 # Contact between local interconnect and metal1 centred at (xc, yc)

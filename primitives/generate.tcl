@@ -8,13 +8,13 @@ namespace eval lemur {
     variable home [file dirname [file normalize [info script]]]
 
     # Files of primitives/ that are not a kind of primitive
-    variable shared {build core generate netlist rings sizes}
+    variable shared {build core generate netlist rings rows sizes vias}
 }
 
 # Source the shared parts, every kind file and the sizes
 apply {{} {
     set home $::lemur::home
-    foreach part {core netlist rings} {
+    foreach part {core vias rows netlist rings} {
         source [file join $home $part.tcl]
     }
     set ::lemur::kinds {}

@@ -96,3 +96,54 @@ test "library: netlists from the parameters equal the built ones" {
 test "library: the netlist of an unknown kind is refused" {
     expect_error "lemur: unknown primitive 'nokit'*" {lemur::netlist bad_cell {kind nokit}}
 }
+
+# shared via stacks and device rows
+test "library: the shared files are not kinds" {
+    foreach part {core vias rows netlist rings} {
+        expect {$part in $lemur::shared && $part ni $lemur::kinds} "$part is taken as a kind"
+    }
+}
+test "library: a via stack that does not run upwards is refused" {
+    expect_error "lemur: a via stack runs up from one of metal1, metal2, metal3, metal4 to a higher metal, got metal3 to metal2" {
+        lemur::via_stack 0 0 metal3 metal2
+    }
+    expect_error "lemur: a via stack runs up*got li to metal2" {lemur::via_stack 0 0 li metal2}
+    expect_error "lemur: a via stack runs up*got metal1 to metal6" {lemur::via_stack 0 0 metal1 metal6}
+}
+test "library: a device row with a strip net short, or gates on neither side, is refused" {
+    expect_error "lemur: a row of 2 gates needs 3 strip nets, got 2" {
+        lemur::device_row nfet_g5v0d10v5 2 0.5 0 {A B} {G G} above VSS
+    }
+    expect_error "lemur: the gates of a row go above or below it, got 'left'" {
+        lemur::device_row nfet_g5v0d10v5 2 0.5 0 {A VSS B} {G G} left VSS
+    }
+}
+
+# A via stack from metal1 to metal5 in Magic: alone, and joined to wiring at both ends
+set dir [testlib::tempdir vias]
+set script [file join $dir stack.tcl]
+set f [open $script w]
+puts $f [join [list \
+    [list source [file normalize primitives/generate.tcl]] \
+    "load alone -silent" \
+    "lemur::via_stack 0 0 metal1 metal5" \
+    "select top cell" "drc check" "drc catchup" \
+    {puts "alone: [drc listall why]"} \
+    "load joined -silent" \
+    "lemur::via_stack 0 0 metal1 metal5" \
+    "lemur::rect metal5 -1 -1 1 1" \
+    "lemur::rect metal1 -0.5 -0.16 0.5 0.16" \
+    "select top cell" "drc check" "drc catchup" \
+    {puts "joined: [drc listall why]"} \
+    "quit -noprompt"] \n]
+close $f
+lassign [testlib::magic $script] stack_code stack_output
+file delete -force $dir
+test "library: a via stack joined to metal1 and metal5 wiring is DRC clean" {
+    expect {$stack_code == 0} $stack_output
+    expect {[regexp -line {^joined: (.*)$} $stack_output -> errors] && $errors eq ""} "DRC errors: [lindex [regexp -inline -line {^joined: .*$} $stack_output] 0]"
+}
+test "library: a via stack alone leaves its metal5 pad under the least area" {
+    expect {[regexp -line {^alone: (.*)$} $stack_output -> errors]} $stack_output
+    expect {[string match "*Metal5 minimum area*" $errors] && ![string match "*Metal3*" $errors] && ![string match "*Metal4*" $errors]} "DRC errors: $errors"
+}

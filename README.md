@@ -85,7 +85,7 @@ Each body of the resistor primitive is a straight strip of xhigh_po (Magic's `xp
 
 ## Adding a primitive
 
-A kind of primitive is found by its name. `primitives/generate.tcl` sources every `primitives/*.tcl` file except the shared ones (`build`, `core`, `generate`, `netlist`, `rings` and `sizes`), takes each file's name as a kind, and calls the kind's procedures by name. To add a kind, touch exactly these three files:
+A kind of primitive is found by its name. `primitives/generate.tcl` sources every `primitives/*.tcl` file except the shared ones (`build`, `core`, `generate`, `netlist`, `rings`, `rows`, `sizes` and `vias`), takes each file's name as a kind, and calls the kind's procedures by name. To add a kind, touch exactly these three files:
 
 1. `primitives/KIND.tcl`, with the namespace `lemur::KIND` (give it `namespace path ::lemur` to call the shared helpers) and the procedures below, each taking the cell's parameter dict. Loading stops with an error when one of the first four is missing. `dummies` is defined only by a kind whose device rows end in dummy devices (`ccpair` and `mirror`), and a kind without it has no rows for the dummy check.
 
@@ -100,7 +100,17 @@ A kind of primitive is found by its name. `primitives/generate.tcl` sources ever
 2. `primitives/sizes.tcl`, with one line `CELL {kind KIND NAME VALUE ...}` for each generated cell.
 3. `signoff/primitives.toml`, with the same cell names in `cells = [...]`. `tests/test_library.tcl` fails when this list and the cells of `primitives/sizes.tcl` differ.
 
-The shared drawing helpers (`lemur::rect`, `pin`, `fingers`, `strap`, `gate_contact`, `via1`, `mcon_at`, `cut_line` and `ground_pad`) and the rule table `lemur::rule` are in `primitives/core.tcl`, the guard-ring drawing (`lemur::ring` and `lemur::enclose`) in `primitives/guardring.tcl`, and the netlist helpers (`lemur::device_line` and `lemur::model`) in `primitives/netlist.tcl`.
+The shared helpers are found in these files, and every size they draw with is in the rule table `lemur::rule` of `primitives/core.tcl`:
+
+| file | helpers |
+|---|---|
+| `primitives/core.tcl` | the rule table, `lemur::rect`, `pin`, `fingers`, `strap`, `gate_contact`, `mcon_at`, `cut_line` and `ground_pad` |
+| `primitives/vias.tcl` | `lemur::via1` to `via4`, each a cut with square pads on the metals below and above it, and `lemur::via_stack X Y FROM TO`, the vias from one metal up to a higher one (metal1 to metal5) |
+| `primitives/rows.tcl` | `lemur::device_row`, a row of single devices on one diffusion with their gate contacts on one side and their strips strapped out to a pad line on the other, and `row_strip_pins` and `row_gate_pins`, which lift the strips and the gates of a row to via2 pads |
+| `primitives/guardring.tcl` | the guard-ring drawing, `lemur::ring` and `lemur::enclose` |
+| `primitives/netlist.tcl` | `lemur::device_line` and `lemur::model` |
+
+A via stack draws its inner metal3 and metal4 pads to the least area of those layers (0.5 um square). Its end pads are left at the size of their vias, so you must join them to your wiring (a metal5 pad alone is under the least metal5 area). A shared file that you add must be named in `lemur::shared` and in the list of parts that `generate.tcl` sources before the kinds.
 
 ## Charge-steering amplifier (csamp)
 
