@@ -4,6 +4,9 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PRIMITIVES = $(wildcard primitives/*.tcl)
+LAYOUT_SOURCES = $(wildcard layout/*.tcl)
+LAYOUTS = $(filter-out build,$(basename $(notdir $(LAYOUT_SOURCES))))
+NETLISTS = build/netlist/csamp.spice build/netlist/frontend.spice
 XSCHEM = xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
 .PHONY: all primitives schematics layout test ringcheck primitive-checks layout-checks signoff pending clean
@@ -19,20 +22,20 @@ build/primitives.stamp: $(PRIMITIVES)
 	grep '^building' build/primitives.log
 	touch $@
 
-schematics: build/netlist/csamp.spice build/netlist/frontend.spice
+schematics: $(NETLISTS)
 
-layout: build/gds/csamp.gds
+layout: $(foreach cell,$(LAYOUTS),build/mag/$(cell).mag build/gds/$(cell).gds build/mag/$(cell).manifest)
 
-# Lay out csamp from the primitives; one Magic run writes both views
-build/mag/csamp.mag: layout/csamp.tcl $(PRIMITIVES)
+# Lay out one cell from layout/NAME.tcl; one Magic run writes all three files
+# A layout may source another layout or read a netlist, so it depends on them all.
+build/mag/%.mag build/gds/%.gds build/mag/%.manifest: layout/%.tcl $(LAYOUT_SOURCES) $(PRIMITIVES) checks/manifest.tcl \
+		analysis/netlist.tcl $(NETLISTS)
 	@test -d $(PDK_ROOT)/sky130A || { echo "sky130A not found under PDK_ROOT=$(PDK_ROOT)"; exit 1; }
 	mkdir -p build
-	rm -f build/mag/csamp.mag build/gds/csamp.gds
-	$(MAGIC) layout/csamp.tcl < /dev/null > build/csamp.log 2>&1 || { cat build/csamp.log; rm -f build/mag/csamp.mag build/gds/csamp.gds; exit 1; }
-	grep '^built' build/csamp.log
-
-build/gds/csamp.gds: build/mag/csamp.mag
-	@test -f $@ || { echo "error: the csamp layout run wrote no $@"; exit 1; }
+	rm -f build/mag/$*.mag build/gds/$*.gds build/mag/$*.manifest
+	CELL=$* OUT=build $(MAGIC) layout/build.tcl < /dev/null > build/$*.log 2>&1 \
+		|| { cat build/$*.log; rm -f build/mag/$*.mag build/gds/$*.gds build/mag/$*.manifest; exit 1; }
+	grep '^built' build/$*.log
 
 # Netlist csamp as a top-level subcircuit
 # xschem exits 0 even when a symbol is not found, so the netlist itself is checked.
@@ -85,11 +88,13 @@ primitive-checks: all
 	tclsh checks/dummycheck.tcl || status=1; \
 	exit $$status
 
-# Ring and shield check of csamp, and the dummy check of its two pairs
+# Ring and shield check and dummy check of every layout, from its manifest
 layout-checks: all
 	status=0; \
-	tclsh checks/ringcheck.tcl -expect layout/csamp.expect build/mag/csamp.mag || status=1; \
-	tclsh checks/dummycheck.tcl -pairs build/mag/csamp.pairs build/mag/csamp.mag || status=1; \
+	for cell in $(LAYOUTS); do \
+		tclsh checks/ringcheck.tcl -manifest build/mag/$$cell.manifest build/mag/$$cell.mag || status=1; \
+		tclsh checks/dummycheck.tcl -manifest build/mag/$$cell.manifest build/mag/$$cell.mag || status=1; \
+	done; \
 	exit $$status
 
 # Run both sign-off configurations whole, compare the measured noise with its

@@ -6,6 +6,7 @@ namespace eval dummycheck {
     variable tolerance 0.001
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
+source [file join $dummycheck::root checks manifest.tcl]
 
 # Devices of a .ext file as dicts {class model x y w l gate terminals}
 #
@@ -63,7 +64,7 @@ proc dummycheck::extract {mag dir} {
         if {$lines eq ""} { set lines [list "Magic failed: [string range $output end-300 end]"] }
         error [join [lmap line $lines {string range $line 12 end}] "; "]
     }
-    set ext [file join $dir [file rootname [file tail $mag]].ext]
+    set ext [file join $dir layout.ext]
     set unitfile [file join $dir unit]
     if {![file exists $ext] || ![file exists $unitfile]} {
         error "Magic wrote no extraction of $mag"
@@ -250,42 +251,21 @@ proc dummycheck::check_extraction {extraction rows {window ""} {nets {}}} {
     return $problems
 }
 
-# Pairs of a pair list, each {name rows window nets}
+# Pairs of a layout's manifest, each {name rows window nets}
 #
-# Every line of the list is a name followed by the keys rows (a generated
-# cell's name or a parameter dict), window ({x0 y0 x1 y1} in um) and
-# optionally nets (FROM=TO words).
-proc dummycheck::read_pairs {path} {
-    if {![file readable $path]} {
-        error "no pair list at $path"
-    }
-    set f [open $path]
-    set text [read $f]
-    close $f
-    set pairs {}
-    foreach line [split $text \n] {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} { continue }
-        if {[catch {llength $line} count] || $count % 2 != 1} {
-            error "$path: cannot read '$line'"
+# The rows of a pair are a generated cell's name or a parameter dict, its
+# window is {x0 y0 x1 y1} in um and its nets are FROM=TO words.
+proc dummycheck::manifest_pairs {path} {
+    set manifest [manifest::read $path]
+    return [lmap pair [dict get $manifest pairs] {
+        lassign $pair name rows window nets
+        if {[catch {
+            list $name [rows_of $rows] [parse_window $window] [parse_nets $nets]
+        } result]} {
+            error "$path: pair $name: $result"
         }
-        set keys [lrange $line 1 end]
-        foreach key [dict keys $keys] {
-            if {$key ni {rows window nets}} {
-                error "$path: unknown key '$key' in '$line'"
-            }
-        }
-        if {![dict exists $keys rows] || ![dict exists $keys window]} {
-            error "$path: '$line' lacks rows or window"
-        }
-        set nets [expr {[dict exists $keys nets] ? [dict get $keys nets] : {}}]
-        lappend pairs [list [lindex $line 0] [rows_of [dict get $keys rows]] \
-            [parse_window [dict get $keys window]] [parse_nets $nets]]
-    }
-    if {$pairs eq ""} {
-        error "$path lists no pair"
-    }
-    return $pairs
+        set result
+    }]
 }
 
 # Jobs of a command line, each {name layout rows window nets}
@@ -294,7 +274,7 @@ proc dummycheck::jobs {argv} {
     set usage [join {
         "usage: dummycheck.tcl ?CELL ...?"
         "   or: dummycheck.tcl ?-cell CELL | -params PARAMS? ?-window {X0 Y0 X1 Y1}? ?-nets {FROM=TO ...}? LAYOUT.mag"
-        "   or: dummycheck.tcl -pairs PAIRS LAYOUT.mag"
+        "   or: dummycheck.tcl -manifest MANIFEST LAYOUT.mag"
     } \n]
 
     # check generated cells by name, all of those with rows by default
@@ -320,23 +300,23 @@ proc dummycheck::jobs {argv} {
     set options [lrange $argv 0 end-1]
     set mag [lindex $argv end]
     foreach key [dict keys $options] {
-        if {$key ni {-cell -params -window -nets -pairs}} {
+        if {$key ni {-cell -params -window -nets -manifest}} {
             error "unknown option $key\n$usage"
         }
     }
     set given {}
-    foreach key {-cell -params -pairs} {
+    foreach key {-cell -params -manifest} {
         if {[dict exists $options $key]} { lappend given $key }
     }
     if {[llength $given] != 1} {
-        error "give exactly one of -cell, -params and -pairs\n$usage"
+        error "give exactly one of -cell, -params and -manifest\n$usage"
     }
     set layout [file rootname [file tail $mag]]
-    if {$given eq "-pairs"} {
+    if {$given eq "-manifest"} {
         if {[dict exists $options -window] || [dict exists $options -nets]} {
-            error "-window and -nets come from the pair list\n$usage"
+            error "-window and -nets come from the manifest\n$usage"
         }
-        return [lmap pair [read_pairs [dict get $options -pairs]] {
+        return [lmap pair [manifest_pairs [dict get $options -manifest]] {
             lassign $pair name rows window nets
             list $layout/$name $mag $rows $window $nets
         }]
@@ -356,7 +336,21 @@ proc dummycheck::jobs {argv} {
 proc dummycheck::main {argv} {
     variable root
     uplevel #0 [list source [file join $root primitives generate.tcl]]
-    set jobs [jobs $argv]
+
+    # a manifest that cannot be read fails its layout, and one that lists no
+    # pair leaves nothing to check
+    set layout [file rootname [file tail [lindex $argv end]]]
+    if {[catch {jobs $argv} jobs]} {
+        if {"-manifest" ni $argv} {
+            error $jobs
+        }
+        puts "dummycheck $layout: FAIL: $jobs"
+        return 1
+    }
+    if {$jobs eq ""} {
+        puts "dummycheck $layout: no pair in the manifest, nothing to check"
+        return 0
+    }
 
     # extract each layout once, however many windows it is checked in
     set extracted [dict create]

@@ -20,12 +20,23 @@ load $mag -silent
 select top cell
 lassign [box values] x0 y0 x1 y1
 set f [open $mag]
-set lines [split [read $f] \n]
+set first [gets $f]
 close $f
-if {[lindex $lines 0] ne "magic" || $x1 - $x0 <= 1 || $y1 - $y0 <= 1} {
+if {$first ne "magic" || $x1 - $x0 <= 1 || $y1 - $y0 <= 1} {
     dump_fail "$mag cannot be read as a Magic layout"
 }
+
+# flatten a copy, in which a label of a subcell reads INSTANCE.LABEL
+set flat lemur_flat_$cell
+if {[catch {flatten $flat} message] || [lsearch [cellname list allcells] $flat] < 0} {
+    dump_fail "$mag could not be flattened: $message"
+}
+load $flat
+save $flat
 cif write [file join $out all]
+set f [open [file join $out $flat.mag]]
+set lines [split [read $f] \n]
+close $f
 
 # layer of the first label of each name, the one that goto finds
 foreach line $lines {
@@ -34,19 +45,22 @@ foreach line $lines {
     }
 }
 
-# one file for each net that has a label, an empty marker for the others;
-# the net is picked on the label's own layer, because select net alone takes
+# one file for each net that has a label, numbered in the order of the list
+# because a label may hold a dot, and an empty marker for the others; the
+# net is picked on the label's own layer, because select net alone takes
 # whatever lies lowest under the label
+set index 0
 foreach net $nets {
-    load $cell
+    incr index
+    load $flat
     select clear
     if {![info exists labelled($net)] || [catch {goto $net}]} {
-        close [open [file join $out $net.missing] w]
+        close [open [file join $out net_$index.missing] w]
         continue
     }
     select net $labelled($net)
-    select save lemur_net_$net
-    load lemur_net_$net
-    cif write [file join $out net_$net]
+    select save lemur_net_$index
+    load lemur_net_$index
+    cif write [file join $out net_$index]
 }
 quit -noprompt

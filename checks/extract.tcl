@@ -24,14 +24,19 @@ if {$first ne "magic" || $x1 - $x0 <= 1 || $y1 - $y0 <= 1} {
     extract_fail "$mag cannot be read as a Magic layout"
 }
 set cell [file rootname [file tail $mag]]
-if {[cellname list children $cell] ne ""} {
-    extract_fail "$mag holds subcells, a flat cell is expected"
-}
 
-# write the .ext file and the size of Magic's internal unit in um
+# flatten a copy, in which a label of a subcell reads INSTANCE.LABEL
+set flat lemur_flat_$cell
+if {[catch {flatten $flat} message] || [lsearch [cellname list allcells] $flat] < 0} {
+    extract_fail "$mag could not be flattened: $message"
+}
+load $flat
+
+# write the .ext file of the copy as layout.ext, and the size of Magic's internal unit in um
 if {[catch {
     extract path $out
     extract all
+    file rename -force [file join $out $flat.ext] [file join $out layout.ext]
     set f [open [file join $out unit] w]
     puts $f [cif scale out]
     close $f

@@ -16,6 +16,7 @@ namespace eval ringcheck {
     variable surround 0.14
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
+source [file join $ringcheck::root checks manifest.tcl]
 
 # Read a CIF file from Magic into a dict from layer to boxes {x0 y0 x1 y1}
 proc ringcheck::read_cif {path} {
@@ -441,9 +442,11 @@ proc ringcheck::dump {mag nets dir} {
     }
     set all [read_cif [file join $dir all.cif]]
     set found [dict create]
+    set index 0
     foreach net $nets {
-        if {[file exists [file join $dir $net.missing]]} { continue }
-        set path [file join $dir net_$net.cif]
+        incr index
+        if {[file exists [file join $dir net_$index.missing]]} { continue }
+        set path [file join $dir net_$index.cif]
         if {![file exists $path]} {
             error "Magic wrote no CIF for net $net"
         }
@@ -513,19 +516,44 @@ proc ringcheck::main {argv} {
     uplevel #0 [list source [file join $root primitives generate.tcl]]
     set failed 0
     set jobs {}
-    if {[lindex $argv 0] eq "-expect"} {
-        lappend jobs [list [lindex $argv 2] [read_expected [lindex $argv 1]]]
-    } else {
-        set names $argv
-        if {$names eq ""} { set names [dict keys $::lemur::cells] }
-        foreach cell $names {
-            set netlist [file join $root build netlist $cell.spice]
-            if {![file exists $netlist]} {
-                puts "ringcheck $cell: FAIL: no netlist at $netlist"
-                incr failed
-                continue
+    set usage [join {
+        "usage: ringcheck.tcl ?CELL ...?"
+        "   or: ringcheck.tcl -manifest MANIFEST LAYOUT.mag"
+        "   or: ringcheck.tcl -expect LIST LAYOUT.mag"
+    } \n]
+    switch -- [lindex $argv 0] {
+        -manifest - -expect {
+            if {[llength $argv] != 3} {
+                error $usage
             }
-            lappend jobs [list [file join $root build mag $cell.mag] [expected_cell $cell $netlist]]
+            lassign $argv option list mag
+            set name [file rootname [file tail $mag]]
+            if {$option eq "-manifest"} {
+                set reader manifest::read
+            } else {
+                set reader ringcheck::read_expected
+            }
+            if {[catch {$reader $list} expected]} {
+                puts "ringcheck $name: FAIL: $expected"
+                return 1
+            }
+            lappend jobs [list $mag $expected]
+        }
+        default {
+            if {[string index [lindex $argv 0] 0] eq "-"} {
+                error "unknown option [lindex $argv 0]\n$usage"
+            }
+            set names $argv
+            if {$names eq ""} { set names [dict keys $::lemur::cells] }
+            foreach cell $names {
+                set netlist [file join $root build netlist $cell.spice]
+                if {![file exists $netlist]} {
+                    puts "ringcheck $cell: FAIL: no netlist at $netlist"
+                    incr failed
+                    continue
+                }
+                lappend jobs [list [file join $root build mag $cell.mag] [expected_cell $cell $netlist]]
+            }
         }
     }
     foreach job $jobs {

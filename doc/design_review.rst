@@ -171,7 +171,7 @@ The plan says that a sense net is shielded when every shape of it has a ground o
    * - 21
      - A C_M unit could pass only with X and Y listed as driven plates, because its metal4 exit crosses the 0.14 um metal3 surround of its bottom plate. With that listing, X carried on under the exit passed as well (0.92 against 1.37 fF).
      - medium
-     - Under the net's own top plate and its 0.14 um surround, the metal3 bottom plate counts as the capacitor's own. ``layout/csamp.expect`` lists no driven plate.
+     - Under the net's own top plate and its 0.14 um surround, the metal3 bottom plate counts as the capacitor's own. The manifest of csamp (``build/mag/csamp.manifest``, written from ``csamp::manifest`` in ``layout/csamp.tcl``) lists no driven plate.
      - ``sense_capacitor`` must pass and ``sense_capacitor_exit`` must fail.
    * - 22
      - The side test looks only at the shape's own layer, so X on metal3 0.05 to 0.2 um outside the edge of INN on metal4 passes (0.91 to 1.12 fF).

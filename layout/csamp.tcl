@@ -1,6 +1,10 @@
 # Charge-steering amplifier layout
 
-source [file join [file dirname [file dirname [file normalize [info script]]]] primitives generate.tcl]
+namespace eval csamp {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+}
+source [file join $csamp::root primitives generate.tcl]
+source [file join $csamp::root analysis netlist.tcl]
 
 # Floorplan, bottom to top, mirrored about the axis x = 0 where it can be:
 #
@@ -19,30 +23,29 @@ source [file join [file dirname [file dirname [file normalize [info script]]]] p
 namespace eval csamp {
     namespace path ::lemur
 
+    # the schematic's netlist, which gives every device size
+    variable netlist [file join $root build netlist csamp.spice]
+
     # routing sizes in um
     variable size
     array set size {
         track_width   0.30
         track_pitch   0.80
+        track_overrun 0.20
         channel_edge  0.60
         band_gap      1.00
         drop_width    0.30
-        via2          0.28
-        via2_pad      0.38
-        via3          0.32
-        via3_pad      0.40
         metal3_space  0.30
         block_gap     2.00
-        cap           22.2
         cap_margin    0.14
-        coupling      3.0
         cap_clear     1.34
     }
 
-    # common-centroid pairs: the scratch block, the name and the tail net
+    # common-centroid pairs: the scratch block, the name, the tail net, the
+    # devices A and B of the netlist and the rows of the pattern
     variable pairs {
-        pair1 {name M1M2 tail T1 params {kind ccpair type nfet_g5v0d10v5 w 0.8 l 20 fingers 4 rows 2}}
-        pair2 {name M3M4 tail T2 params {kind ccpair type nfet_g5v0d10v5 w 2 l 1 fingers 4 rows 1}}
+        pair1 {name M1M2 tail T1 devices {XM1 XM2} rows 2}
+        pair2 {name M3M4 tail T2 devices {XM3 XM4} rows 1}
     }
 
     # nets of each channel, top track first
@@ -52,14 +55,15 @@ namespace eval csamp {
         3 {VSS OUTP OUTN XZ YZ}
     }
 
-    # resistors, with the nets of their ends
+    # resistors: the devices of the netlist (two for a matched pair), the
+    # straight bodies of each and the nets of their ends
     variable resistors {
-        rz   {kind resistor width 0.35 length 90 bodies 3 pair 1}
-        rt1  {kind resistor width 0.35 length 90 bodies 3 pair 0}
-        rcm0 {kind resistor width 0.35 length 76 bodies 4 pair 0}
-        rcm1 {kind resistor width 0.35 length 4 bodies 2 pair 0}
-        rcm2 {kind resistor width 0.35 length 8 bodies 2 pair 0}
-        rcm3 {kind resistor width 0.35 length 16 bodies 2 pair 0}
+        rz   {devices {XRZ1 XRZ2} bodies 3}
+        rt1  {devices XRT1 bodies 3}
+        rcm0 {devices XRCM0 bodies 4}
+        rcm1 {devices XRCM1 bodies 2}
+        rcm2 {devices XRCM2 bodies 2}
+        rcm3 {devices XRCM3 bodies 2}
     }
     variable ends {
         rz   {PA X NA XZ PB Y NB YZ}
@@ -70,29 +74,90 @@ namespace eval csamp {
         rcm3 {P N3 N T2R}
     }
 
-    # pins of every routed net, as {x y}, each a metal3 pad
+    # reset pfets, each row {left right} around a VDD source, and the tail
+    # and trim nfets from left to right
+    variable reset_rows {{XM5 XM6} {XM7 XM8} {XM9 XM10}}
+    variable tail_row {XMS0 XMS1 XMS2 XM12 XM11}
+
+    # device sizes, routed pins, placed blocks and labelled ports of a build
+    variable sizes [dict create]
     variable pins [dict create]
     variable blocks [dict create]
+    variable ports [dict create]
 }
 
-# Paint a via2 with its metal2 and metal3 pads centred at (xc, yc)
-proc csamp::via2 {xc yc} {
-    variable size
-    set h [expr {$size(via2) / 2.0}]
-    set p [expr {$size(via2_pad) / 2.0}]
-    rect metal2 [expr {$xc - $p}] [expr {$yc - $p}] [expr {$xc + $p}] [expr {$yc + $p}]
-    rect metal3 [expr {$xc - $p}] [expr {$yc - $p}] [expr {$xc + $p}] [expr {$yc + $p}]
-    rect via2 [expr {$xc - $h}] [expr {$yc - $h}] [expr {$xc + $h}] [expr {$yc + $h}]
+# Size shared by devices of the netlist, as a dict of type, w, l and m
+#
+# Devices that are drawn alike must be sized alike in the schematic, so a
+# difference stops the build.
+proc csamp::device_size {devices names} {
+    set found ""
+    foreach name $names {
+        if {![dict exists $devices $name]} {
+            fail "the netlist has no device $name"
+        }
+        set model [lindex [dict get $devices $name] 1]
+        set size [dict create type [regsub {^sky130_fd_pr__} $model ""] \
+            w [::netlist::param $devices $name w 0] l [::netlist::param $devices $name l] \
+            m [::netlist::param $devices $name m 1]]
+        if {$found eq ""} {
+            set found $size
+            set first $name
+        } elseif {$size ne $found} {
+            fail "$first ($found) and $name ($size) are drawn alike but sized differently in the netlist"
+        }
+    }
+    return $found
 }
 
-# Paint a via3 with its metal3 and metal4 pads centred at (xc, yc)
-proc csamp::via3 {xc yc} {
-    variable size
-    set h [expr {$size(via3) / 2.0}]
-    set p [expr {$size(via3_pad) / 2.0}]
-    rect metal3 [expr {$xc - $p}] [expr {$yc - $p}] [expr {$xc + $p}] [expr {$yc + $p}]
-    rect metal4 [expr {$xc - $p}] [expr {$yc - $p}] [expr {$xc + $p}] [expr {$yc + $p}]
-    rect via3 [expr {$xc - $h}] [expr {$yc - $h}] [expr {$xc + $h}] [expr {$yc + $h}]
+# Read every device size of the amplifier from its netlist
+proc csamp::read_sizes {} {
+    variable netlist
+    variable pairs
+    variable resistors
+    variable reset_rows
+    variable tail_row
+    if {[catch {::netlist::read_netlist $netlist csamp} devices]} {
+        fail "$devices (make schematics writes it)"
+    }
+    set sizes [dict create]
+
+    # pairs, whose fingers a device are its m
+    dict for {block pair} $pairs {
+        set size [device_size $devices [dict get $pair devices]]
+        dict set sizes $block [dict create kind ccpair type [dict get $size type] \
+            w [dict get $size w] l [dict get $size l] fingers [dict get $size m] rows [dict get $pair rows]]
+    }
+
+    # single devices of the reset and tail rows
+    dict set sizes reset [lmap names $reset_rows {device_size $devices $names}]
+    dict set sizes tail [device_size $devices $tail_row]
+    foreach size [concat [dict get $sizes reset] [list [dict get $sizes tail]]] {
+        if {[dict get $size m] != 1} {
+            fail "the reset and tail rows hold single devices, got m [dict get $size m]"
+        }
+    }
+
+    # resistors, whose body width is in the model name
+    dict for {name resistor} $resistors {
+        set names [dict get $resistor devices]
+        set size [device_size $devices $names]
+        if {![regexp {^res_xhigh_po_(\d+)p(\d+)$} [dict get $size type] -> whole fraction]} {
+            fail "$names is [dict get $size type], not an xhigh_po resistor"
+        }
+        dict set sizes $name [dict create kind resistor width $whole.$fraction length [dict get $size l] \
+            bodies [dict get $resistor bodies] pair [expr {[llength $names] - 1}]]
+    }
+
+    # square MiM capacitors
+    foreach key {cap coupling} names {{XC1 XC2 XC3 XC4} {XCM1 XCM2}} {
+        set size [device_size $devices $names]
+        if {[dict get $size w] != [dict get $size l]} {
+            fail "$names are drawn square, got W [dict get $size w] and L [dict get $size l]"
+        }
+        dict set sizes $key [dict get $size w]
+    }
+    return $sizes
 }
 
 # Record a routed pin whose metal3 pad is drawn at (x, y)
@@ -172,78 +237,28 @@ proc csamp::box_of {name} {
     return [list [expr {$x0 + $dx}] [expr {$y0 + $dy}] [expr {$x1 + $dx}] [expr {$y1 + $dy}]]
 }
 
-# Draw a row of devices sharing one diffusion with one gate each
-#
-# strips names the net of every strip, gates the net of every gate, and
-# side says where the gate contacts go (above or below the row). Strips on
-# the ring net are strapped to the ring's side opposite the gates, the
-# others brought to metal3 pins on that side. Returns the pins and the
-# extent of the drawing.
-proc csamp::device_row {type w l x0 strips gates side ring} {
-    variable ::lemur::rule
-    set nf [llength $gates]
-    set row [fingers $type $w $l $nf $x0 0]
-    set lh [expr {$rule(li_width) / 2.0}]
-    set h [expr {$rule(li_pad_length) / 2.0}]
-    set xs [dict get $row strips]
-    set xg [dict get $row gates]
-    if {$side eq "below"} {
-        set yg [expr {-$rule(gate_bus_gap)}]
-        set edge 0
-        set ystrip [expr {$w + 0.6}]
-        set from [dict get $row m0]
-    } else {
-        set yg [expr {$w + $rule(gate_bus_gap)}]
-        set edge $w
-        set ystrip -0.6
-        set from [dict get $row m1]
-    }
-
-    # contact every gate and join neighbours on one net
-    set result [dict create gates {} strips {} rails {} x1 [dict get $row x1] yg $yg ystrip $ystrip]
-    foreach x $xg net $gates {
-        gate_contact $x $yg $edge $l
-        rect locali [expr {$x - $h}] [expr {$yg - $lh}] [expr {$x + $h}] [expr {$yg + $lh}]
-        dict lappend result gates [list $net $x]
-    }
-    for {set i 1} {$i < $nf} {incr i} {
-        if {[lindex $gates $i] eq [lindex $gates $i-1]} {
-            rect locali [lindex $xg $i-1] [expr {$yg - $lh}] [lindex $xg $i] [expr {$yg + $lh}]
-        }
-    }
-
-    # strap the strips: rail strips are left to the caller, the others get a via
-    foreach x $xs net $strips {
-        if {$net eq $ring} {
-            dict lappend result rails $x
-            strap $x [dict get $row m0] [dict get $row m1]
-            continue
-        }
-        strap $x $from [expr {$ystrip + ($ystrip > 0 ? 0.15 : -0.15)}]
-        dict lappend result strips [list $net $x]
-    }
-    return $result
-}
-
 # Reset pfets: three diffusions of two devices around a VDD source
 proc csamp::reset_pfets {} {
     variable ::lemur::rule
-    set type pfet_g5v0d10v5
+    variable sizes
+    set gap $rule(row_gap)
+    set margin $rule(row_ring_margin)
     set x 0
     set rows {}
-    foreach {w left right} {2 X Y 2 OUTP OUTN 1 T1 T2} {
-        set row [device_row $type $w 0.5 $x [list $left VDD $right] {RSTB RSTB} below VDD]
+    foreach size [dict get $sizes reset] nets {{X Y} {OUTP OUTN} {T1 T2}} {
+        lassign $nets left right
+        set row [device_row [dict get $size type] [dict get $size w] [dict get $size l] $x [list $left VDD $right] {RSTB RSTB} below VDD]
         lappend rows $row
-        set x [expr {[dict get $row x1] + 1.2}]
+        set x [expr {[dict get $row x1] + $gap}]
     }
-    set xend [expr {$x - 1.2}]
+    set xend [expr {$x - $gap}]
     set yg [dict get [lindex $rows 0] yg]
-    set ypin [expr {2 + 0.6}]
+    set ypin [tcl::mathfunc::max {*}[lmap row $rows {dict get $row ystrip}]]
 
     # join every gate on one bus and land RSTB between the first two rows
     set lh [expr {$rule(li_width) / 2.0}]
     rect locali 0.5 [expr {$yg - $lh}] [expr {$xend - 0.5}] [expr {$yg + $lh}]
-    set xr [expr {[dict get [lindex $rows 0] x1] + 0.6}]
+    set xr [expr {[dict get [lindex $rows 0] x1] + $gap / 2.0}]
     mcon_at $xr $yg
     via1 $xr $yg
     via2 $xr $yg
@@ -251,57 +266,41 @@ proc csamp::reset_pfets {} {
     # lift the drains to via pads above the rows
     set pins [list [list RSTB $xr $yg]]
     foreach row $rows {
-        foreach strip [dict get $row strips] {
-            lassign $strip net xs
-            via1 $xs [dict get $row ystrip]
-            via2 $xs [dict get $row ystrip]
-            lappend pins [list $net $xs [dict get $row ystrip]]
-        }
+        lappend pins {*}[row_strip_pins $row]
     }
 
     # ring the n-well on VDD and strap the sources to its top side
-    set top [expr {$ypin + 0.8}]
-    set ntap [ring -0.8 [expr {$yg - 0.8}] [expr {$xend + 0.8}] $top ntap VDD]
+    set top [expr {$ypin + $margin}]
+    set ntap [ring [expr {-$margin}] [expr {$yg - $margin}] [expr {$xend + $margin}] $top ntap VDD]
     foreach row $rows {
         foreach xs [dict get $row rails] {
             strap $xs 0.3 [expr {$top + 0.2}]
         }
     }
 
-    # keep the p-tap ring 0.87 um from the n-well
+    # keep the p-tap ring clear of the n-well
     lassign $ntap ox0 oy0 ox1 oy1
-    ring [expr {$ox0 - 1.2}] [expr {$oy0 - 1.2}] [expr {$ox1 + 1.2}] [expr {$oy1 + 1.2}] ptap VSS
+    set clear $rule(well_ring_gap)
+    ring [expr {$ox0 - $clear}] [expr {$oy0 - $clear}] [expr {$ox1 + $clear}] [expr {$oy1 + $clear}] ptap VSS
     return $pins
 }
 
 # Tail and trim nfets: R_CM taps, the trim switches, and both tail switches
 proc csamp::tail_nfets {} {
-    set row [device_row nfet_g5v0d10v5 2 0.5 0 {N1 N2 N3 T2R VSS T1R} {CM0 CM1 CM2 EN EN} above VSS]
-    set yg [dict get $row yg]
-    set pins {}
-    set seen {}
-    foreach gate [dict get $row gates] {
-        lassign $gate net xg
-        if {$net in $seen} { continue }
-        lappend seen $net
-        mcon_at $xg $yg
-        via1 $xg $yg
-        via2 $xg $yg
-        lappend pins [list $net $xg $yg]
-    }
-    set ystrip [dict get $row ystrip]
-    foreach strip [dict get $row strips] {
-        lassign $strip net xs
-        via1 $xs $ystrip
-        via2 $xs $ystrip
-        lappend pins [list $net $xs $ystrip]
-    }
+    variable ::lemur::rule
+    variable sizes
+    set size [dict get $sizes tail]
+    set margin $rule(row_ring_margin)
+    set row [device_row [dict get $size type] [dict get $size w] [dict get $size l] 0 \
+        {N1 N2 N3 T2R VSS T1R} {CM0 CM1 CM2 EN EN} above VSS]
+    set pins [row_gate_pins $row]
+    lappend pins {*}[row_strip_pins $row]
 
     # ring on VSS with the source strapped to its bottom side
-    set bottom [expr {$ystrip - 0.8}]
-    ring -0.8 $bottom [expr {[dict get $row x1] + 0.8}] [expr {$yg + 0.8}] ptap VSS
+    set bottom [expr {[dict get $row ystrip] - $margin}]
+    ring [expr {-$margin}] $bottom [expr {[dict get $row x1] + $margin}] [expr {[dict get $row yg] + $margin}] ptap VSS
     foreach xs [dict get $row rails] {
-        strap $xs [expr {$bottom - 0.2}] 1.0
+        strap $xs [expr {$bottom - 0.2}] [expr {[dict get $size w] / 2.0}]
     }
     return $pins
 }
@@ -311,11 +310,10 @@ proc csamp::tail_nfets {} {
 # Returns the centre of the via3 at the end of the tab.
 proc csamp::capacitor {x y side {tab 1}} {
     variable size
-    set m $size(cap_margin)
     ::lemur::mimarray::draw_unit $x $y $side
     if {!$tab} { return }
     set xc [expr {$x + $side / 2.0}]
-    set yv [expr {$y + $side + $size(cap_clear) + $size(via3_pad) / 2.0 + 0.05}]
+    set yv [expr {$y + $side + $size(cap_clear) + $::lemur::rule(via3_pad) / 2.0 + 0.05}]
     rect metal4 [expr {$xc - 0.5}] [expr {$y + $side - 0.1}] [expr {$xc + 0.5}] [expr {$yv + 0.2}]
     via3 $xc $yv
     return [list $xc $yv]
@@ -357,15 +355,15 @@ proc csamp::route {tracks spine} {
             if {[dict exists $ends $yt]} { set xs [dict get $ends $yt] }
             if {$net eq "VSS"} { lappend xs $spine }
             if {$xs eq ""} { continue }
-            set xa [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
-            set xb [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
+            set xa [expr {[tcl::mathfunc::min {*}$xs] - $size(track_overrun)}]
+            set xb [expr {[tcl::mathfunc::max {*}$xs] + $size(track_overrun)}]
             rect metal2 $xa [expr {$yt - $hw}] $xb [expr {$yt + $hw}]
             if {$net eq "VSS"} { via2 $spine $yt }
         }
     }
 
     # stop on drops of two nets that come too close
-    set clear [expr {$size(via2_pad) + $size(metal3_space)}]
+    set clear [expr {$::lemur::rule(via2_pad) + $size(metal3_space)}]
     set count [llength $drops]
     for {set i 0} {$i < $count} {incr i} {
         lassign [lindex $drops $i] net x ya yb
@@ -379,26 +377,36 @@ proc csamp::route {tracks spine} {
     }
 }
 
-# Build the amplifier
-proc csamp::build {out} {
+# Build the amplifier in the cell csamp
+#
+# Returns the cell's size, bounding box, ports and manifest.
+proc csamp::build {} {
     variable size
     variable channels
+    variable sizes
     variable pins
-    set cap $size(cap)
+    variable blocks
+    variable ports
+    set sizes [read_sizes]
+    set pins [dict create]
+    set blocks [dict create]
+    set ports [dict create]
+    set cap [dict get $sizes cap]
     set m $size(cap_margin)
     set gap $size(block_gap)
 
     # draw the blocks
     variable pairs
-    dict for {name pair} $pairs {
-        block $name {GA GB DA DB S} [list ::lemur::ccpair::draw [dict get $pair params]]
+    foreach name [dict keys $pairs] {
+        block $name {GA GB DA DB S} [list ::lemur::ccpair::draw [dict get $sizes $name]]
     }
     block pfets {} { set ::csamp::pfet_pins [reset_pfets] }
     block nfets {} { set ::csamp::nfet_pins [tail_nfets] }
     variable resistors
-    dict for {name params} $resistors {
-        set ports [expr {[dict get $params pair] ? {PA NA PB NB} : {P N}}]
-        block $name $ports [list ::lemur::resistor::draw $params]
+    foreach name [dict keys $resistors] {
+        set params [dict get $sizes $name]
+        set labels [expr {[dict get $params pair] ? {PA NA PB NB} : {P N}}]
+        block $name $labels [list ::lemur::resistor::draw $params]
     }
 
     load csamp -silent
@@ -422,7 +430,7 @@ proc csamp::build {out} {
     rect metal3 [expr {$spine - 0.5}] [expr {-$m - 1.0}] [expr {$xcaps1}] [expr {-$m + 0.01}]
 
     # stack the bands and channels upwards
-    set y [expr {$ytab + $size(via3_pad) / 2.0}]
+    set y [expr {$ytab + $::lemur::rule(via3_pad) / 2.0}]
     set tracks {}
     foreach {channel band} {3 resistors 2 devices 1 pair} {
         set nets [dict get $channels $channel]
@@ -520,27 +528,32 @@ proc csamp::build {out} {
 
     select top cell
     set unit [cif scale out]
-    lassign [lmap v [box values] {expr {$v * $unit}}] x0 y0 x1 y1
-    puts [format "built csamp: %.2f um x %.2f um" [expr {$x1 - $x0}] [expr {$y1 - $y0}]]
-    set back [pwd]
-    file mkdir [file join $out mag] [file join $out gds]
-    cd [file join $out mag]
-    save csamp
-    cd $back
-    gds write [file join $out gds csamp.gds]
-    write_pairs [file join $out mag csamp.pairs]
+    lassign [lmap v [box values] {expr {round($v * $unit * 1000) / 1000.0}}] x0 y0 x1 y1
+    return [dict create size [list [expr {$x1 - $x0}] [expr {$y1 - $y0}]] box [list $x0 $y0 $x1 $y1] \
+        ports $ports manifest [manifest]]
 }
 
-# Write the pair list of checks/dummycheck.tcl: rows, ring box in um and tail of each pair
-proc csamp::write_pairs {path} {
+# Manifest of the amplifier for the ring, shield and dummy checks
+#
+# X and Y are not driven plates. They shield INN and INP only as the bottom
+# plates under their own C_M, which the shield check takes from the top
+# plates. Each pair is checked in its ring box with its dummies on its tail.
+proc csamp::manifest {} {
     variable pairs
-    set f [open $path w]
-    puts $f "# Pairs of csamp for the dummy check"
+    variable sizes
+    set list {}
     dict for {block pair} $pairs {
         set window [lmap v [box_of $block] {format %.3f $v}]
-        puts $f [list [dict get $pair name] rows [dict get $pair params] window $window nets [list S=[dict get $pair tail]]]
+        lappend list [list [dict get $pair name] [dict get $sizes $block] $window [list S=[dict get $pair tail]]]
     }
-    close $f
+    return [dict create rings {{VSS ptap devices} {VDD ntap devices}} sense {INP INN} ground {VSS} driven {} pairs $list]
+}
+
+# Label a port on metal and record its shape in um
+proc csamp::label_port {net layer x0 y0 x1 y1} {
+    variable ports
+    pin $net $layer $x0 $y0 $x1 $y1
+    dict set ports $net [list $layer [snap $x0] [snap $y0] [snap $x1] [snap $y1]]
 }
 
 # Place the resistors from y upwards: R_Z on the axis, R_T1 left, R_CM right
@@ -575,8 +588,8 @@ proc csamp::place_resistors {y} {
 # metal2, and each top plate (metal4) reaches the pair's gate contact over
 # a via stack.
 proc csamp::coupling_caps {} {
-    variable size
-    set side $size(coupling)
+    variable sizes
+    set side [dict get $sizes coupling]
     lassign [box_of pair1] x0 y0 x1 y1
     foreach {gate drain plate sign drop} {GA DB INP -1 0.25 GB DA INN 1 0} {
         lassign [port_of pair1 $gate] xg yg
@@ -607,9 +620,7 @@ proc csamp::coupling_caps {} {
         if {$drop > 0} {
             rect metal1 [expr {$xg - 0.145}] $ys [expr {$xg + 0.145}] $yg
         }
-        via1 $xg $ys
-        via2 $xg $ys
-        via3 $xg $ys
+        via_stack $xg $ys metal1 metal4
         rect metal3 [expr {$xg - 0.3}] [expr {$ys - 0.3}] [expr {$xg + 0.3}] [expr {$ys + 0.3}]
 
         # Land the stack on a local-interconnect patch of the gate bus under
@@ -629,9 +640,7 @@ proc csamp::coupling_caps {} {
 
         # label the strap, because the plate itself reads as the MiM contact
         set xl [expr {($xnear + $xedge) / 2.0}]
-        box [snap [expr {$xl - 0.1}]]um [snap [expr {$ys - 0.1}]]um [snap [expr {$xl + 0.1}]]um [snap [expr {$ys + 0.1}]]um
-        label $plate c metal4
-        port make
+        label_port $plate metal4 [expr {$xl - 0.1}] [expr {$ys - 0.1}] [expr {$xl + 0.1}] [expr {$ys + 0.1}]
     }
 }
 
@@ -656,32 +665,50 @@ proc csamp::balance_pair {} {
 # Ports are the nets of the schematic's pins, the other labels name the
 # inner nets of the extraction.
 proc csamp::ports {tracks spine} {
-    foreach net [dict keys $::csamp::pins] {
+    variable ::lemur::rule
+    variable size
+    variable pins
+    set schematic [schematic_pins]
+    foreach net [dict keys $pins] {
         set track [lsearch -inline -index 0 $tracks $net]
         set yt [lindex $track 1]
-        set xs [lmap place [dict get $::csamp::pins $net] {lindex $place 0}]
+        set xs [lmap place [dict get $pins $net] {lindex $place 0}]
         set xa [tcl::mathfunc::min {*}$xs]
         if {$net eq "VSS"} { set xa $spine }
-        box [snap [expr {$xa - 0.1}]]um [snap [expr {$yt - 0.1}]]um [snap [expr {$xa + 0.1}]]um [snap [expr {$yt + 0.1}]]um
-        label $net c metal2
-        if {$net in {VSS OUTP OUTN RSTB EN CM0 CM1 CM2}} {
-            port make
+
+        # Put the label on the bare metal2 left of the track's first via2,
+        # because Magic files a label that lies on a via as a via label.
+        set x0 [expr {$xa - $size(track_overrun) + 0.005}]
+        set x1 [expr {$xa - $rule(via2_size) / 2.0 - 0.005}]
+        if {$net in $schematic} {
+            label_port $net metal2 $x0 [expr {$yt - 0.1}] $x1 [expr {$yt + 0.1}]
+        } else {
+            box [snap $x0]um [snap [expr {$yt - 0.1}]]um [snap $x1]um [snap [expr {$yt + 0.1}]]um
+            label $net c metal2
         }
     }
     lassign [box_of pfets] x0 y0 x1 y1
-    set ntop [expr {$y1 - 2 * $::lemur::rule(tap_width) - 1.2 + $::lemur::rule(tap_width) / 2.0}]
-    box [snap [expr {($x0 + $x1) / 2.0}]]um [snap [expr {$ntop - 0.1}]]um [snap [expr {($x0 + $x1) / 2.0 + 0.2}]]um [snap [expr {$ntop + 0.1}]]um
-    label VDD c metal1
-    port make
+    set ntop [expr {$y1 - 2 * $rule(tap_width) - $rule(well_ring_gap) + $rule(tap_width) / 2.0}]
+    set xc [expr {($x0 + $x1) / 2.0}]
+    label_port VDD metal1 $xc [expr {$ntop - 0.1}] [expr {$xc + 0.2}] [expr {$ntop + 0.1}]
+
+    # stop on a pin of the schematic left without its port
+    variable ports
+    foreach net $schematic {
+        if {![dict exists $ports $net]} {
+            fail "the schematic's pin $net has no port in the layout"
+        }
+    }
 }
 
-if {[catch {
-    set out build
-    if {[info exists ::env(LEMUR_OUT)]} { set out $::env(LEMUR_OUT) }
-    csamp::build [file normalize $out]
-} message]} {
-    puts stderr "csamp: $message"
-    puts stderr $::errorInfo
-    exit 1
+# Pins of the csamp subcircuit in the netlist
+proc csamp::schematic_pins {} {
+    variable netlist
+    set f [open $netlist]
+    set text [read $f]
+    close $f
+    if {![regexp -line {^\.subckt\s+csamp\s+(.*)$} $text -> pins]} {
+        fail "$netlist holds no subcircuit csamp"
+    }
+    return [string trim $pins]
 }
-quit -noprompt

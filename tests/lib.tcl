@@ -64,6 +64,28 @@ proc testlib::magic {script {settings {}}} {
     return [list $code $output]
 }
 
+# Write a layout that holds other layouts as subcells; returns its path
+#
+# Each placement is {LAYOUT.mag X Y}, the place of the subcell's origin in
+# um. Magic names the instances CELL_0, CELL_1 and so on in that order.
+proc testlib::hierarchy {dir name placements} {
+    set lines [list [list cd $dir] "load $name -silent"]
+    foreach placement $placements {
+        lassign $placement path x y
+        lappend lines "box ${x}um ${y}um ${x}um ${y}um" [list getcell [file normalize $path] child 0 0]
+    }
+    lappend lines "save $name" "quit -noprompt"
+    set script [file join $dir $name.tcl]
+    set f [open $script w]
+    puts $f [join $lines \n]
+    close $f
+    lassign [magic $script] code output
+    if {$code != 0 || ![file exists [file join $dir $name.mag]]} {
+        error "the layout $name was not written: $output"
+    }
+    return [file join $dir $name.mag]
+}
+
 # Lines of a case file, less blank lines and comments
 proc testlib::lines {path} {
     set f [open $path]

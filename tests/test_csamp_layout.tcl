@@ -1,6 +1,7 @@
 # Laid-out csamp against its schematic
 
 source [file join $root analysis size_stage.tcl]
+source [file join $root checks manifest.tcl]
 
 namespace eval csamp_layout {
     variable schematic build/netlist/csamp.spice
@@ -69,12 +70,99 @@ proc csamp_layout::wiring {netlist net {other ""}} {
     return $total
 }
 
-test "csamp layout: both views are built" {
-    foreach path {build/mag/csamp.mag build/gds/csamp.gds} {
-        expect {[file size $path] > 0} "no layout at $path (make layout)"
+# Labels of a .mag file as a list of {name layer x0 y0 x1 y1} in um
+proc csamp_layout::labels {path} {
+    set f [open $path]
+    set lines [split [read $f] \n]
+    close $f
+    set scale ""
+    set labels {}
+    foreach line $lines {
+        if {[regexp {^magscale\s+(\d+)\s+(\d+)$} $line -> numerator denominator]} {
+            set scale [expr {0.01 * $numerator / $denominator}]
+        }
+        if {[regexp {^[rf]label\s+(\S+)\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)\s.*\s(\S+)$} $line -> layer x0 y0 x1 y1 name]} {
+            lappend labels [list $name $layer {*}[lmap v [list $x0 $y0 $x1 $y1] {expr {$v * $scale}}]]
+        }
+    }
+    if {$scale eq ""} {
+        error "$path has no magscale line"
+    }
+    return $labels
+}
+
+test "csamp layout: the layout, its GDS and its manifest are built" {
+    foreach path {build/mag/csamp.mag build/gds/csamp.gds build/mag/csamp.manifest} {
+        expect {[file exists $path] && [file size $path] > 0} "no file at $path (make layout)"
     }
 }
 
+# source layout/csamp.tcl and call csamp::build in one Magic run
+set dir [testlib::tempdir csamp_build]
+set script [file join $dir build.tcl]
+set record [file join $dir record]
+set f [open $script w]
+puts $f [join [list \
+    "set record_channel \[open [list $record] w\]" \
+    {puts $record_channel [list before [cellname list allcells]]} \
+    {flush $record_channel} \
+    [list source [file normalize layout/csamp.tcl]] \
+    {puts $record_channel [list after [cellname list allcells]]} \
+    {flush $record_channel} \
+    {puts $record_channel [list result [csamp::build]]} \
+    {close $record_channel} \
+    "quit -noprompt"] \n]
+close $f
+lassign [testlib::magic $script] build_code build_output
+set build_record {}
+if {[file exists $record]} {
+    set f [open $record]
+    set build_record [read $f]
+    close $f
+}
+file delete -force $dir
+
+test "csamp layout: sourcing layout/csamp.tcl draws nothing and quits nothing" {
+    expect {$build_code == 0} $build_output
+    expect {[dict exists $build_record after]} "Magic stopped on sourcing layout/csamp.tcl: $build_output"
+    expect {[dict get $build_record before] eq [dict get $build_record after]} \
+        "cells [dict get $build_record before] became [dict get $build_record after]"
+}
+test "csamp layout: csamp::build gives the size, box, ports and manifest of the cell" {
+    expect {[dict exists $build_record result]} "csamp::build returned nothing: $build_output"
+    set result [dict get $build_record result]
+    lassign [dict get $result box] x0 y0 x1 y1
+    lassign [dict get $result size] width height
+    puts [format "        csamp: %.3f um x %.3f um, box (%.3f, %.3f) to (%.3f, %.3f)" $width $height $x0 $y0 $x1 $y1]
+    expect {abs($x1 - $x0 - $width) < 0.001 && abs($y1 - $y0 - $height) < 0.001} "size $width x $height against the box"
+
+    # every pin of the schematic is a port, labelled on metal inside the box
+    set f [open build/netlist/csamp.spice]
+    regexp -line {^\.subckt\s+csamp\s+(.*)$} [read $f] -> pins
+    close $f
+    expect {[lsort [dict keys [dict get $result ports]]] eq [lsort $pins]} "ports [dict keys [dict get $result ports]], pins $pins"
+    set labels [csamp_layout::labels build/mag/csamp.mag]
+    dict for {port shape} [dict get $result ports] {
+        lassign $shape port_layer px0 py0 px1 py1
+        expect {[regexp {^metal[1-5]$} $port_layer]} "$port is labelled on $port_layer"
+        expect {$px0 >= $x0 && $px1 <= $x1 && $py0 >= $y0 && $py1 <= $y1} "$port at $shape lies outside the box"
+        set labelled 0
+        foreach label [lsearch -all -inline -index 0 $labels $port] {
+            lassign $label - label_layer lx0 ly0 lx1 ly1
+            if {$label_layer eq $port_layer && abs($lx0 - $px0) < 0.001 && abs($ly0 - $py0) < 0.001 \
+                    && abs($lx1 - $px1) < 0.001 && abs($ly1 - $py1) < 0.001} {
+                set labelled 1
+            }
+        }
+        expect {$labelled} "no label $port on $port_layer at $shape in build/mag/csamp.mag"
+    }
+
+    # the manifest is the one that layout/build.tcl wrote
+    set written [manifest::read build/mag/csamp.manifest]
+    foreach key {rings sense ground driven pairs} {
+        expect {[dict get $result manifest $key] eq [dict get $written $key]} "$key differs from build/mag/csamp.manifest"
+    }
+}
 test "csamp layout: rings, shield of INP and INN, and dummies of both pairs" {
     if {[catch {exec make --no-print-directory -s layout-checks 2>@1} output]} {
         error "make layout-checks failed: $output"

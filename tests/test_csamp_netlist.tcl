@@ -88,3 +88,53 @@ test "netlist: a trim code past 7 or under 0 fails" {
     expect_error "netlist: trim code '8' is not a whole number from 0 to 7" {netlist::rcm_length $sizes 8}
     expect_error "netlist: trim code '-1' is not*" {netlist::rcm_length $sizes -1}
 }
+
+# the layout's sizes, all read from the csamp netlist
+source [file join $root layout csamp.tcl]
+
+# Copy of the csamp netlist with some text replaced; returns its path
+proc csamp_netlist_with {dir map} {
+    set f [open build/netlist/csamp.spice]
+    set text [string map $map [read $f]]
+    close $f
+    set path [file join $dir csamp.spice]
+    set f [open $path w]
+    puts -nonewline $f $text
+    close $f
+    return $path
+}
+
+test "netlist: the csamp layout draws its pairs at the sizes of M1, M2 and M3, M4" {
+    set sizes [csamp::read_sizes]
+    expect {[dict get $sizes pair1] eq {kind ccpair type nfet_g5v0d10v5 w 0.8 l 20 fingers 4 rows 2}} "M1/M2 [dict get $sizes pair1]"
+    expect {[dict get $sizes pair2] eq {kind ccpair type nfet_g5v0d10v5 w 2 l 1 fingers 4 rows 1}} "M3/M4 [dict get $sizes pair2]"
+    expect {[dict get $sizes rz length] == 90 && [dict get $sizes rz width] == 0.35 && [dict get $sizes rz pair] == 1} "R_Z [dict get $sizes rz]"
+    expect {[dict get $sizes cap] == 22.2 && [dict get $sizes coupling] == 3} "C1 [dict get $sizes cap], C_M [dict get $sizes coupling]"
+    expect {[lmap row [dict get $sizes reset] {dict get $row w}] eq {2 2 1}} "reset rows [dict get $sizes reset]"
+}
+test "netlist: ccpair_large of the primitives is the size of M1 and M2" {
+    set sizes [netlist::sizes [netlist::read_netlist build/netlist/csamp.spice]]
+    lassign [dict get $sizes pair] w l m
+    set large [dict get $lemur::cells ccpair_large]
+    expect {[dict get $large w] == $w && [dict get $large l] == $l && [dict get $large fingers] == $m} \
+        "ccpair_large is $large, M1 has W $w, L $l and m $m"
+}
+test "netlist: the csamp layout stops on M1 and M2 sized apart" {
+    set dir [testlib::tempdir csamp]
+    set path [csamp_netlist_with $dir {"XM2 Y INN T1 VSS sky130_fd_pr__nfet_g5v0d10v5 L=20 W=0.8" "XM2 Y INN T1 VSS sky130_fd_pr__nfet_g5v0d10v5 L=20 W=1.6"}]
+    set saved $csamp::netlist
+    set csamp::netlist $path
+    set code [catch {csamp::read_sizes} message]
+    set csamp::netlist $saved
+    file delete -force $dir
+    expect {$code != 0} "the sizes were read"
+    expect {[string match "lemur: XM1 (*w 0.8*) and XM2 (*w 1.6*) are drawn alike but sized differently in the netlist" $message]} $message
+}
+test "netlist: the csamp layout stops without its netlist" {
+    set saved $csamp::netlist
+    set csamp::netlist build/netlist/nokit.spice
+    set code [catch {csamp::read_sizes} message]
+    set csamp::netlist $saved
+    expect {$code != 0} "the sizes were read"
+    expect {[string match "lemur: netlist: no netlist at build/netlist/nokit.spice (make schematics writes it)" $message]} $message
+}

@@ -86,21 +86,21 @@ test "dummycheck: a missing file" { dummy_refused ccpair_small tests/cases/nokit
 test "dummycheck: a garbled layout file" { dummy_refused ccpair_small tests/cases/garbled.mag "cannot be read" }
 test "dummycheck: a cell without dummy rows" { dummy_refused tgate_w1 build/mag/tgate_w1.mag "no dummy rows are expected" }
 test "dummycheck: a layout without devices" { dummy_refused ccpair_small build/mag/guardring_small.mag "the extraction holds no device" }
-test "dummycheck: a layout that holds a subcell" {
+test "dummycheck: a layout that holds a subcell is checked on a flattened copy" {
     set dir [testlib::tempdir hier]
-    set script [file join $dir hier.tcl]
-    set f [open $script w]
-    puts $f [join [list \
-        "load hier -silent" \
-        "box 0 0 10 10" \
-        [list getcell [file normalize tests/cases/dummy_ok.mag]] \
-        [list save [file join $dir hier.mag]] \
-        "quit -noprompt"] \n]
-    close $f
-    lassign [testlib::magic $script] code output
-    expect {$code == 0} "the layout was not written: $output"
-    dummy_refused ccpair_small [file join $dir hier.mag] "holds subcells"
+    set mag [testlib::hierarchy $dir hier {{tests/cases/dummy_ok.mag 5 5}}]
+    lassign [dummycheck_run -cell ccpair_small -nets S=dummy_ok_0.S $mag] code output
     file delete -force $dir
+    expect {$code == 0} $output
+    expect {[string match "*dummycheck hier: pass*" $output]} $output
+}
+test "dummycheck: a removed dummy inside a subcell" {
+    set dir [testlib::tempdir hier]
+    set mag [testlib::hierarchy $dir hier {{tests/cases/dummy_removed_ccpair_medium.mag 0 0}}]
+    lassign [dummycheck_run -cell ccpair_medium -nets S=dummy_removed_ccpair_medium_0.S $mag] code output
+    file delete -force $dir
+    expect {$code != 0} "the check passed: $output"
+    expect {[string match "*row 1 right end is not a dummy on dummy_removed_ccpair_medium_0.S*" $output]} $output
 }
 test "dummycheck: a garbled device line" {
     set dir [testlib::tempdir ext]
@@ -128,16 +128,31 @@ foreach cell $paired {
     }
 }
 
-# csamp's pairs, checked in their ring boxes with the dummies on their tails
+# csamp's pairs, checked in the windows and with the net maps of its manifest
+set csamp_manifest build/mag/csamp.manifest
+
+# Copy of csamp's manifest with the net map of M1/M2 replaced; returns its path
+proc csamp_manifest_with {dir nets} {
+    set manifest [manifest::read $::csamp_manifest]
+    set pairs [lmap pair [dict get $manifest pairs] {
+        if {[lindex $pair 0] eq "M1M2"} { lset pair 3 $nets }
+        set pair
+    }]
+    dict set manifest pairs $pairs
+    set path [file join $dir csamp.manifest]
+    manifest::write $path $manifest
+    return $path
+}
+
 test "dummycheck: both pairs of the built csamp pass" {
-    lassign [dummycheck_run -pairs build/mag/csamp.pairs build/mag/csamp.mag] code output
+    lassign [dummycheck_run -manifest $csamp_manifest build/mag/csamp.mag] code output
     expect {$code == 0} $output
     foreach pair {M1M2 M3M4} {
         expect {[string match "*dummycheck csamp/$pair: pass*" $output]} "no pass for $pair in: $output"
     }
 }
 test "dummycheck: csamp without the poly of an end dummy of M1/M2" {
-    set pair [lsearch -inline -index 0 [dummycheck::read_pairs build/mag/csamp.pairs] M1M2]
+    set pair [lsearch -inline -index 0 [dummycheck::manifest_pairs $csamp_manifest] M1M2]
     lassign $pair name rows window nets
     lassign $window x0 y0 x1 y1
 
@@ -185,7 +200,7 @@ test "dummycheck: csamp without the poly of an end dummy of M1/M2" {
     lassign [testlib::magic $script] code output
     expect {$code == 0} "the layout was not written: $output"
 
-    lassign [dummycheck_run -pairs build/mag/csamp.pairs [file join $dir csamp.mag]] code output
+    lassign [dummycheck_run -manifest $csamp_manifest [file join $dir csamp.mag]] code output
     file delete -force $dir
     expect {$code != 0} "the check passed: $output"
     expect {[string match "*dummycheck csamp/M1M2: FAIL: row 2 right end is not a dummy on T1*" $output]} $output
@@ -193,44 +208,43 @@ test "dummycheck: csamp without the poly of an end dummy of M1/M2" {
     expect {[string match "*dummycheck csamp/M3M4: pass*" $output]} $output
 }
 test "dummycheck: a window of csamp without devices" {
-    lassign [dummycheck_run -cell ccpair_large -window {-66 60 -60 66} -nets S=T1 build/mag/csamp.mag] code output
+    lassign [dummycheck_run -cell ccpair_large -window {1000 1000 1010 1010} -nets S=T1 build/mag/csamp.mag] code output
     expect {$code != 0} "the check passed: $output"
-    expect {[string match "*the window {-66 60 -60 66} holds no device*" $output]} $output
+    expect {[string match "*the window {1000 1000 1010 1010} holds no device*" $output]} $output
 }
 test "dummycheck: a net map onto a net that csamp does not have" {
-    lassign [dummycheck_run -cell ccpair_large -window {-63.1 95.73 63.105 104.28} -nets S=T9 build/mag/csamp.mag] code output
+    set dir [testlib::tempdir csamp_nets]
+    lassign [dummycheck_run -manifest [csamp_manifest_with $dir S=T9] build/mag/csamp.mag] code output
+    file delete -force $dir
     expect {$code != 0} "the check passed: $output"
-    expect {[string match "*the net map names T9, which is no net of the layout*" $output]} $output
+    expect {[string match "*dummycheck csamp/M1M2: FAIL: the net map names T9, which is no net of the layout*" $output]} $output
 }
 test "dummycheck: a net map from a net that ends no row" {
-    lassign [dummycheck_run -cell ccpair_large -window {-63.1 95.73 63.105 104.28} -nets D=T1 build/mag/csamp.mag] code output
+    set dir [testlib::tempdir csamp_nets]
+    lassign [dummycheck_run -manifest [csamp_manifest_with $dir D=T1] build/mag/csamp.mag] code output
+    file delete -force $dir
     expect {$code != 0} "the check passed: $output"
-    expect {[string match "*the net map names D, which ends no expected row*" $output]} $output
+    expect {[string match "*dummycheck csamp/M1M2: FAIL: the net map names D, which ends no expected row*" $output]} $output
 }
-test "dummycheck: a window over a MiM capacitor of csamp" {
-    lassign [dummycheck_run -cell ccpair_large -window {-50 -2 -24 24} build/mag/csamp.mag] code output
+test "dummycheck: a window over the whole of csamp, MiM capacitors among its devices" {
+    lassign [dummycheck_run -cell ccpair_large -window {-1000 -1000 1000 1000} build/mag/csamp.mag] code output
     expect {$code != 0} "the check passed: $output"
     expect {[string match "*sky130_fd_pr__cap_mim_m3_1 at * is not a transistor*" $output]} $output
 }
-test "dummycheck: a pair list over a missing layout" {
-    lassign [dummycheck_run -pairs build/mag/csamp.pairs tests/cases/nokit.mag] code output
+test "dummycheck: a manifest over a missing layout" {
+    lassign [dummycheck_run -manifest $csamp_manifest tests/cases/nokit.mag] code output
     expect {$code != 0} "the check passed: $output"
     foreach pair {M1M2 M3M4} {
         expect {[string match "*dummycheck nokit/$pair: FAIL: no layout at*" $output]} $output
     }
-}
-test "dummycheck: a missing pair list" {
-    lassign [dummycheck_run -pairs tests/cases/nokit.pairs build/mag/csamp.mag] code output
-    expect {$code != 0} "the check passed: $output"
-    expect {[string match "*no pair list at tests/cases/nokit.pairs*" $output]} $output
 }
 test "dummycheck: an unreadable window" {
     lassign [dummycheck_run -cell ccpair_large -window {-63.1 95.73 63.105} build/mag/csamp.mag] code output
     expect {$code != 0} "the check passed: $output"
     expect {[string match "*cannot read the window*" $output]} $output
 }
-test "dummycheck: csamp's pair list names the rows of its pairs" {
-    set pairs [dummycheck::read_pairs build/mag/csamp.pairs]
+test "dummycheck: csamp's manifest names the rows of its pairs" {
+    set pairs [dummycheck::manifest_pairs $csamp_manifest]
     expect {[lmap pair $pairs {lindex $pair 0}] eq "M1M2 M3M4"} "pairs [lmap pair $pairs {lindex $pair 0}]"
     lassign [lsearch -inline -index 0 $pairs M1M2] - rows - nets
     expect {$rows eq [lemur::dummies ccpair_large]} "M1/M2 rows are not those of ccpair_large: $rows"
@@ -238,6 +252,37 @@ test "dummycheck: csamp's pair list names the rows of its pairs" {
     lassign [lsearch -inline -index 0 $pairs M3M4] - rows - nets
     expect {[lmap row $rows {dict get $row devices}] eq "10"} "M3/M4 rows [lmap row $rows {dict get $row devices}], expected one of 10"
     expect {$nets eq {S T2}} "M3/M4 net map $nets"
+}
+
+# manifests that cannot be read
+foreach {case pattern} {
+    nokit "no manifest at tests/cases/nokit.manifest"
+    manifest_garbled "manifest_garbled.manifest: cannot read 'rings"
+    manifest_nokey "manifest_nokey.manifest lacks the key 'driven'"
+    manifest_norings "manifest_norings.manifest lists no ring"
+} {
+    test "dummycheck: the manifest $case.manifest fails" {
+        lassign [dummycheck_run -manifest tests/cases/$case.manifest build/mag/csamp.mag] code output
+        expect {$code != 0} "the check passed: $output"
+        expect {[string match "*$pattern*" $output]} $output
+    }
+}
+test "dummycheck: a manifest without pairs has nothing to check" {
+    lassign [dummycheck_run -manifest tests/cases/manifest_nopairs.manifest build/mag/csamp.mag] code output
+    expect {$code == 0} $output
+    expect {[string match "*dummycheck csamp: no pair in the manifest, nothing to check*" $output]} $output
+}
+test "dummycheck: a pair of a manifest with an unreadable window" {
+    set dir [testlib::tempdir manifest]
+    set path [file join $dir window.manifest]
+    set f [open $path w]
+    puts $f "rings {{VSS ptap devices}}\nsense {}\nground {}\ndriven {}"
+    puts $f [list pairs [list [list P [dict get $lemur::cells ccpair_small] {0 0 x 1} {}]]]
+    close $f
+    lassign [dummycheck_run -manifest $path build/mag/csamp.mag] code output
+    file delete -force $dir
+    expect {$code != 0} "the check passed: $output"
+    expect {[string match "*pair P: cannot read the window '0 0 x 1'*" $output]} $output
 }
 
 test "dummycheck: the case layouts regenerate unchanged" {

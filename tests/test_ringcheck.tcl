@@ -106,3 +106,74 @@ test "ringcheck: a second, unconnected piece of a sense net is checked too" {
 test "ringcheck: a listed ground net without a label" {
     refused_case sense_nokit_ground.expect tests/cases/sense_ok.mag "listed net NOKIT_GND has no shapes"
 }
+
+# manifests that cannot be read
+foreach {case pattern} {
+    nokit "ringcheck csamp: FAIL: no manifest at tests/cases/nokit.manifest"
+    manifest_garbled "ringcheck csamp: FAIL: tests/cases/manifest_garbled.manifest: cannot read 'rings"
+    manifest_nokey "ringcheck csamp: FAIL: tests/cases/manifest_nokey.manifest lacks the key 'driven'"
+    manifest_norings "ringcheck csamp: FAIL: tests/cases/manifest_norings.manifest lists no ring"
+} {
+    test "ringcheck: the manifest $case.manifest fails" {
+        lassign [ringcheck_run -manifest tests/cases/$case.manifest build/mag/csamp.mag] code output
+        expect {$code != 0} "the check passed: $output"
+        expect {[string match "*$pattern*" $output]} $output
+    }
+}
+test "ringcheck: a manifest ring of an unknown tap" {
+    expect_error "*the ring 'B ptab devices' needs a tap of ptap or ntap*" {
+        manifest::check {rings {{B ptab devices}} sense {} ground {} driven {} pairs {}} "the case"
+    }
+}
+test "ringcheck: a manifest key given twice" {
+    set dir [testlib::tempdir manifest]
+    set path [file join $dir twice.manifest]
+    set f [open $path w]
+    puts $f "rings {{B ptap devices}}\nrings {{B ptap devices}}\nsense {}\nground {}\ndriven {}\npairs {}"
+    close $f
+    expect_error "*gives the key 'rings' twice*" {manifest::read $path}
+    file delete -force $dir
+}
+test "ringcheck: a manifest written and read back" {
+    set dir [testlib::tempdir manifest]
+    set path [file join $dir back.manifest]
+    set manifest {rings {{VSS ptap devices} {VDD ntap bare}} sense {INP INN} ground VSS driven {} pairs {{P {kind ccpair} {0 0 1 1} S=T1}}}
+    manifest::write $path $manifest
+    set back [manifest::read $path]
+    file delete -force $dir
+    foreach key {rings sense ground driven pairs} {
+        expect {[dict get $back $key] eq [dict get $manifest $key]} "$key came back as [dict get $back $key]"
+    }
+}
+
+# layouts that hold subcells, checked on a flattened copy
+test "ringcheck: two pairs placed as subcells pass" {
+    set dir [testlib::tempdir hier]
+    set mag [testlib::hierarchy $dir hier {{tests/cases/dummy_ok.mag 0 0} {tests/cases/dummy_ok.mag 30 10}}]
+    set path [file join $dir hier.manifest]
+    manifest::write $path {rings {{dummy_ok_0.B ptap devices} {dummy_ok_1.B ptap devices}} sense {} ground {} driven {} pairs {}}
+    lassign [ringcheck_run -manifest $path $mag] code output
+    file delete -force $dir
+    expect {$code == 0} $output
+    expect {[string match "*ringcheck hier: pass*" $output]} $output
+}
+test "ringcheck: a ring with a gap inside a subcell" {
+    set dir [testlib::tempdir hier]
+    set mag [testlib::hierarchy $dir hier {{tests/cases/ring_gap.mag 0 0}}]
+    set path [file join $dir hier.manifest]
+    manifest::write $path {rings {{ring_gap_0.B ptap devices}} sense {} ground {} driven {} pairs {}}
+    lassign [ringcheck_run -manifest $path $mag] code output
+    file delete -force $dir
+    expect {$code != 0} "the check passed: $output"
+    expect {[string match "*ring ring_gap_0.B is open*" $output]} $output
+}
+test "ringcheck: a sense net off its ground plane inside a subcell" {
+    set dir [testlib::tempdir hier]
+    set mag [testlib::hierarchy $dir hier {{tests/cases/sense_uncovered.mag 0 0} {tests/cases/dummy_ok.mag 100 100}}]
+    set path [file join $dir hier.manifest]
+    manifest::write $path {rings {{dummy_ok_0.B ptap devices}} sense {sense_uncovered_0.SUMP} ground {sense_uncovered_0.VSS} driven {} pairs {}}
+    lassign [ringcheck_run -manifest $path $mag] code output
+    file delete -force $dir
+    expect {$code != 0} "the check passed: $output"
+    expect {[string match "*sense net sense_uncovered_0.SUMP on * has no ground or driven plate below*" $output]} $output
+}

@@ -140,7 +140,9 @@ The first-stage pair runs at W/L 0.16 so that its linear range stays above the f
 
 ## Layout of csamp
 
-`layout/csamp.tcl` draws the amplifier with the sizes of the schematic, and `make` writes `build/mag/csamp.mag` and `build/gds/csamp.gds`. The two pairs and the resistors are drawn by their primitives' procedures (`ccpair` and `resistor`) and the MiM squares by the unit procedure of `mimarray`. The reset pfets and the tail and trim nfets have no primitive, so csamp draws them as its own device rows (`csamp::reset_pfets` and `csamp::tail_nfets`). Each block is drawn in a scratch cell, then placed and flattened.
+`layout/csamp.tcl` draws the amplifier as the cell csamp (see Layout cells below), and `make` writes `build/mag/csamp.mag`, `build/gds/csamp.gds` and `build/mag/csamp.manifest`. Every device size is read from the schematic's netlist `build/netlist/csamp.spice`, so the layout depends on it and no size is written twice. The finger count of a pair is the m of its devices, and the width of a resistor body comes from the model name. Devices that are drawn alike (M1 and M2, the pfets of one reset row, the five nfets of the tail row, the two R_Z, the four large capacitors) must be sized alike in the schematic, and the build stops when they are not. The test `tests/test_csamp_netlist.tcl` also holds `ccpair_large` of the primitives to the size of M1 and M2.
+
+The two pairs and the resistors are drawn by their primitives' procedures (`ccpair` and `resistor`) and the MiM squares by the unit procedure of `mimarray`. The reset pfets and the tail and trim nfets have no primitive, so csamp draws them as device rows of its own (`csamp::reset_pfets` and `csamp::tail_nfets`) with the shared helpers of `primitives/rows.tcl`. Each block is drawn in a scratch cell, then placed and flattened, so csamp holds no subcell.
 
 | part | drawn by | layout |
 |---|---|---|
@@ -151,11 +153,56 @@ The first-stage pair runs at W/L 0.16 so that its linear range stays above the f
 | R_Z, R_T1, R_CM | `resistor` | R_Z as the matched pair of 90 um, R_T1 of 90 um, R_CM of 76 um and its segments of 4, 8 and 16 um, each in its own ring |
 | C1 to C4 | the `mimarray` unit | 22.2 um MiM squares placed C3 C1 and C2 C4 about the cell's axis, bottom plates on VSS |
 
-Every net but INP and INN runs on a metal2 track in one of three channels, reached by a metal3 drop from each pin. All eleven ports and the inner nets are labelled. In `signoff run signoff/frontend.toml` csamp passes drc, lvs (28 devices, 11 ports) and pex (488 fF of wiring), and its area is 14,308 um2 (135.5 um by 105.4 um).
+Every net but INP and INN runs on a metal2 track in one of three channels, reached by a metal3 drop from each pin. Each of these nets is labelled on the bare metal2 at the left end of its track, just left of the track's first via2, because Magic files a label that lies on a via as a label of the via. The cell's origin lies on its axis at the bottom edge of the large capacitors, and its box runs from (-67.740, -1.140) to (67.745, 104.280) um.
+
+| port | layer | place |
+|---|---|---|
+| VDD | metal1 | the top side of the reset pfets' n-tap ring |
+| VSS | metal2 | the left end of the lowest VSS track, at the metal3 spine left of the capacitors |
+| INP, INN | metal4 | the C_M straps at the left and right ends of M1/M2 |
+| OUTP, OUTN, RSTB, EN, CM0, CM1, CM2 | metal2 | the left ends of their tracks |
+
+In `signoff run signoff/frontend.toml --only drc,lvs,pex` csamp passes drc, lvs (28 devices, 11 ports) and pex (488 fF of wiring), and its area is 14,308 um2 (135.5 um by 105.4 um).
 
 The two-row pair gives M1's drain X more metal than M2's drain Y, and a difference in the capacitance of X and Y turns their common-mode fall into a differential error. A metal3 strip on Y over the pair's tail bus balances them. `tests/test_csamp_layout.tcl` extracts csamp with `signoff extract` and runs the open-loop check of the stage analysis on the extracted and on the schematic netlist at tt, 27 C. In that run the extracted gain was 136.9 against 148.6 (ratio 0.921), and the amplification time 4.19 us against 3.84 us (1.091), both inside 10 %. The extracted wiring was 55.3 fF on X, 53.6 fF on Y, 35.0 fF on INP and 37.9 fF on INN, and the coupling from X to INN 2.31 fF and from Y to INP 1.69 fF, beside C_M of 20 fF. The held open-loop output at zero input was -24 mV, about 0.18 mV at the input (-73 mV before the strip).
 
-The two C_M sit on their own straps over a metal1 VSS plane on the pair's ring. Each strap reaches its gate over a via stack (metal4 to metal1) that lands on a local-interconnect patch of the gate bus as large as the stack's metal3 pad, so every pad of the stack stands over the net's own wiring. The layout writes `build/mag/csamp.pairs` beside itself, with the rows, the ring box and the tail net of each of its two pairs, and `make layout-checks` holds both pairs to the dummy check (M1/M2 with its dummies on T1, M3/M4 on T2), the rings to the ring check and INP and INN to the shield check of `layout/csamp.expect`. `tests/test_csamp_layout.tcl` runs these checks.
+The two C_M sit on their own straps over a metal1 VSS plane on the pair's ring. Each strap reaches its gate over a via stack (metal4 to metal1) that lands on a local-interconnect patch of the gate bus as large as the stack's metal3 pad, so every pad of the stack stands over the net's own wiring. csamp's manifest lists the VSS p-tap rings and the VDD n-tap ring, INP and INN as sense nets over VSS, no driven plate, and its two pairs in their ring boxes (M1/M2 with its dummies on T1, M3/M4 on T2). X and Y are not driven plates, because they shield INN and INP only as the bottom plates under their own C_M. `make layout-checks` holds csamp to the ring, shield and dummy checks of its manifest, and `tests/test_csamp_layout.tcl` runs these checks.
+
+## Layout cells
+
+Every layout is a cell that a block one level up can place as a subcell and route to. `layout/NAME.tcl` sources what it needs (for example `primitives/generate.tcl`) and defines the namespace NAME with the procedure `NAME::build`. Sourcing the file draws nothing and does not quit Magic, so a larger layout can source it and call `NAME::build` to make the cell before it places it. `NAME::build` loads or creates the cell NAME, erases it, draws it (it may place subcells), labels every port on metal in that cell, and returns a dict:
+
+| key | value |
+|---|---|
+| `size` | `{WIDTH HEIGHT}` in um |
+| `box` | `{X0 Y0 X1 Y1}`, the cell's bounding box in its own frame, in um |
+| `ports` | a dict from each port to `{LAYER X0 Y0 X1 Y1}`, its labelled shape in um, on metal1 to metal5 |
+| `manifest` | the dict of the cell's manifest (below) |
+
+`layout/build.tcl` is the entry that Magic runs with the environment variable `CELL=NAME`, and `OUT` for the build folder (default `build`). It sources `layout/NAME.tcl`, calls `NAME::build`, checks the result, saves `OUT/mag/NAME.mag` with the `.mag` of every subcell, writes `OUT/gds/NAME.gds` and `OUT/mag/NAME.manifest`, prints `built NAME: W um x H um` and quits. A failure prints a message that starts with `build:` and exits non-zero, and so does a result that breaks the table above or a manifest that the checks would refuse. `tests/test_build.tcl` runs the entry on small layouts of its own, one with a subcell and several with a broken result. One pattern rule of the Makefile builds every `layout/NAME.tcl` but `build.tcl`, and `make layout` builds them all. Because a layout may source another one or read a netlist, each is rebuilt when a file of `layout/` or `primitives/` or a netlist of `build/netlist` changes. To build one layout alone, run:
+
+```
+CELL=csamp OUT=build magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/build.tcl < /dev/null
+```
+
+The manifest tells the ring, shield and dummy checks what to prove. It has one line a key, each a key and one value in Tcl list syntax, and every key must be given:
+
+| key | value |
+|---|---|
+| `rings` | the guard rings as `{NET TAP KIND}`, TAP `ptap` or `ntap`, KIND `devices` or `bare`; at least one |
+| `sense` | the sense nets |
+| `ground` | the ground nets |
+| `driven` | the nets of driven plates |
+| `pairs` | the pairs and mirrors for the dummy check, each `{NAME ROWS WINDOW NETS}`: ROWS the generator parameter dict, WINDOW `{X0 Y0 X1 Y1}` in um around its ring, NETS the map of the rows' dummy net onto the layout's (for example `S=T1`); an empty list when the cell has none |
+
+For example, the first lines of csamp's manifest read:
+
+```
+rings {{VSS ptap devices} {VDD ntap devices}}
+sense {INP INN}
+```
+
+A layout that holds subcells is checked on a flattened copy. Magic names the labels of a subcell in that copy by the instance and the label (`INSTANCE.LABEL`, for example `csamp_0.T1`), so a manifest names a net of a subcell that way when no label of its own cell is on it.
 
 ## Stage analysis
 
@@ -233,7 +280,7 @@ The worst hold was 0.97 mV (ff, 125 C). The mean offset of the 40 samples was -0
 
 The offset rows draw the kit's mismatch in signoff with fixed seeds, at the typical corner. Each sample finds its own trim code, as a production trim of that die would. Two tests in `tests/test_offset.tcl` check the spread against hand figures. The bench `pairvth` of `signoff/primitives.toml` puts the two devices of the extracted `ccpair_large` (M1's size) just under threshold and gives their threshold difference from the current difference over g_m. Over 200 samples its sigma was 1.450 mV, against 1.450 mV from the kit's coefficient for nfet_g5v0d10v5 (8.2 mV um a device, so 11.6 mV um for the difference) over sqrt(W*L) of 64 um2. The front end's sigma at tt, 27 C over 40 samples is compared with that pair sigma times C_tot/C_in, where C_tot holds C_in, C_f, C_M and the gate of M1.
 
-The fault `pair_width_halved` (`tests/faults/pair_width_halved.patch`) leaves M1 with two of its four fingers in the csamp schematic and in `layout/csamp.tcl` (where the cut finger pair becomes two more dummies on the tail), which halves its W on both sides, and the offset_peak row must fail. In the sign-off run it read 141 to 155 mV over the 40 samples. A finger of W 0.4 um cannot stand in, because the kit's models have no bin under W 0.42 um.
+The fault `pair_width_halved` (`tests/faults/pair_width_halved.patch`) leaves M1 with two of its four fingers in the csamp schematic and in `layout/csamp.tcl` (which draws the pair at the size of M2, and where the cut finger pair becomes two more dummies on the tail), which halves its W on both sides, and the offset_peak row must fail. In the sign-off run it read 141 to 155 mV over the 40 samples. A finger of W 0.4 um cannot stand in, because the kit's models have no bin under W 0.42 um.
 
 `tests/test_benches.tcl` runs the benches outside signoff, with `spice::bench_deck` putting the models, the supply and the netlist in front of a deck as signoff does. In that run at tt, 27 C, the compressed closedloop bench gave a gain ratio of 0.99915 and the real 100 us period 0.99918. At input common modes of 1.45 V and 1.85 V the gain ratio was 0.9983 and 0.9998, and the hold 0.11 mV. The supply bench gave 0.161 uA against 0.138 uA from a charge count (C1, C2 and C_M recharged from VSS, C3 and C4 from 1.65 V, C_f charged through the output resets by the 1.1 V fall of the summing nodes at transfer, and the gates driven by the phase drivers).
 
@@ -288,7 +335,7 @@ The bench gave 0.108 to 0.221 mV over the nine conditions against the limit of 0
 
 ## Ring and shield check
 
-`checks/ringcheck.tcl` checks every built layout (`make ringcheck`, and within `make test`). It proves two things for each cell, against an expected list.
+`checks/ringcheck.tcl` checks every built primitive and every layout (`make ringcheck`, and within `make test`). It proves two things for each cell, against the cell's expected rings and nets.
 
 | item | passes when |
 |---|---|
@@ -300,13 +347,15 @@ A via stack is the only place where a sense net may stand over itself. The net's
 
 Two kinds of coupling are not found, and each has a test case listed in `tests/misses`: a shape of another net one layer above or below, just outside the sense shape's edge, and a local-interconnect run of the sense net itself beside another net. Local interconnect and poly are not checked, because the gate contacts sit on them inside the pair's ring. A long parallel run of another net just beyond the side distance is not found either. For csamp, the extracted coupling from X to INN and from Y to INP is printed beside C_M, with no limit, so that such coupling shows in the figures.
 
-The rings of a generated cell come from its generator parameters (`lemur::KIND::rings`, called through `primitives/rings.tcl`), and the sense, ground and driven-plate nets from the `* sense:`, `* ground:` and `* driven:` lines of its netlist. A cell fails when a listed ring or net has no shapes, when a ring that should hold devices encloses none, when a device lies outside every ring, and when its layout is missing or cannot be read. Magic reads the layout and writes each listed net as CIF, and tclsh does the geometry on a grid made of the edges of the shapes, so a gap of one grid step is found.
+The rings of a generated cell come from its generator parameters (`lemur::KIND::rings`, called through `primitives/rings.tcl`), and the sense, ground and driven-plate nets from the `* sense:`, `* ground:` and `* driven:` lines of its netlist. The rings and nets of a layout come from its manifest (see Layout cells). A cell fails when a listed ring or net has no shapes, when a ring that should hold devices encloses none, when a device lies outside every ring, and when its layout is missing or cannot be read. A manifest that is missing or garbled, lacks a key or lists no ring fails too. Magic reads the layout, flattens a copy of it and writes each listed net of the copy as CIF, and tclsh does the geometry on a grid made of the edges of the shapes, so a gap of one grid step is found.
 
-Each check prints one line for each cell, `ringcheck CELL: pass` or `ringcheck CELL: FAIL: ...`, and exits non-zero when a cell fails. `make ringcheck` runs two groups: `make primitive-checks` (the ring and the dummy check of every generated primitive, which the guard_ring_gap fault must fail) and `make layout-checks` (csamp against `layout/csamp.expect`, and the dummy check of its two pairs). To check your own layout, give an expected list (see `tests/cases/ring_rings.expect`):
+Each check prints one line for each cell, `ringcheck CELL: pass` or `ringcheck CELL: FAIL: ...`, and exits non-zero when a cell fails. `make ringcheck` runs two groups: `make primitive-checks` (the ring and the dummy check of every generated primitive, which the guard_ring_gap fault must fail) and `make layout-checks` (the ring and the dummy check of every layout in `layout/`, each from its manifest). To check a layout of your own, give its manifest:
 
 ```
-tclsh checks/ringcheck.tcl -expect LIST.expect CELL.mag
+tclsh checks/ringcheck.tcl -manifest build/mag/csamp.manifest build/mag/csamp.mag
 ```
+
+The test cases of the check use an expected list instead (`-expect LIST`, see `tests/cases/sense.expect`). It has the lines of a manifest without `pairs`, any of them may be left out, and it may list no ring, so that a case can hold a sense net or a ring alone.
 
 ## Dummy check
 
@@ -320,7 +369,7 @@ The expected rows come from the generator parameters (`lemur::KIND::dummies`, ca
 | devices | each row has the expected count of devices, and each device has the row's type, W and L |
 | dummies | the leftmost and the rightmost device of each row have gate, source and drain on the row's dummy net (S) |
 
-The body terminal is not compared, because the pfet mirrors have their bodies on the n-well. A cell fails when its layout is missing or cannot be read, when it holds subcells, when it has no expected rows, and when the extraction holds no device.
+The body terminal is not compared, because the pfet mirrors have their bodies on the n-well. A layout that holds subcells is extracted from a flattened copy. A cell fails when its layout is missing or cannot be read, when it has no expected rows, and when the extraction holds no device.
 
 The check prints one line for each cell, `dummycheck CELL: pass` or `dummycheck CELL: FAIL: ...`, and exits non-zero when a cell fails. `make ringcheck` runs it on every built pair and mirror after the ring and shield check. Cells named on the command line (`tclsh checks/dummycheck.tcl ccpair_small`) are checked alone. To check your own layout against the rows of a generated cell, give that cell's name:
 
@@ -328,19 +377,19 @@ The check prints one line for each cell, `dummycheck CELL: pass` or `dummycheck 
 tclsh checks/dummycheck.tcl -cell ccpair_medium CELL.mag
 ```
 
-A pair inside a larger flat layout is checked in a window. `-window {X0 Y0 X1 Y1}` (in um) keeps the devices inside the box, `-nets {S=T1}` maps the check's S onto the layout's net, and `-params DICT` gives the rows from a parameter dict in place of `-cell`. `-pairs LIST LAYOUT.mag` reads one pair a line from a list such as `build/mag/csamp.pairs` and extracts the layout once for all of them. A window with no device, a net map onto or from a net that is not there, and a device in the window that is not a transistor fail.
+A pair inside a larger layout is checked in a window. `-window {X0 Y0 X1 Y1}` (in um) keeps the devices inside the box, `-nets {S=T1}` maps the check's S onto the layout's net, and `-params DICT` gives the rows from a parameter dict in place of `-cell`. `-manifest MANIFEST LAYOUT.mag` checks every pair of a layout's manifest in its window with its net map, and extracts the layout once for all of them (`make layout-checks` runs it on every layout). A window with no device, a net map onto or from a net that is not there, and a device in the window that is not a transistor fail, and so does a manifest that the ring check refuses. A manifest that lists no pair prints `dummycheck CELL: no pair in the manifest, nothing to check` and passes.
 
 ## Folders
 
 | folder | contents |
 |---|---|
-| `primitives/` | Magic Tcl procedures: the shared drawing core with its rule table, one file for each kind of primitive, and the sizes of the generated cells |
-| `layout/` | Magic Tcl that lays out csamp from the primitives, and its expected list for the ring and shield check |
+| `primitives/` | Magic Tcl procedures: the shared drawing core with its rule table, vias and device rows, one file for each kind of primitive, and the sizes of the generated cells |
+| `layout/` | Magic Tcl layouts, one cell each (csamp), and the build entry `build.tcl` |
 | `xschem/` | schematics and symbols, with the project's `xschemrc` |
 | `benches/` | ngspice decks and post scripts run by signoff, with the front end's shared testbench (`frontend.inc`) and trim search (`trim_search.inc`) |
 | `analysis/` | hand analysis and studies in tclsh |
 | `benchmarks/` | run-time measurements |
-| `checks/` | the ring and shield check and the dummy check, with the Magic scripts that they run |
+| `checks/` | the ring and shield check and the dummy check, the manifest reader and writer that they share with `layout/build.tcl`, and the Magic scripts that they run |
 | `signoff/` | sign-off configurations, copies of the locked limits and the pending list |
 | `tests/` | tclsh tests (`tests/all.tcl`), own inputs in `tests/cases`, planted faults in `tests/faults` (`guard_ring_gap.patch`, which drops one side of every ring's tap, and `pair_width_halved.patch`) |
 | `doc/` | the design review table |

@@ -10,4 +10,6 @@ The `primitives_*.toml` files are broken copies of the cell list of `signoff/pri
 
 The `noise_*.spice` netlists are inputs of the noise bench's source writer in `tests/test_noise.tcl`: a resistor across a capacitor, a biased transistor of M1's size with a capacitive load, an integrating stage, and three netlists that must be refused (a transistor of an unknown model, a diode, and a garbled line).
 
+The `manifest_*.manifest` files are layout manifests that the ring and the dummy check must refuse or pass over: an unclosed list (`manifest_garbled`), no `driven` line (`manifest_nokey`) and an empty ring list (`manifest_norings`). `manifest_nopairs.manifest` is a readable manifest without pairs, which the dummy check passes with nothing to check.
+
 `no_rings.expect` lists no ring, so that every device of the layout it is used with lies outside the rings (the test uses it with the generated `resistor_l20`, whose devices are poly resistor bodies).
