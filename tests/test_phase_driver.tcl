@@ -1,6 +1,7 @@
 # Phase driver layout
 
 source [file join $root analysis spice.tcl]
+source [file join $root checks manifest.tcl]
 
 # Every test body calls a procedure here, because the test files share the
 # global scope and a name left there by another file can be an array.
@@ -28,18 +29,6 @@ proc phase_driver_test::tagged {output tag} {
 # Run the layout entry for one cell into a folder; returns {code output}
 proc phase_driver_test::build {cell out} {
     return [testlib::magic layout/build.tcl [list CELL $cell OUT $out]]
-}
-
-# Read a manifest of "key value" lines into a dict
-proc phase_driver_test::manifest {path} {
-    set manifest [dict create]
-    foreach line [testlib::lines $path] {
-        if {[catch {llength $line} count] || $count != 2} {
-            error "$path: cannot read '$line'"
-        }
-        dict set manifest {*}$line
-    }
-    return $manifest
 }
 
 # Check that sourcing the layout made no cell
@@ -105,7 +94,7 @@ proc phase_driver_test::entry {} {
     foreach path [list mag/phase_driver.mag gds/phase_driver.gds mag/phase_driver.manifest] {
         expect {[file size [file join $out $path]] > 0} "no $path"
     }
-    set manifest [manifest [file join $out mag phase_driver.manifest]]
+    set manifest [manifest::read [file join $out mag phase_driver.manifest]]
     expect {[lsort [dict keys $manifest]] eq [lsort {rings sense ground driven pairs}]} "manifest keys are [dict keys $manifest]"
     set built $out
 }
@@ -121,24 +110,15 @@ proc phase_driver_test::refused {cell pattern} {
     expect {$written eq ""} "files were written: $written"
 }
 
-# Run the ring check with the rings and nets of the built manifest
+# Run the ring check from the built manifest
 proc phase_driver_test::rings {} {
-    variable dir
     variable built
     expect {$built ne ""} "the layout entry did not run"
-    set manifest [manifest [file join $built mag phase_driver.manifest]]
-    set list [file join $dir phase_driver.expect]
-    set f [open $list w]
-    foreach key {rings sense ground driven} {
-        puts $f [list $key [dict get $manifest $key]]
-    }
-    close $f
     set mag [file join $built mag phase_driver.mag]
-    if {[catch {exec tclsh checks/ringcheck.tcl -expect $list $mag 2>@1} output]} {
+    if {[catch {exec tclsh checks/ringcheck.tcl -manifest [file join $built mag phase_driver.manifest] $mag 2>@1} output]} {
         error "ring check failed: $output"
     }
     expect {[string first "ringcheck phase_driver: pass" $output] >= 0} "no pass line in: $output"
-    puts "        $output"
 }
 
 # Extract the layout that make built
