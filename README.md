@@ -359,16 +359,16 @@ The amplifier is dynamic, so its noise is measured in the time domain. ngspice m
 
 Every white part is a Gaussian source held for one step of 20 ns or less (19.9937 ns, to keep source breakpoints off the phase edges), whose one-sided density is its variance times twice the step. The 1/f part of a pair source is a sum of first-order sections, one a decade from 1 kHz to 10 MHz, whose sum follows K/f within about 1 dB. All parts follow `.option seed`, so a run repeats exactly. The bench finds the production trim code with `benches/trim_search.inc` on the clean netlist, then runs 32 conversions of a 13.5 us period at 0 V input. Each conversion is read 10 us after PHIA instead of 55 us, because the closedloop bench shows the differential output frozen by then (at most 0.95 mV change from 10 us after PHIA to the read-out at every condition). The figure `noise_mv` is the rms of the held differential output over the conversions, less its mean, over the gain of 2. The record (32 conversions, their 13.5 us period, PHI1E falling at 2 us and PHIA rising at 3 us, and the read 10 us after PHIA) is kept in `frontend::noise_record` of `analysis/frontend.tcl`, which the bench and the noise study both read, so the budget's 1/f band starts at the inverse of the bench's record (0.432 ms).
 
-One 32-conversion figure is itself a random draw, with a relative standard error of about 1/sqrt(2 x 31), 13 %. From `tclsh analysis/noise.tcl -seeds 3` at tt, 27 C, with every source on:
+One 32-conversion figure is itself a random draw, with a relative standard error of about 1/sqrt(2 x 31), 13 %. From `tclsh analysis/noise.tcl -pulse 1 -seeds 3` with the 20 um units, at tt, 27 C, with every source on:
 
 | seed | noise_mv |
 |---|---|
-| 1 (the seed of the sign-off run) | 0.134 |
-| 2 | 0.148 |
-| 3 | 0.180 |
+| 1 (the seed of the sign-off run) | 0.135 |
+| 2 | 0.147 |
+| 3 | 0.181 |
 | pooled over the 96 conversions | 0.154 |
 
-The sign-off figure is therefore good to about 15 % a condition. Its worst figure on the schematic, 0.221 mV at ff, 125 C, would still be about 0.31 mV three standard errors up, against the limit of 0.5 mV.
+The sign-off figure is therefore good to about 15 % a condition. Its worst figure on the schematic, 0.222 mV at ff, 125 C, would still be about 0.31 mV three standard errors up, against the limit of 0.5 mV.
 
 `tests/test_noise.tcl` checks the source writer on cases with a known answer, each within 10 %. The figures come from the clean-clone CI run of the commit that moved every own run into the kit's compatibility mode, which changed the random draws of the two transistor cases:
 
@@ -393,13 +393,13 @@ The bench gave 0.109 to 0.222 mV over the nine conditions against the limit of 0
 
 The hand budget's M1, M2 term assumes a stationary loop, so it cannot tell whether the bench is off by a factor of 2. `noise_budget::pulse_response` in `analysis/noise.tcl` measures that term without random sources. With the bench's own sizing at tt, 27 C, two transients of the bench's record inject a charge of +5 fC and -5 fC from M1's drain to its source (where the bench's noise source of M1 sits), one 20 ns pulse a conversion, at instants from PHIA to the read time in steps of 0.2 us. Half the difference of the two held outputs over the charge is the response h(t). The M1 term is the integral of S(t)/2 h(t)^2, with the bench's own white density S(t) = (S/I_D)|I_D(t)| and I_D(t) the mean of the two runs at each pulse, and M2 adds the same by symmetry at 0 V input. The response peaks about 4.6 us after PHIA, just before X and Y cut off M3 and M4, and is under 1 % of its peak from 7 us on, so the held output sees the first stage only in the last microseconds before the freeze.
 
-`tclsh analysis/noise.tcl -pulse 1` prints it beside the bench run with the white sources of M1 and M2 alone (64 conversions) and the stationary budget, and `tests/test_noise_budget.tcl` fails when the pulse figure and that bench run differ by more than 25 %. From `tclsh analysis/noise.tcl -pulse 1 -seeds 3`, in mV rms at the input:
+`tclsh analysis/noise.tcl -pulse 1` prints it beside the bench run with the white sources of M1 and M2 alone (64 conversions) and the stationary budget, and `tests/test_noise_budget.tcl` fails when the pulse figure and that bench run differ by more than 25 %. From the same run of `tclsh analysis/noise.tcl -pulse 1 -seeds 3`, in mV rms at the input:
 
 | M1, M2 term at tt, 27 C | mV |
 |---|---|
 | pulse response | 0.115 |
 | noise bench, white sources of M1 and M2 alone, 64 conversions | 0.133 |
-| stationary closed-loop budget, white | 0.234 |
+| stationary closed-loop budget, white | 0.233 |
 | stationary closed-loop budget, 1/f | 0.022 |
 | (4.37) over the (4.4) gain, whole amplifier | 0.082 |
 | (4.40), whole amplifier | 0.070 |
