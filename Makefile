@@ -37,30 +37,18 @@ build/mag/%.mag build/gds/%.gds build/mag/%.manifest: layout/%.tcl $(LAYOUT_SOUR
 		|| { cat build/$*.log; rm -f build/mag/$*.mag build/gds/$*.gds build/mag/$*.manifest; exit 1; }
 	grep '^built' build/$*.log
 
-# Netlist csamp as a top-level subcircuit
+# Netlist csamp and phase_driver, each as a top-level subcircuit
 # xschem exits 0 even when a symbol is not found, so the netlist itself is checked.
-build/netlist/csamp.spice: xschem/csamp.sch xschem/csamp.sym xschem/xschemrc
+# Each cell's log is its own, so that a parallel make does not mix them.
+build/netlist/csamp.spice build/netlist/phase_driver.spice: build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	mkdir -p build/netlist "$(HOME)/.xschem"
-	rm -f $@
-	$(XSCHEM) -l build/xschem.log -o build/netlist -N csamp.spice xschem/csamp.sch \
-		|| { cat build/xschem.log; rm -f $@; exit 1; }
-	@grep -q '^\.subckt csamp ' $@ 2> /dev/null \
-		|| { echo "error: xschem wrote no .subckt csamp to $@"; cat build/xschem.log; rm -f $@; exit 1; }
+	rm -f $@ build/xschem_$*.log
+	$(XSCHEM) -l build/xschem_$*.log -o build/netlist -N $*.spice xschem/$*.sch \
+		|| { cat build/xschem_$*.log; rm -f $@; exit 1; }
+	@grep -q '^\.subckt $* ' $@ 2> /dev/null \
+		|| { echo "error: xschem wrote no .subckt $* to $@"; cat build/xschem_$*.log; rm -f $@; exit 1; }
 	@if grep 'IS MISSING' $@; then \
-		echo "error: $@ lacks devices whose symbol was not found"; grep 'not found' build/xschem.log; rm -f $@; exit 1; \
-	fi
-	@echo "netlisted $@ ($$(grep -c '^X' $@) devices)"
-
-# Netlist phase_driver as a top-level subcircuit
-build/netlist/phase_driver.spice: xschem/phase_driver.sch xschem/phase_driver.sym xschem/xschemrc
-	mkdir -p build/netlist "$(HOME)/.xschem"
-	rm -f $@ build/xschem_phase_driver.log
-	$(XSCHEM) -l build/xschem_phase_driver.log -o build/netlist -N phase_driver.spice xschem/phase_driver.sch \
-		|| { cat build/xschem_phase_driver.log; rm -f $@; exit 1; }
-	@grep -q '^\.subckt phase_driver ' $@ 2> /dev/null \
-		|| { echo "error: xschem wrote no .subckt phase_driver to $@"; cat build/xschem_phase_driver.log; rm -f $@; exit 1; }
-	@if grep 'IS MISSING' $@; then \
-		echo "error: $@ lacks devices whose symbol was not found"; grep 'not found' build/xschem_phase_driver.log; rm -f $@; exit 1; \
+		echo "error: $@ lacks devices whose symbol was not found"; grep 'not found' build/xschem_$*.log; rm -f $@; exit 1; \
 	fi
 	@echo "netlisted $@ ($$(grep -c '^X' $@) devices)"
 
