@@ -1,6 +1,7 @@
 # The front end's MiM array: ratio bench, its post script and the balance of its two sides
 
 source [file join $root benches frontratio.tcl]
+source [file join $root analysis extracted.tcl]
 
 namespace eval array_test {
     variable limit_pct 0.5
@@ -67,61 +68,6 @@ proc array_test::sim_output {{figures {}}} {
     }
     lappend lines "Not a sign-off."
     return [join $lines \n]
-}
-
-# Wiring capacitance from a group of nets to every net outside it, in an extracted netlist
-proc array_test::wiring {netlist group} {
-    if {![file readable $netlist]} {
-        error "no extracted netlist at $netlist"
-    }
-    set f [open $netlist]
-    set lines [split [read $f] \n]
-    close $f
-    set group [lmap net $group {string tolower $net}]
-    set total 0.0
-    set seen {}
-    set found 0
-    foreach line $lines {
-        if {![regexp -nocase {^C\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> a b value]} { continue }
-        if {![string is double -strict $value] || [string match -nocase *n* $value]} {
-            error "cannot read the capacitor line '$line' of $netlist"
-        }
-        incr found
-        set a [string tolower $a]
-        set b [string tolower $b]
-        lappend seen $a $b
-        if {($a in $group) == ($b in $group)} { continue }
-        set total [expr {$total + $value}]
-    }
-    if {$found == 0} {
-        error "$netlist holds no wiring capacitance"
-    }
-    foreach net $group {
-        if {$net ni $seen} { error "$netlist has no wiring capacitance on $net" }
-    }
-    return $total
-}
-
-# Difference between the wiring of two groups, which must stay within the limit
-proc array_test::balance {netlist plus minus} {
-    variable limit_balance
-    set a [wiring $netlist $plus]
-    set b [wiring $netlist $minus]
-    set difference [expr {$a - $b}]
-    if {abs($difference) > $limit_balance} {
-        error [format "%s: {%s} %.2f fF against {%s} %.2f fF, %.2f fF apart, over %.1f fF" $netlist \
-            $plus [expr {$a * 1e15}] $minus [expr {$b * 1e15}] [expr {abs($difference) * 1e15}] [expr {$limit_balance * 1e15}]]
-    }
-    return [list $a $b]
-}
-
-# Write a netlist of capacitor lines into a fresh folder
-proc array_test::netlist_of {lines} {
-    set path [file join [testlib::tempdir balance] cell.spice]
-    set f [open $path w]
-    puts $f ".subckt cell TP TN B VSS\n[join $lines \n]\n.ends"
-    close $f
-    return $path
 }
 
 # post script
@@ -215,39 +161,18 @@ test "frontratio: extracted ratios of mimarray_frontend within 0.5 % at tt, ss a
 }
 
 # balance of the two summing sides
-test "balance: wiring just past 4 fF more on either side fails" {
-    set path [array_test::netlist_of {"C0 TP VSS 10.5e-15" "C1 TN VSS 6.49e-15" "C2 TP TN 1e-15"}]
-    expect_error "*{TP} 11.50 fF against {TN} 7.49 fF, 4.01 fF apart, over 4.0 fF" {array_test::balance $path TP TN}
-    expect_error "*{TN} 7.49 fF against {TP} 11.50 fF, 4.01 fF apart, over 4.0 fF" {array_test::balance $path TN TP}
-    file delete -force [file dirname $path]
-}
-test "balance: wiring just inside 4 fF passes, and a group counts only what leaves it" {
-    set path [array_test::netlist_of {"C0 TP VSS 10.49e-15" "C1 TN VSS 6.5e-15" "C2 TP B 2e-15" "C3 TP TN 1e-15"}]
-    lassign [array_test::balance $path {TP B} TN] a b
-    expect {abs($a - 11.49e-15) < 1e-20 && abs($b - 7.5e-15) < 1e-20} "groups read $a and $b"
-    file delete -force [file dirname $path]
-}
-test "balance: a netlist without wiring capacitance, a garbled value, a missing net or file fails" {
-    set path [array_test::netlist_of {}]
-    expect_error "*holds no wiring capacitance" {array_test::balance $path TP TN}
-    set path [array_test::netlist_of {"C0 TP VSS 1e-15" "C1 TN VSS abc"}]
-    expect_error "cannot read the capacitor line 'C1 TN VSS abc'*" {array_test::balance $path TP TN}
-    set path [array_test::netlist_of {"C0 TP VSS 1e-15"}]
-    expect_error "*has no wiring capacitance on tn" {array_test::balance $path TP TN}
-    file delete -force [file dirname $path]
-    expect_error "no extracted netlist at /nonexistent.spice" {array_test::balance /nonexistent.spice TP TN}
-}
 test "balance: CINP and CFP against CINN and CFN in the extracted mimarray_frontend" {
     file delete $array_test::extracted
     if {[catch {exec signoff extract signoff/primitives.toml mimarray_frontend 2>@1} output]} {
         error "signoff extract failed: $output"
     }
-    lassign [array_test::balance $array_test::extracted {TCINP TCFP} {TCINN TCFN}] plus minus
+    set netlist [extracted::read_netlist $array_test::extracted]
+    lassign [extracted::balance $netlist {TCINP TCFP} {TCINN TCFN} $array_test::limit_balance] plus minus
     puts [format "        wiring of TCINP and TCFP %.2f fF, of TCINN and TCFN %.2f fF, difference %.2f fF" \
         [expr {$plus * 1e15}] [expr {$minus * 1e15}] [expr {($plus - $minus) * 1e15}]]
     foreach {a b} {TCINP TCINN TCFP TCFN} {
-        set wa [array_test::wiring $array_test::extracted $a]
-        set wb [array_test::wiring $array_test::extracted $b]
+        set wa [extracted::total $netlist $a]
+        set wb [extracted::total $netlist $b]
         puts [format "        %s %.2f fF, %s %.2f fF" $a [expr {$wa * 1e15}] $b [expr {$wb * 1e15}]]
     }
 }

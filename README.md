@@ -257,6 +257,28 @@ B follows IN by 0.13 ns (falling) and 0.22 ns (rising), because it carries only 
 
 Every ngspice run that the project starts outside signoff goes through `analysis/spice.tcl`, which copies the kit's start-up file (`$PDK_ROOT/sky130A/libs.tech/ngspice/spinit`) into the run folder as `.spiceinit` and names that folder in `SPICE_USERINIT_DIR`. The file selects the compatibility mode `hsa` that signoff runs in, and the log then shows `Compatibility modes selected: hs a`. Without it a deck with mismatch or random sources draws other numbers for the same seed (the offset bench's sample 1 at tt, 125 C gave 0.779 mV with it and -2.38 mV without), while a deterministic deck gives the same figures. A missing start-up file stops the run with a message that names it. `spice::bench_deck` takes a seed and then switches the kit's mismatch on, and `tests/test_offset.tcl` runs the offset bench's sample 1 at tt, 125 C through this runner and through `signoff sim`. In that run both gave 0.778989 mV.
 
+## Wiring capacitance
+
+`analysis/extracted.tcl` reads the wiring capacitors of a flat extracted netlist, such as those that `signoff extract` writes to `build/extracted`. Nets are compared without regard to case, as in SPICE, and a value may carry a SPICE scale factor (`2.5f`). Device capacitors (the MiM units) are subcircuit instances and are not counted.
+
+| procedure | gives |
+|---|---|
+| `extracted::read_netlist PATH` | the capacitors of the netlist, read once for the calls below |
+| `extracted::total NETLIST GROUP` | the capacitance from a net, or from a group of nets, to every net outside it |
+| `extracted::coupling NETLIST FIRST SECOND` | the capacitance between two nets |
+| `extracted::balance NETLIST PLUS MINUS LIMIT` | the totals of two groups, or an error with both figures when they lie further apart than LIMIT |
+| `extracted::frontend_table PATH` | the front end's table |
+
+The reader stops with an error that starts with `extracted:` when the file is missing, when it holds more than one subcircuit (the wiring inside a subcircuit is not seen on the nets of the cell above), when it holds no capacitor or a capacitor line that is not a name, two nets and a value, and when a net that is asked for has no capacitor.
+
+The front end's table gives the wiring of SUMP, SUMN, OUTP, OUTN, BP and BN to all other nets, the coupling from SUMP to SUMN and from OUTP to SUMP, and SUMP less SUMN against its budget of 4 fF, to fixed and switched nets together. Each fF of difference is a systematic offset of about 0.5 mV at the input (1.65 V over C_in of 3.2 pF), which the sigma of the offset row does not show. Print it from the extracted front end with
+
+```
+tclsh analysis/extracted.tcl build/extracted/frontend.spice
+```
+
+which exits with 1 when the difference is past the budget. The front end is not laid out yet, so no test extracts it. `tests/test_extracted.tcl` runs the table on small netlists of `tests/cases`, among them a case worked out by hand and cases 4.01 fF past the budget on either side. `tests/test_frontratio.tcl` reads the extracted array with the same procedures.
+
 ## Front end (frontend)
 
 The front end is a closed-loop switched-capacitor amplifier around csamp, drawn in `xschem/frontend.sch` with the PDK's device symbols and two cells of its own (csamp and `phase_driver`). `make` netlists it to `build/netlist/frontend.spice`. The differential input is sampled on C_in (4 units of 20 um MiM a side, 3.25 pF) and moved onto C_f (2 units, 1.62 pF) by the amplifier, so the held output is -C_in/C_f = -2 times the input. The units are as large as this so that one open C_f unit halves the C_f of its side, which the gain row catches (design review, finding 26). They are the units of `mimarray_frontend`. A 1 Vpp differential output needs 0.5 Vpp at the input.

@@ -15,3 +15,5 @@ The `manifest_*.manifest` files are layout manifests that the ring and the dummy
 `no_rings.expect` lists no ring, so that every device of the layout it is used with lies outside the rings (the test uses it with the generated `resistor_l20`, whose devices are poly resistor bodies).
 
 `phase_driver_step.sp` is the step deck of `tests/test_phase_driver.tcl`. It drives IN of one phase_driver with a pulse, loads T with 1 pF, and prints the settled levels of B and T and their delays after IN.
+
+The `wiring_*.spice` netlists are small flat netlists of wiring capacitors for the reader of `analysis/extracted.tcl` in `tests/test_extracted.tcl`. `wiring_frontend.spice` has the front end's six nets with figures that the test works out by hand (SUMP 24.8 fF, SUMN 23.3 fF), and two MiM device lines that must not be read. `wiring_sump_high.spice` and `wiring_sumn_high.spice` put SUMP 4.01 fF over SUMN and the other way round, and `wiring_sump_inside.spice` 3.99 fF. The table must refuse `wiring_missing_net.spice` (no capacitor on BN), `wiring_garbled.spice` (a capacitor line without its value) and `wiring_hierarchy.spice` (csamp kept as a subcircuit, whose wiring the nets of the cell above would not see).
