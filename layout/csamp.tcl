@@ -39,6 +39,7 @@ namespace eval csamp {
         block_gap     2.00
         cap_margin    0.14
         cap_clear     1.34
+        balance_plate 6.00
     }
 
     # common-centroid pairs: the scratch block, the name, the tail net, the
@@ -84,6 +85,7 @@ namespace eval csamp {
     variable pins [dict create]
     variable blocks [dict create]
     variable ports [dict create]
+    variable straps [dict create]
 }
 
 # Size shared by devices of the netlist, as a dict of type, w, l and m
@@ -387,10 +389,12 @@ proc csamp::build {} {
     variable pins
     variable blocks
     variable ports
+    variable straps
     set sizes [read_sizes]
     set pins [dict create]
     set blocks [dict create]
     set ports [dict create]
+    set straps [dict create]
     set cap [dict get $sizes cap]
     set m $size(cap_margin)
     set gap $size(block_gap)
@@ -520,8 +524,9 @@ proc csamp::build {} {
     # C_M beside the pair ends: INP over Y at the left, INN over X at the right
     coupling_caps
 
-    # even out the drain loads of M1 and M2
+    # even out the drain loads of M1 and M2, then the input loads
     balance_pair
+    balance_inputs
 
     # label the ports
     ports $tracks $spine
@@ -589,6 +594,7 @@ proc csamp::place_resistors {y} {
 # a via stack.
 proc csamp::coupling_caps {} {
     variable sizes
+    variable straps
     set side [dict get $sizes coupling]
     lassign [box_of pair1] x0 y0 x1 y1
     foreach {gate drain plate sign drop} {GA DB INP -1 0.25 GB DA INN 1 0} {
@@ -638,6 +644,9 @@ proc csamp::coupling_caps {} {
         set xstop [expr {$xg + $sign * 0.3}]
         rect metal1 [expr {min($xnear, $xstop)}] [expr {$ys - 0.3}] [expr {max($xnear, $xstop)}] [expr {$ys + 0.3}]
 
+        # keep the strap's place for the balance of the inputs
+        dict set straps $plate [dict create y $ys near $xnear far $xfar bottom $yc edge $xedge]
+
         # label the strap, because the plate itself reads as the MiM contact
         set xl [expr {($xnear + $xedge) / 2.0}]
         label_port $plate metal4 [expr {$xl - 0.1}] [expr {$ys - 0.1}] [expr {$xl + 0.1}] [expr {$ys + 0.1}]
@@ -658,6 +667,40 @@ proc csamp::balance_pair {} {
     lassign [port_of pair1 S] xs ys
     lassign [port_of pair1 GB] xg yg
     rect metal3 [expr {$xy - $size(drop_width) / 2.0}] [expr {$ys - 0.15}] [expr {$xg - 2.1}] [expr {$ys + 1.0}]
+}
+
+# Load INP like INN with a metal4 plate on INP over a metal3 plate on VSS
+#
+# The pair leaves INN with about 3 fF more wiring than INP, most of it to
+# VSS. The INP plate hangs from the C_M strap down the gap between C_M and
+# the ring and spreads out below C_M, inside the cell's box. The VSS plate
+# keeps cap_clear from the MiM layer (capm.11) and reaches 0.3 um past the
+# INP plate on every side, so that the shield check finds ground under
+# every point of it. In the gap the INP run lies over the strap's metal1
+# plane, which is carried down over the ring to the VSS plate and tied to
+# it. balance_plate, the height of the VSS plate, sets the added capacitance.
+proc csamp::balance_inputs {} {
+    variable size
+    variable straps
+    set strap [dict get $straps INP]
+    dict with strap {}
+    set overlap 0.3
+    set top [expr {$bottom - $size(cap_clear)}]
+    set low [expr {$top - $size(balance_plate)}]
+    set gap [expr {$near + $size(cap_margin)}]
+
+    # VSS: the plane down the gap, the plate below C_M and a tie between them
+    rect metal1 $gap $low [expr {$edge + 0.2}] $y
+    rect metal3 $far $low [expr {$edge - 0.1}] $top
+    set xv [expr {($gap + $edge) / 2.0}]
+    set yv [expr {$top - 0.4}]
+    via1 $xv $yv
+    via2 $xv $yv
+
+    # INP: down the gap under the port label and out over the VSS plate
+    set xc [expr {($near + $edge) / 2.0}]
+    rect metal4 [expr {$xc - 0.2}] [expr {$top - $overlap - 0.4}] [expr {$xc + 0.2}] [expr {$y + 0.2}]
+    rect metal4 [expr {$far + $overlap}] [expr {$low + $overlap}] [expr {$edge - 0.1 - $overlap}] [expr {$top - $overlap}]
 }
 
 # Label every routed net on its track and VDD on its ring

@@ -2,11 +2,13 @@
 
 source [file join $root analysis size_stage.tcl]
 source [file join $root checks manifest.tcl]
+source [file join $root analysis extracted.tcl]
 
 namespace eval csamp_layout {
     variable schematic build/netlist/csamp.spice
     variable extracted build/extracted/csamp.spice
     variable coupling 20e-15
+    variable input_limit 2e-15
 }
 
 # Load and freeze level of the open-loop bench, from the stage figures at tt, 27 C
@@ -44,30 +46,6 @@ proc csamp_layout::openloop {netlist name load freeze dir} {
     set gain [expr {($held(plus) - $held(minus)) / (2 * $vin)}]
     set ta [expr {([dict get $run(plus) ta_sim] + [dict get $run(minus) ta_sim]) / 2.0}]
     return [dict create gain_sim $gain ta_sim $ta offset [expr {($held(plus) + $held(minus)) / 2.0}]]
-}
-
-# Wiring capacitance of an extracted netlist between two nets, or from one net to all
-proc csamp_layout::wiring {netlist net {other ""}} {
-    set f [open $netlist]
-    set lines [split [read $f] \n]
-    close $f
-    set total 0.0
-    set found 0
-    foreach line $lines {
-        if {![regexp -nocase {^C\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> a b value]} { continue }
-        if {![string is double -strict $value]} {
-            error "cannot read the capacitor line '$line' of $netlist"
-        }
-        incr found
-        set pair [list [string tolower $a] [string tolower $b]]
-        if {[string tolower $net] ni $pair} { continue }
-        if {$other ne "" && [string tolower $other] ni $pair} { continue }
-        set total [expr {$total + $value}]
-    }
-    if {$found == 0} {
-        error "$netlist holds no wiring capacitance"
-    }
-    return $total
 }
 
 # Labels of a .mag file as a list of {name layer x0 y0 x1 y1} in um
@@ -182,13 +160,25 @@ test "csamp layout: signoff extracts the layout" {
 }
 
 test "csamp layout: extracted coupling beside C_M" {
-    set netlist $csamp_layout::extracted
+    set netlist [extracted::read_netlist $csamp_layout::extracted]
     puts [format "        C_M %.1f fF; wiring X to INN %.3f fF, Y to INP %.3f fF" \
         [expr {$csamp_layout::coupling * 1e15}] \
-        [expr {[csamp_layout::wiring $netlist x INN] * 1e15}] [expr {[csamp_layout::wiring $netlist y INP] * 1e15}]]
+        [expr {[extracted::coupling $netlist x INN] * 1e15}] [expr {[extracted::coupling $netlist y INP] * 1e15}]]
     foreach net {x y INP INN} {
-        puts [format "        wiring on %s: %.2f fF" $net [expr {[csamp_layout::wiring $netlist $net] * 1e15}]]
+        puts [format "        wiring on %s: %.2f fF" $net [expr {[extracted::total $netlist $net] * 1e15}]]
     }
+}
+
+# A difference between INP and INN is a systematic offset of the front end,
+# 1.65 V times the difference over C_in of 3.2 pF.
+test "csamp layout: wiring of INP and INN within 2 fF of each other" {
+    set netlist [extracted::read_netlist $csamp_layout::extracted]
+    set limit $csamp_layout::input_limit
+    set inp [extracted::total $netlist INP]
+    set inn [extracted::total $netlist INN]
+    puts [format "        INP %.2f fF, INN %.2f fF, INP - INN %+.2f fF, about %+.2f mV at the input" \
+        [expr {$inp * 1e15}] [expr {$inn * 1e15}] [expr {($inp - $inn) * 1e15}] [expr {1.65 * ($inp - $inn) / 3.2e-12 * 1e3}]]
+    extracted::balance $netlist INP INN $limit
 }
 
 test "csamp layout: open loop of the extracted csamp within 10 % of the schematic" {

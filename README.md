@@ -178,9 +178,11 @@ Every net but INP and INN runs on a metal2 track in one of three channels, reach
 | INP, INN | metal4 | the C_M straps at the left and right ends of M1/M2 |
 | OUTP, OUTN, RSTB, EN, CM0, CM1, CM2 | metal2 | the left ends of their tracks |
 
-In `signoff run signoff/frontend.toml --only drc,lvs,pex` csamp passes drc, lvs (28 devices, 11 ports) and pex (488 fF of wiring), and its area is 14,308 um2 (135.5 um by 105.4 um).
+In `signoff run signoff/frontend.toml --only drc,lvs,pex` csamp passes drc, lvs (28 devices, 11 ports) and pex (491 fF of wiring), and its area is 14,308 um2 (135.5 um by 105.4 um).
 
-The two-row pair gives M1's drain X more metal than M2's drain Y, and a difference in the capacitance of X and Y turns their common-mode fall into a differential error. A metal3 strip on Y over the pair's tail bus balances them. `tests/test_csamp_layout.tcl` extracts csamp with `signoff extract` and runs the open-loop check of the stage analysis on the extracted and on the schematic netlist at tt, 27 C. In that run the extracted gain was 136.9 against 148.6 (ratio 0.921), and the amplification time 4.19 us against 3.84 us (1.091), both inside 10 %. The extracted wiring was 55.3 fF on X, 53.6 fF on Y, 35.0 fF on INP and 37.9 fF on INN, and the coupling from X to INN 2.31 fF and from Y to INP 1.69 fF, beside C_M of 20 fF. The held open-loop output at zero input was -24 mV, about 0.18 mV at the input (-73 mV before the strip).
+The two-row pair gives M1's drain X more metal than M2's drain Y, and a difference in the capacitance of X and Y turns their common-mode fall into a differential error. A metal3 strip on Y over the pair's tail bus balances them. The pair also leaves INN with about 2.9 fF more wiring than INP, most of it to VSS. INP and INN are the summing nodes of the front end, where each fF of difference is a systematic offset of about 0.5 mV at the input, so a metal4 plate on INP evens them out. It hangs from the INP strap down the gap between C_M and the ring and spreads out below C_M over a metal3 plate on VSS, inside the cell's box. The height of the VSS plate (`csamp::size(balance_plate)`, 6 um) sets the added capacitance.
+
+`tests/test_csamp_layout.tcl` extracts csamp with `signoff extract`, fails when the wiring of INP and INN differs by more than 2 fF, and runs the open-loop check of the stage analysis on the extracted and on the schematic netlist at tt, 27 C. In its last run the extracted gain was 136.0 against 147.6 (ratio 0.922), and the amplification time 4.19 us against 3.84 us (1.091), both inside 10 %. The extracted wiring was 55.3 fF on X, 53.7 fF on Y, 37.77 fF on INP and 37.85 fF on INN (35.0 fF and 37.9 fF before the INP plate), and the coupling from X to INN 2.31 fF and from Y to INP 1.72 fF, beside C_M of 20 fF. The held open-loop output at zero input was -22 mV, about 0.16 mV at the input (-73 mV before the strip on Y).
 
 The two C_M sit on their own straps over a metal1 VSS plane on the pair's ring. Each strap reaches its gate over a via stack (metal4 to metal1) that lands on a local-interconnect patch of the gate bus as large as the stack's metal3 pad, so every pad of the stack stands over the net's own wiring. csamp's manifest lists the VSS p-tap rings and the VDD n-tap ring, INP and INN as sense nets over VSS, no driven plate, and its two pairs in their ring boxes (M1/M2 with its dummies on T1, M3/M4 on T2). X and Y are not driven plates, because they shield INN and INP only as the bottom plates under their own C_M. `make layout-checks` holds csamp to the ring, shield and dummy checks of its manifest, and `tests/test_csamp_layout.tcl` runs these checks.
 
@@ -277,7 +279,7 @@ The front end's table gives the wiring of SUMP, SUMN, OUTP, OUTN, BP and BN to a
 tclsh analysis/extracted.tcl build/extracted/frontend.spice
 ```
 
-which exits with 1 when the difference is past the budget. The front end is not laid out yet, so no test extracts it. `tests/test_extracted.tcl` runs the table on small netlists of `tests/cases`, among them a case worked out by hand and cases 4.01 fF past the budget on either side. `tests/test_frontratio.tcl` reads the extracted array with the same procedures.
+which exits with 1 when the difference is past the budget. The front end is not laid out yet, so no test extracts it. `tests/test_extracted.tcl` runs the table on small netlists of `tests/cases`, among them a case worked out by hand and cases 4.01 fF past the budget on either side. `tests/test_frontratio.tcl` and `tests/test_csamp_layout.tcl` read their extracted netlists with the same procedures.
 
 ## Front end (frontend)
 
