@@ -9,6 +9,7 @@ namespace eval csamp_layout {
     variable extracted build/extracted/csamp.spice
     variable coupling 20e-15
     variable input_limit 2e-15
+    variable reset_patch tests/faults/reset_source_open_lvs.patch
 }
 
 # Load and freeze level of the open-loop bench, from the stage figures at tt, 27 C
@@ -46,6 +47,38 @@ proc csamp_layout::openloop {netlist name load freeze dir} {
     set gain [expr {($held(plus) - $held(minus)) / (2 * $vin)}]
     set ta [expr {([dict get $run(plus) ta_sim] + [dict get $run(minus) ta_sim]) / 2.0}]
     return [dict create gain_sim $gain ta_sim $ta offset [expr {($held(plus) + $held(minus)) / 2.0}]]
+}
+
+# Reset pfets of an extracted csamp as a dict from the drain net (x or y) to its other terminal
+proc csamp_layout::reset_sources {path} {
+    set f [open $path]
+    set lines [split [read $f] \n]
+    close $f
+    set devices [lmap line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        if {![string match -nocase x* [lindex $words 0]] || [llength $words] < 6} { continue }
+        set words
+    }]
+    set sources [dict create]
+    foreach words $devices {
+        lassign $words name first gate second body model
+        if {![string match *pfet* $model] || [string tolower $gate] ne "rstb"} { continue }
+        foreach {drain source} [list $first $second $second $first] {
+            if {[string tolower $drain] in {x y}} {
+                dict set sources [string tolower $drain] $source
+            }
+        }
+    }
+
+    # count the device terminals on each source net
+    dict for {drain source} $sources {
+        set count 0
+        foreach words $devices {
+            incr count [llength [lsearch -all -exact [lrange $words 1 4] $source]]
+        }
+        dict set sources $drain [list $source $count]
+    }
+    return $sources
 }
 
 # Labels of a .mag file as a list of {name layer x0 y0 x1 y1} in um
@@ -196,4 +229,29 @@ test "csamp layout: open loop of the extracted csamp within 10 % of the schemati
     }
     puts [format "        held output at zero input: schematic %.2f mV, extracted %.2f mV" \
         [expr {[dict get $schematic offset] * 1e3}] [expr {[dict get $extracted offset] * 1e3}]]
+}
+
+test "csamp layout: the reset_source_open_lvs patch opens the source of M5 alone" {
+    set dir [testlib::tempdir reset_fault]
+    foreach folder {layout primitives analysis checks tests} {
+        file copy $folder [file join $dir $folder]
+    }
+    file mkdir [file join $dir build netlist]
+    file copy build/netlist/csamp.spice [file join $dir build netlist]
+    if {[catch {exec patch -p1 -d $dir < $csamp_layout::reset_patch 2>@1} output]} {
+        error "the patch does not apply: $output"
+    }
+    lassign [testlib::magic [file join $dir layout build.tcl] [list CELL csamp OUT [file join $dir build]]] code output
+    expect {$code == 0} "the patched csamp was not built: $output"
+    lassign [testlib::magic [file join $dir tests extract.tcl] \
+        [list LEMUR_OUT [file join $dir extracted] LEMUR_CELLS csamp LEMUR_MAG [file join $dir build mag]]] code output
+    expect {$code == 0} "the patched csamp was not extracted: $output"
+    set sources [csamp_layout::reset_sources [file join $dir extracted csamp.spice]]
+    file delete -force $dir
+    expect {[dict exists $sources x] && [dict exists $sources y]} "no reset pfet on X or on Y: $sources"
+    lassign [dict get $sources x] m5 m5_terminals
+    lassign [dict get $sources y] m6 m6_terminals
+    puts "        source of M5 on $m5 ($m5_terminals device terminal), of M6 on $m6"
+    expect {[string toupper $m5] ne "VDD" && $m5_terminals == 1} "the source of M5 is on $m5 with $m5_terminals device terminals"
+    expect {[string toupper $m6] eq "VDD"} "the source of M6 is on $m6"
 }

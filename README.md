@@ -186,6 +186,8 @@ The two-row pair gives M1's drain X more metal than M2's drain Y, and a differen
 
 The two C_M sit on their own straps over a metal1 VSS plane on the pair's ring. Each strap reaches its gate over a via stack (metal4 to metal1) that lands on a local-interconnect patch of the gate bus as large as the stack's metal3 pad, so every pad of the stack stands over the net's own wiring. csamp's manifest lists the VSS p-tap rings and the VDD n-tap ring, INP and INN as sense nets over VSS, no driven plate, and its two pairs in their ring boxes (M1/M2 with its dummies on T1, M3/M4 on T2). X and Y are not driven plates, because they shield INN and INP only as the bottom plates under their own C_M. `make layout-checks` holds csamp to the ring, shield and dummy checks of its manifest, and `tests/test_csamp_layout.tcl` runs these checks.
 
+The fault `reset_source_open_lvs` (`tests/faults/reset_source_open_lvs.patch`) leaves the source of M5, the reset pfet of X, without its diffusion contact in `layout/csamp.tcl`, and lvs must fail on it. M5 and M6 share one VDD strip, so the patch also draws the two devices as separate rows. Only M5's source floats and M6 keeps its source on VDD, because a floating shared strip would join X and Y in reset, which is another fault. `tests/test_csamp_layout.tcl` applies the patch to a copy, builds and extracts csamp in Magic, and fails unless the source of M5 is a net with no other device terminal and the source of M6 is on VDD. The patched copy also passes drc. In `signoff run signoff/frontend.toml --only faults` lvs failed on the patched csamp with one unmatched pfet source/drain net. The plan uses the same patch for the gain row (reset_source_open_gain), which needs the front-end layout.
+
 ## Layout cells
 
 Every layout is a cell that a block one level up can place as a subcell and route to. `layout/NAME.tcl` sources what it needs (for example `primitives/generate.tcl`) and defines the namespace NAME with the procedure `NAME::build`. Sourcing the file draws nothing and does not quit Magic, so a larger layout can source it and call `NAME::build` to make the cell before it places it. `NAME::build` loads or creates the cell NAME, erases it, draws it (it may place subcells), labels every port on metal in that cell, and returns a dict:
@@ -488,7 +490,7 @@ A pair inside a larger layout is checked in a window. `-window {X0 Y0 X1 Y1}` (i
 | `benchmarks/` | run-time measurements |
 | `checks/` | the ring and shield check and the dummy check, the manifest reader and writer that they share with `layout/build.tcl`, and the Magic scripts that they run |
 | `signoff/` | sign-off configurations, copies of the locked limits and the pending list |
-| `tests/` | tclsh tests (`tests/all.tcl`), own inputs in `tests/cases`, planted faults in `tests/faults` (`guard_ring_gap.patch`, which drops one side of every ring's tap, and `pair_width_halved.patch`) |
+| `tests/` | tclsh tests (`tests/all.tcl`), own inputs in `tests/cases`, planted faults in `tests/faults` (`guard_ring_gap.patch`, which drops one side of every ring's tap, `pair_width_halved.patch` and `reset_source_open_lvs.patch`) |
 | `doc/` | the design review table |
 
 The tests end with a line `N passed, N failed`. A test listed in `tests/misses` is a known miss: it is printed and does not fail the run.
