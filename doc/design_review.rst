@@ -31,7 +31,7 @@ The plan of lemur-steer was reviewed before any design work by three reviewers, 
      - An open M7 source kept the gain slope at 1.00 and the output signs.
      - medium
      - The reset fault opens M5 instead, which leaves the loop open.
-     - The reset_source_open_lvs and reset_source_open_gain faults. Not built yet.
+     - The reset_source_open_lvs fault, which lvs must fail (see finding 29). The reset_source_open_gain fault is not built yet.
    * - 5
      - Noise sources sized at the first instant of PHIA are zero for M1 to M4.
      - medium
@@ -182,7 +182,7 @@ The plan says that a sense net is shielded when every shape of it has a ground o
      - A fixed side distance bounds no length. X on metal4 0.95 um from INN for 100 um passes (6.2 fF, 31 % of C_M).
      - medium
      - Not fixed. The reviewers proposed a limit on the extracted coupling into INP and INN, which would be a new number in the plan.
-     - ``tests/test_csamp_layout.tcl`` prints the extracted X to INN and Y to INP coupling beside C_M (2.31 and 1.69 fF in its last run), with no limit.
+     - ``tests/test_csamp_layout.tcl`` prints the extracted X to INN and Y to INP coupling beside C_M (2.31 and 1.72 fF in its last run), with no limit.
    * - 24
      - In the front end, the front end's INP port and csamp's INP (joined to the summing node) are different nodes with the same label.
      - medium
@@ -195,3 +195,43 @@ The plan says that a sense net is shielded when every shape of it has a ground o
      - Not rerun here.
 
 The reviewers also asked that the side distances be written once and that the layout rule of the li landing be stated with the layout. Both are in the README, under the ring and shield check and under the layout of csamp.
+
+Review of the front-end layout plan
+-----------------------------------
+
+The layout part of the plan was reviewed by one reviewer, who ran the schematic front end with each fault edited into its netlist, and with csamp's extracted netlist in place of its schematic. Finding 26 was rerun at tt, 125 C with the trim search (one of four CFP units open gave 1.170, and one of two units of 20 um gave 1.467 against 0.9965 without the fault). The other findings were not rerun. Where a row is covered only by work that has not landed, it says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - With C_f of 4 units a side, one open CFP unit gave a worse single-point gain ratio of 1.089 to 1.170 over the nine conditions, inside the window of 0.8 to 1.2, so cf_unit_open could not be caught.
+     - high
+     - C_in of 4 and C_f of 2 units a side of 20 um, 12 active units in a 4 by 3 grid about one centroid (``mimarray_frontend``). One open C_f unit then gives 1.36 to 1.47.
+     - The schematic rows pass with the 20 um units (gain 0.9953 to 0.9997). The cf_unit_open fault and the gain row after extraction are covered when the front-end layout lands with them. Not built yet.
+   * - 27
+     - On the schematic front end with csamp's extracted netlist, the noise command took 25 devices as pair devices instead of 4, drove CM0 against its port source and found no operating point.
+     - high
+     - Device roles come from the schematic names that LVS matches, capacitors do not count when a net is tested for reaching only gates, and a device whose drain is its source gets no source.
+     - Covered when the noise command is run on the extracted front end, with a test on the mixed netlist that must give four pair devices. Not built yet.
+   * - 28
+     - Unequal capacitance on SUMP and SUMN is a systematic offset that the sigma row cannot see. 10 fF more from SUMP to VSS moved the offset by -5.09 mV (5.2 mV by hand). csamp alone had 23.2 fF on INP and 26.3 fF on INN in the reviewer's extraction, worth 1.4 mV.
+     - medium
+     - SUMP and SUMN stay within 4 fF of each other, to fixed and to switched nets together, csamp's inputs are balanced as X and Y were, and the array's straps and runs are mirrored. The extracted difference and the offset without mismatch are printed.
+     - ``tests/test_csamp_layout.tcl`` fails when the extracted wiring of csamp's INP and INN differs by more than 2 fF (37.77 against 37.85 fF in its last run, 35.0 against 37.9 fF before the INP plate). ``tests/test_frontratio.tcl`` holds the two halves of the extracted array within 4 fF. ``extracted::frontend_table`` in ``analysis/extracted.tcl`` prints the capacitance table of the front end and fails when SUMP and SUMN lie more than 4 fF apart, and ``tests/test_extracted.tcl`` runs it on small netlists. Its run on the extracted front end, the offset without mismatch and the offset rows after extraction are covered when the front-end layout lands. Not built yet.
+   * - 29
+     - M5 and M6 share one VDD strip in csamp, so leaving out M5's source contact would also float M6's source. X and Y are then joined in reset, and the gain ratio of 0.48 to 1.04 stays inside the window at ff, 125 C.
+     - medium
+     - The patch also splits the shared strip, so that only M5's source floats, and lvs and the gain row are checked to fail on it.
+     - The reset_source_open_lvs fault of ``signoff/frontend.toml`` (``tests/faults/reset_source_open_lvs.patch``), which lvs must fail and failed in ``signoff run signoff/frontend.toml --only faults``. ``tests/test_csamp_layout.tcl`` applies the patch to a copy, extracts it in Magic and fails unless the source of M5 is a net with no other device terminal and the source of M6 is on VDD. The reset_source_open_gain fault is covered when the front-end layout lands. Not built yet.
+   * - 30
+     - A closedloop run took 10.5 s on the schematic and 24.6 s with csamp extracted, so the 160 offset runs, about 16 of the 21 minutes on 2 CPUs, would take about 37 minutes.
+     - medium
+     - The offset bench reads the production code of its corner from the trim table, parasitics stay "c", and the frontend run is timed on 2 CPUs before it lands.
+     - Covered when the benches on the extracted front end land, with the 2-CPU timing of the frontend run in that issue's closing note. Not built yet.
