@@ -2,11 +2,14 @@
 
 source [file join $root analysis size_stage.tcl]
 source [file join $root checks manifest.tcl]
+source [file join $root analysis extracted.tcl]
 
 namespace eval csamp_layout {
     variable schematic build/netlist/csamp.spice
     variable extracted build/extracted/csamp.spice
     variable coupling 20e-15
+    variable input_limit 2e-15
+    variable reset_patch tests/faults/reset_source_open_lvs.patch
 }
 
 # Load and freeze level of the open-loop bench, from the stage figures at tt, 27 C
@@ -46,28 +49,36 @@ proc csamp_layout::openloop {netlist name load freeze dir} {
     return [dict create gain_sim $gain ta_sim $ta offset [expr {($held(plus) + $held(minus)) / 2.0}]]
 }
 
-# Wiring capacitance of an extracted netlist between two nets, or from one net to all
-proc csamp_layout::wiring {netlist net {other ""}} {
-    set f [open $netlist]
+# Reset pfets of an extracted csamp as a dict from the drain net (x or y) to its other terminal
+proc csamp_layout::reset_sources {path} {
+    set f [open $path]
     set lines [split [read $f] \n]
     close $f
-    set total 0.0
-    set found 0
-    foreach line $lines {
-        if {![regexp -nocase {^C\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> a b value]} { continue }
-        if {![string is double -strict $value]} {
-            error "cannot read the capacitor line '$line' of $netlist"
+    set devices [lmap line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        if {![string match -nocase x* [lindex $words 0]] || [llength $words] < 6} { continue }
+        set words
+    }]
+    set sources [dict create]
+    foreach words $devices {
+        lassign $words name first gate second body model
+        if {![string match *pfet* $model] || [string tolower $gate] ne "rstb"} { continue }
+        foreach {drain source} [list $first $second $second $first] {
+            if {[string tolower $drain] in {x y}} {
+                dict set sources [string tolower $drain] $source
+            }
         }
-        incr found
-        set pair [list [string tolower $a] [string tolower $b]]
-        if {[string tolower $net] ni $pair} { continue }
-        if {$other ne "" && [string tolower $other] ni $pair} { continue }
-        set total [expr {$total + $value}]
     }
-    if {$found == 0} {
-        error "$netlist holds no wiring capacitance"
+
+    # count the device terminals on each source net
+    dict for {drain source} $sources {
+        set count 0
+        foreach words $devices {
+            incr count [llength [lsearch -all -exact [lrange $words 1 4] $source]]
+        }
+        dict set sources $drain [list $source $count]
     }
-    return $total
+    return $sources
 }
 
 # Labels of a .mag file as a list of {name layer x0 y0 x1 y1} in um
@@ -182,13 +193,25 @@ test "csamp layout: signoff extracts the layout" {
 }
 
 test "csamp layout: extracted coupling beside C_M" {
-    set netlist $csamp_layout::extracted
+    set netlist [extracted::read_netlist $csamp_layout::extracted]
     puts [format "        C_M %.1f fF; wiring X to INN %.3f fF, Y to INP %.3f fF" \
         [expr {$csamp_layout::coupling * 1e15}] \
-        [expr {[csamp_layout::wiring $netlist x INN] * 1e15}] [expr {[csamp_layout::wiring $netlist y INP] * 1e15}]]
+        [expr {[extracted::coupling $netlist x INN] * 1e15}] [expr {[extracted::coupling $netlist y INP] * 1e15}]]
     foreach net {x y INP INN} {
-        puts [format "        wiring on %s: %.2f fF" $net [expr {[csamp_layout::wiring $netlist $net] * 1e15}]]
+        puts [format "        wiring on %s: %.2f fF" $net [expr {[extracted::total $netlist $net] * 1e15}]]
     }
+}
+
+# A difference between INP and INN is a systematic offset of the front end,
+# 1.65 V times the difference over C_in of 3.2 pF.
+test "csamp layout: wiring of INP and INN within 2 fF of each other" {
+    set netlist [extracted::read_netlist $csamp_layout::extracted]
+    set limit $csamp_layout::input_limit
+    set inp [extracted::total $netlist INP]
+    set inn [extracted::total $netlist INN]
+    puts [format "        INP %.2f fF, INN %.2f fF, INP - INN %+.2f fF, about %+.2f mV at the input" \
+        [expr {$inp * 1e15}] [expr {$inn * 1e15}] [expr {($inp - $inn) * 1e15}] [expr {1.65 * ($inp - $inn) / 3.2e-12 * 1e3}]]
+    extracted::balance $netlist INP INN $limit
 }
 
 test "csamp layout: open loop of the extracted csamp within 10 % of the schematic" {
@@ -206,4 +229,29 @@ test "csamp layout: open loop of the extracted csamp within 10 % of the schemati
     }
     puts [format "        held output at zero input: schematic %.2f mV, extracted %.2f mV" \
         [expr {[dict get $schematic offset] * 1e3}] [expr {[dict get $extracted offset] * 1e3}]]
+}
+
+test "csamp layout: the reset_source_open_lvs patch opens the source of M5 alone" {
+    set dir [testlib::tempdir reset_fault]
+    foreach folder {layout primitives analysis checks tests} {
+        file copy $folder [file join $dir $folder]
+    }
+    file mkdir [file join $dir build netlist]
+    file copy build/netlist/csamp.spice [file join $dir build netlist]
+    if {[catch {exec patch -p1 -d $dir < $csamp_layout::reset_patch 2>@1} output]} {
+        error "the patch does not apply: $output"
+    }
+    lassign [testlib::magic [file join $dir layout build.tcl] [list CELL csamp OUT [file join $dir build]]] code output
+    expect {$code == 0} "the patched csamp was not built: $output"
+    lassign [testlib::magic [file join $dir tests extract.tcl] \
+        [list LEMUR_OUT [file join $dir extracted] LEMUR_CELLS csamp LEMUR_MAG [file join $dir build mag]]] code output
+    expect {$code == 0} "the patched csamp was not extracted: $output"
+    set sources [csamp_layout::reset_sources [file join $dir extracted csamp.spice]]
+    file delete -force $dir
+    expect {[dict exists $sources x] && [dict exists $sources y]} "no reset pfet on X or on Y: $sources"
+    lassign [dict get $sources x] m5 m5_terminals
+    lassign [dict get $sources y] m6 m6_terminals
+    puts "        source of M5 on $m5 ($m5_terminals device terminal), of M6 on $m6"
+    expect {[string toupper $m5] ne "VDD" && $m5_terminals == 1} "the source of M5 is on $m5 with $m5_terminals device terminals"
+    expect {[string toupper $m6] eq "VDD"} "the source of M6 is on $m6"
 }

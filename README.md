@@ -178,11 +178,15 @@ Every net but INP and INN runs on a metal2 track in one of three channels, reach
 | INP, INN | metal4 | the C_M straps at the left and right ends of M1/M2 |
 | OUTP, OUTN, RSTB, EN, CM0, CM1, CM2 | metal2 | the left ends of their tracks |
 
-In `signoff run signoff/frontend.toml --only drc,lvs,pex` csamp passes drc, lvs (28 devices, 11 ports) and pex (488 fF of wiring), and its area is 14,308 um2 (135.5 um by 105.4 um).
+In `signoff run signoff/frontend.toml --only drc,lvs,pex` csamp passes drc, lvs (28 devices, 11 ports) and pex (491 fF of wiring), and its area is 14,308 um2 (135.5 um by 105.4 um).
 
-The two-row pair gives M1's drain X more metal than M2's drain Y, and a difference in the capacitance of X and Y turns their common-mode fall into a differential error. A metal3 strip on Y over the pair's tail bus balances them. `tests/test_csamp_layout.tcl` extracts csamp with `signoff extract` and runs the open-loop check of the stage analysis on the extracted and on the schematic netlist at tt, 27 C. In that run the extracted gain was 136.9 against 148.6 (ratio 0.921), and the amplification time 4.19 us against 3.84 us (1.091), both inside 10 %. The extracted wiring was 55.3 fF on X, 53.6 fF on Y, 35.0 fF on INP and 37.9 fF on INN, and the coupling from X to INN 2.31 fF and from Y to INP 1.69 fF, beside C_M of 20 fF. The held open-loop output at zero input was -24 mV, about 0.18 mV at the input (-73 mV before the strip).
+The two-row pair gives M1's drain X more metal than M2's drain Y, and a difference in the capacitance of X and Y turns their common-mode fall into a differential error. A metal3 strip on Y over the pair's tail bus balances them. The pair also leaves INN with about 2.9 fF more wiring than INP, most of it to VSS. INP and INN are the summing nodes of the front end, where each fF of difference is a systematic offset of about 0.5 mV at the input, so a metal4 plate on INP evens them out. It hangs from the INP strap down the gap between C_M and the ring and spreads out below C_M over a metal3 plate on VSS, inside the cell's box. The height of the VSS plate (`csamp::size(balance_plate)`, 6 um) sets the added capacitance.
+
+`tests/test_csamp_layout.tcl` extracts csamp with `signoff extract`, fails when the wiring of INP and INN differs by more than 2 fF, and runs the open-loop check of the stage analysis on the extracted and on the schematic netlist at tt, 27 C. In its last run the extracted gain was 136.0 against 147.6 (ratio 0.922), and the amplification time 4.19 us against 3.84 us (1.091), both inside 10 %. The extracted wiring was 55.3 fF on X, 53.7 fF on Y, 37.77 fF on INP and 37.85 fF on INN (35.0 fF and 37.9 fF before the INP plate), and the coupling from X to INN 2.31 fF and from Y to INP 1.72 fF, beside C_M of 20 fF. The held open-loop output at zero input was -22 mV, about 0.16 mV at the input (-73 mV before the strip on Y).
 
 The two C_M sit on their own straps over a metal1 VSS plane on the pair's ring. Each strap reaches its gate over a via stack (metal4 to metal1) that lands on a local-interconnect patch of the gate bus as large as the stack's metal3 pad, so every pad of the stack stands over the net's own wiring. csamp's manifest lists the VSS p-tap rings and the VDD n-tap ring, INP and INN as sense nets over VSS, no driven plate, and its two pairs in their ring boxes (M1/M2 with its dummies on T1, M3/M4 on T2). X and Y are not driven plates, because they shield INN and INP only as the bottom plates under their own C_M. `make layout-checks` holds csamp to the ring, shield and dummy checks of its manifest, and `tests/test_csamp_layout.tcl` runs these checks.
+
+The fault `reset_source_open_lvs` (`tests/faults/reset_source_open_lvs.patch`) leaves the source of M5, the reset pfet of X, without its diffusion contact in `layout/csamp.tcl`, and lvs must fail on it. M5 and M6 share one VDD strip, so the patch also draws the two devices as separate rows. Only M5's source floats and M6 keeps its source on VDD, because a floating shared strip would join X and Y in reset, which is another fault. `tests/test_csamp_layout.tcl` applies the patch to a copy, builds and extracts csamp in Magic, and fails unless the source of M5 is a net with no other device terminal and the source of M6 is on VDD. The patched copy also passes drc. In `signoff run signoff/frontend.toml --only faults` lvs failed on the patched csamp with one unmatched pfet source/drain net. The plan uses the same patch for the gain row (reset_source_open_gain), which needs the front-end layout.
 
 ## Layout cells
 
@@ -256,6 +260,28 @@ B follows IN by 0.13 ns (falling) and 0.22 ns (rising), because it carries only 
 `tclsh benchmarks/model_load.tcl` times one ngspice operating point with the PDK's whole library section and with the continuous models alone.
 
 Every ngspice run that the project starts outside signoff goes through `analysis/spice.tcl`, which copies the kit's start-up file (`$PDK_ROOT/sky130A/libs.tech/ngspice/spinit`) into the run folder as `.spiceinit` and names that folder in `SPICE_USERINIT_DIR`. The file selects the compatibility mode `hsa` that signoff runs in, and the log then shows `Compatibility modes selected: hs a`. Without it a deck with mismatch or random sources draws other numbers for the same seed (the offset bench's sample 1 at tt, 125 C gave 0.779 mV with it and -2.38 mV without), while a deterministic deck gives the same figures. A missing start-up file stops the run with a message that names it. `spice::bench_deck` takes a seed and then switches the kit's mismatch on, and `tests/test_offset.tcl` runs the offset bench's sample 1 at tt, 125 C through this runner and through `signoff sim`. In that run both gave 0.778989 mV.
+
+## Wiring capacitance
+
+`analysis/extracted.tcl` reads the wiring capacitors of a flat extracted netlist, such as those that `signoff extract` writes to `build/extracted`. Nets are compared without regard to case, as in SPICE, and a value may carry a SPICE scale factor (`2.5f`). Device capacitors (the MiM units) are subcircuit instances and are not counted.
+
+| procedure | gives |
+|---|---|
+| `extracted::read_netlist PATH` | the capacitors of the netlist, read once for the calls below |
+| `extracted::total NETLIST GROUP` | the capacitance from a net, or from a group of nets, to every net outside it |
+| `extracted::coupling NETLIST FIRST SECOND` | the capacitance between two nets |
+| `extracted::balance NETLIST PLUS MINUS LIMIT` | the totals of two groups, or an error with both figures when they lie further apart than LIMIT |
+| `extracted::frontend_table PATH` | the front end's table |
+
+The reader stops with an error that starts with `extracted:` when the file is missing, when it holds more than one subcircuit (the wiring inside a subcircuit is not seen on the nets of the cell above), when it holds no capacitor or a capacitor line that is not a name, two nets and a value, and when a net that is asked for has no capacitor.
+
+The front end's table gives the wiring of SUMP, SUMN, OUTP, OUTN, BP and BN to all other nets, the coupling from SUMP to SUMN and from OUTP to SUMP, and SUMP less SUMN against its budget of 4 fF, to fixed and switched nets together. Each fF of difference is a systematic offset of about 0.5 mV at the input (1.65 V over C_in of 3.2 pF), which the sigma of the offset row does not show. Print it from the extracted front end with
+
+```
+tclsh analysis/extracted.tcl build/extracted/frontend.spice
+```
+
+which exits with 1 when the difference is past the budget. The front end is not laid out yet, so no test extracts it. `tests/test_extracted.tcl` runs the table on small netlists of `tests/cases`, among them a case worked out by hand and cases 4.01 fF past the budget on either side. `tests/test_frontratio.tcl` and `tests/test_csamp_layout.tcl` read their extracted netlists with the same procedures.
 
 ## Front end (frontend)
 
@@ -464,7 +490,7 @@ A pair inside a larger layout is checked in a window. `-window {X0 Y0 X1 Y1}` (i
 | `benchmarks/` | run-time measurements |
 | `checks/` | the ring and shield check and the dummy check, the manifest reader and writer that they share with `layout/build.tcl`, and the Magic scripts that they run |
 | `signoff/` | sign-off configurations, copies of the locked limits and the pending list |
-| `tests/` | tclsh tests (`tests/all.tcl`), own inputs in `tests/cases`, planted faults in `tests/faults` (`guard_ring_gap.patch`, which drops one side of every ring's tap, and `pair_width_halved.patch`) |
+| `tests/` | tclsh tests (`tests/all.tcl`), own inputs in `tests/cases`, planted faults in `tests/faults` (`guard_ring_gap.patch`, which drops one side of every ring's tap, `pair_width_halved.patch` and `reset_source_open_lvs.patch`) |
 | `doc/` | the design review table |
 
 The tests end with a line `N passed, N failed`. A test listed in `tests/misses` is a known miss: it is printed and does not fail the run.
