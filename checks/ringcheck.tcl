@@ -219,7 +219,36 @@ proc ringcheck::ring_encloses {tap devices reached_name} {
     return $enclosed
 }
 
+# Groups of tap boxes that touch or overlap, corners included, each one ring
+proc ringcheck::ring_groups {tap} {
+    set count [llength $tap]
+    for {set i 0} {$i < $count} {incr i} { set parent($i) $i }
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $tap $i] ax0 ay0 ax1 ay1
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            lassign [lindex $tap $j] bx0 by0 bx1 by1
+            if {$ax0 > $bx1 || $bx0 > $ax1 || $ay0 > $by1 || $by0 > $ay1} { continue }
+            set a $i
+            while {$parent($a) != $a} { set a $parent($a) }
+            set b $j
+            while {$parent($b) != $b} { set b $parent($b) }
+            if {$a != $b} { set parent($b) $a }
+        }
+    }
+    set groups [dict create]
+    for {set i 0} {$i < $count} {incr i} {
+        set root $i
+        while {$parent($root) != $root} { set root $parent($root) }
+        dict lappend groups $root [lindex $tap $i]
+    }
+    return [dict values $groups]
+}
+
 # Check the rings of a cell; returns a list of problems
+#
+# Each group of a net's tap boxes that touch is one ring, and is flooded on
+# its own, so that a device inside another net's ring between two rings of
+# this net does not read as an opening.
 proc ringcheck::check_rings {all nets rings} {
     set problems {}
     # devices are diffusion and poly resistor bodies
@@ -236,34 +265,38 @@ proc ringcheck::check_rings {all nets rings} {
             lappend problems "ring $net has no shapes on the tap layer"
             continue
         }
-        set enclosed [ring_encloses $tapboxes $devices reached]
-        foreach box $reached {
-            lappend problems "ring $net is open: the outside reaches a device at [where $box]"
-        }
+        set holds 0
+        foreach group [ring_groups $tapboxes] {
+            set enclosed [ring_encloses $group $devices reached]
+            foreach box $reached {
+                lappend problems "ring $net is open: the outside reaches a device at [where $box]"
+            }
 
-        # a bare ring holds no device, so a probe at its centre stands in for one
-        if {$kind eq "bare" && $reached eq ""} {
-            set xs {}
-            set ys {}
-            foreach box $tapboxes {
-                lassign $box x0 y0 x1 y1
-                lappend xs $x0 $x1
-                lappend ys $y0 $y1
+            # a bare ring holds no device, so a probe at its centre stands in for one
+            if {$kind eq "bare" && $reached eq ""} {
+                set xs {}
+                set ys {}
+                foreach box $group {
+                    lassign $box x0 y0 x1 y1
+                    lappend xs $x0 $x1
+                    lappend ys $y0 $y1
+                }
+                set cx [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2}]
+                set cy [expr {([tcl::mathfunc::min {*}$ys] + [tcl::mathfunc::max {*}$ys]) / 2}]
+                ring_encloses $group [list [list $cx $cy [expr {$cx + 2}] [expr {$cy + 2}]]] probe
+                if {$probe ne ""} {
+                    lappend problems "ring $net is open: the outside reaches its centre"
+                }
             }
-            set cx [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2}]
-            set cy [expr {([tcl::mathfunc::min {*}$ys] + [tcl::mathfunc::max {*}$ys]) / 2}]
-            ring_encloses $tapboxes [list [list $cx $cy [expr {$cx + 2}] [expr {$cy + 2}]]] probe
-            if {$probe ne ""} {
-                lappend problems "ring $net is open: the outside reaches its centre"
+            if {$enclosed ne "" && $kind eq "bare"} {
+                lappend problems "ring $net is listed as bare but encloses a device at [where [lindex $enclosed 0]]"
             }
+            if {$enclosed ne "" || $reached ne ""} { set holds 1 }
+            lappend enclosed_any {*}$enclosed
         }
-        if {$enclosed eq "" && $reached eq "" && $kind ne "bare"} {
+        if {!$holds && $kind ne "bare"} {
             lappend problems "ring $net encloses no device"
         }
-        if {$enclosed ne "" && $kind eq "bare"} {
-            lappend problems "ring $net is listed as bare but encloses a device at [where [lindex $enclosed 0]]"
-        }
-        lappend enclosed_any {*}$enclosed
     }
     foreach box $devices {
         if {$box ni $enclosed_any} {

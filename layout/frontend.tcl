@@ -321,7 +321,7 @@ proc frontend::layout::build {} {
     set unit [cif scale out]
     set array_box [lmap v [box values] {expr {$v * $unit}}]
     lassign [dict get $array_ports TCINP] - x0 y0 x1 y1
-    set sump_spine [chunk mimarray_frontend metal4 [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}]]
+    set sump_spine [chunk mimarray_frontend metal4 [expr {$x0 + 1.0}] [expr {($y0 + $y1) / 2.0}]]
 
     load frontend -silent
     select top cell
@@ -557,13 +557,13 @@ proc frontend::layout::build {} {
         }
     }
     set x [dict get $out PHI1_T]
-    vrun metal2 $x $yd0 $yj1
-    via2 $x $yj1
-    hrun metal3 $yj1 $xgn $x $tw
-    set x [dict get $out PHI1_B]
     vrun metal2 $x $yd0 $yj2
     via2 $x $yj2
-    hrun metal3 $yj2 $x $xgp $tw
+    hrun metal3 $yj2 $xgn $x $tw
+    set x [dict get $out PHI1_B]
+    vrun metal2 $x $yd0 $yj1
+    via2 $x $yj1
+    hrun metal3 $yj1 $x $xgp $tw
     set x [dict get $out PHI2_T]
     vrun metal2 $x $yd0 $yj1
     via2 $x $yj1
@@ -576,8 +576,8 @@ proc frontend::layout::build {} {
     lassign [port_at switch_n GN] - ygn_n
     lassign [port_at switch_p GN] - ygn_p
     lassign [port_at plate_n G] - yg2_n
-    vrun metal3 $xgn $yj1 $ygn_n $tw
-    vrun metal3 $xgp $yj2 $ygn_n $tw
+    vrun metal3 $xgn $yj2 $ygn_n $tw
+    vrun metal3 $xgp $yj1 $ygn_n $tw
     vrun metal3 $xg2 $yj1 $yg2_n $tw
     foreach row {p n} {
         foreach port {GN GP} {
