@@ -222,9 +222,9 @@ proc frontend::layout::read_sizes {} {
 #
 # The gate contact lies below the device and the drain is lifted above it.
 # A summing-node drain is a sense net, so it goes up to metal4 on a via
-# stack over a local-interconnect patch as large as the stack's pads, with
-# a metal3 pad wide enough to cover the gap around the stack in the ground
-# plane above.
+# stack over a local-interconnect patch as large as the stack's pads. Its
+# metal3 pad reaches 0.5 um up, over the gap that the ground plane of the
+# level above keeps around the stack.
 proc frontend::layout::switch_cell {cell size tap net sense} {
     variable ::lemur::rule
     dict with size {}
@@ -247,9 +247,9 @@ proc frontend::layout::switch_cell {cell size tap net sense} {
 
     # lift the drain
     if {$sense} {
-        rect locali [expr {$xd - 0.3}] -0.02 [expr {$xd + 0.3}] [expr {$yd + 0.3}]
+        rect locali [expr {$xd - 0.3}] -0.02 [expr {$xd + 0.3}] [expr {$yd + 0.5}]
         via_stack $xd $yd metal1 metal4
-        rect metal3 [expr {$xd - 0.5}] [expr {$yd - 0.5}] [expr {$xd + 0.5}] [expr {$yd + 0.5}]
+        rect metal3 [expr {$xd - 0.3}] [expr {$yd - 0.3}] [expr {$xd + 0.3}] [expr {$yd + 0.5}]
         pin D metal4 [expr {$xd - 0.1}] [expr {$yd - 0.1}] [expr {$xd + 0.1}] [expr {$yd + 0.1}]
     } else {
         via1 $xd $yd
@@ -401,10 +401,11 @@ proc frontend::layout::build {} {
         [list [expr {($xsn + $xn) / 2.0 + 3.0}]]
     ground_line [expr {$xsn - $g1}] [expr {$yturn - $g1}] [expr {$xsn - $g0}] $stop_n [list [expr {$yturn + 0.7}]]
 
-    # metal2 planes under both runs past the array's own plane, short of csamp's C_M
+    # metal2 planes under both runs past the array's own plane, up under the
+    # metal3 rim of csamp's C_M
     set ps $size(plane_side)
-    set plane_top_p [expr {$yinp - 2.5}]
-    set plane_top_n [expr {$yinn - 2.5}]
+    set plane_top_p [expr {$capp - 0.05}]
+    set plane_top_n [expr {$capn - 0.05}]
     rect metal2 [expr {$xp - $ps}] [expr {$ay1 - 0.5}] [expr {$xp + $ps}] $plane_top_p
     rect metal2 [expr {$xn - $ps}] [expr {$sumn_end}] [expr {$xn + $ps}] [expr {$yturn + $ps}]
     rect metal2 [expr {$xsn - $ps}] [expr {$ay1 - 0.5}] [expr {$xn + $ps}] [expr {$yturn + $ps}]
