@@ -93,6 +93,31 @@ test "ringcheck: a closed square ring encloses its device" {
     expect {$enclosed eq "{4 4 6 6}" && $reached eq ""} "enclosed {$enclosed} reached {$reached}"
 }
 
+# rings of one net apart, as in a layout that holds several cells
+proc ring_square {x} {
+    list [list $x 0 [expr {$x + 12}] 2] [list [expr {$x + 10}] 0 [expr {$x + 12}] 12] \
+        [list $x 10 [expr {$x + 12}] 12] [list $x 0 [expr {$x + 2}] 12]
+}
+test "ringcheck: tap boxes that touch, at a corner too, are one ring" {
+    set groups [ringcheck::ring_groups [concat [ring_square 0] {{12 12 14 14}} [ring_square 40]]]
+    expect {[llength $groups] == 2} "[llength $groups] rings: $groups"
+    expect {[lsort [lmap group $groups {llength $group}]] eq {4 5}} "rings of [lmap group $groups {llength $group}] boxes"
+}
+test "ringcheck: two rings of one net with another net's ring between them pass" {
+    set all [dict create DIFF {{4 4 6 6} {24 4 26 6} {44 4 46 6}}]
+    set nets [dict create VSS [dict create TAP [concat [ring_square 0] [ring_square 40]]] VDD [dict create TAP [ring_square 20]]]
+    set problems [ringcheck::check_rings $all $nets {{VSS ptap devices} {VDD ntap devices}}]
+    expect {$problems eq ""} [join $problems "; "]
+}
+test "ringcheck: an open ring between two rings of another net is found" {
+    set all [dict create DIFF {{4 4 6 6} {24 4 26 6} {44 4 46 6}}]
+    set open [lreplace [ring_square 20] 1 1]
+    set nets [dict create VSS [dict create TAP [concat [ring_square 0] [ring_square 40]]] VDD [dict create TAP $open]]
+    set problems [ringcheck::check_rings $all $nets {{VSS ptap devices} {VDD ntap devices}}]
+    expect {[lsearch -glob $problems "ring VDD is open*"] >= 0} [join $problems "; "]
+    expect {[lsearch -glob $problems "ring VSS is open*"] < 0} [join $problems "; "]
+}
+
 # every built primitive must pass
 lassign [ringcheck_run] code output
 foreach cell [dict keys $lemur::cells] {

@@ -1,0 +1,183 @@
+# Laid-out front end against its schematic
+
+source [file join $root checks manifest.tcl]
+
+namespace eval frontend_layout {
+    variable schematic build/netlist/frontend.spice
+    variable extracted build/extracted/frontend.spice
+    variable limit_balance 4e-15
+}
+
+# Pins of the frontend subcircuit of the schematic's netlist
+proc frontend_layout::pins {} {
+    variable schematic
+    set f [open $schematic]
+    set text [read $f]
+    close $f
+    if {![regexp -line {^\.subckt\s+frontend\s+(.*)$} $text -> pins]} {
+        error "$schematic holds no subcircuit frontend"
+    }
+    return [string trim $pins]
+}
+
+# Labels of a .mag file as a dict from each name to {layer port}, port 1
+# when a port line follows the label
+proc frontend_layout::labels {path} {
+    set f [open $path]
+    set lines [split [read $f] \n]
+    close $f
+    set labels [dict create]
+    set last ""
+    foreach line $lines {
+        if {[regexp {^[rf]label\s+(\S+)\s.*\s(\S+)$} $line -> layer name]} {
+            dict set labels $name [list $layer 0]
+            set last $name
+        } elseif {[string match "port *" $line] && $last ne ""} {
+            dict set labels $last [list [lindex [dict get $labels $last] 0] 1]
+        } else {
+            set last ""
+        }
+    }
+    return $labels
+}
+
+# Wiring capacitance of one net to every other net of an extracted netlist
+proc frontend_layout::wiring {netlist net} {
+    if {![file readable $netlist]} {
+        error "no extracted netlist at $netlist"
+    }
+    set f [open $netlist]
+    set lines [split [read $f] \n]
+    close $f
+    set net [string tolower $net]
+    set total 0.0
+    set seen 0
+    foreach line $lines {
+        if {![regexp -nocase {^C\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> a b value]} { continue }
+        if {![string is double -strict $value]} {
+            error "cannot read the capacitor line '$line' of $netlist"
+        }
+        set a [string tolower $a]
+        set b [string tolower $b]
+        if {$net ni [list $a $b] || $a eq $b} { continue }
+        set total [expr {$total + $value}]
+        incr seen
+    }
+    if {$seen == 0} {
+        error "$netlist has no wiring capacitance on $net"
+    }
+    return $total
+}
+
+# SUMP and SUMN wiring of an extracted front end, which must lie within the limit
+proc frontend_layout::balance {netlist} {
+    variable limit_balance
+    set sump [wiring $netlist SUMP]
+    set sumn [wiring $netlist SUMN]
+    if {abs($sump - $sumn) > $limit_balance} {
+        error [format "%s: SUMP %.2f fF against SUMN %.2f fF, %.2f fF apart, over %.1f fF" $netlist \
+            [expr {$sump * 1e15}] [expr {$sumn * 1e15}] [expr {abs($sump - $sumn) * 1e15}] [expr {$limit_balance * 1e15}]]
+    }
+    return [list $sump $sumn]
+}
+
+# Write a small extracted netlist with the given capacitor lines; returns its path
+proc frontend_layout::netlist_case {dir name lines} {
+    set path [file join $dir $name.spice]
+    set f [open $path w]
+    puts $f "* $name"
+    puts $f ".subckt frontend SUMP SUMN VSS"
+    puts $f [join $lines \n]
+    puts $f ".ends"
+    close $f
+    return $path
+}
+
+# build frontend through the layout entry into a folder of its own
+set dir [testlib::tempdir frontend_build]
+puts "        building frontend into $dir"
+lassign [testlib::magic layout/build.tcl [list CELL frontend OUT $dir]] build_code build_output
+set built_mag [file join $dir mag frontend.mag]
+set built_manifest [file join $dir mag frontend.manifest]
+
+test "frontend layout: the layout entry builds frontend with its GDS and manifest" {
+    expect {$build_code == 0} $build_output
+    foreach path [list $built_mag [file join $dir gds frontend.gds] $built_manifest] {
+        expect {[file exists $path] && [file size $path] > 0} "no file at $path"
+    }
+    puts "        [lsearch -inline [split $build_output \n] {built *}]"
+}
+
+test "frontend layout: every pin of the schematic is a port on metal, and the inner nets are labelled" {
+    set labels [frontend_layout::labels $built_mag]
+    foreach pin [frontend_layout::pins] {
+        expect {[dict exists $labels $pin]} "no label $pin in $built_mag"
+        lassign [dict get $labels $pin] layer port
+        expect {[regexp {^metal[1-5]$} $layer]} "$pin is labelled on $layer"
+        expect {$port} "the label $pin is not a port"
+    }
+    set ports [dict keys [dict filter $labels script {name value} {lindex $value 1}]]
+    expect {[lsort $ports] eq [lsort [frontend_layout::pins]]} "ports [lsort $ports], pins [lsort [frontend_layout::pins]]"
+    foreach net {SUMP SUMN BP BN} {
+        expect {[dict exists $labels $net] && ![lindex [dict get $labels $net] 1]} "no inner label $net"
+    }
+}
+
+test "frontend layout: the manifest lists the rings, SUMP and SUMN and csamp's pairs" {
+    set manifest [manifest::read $built_manifest]
+    expect {[dict get $manifest sense] eq {SUMP SUMN}} "sense [dict get $manifest sense]"
+    expect {[lsort [lmap ring [dict get $manifest rings] {lindex $ring 0}]] eq {VDD VSS}} "rings [dict get $manifest rings]"
+    expect {[lsort [lmap pair [dict get $manifest pairs] {lindex $pair 0}]] eq {M1M2 M3M4}} "pairs [dict get $manifest pairs]"
+}
+
+test "frontend layout: rings, shield of SUMP and SUMN, and dummies of csamp's pairs" {
+    foreach check {ringcheck dummycheck} {
+        if {[catch {exec tclsh checks/$check.tcl -manifest $built_manifest $built_mag 2>@1} output]} {
+            error "$check failed: $output"
+        }
+        puts "        [join [split [string trim $output] \n] {; }]"
+    }
+}
+
+test "frontend layout: the ring check fails when SUMP loses its grounded neighbour line" {
+    set case_dir [file join $dir case]
+    lassign [testlib::magic tests/cases/make_frontend_cases.tcl [list LEMUR_MAG $built_mag LEMUR_OUT $case_dir]] code output
+    expect {$code == 0} $output
+    puts "        [lsearch -inline [split $output \n] {case: *}]"
+    set code [catch {exec tclsh checks/ringcheck.tcl -manifest $built_manifest [file join $case_dir frontend_sump_unlined.mag] 2>@1} output]
+    expect {$code != 0} "the check passed: $output"
+}
+
+test "frontend layout: SUMP and SUMN wiring extracted within 4 fF of each other" {
+    if {[catch {exec signoff extract signoff/frontend.toml frontend csamp 2>@1} output]} {
+        error "signoff extract failed: $output"
+    }
+    lassign [frontend_layout::balance $frontend_layout::extracted] sump sumn
+    set inp [frontend_layout::wiring build/extracted/csamp.spice INP]
+    set inn [frontend_layout::wiring build/extracted/csamp.spice INN]
+    puts [format "        SUMP %.2f fF, SUMN %.2f fF, SUMN - SUMP %.2f fF" [expr {$sump * 1e15}] [expr {$sumn * 1e15}] \
+        [expr {($sumn - $sump) * 1e15}]]
+    puts [format "        csamp alone: INP %.2f fF, INN %.2f fF; the rest SUMN - SUMP %.2f fF" [expr {$inp * 1e15}] \
+        [expr {$inn * 1e15}] [expr {(($sumn - $inn) - ($sump - $inp)) * 1e15}]]
+}
+
+test "frontend layout: the balance passes 3.9 fF apart and fails 4.1 fF apart" {
+    set cases [testlib::tempdir frontend_balance]
+    set near [frontend_layout::netlist_case $cases near {"C1 SUMP VSS 100.0e-15" "C2 SUMN VSS 103.9e-15"}]
+    set far [frontend_layout::netlist_case $cases far {"C1 SUMP VSS 100.0e-15" "C2 SUMN VSS 104.1e-15"}]
+    frontend_layout::balance $near
+    expect_error "*4.10 fF apart, over 4.0 fF*" {frontend_layout::balance $far}
+    file delete -force $cases
+}
+
+test "frontend layout: the balance refuses a missing, garbled or incomplete netlist" {
+    set cases [testlib::tempdir frontend_balance]
+    expect_error "*no extracted netlist*" {frontend_layout::balance [file join $cases nokit.spice]}
+    set garbled [frontend_layout::netlist_case $cases garbled {"C1 SUMP VSS 1x0e-15"}]
+    expect_error "*cannot read the capacitor line*" {frontend_layout::balance $garbled}
+    set lacking [frontend_layout::netlist_case $cases lacking {"C1 SUMP VSS 100.0e-15"}]
+    expect_error "*no wiring capacitance on sumn*" {frontend_layout::balance $lacking}
+    file delete -force $cases
+}
+
+file delete -force $dir
