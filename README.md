@@ -247,6 +247,43 @@ In `signoff run signoff/frontend.toml` phase_driver passes drc, lvs (4 devices, 
 
 B follows IN by 0.13 ns (falling) and 0.22 ns (rising), because it carries only the gates of MP2 and MN2.
 
+## Layout of frontend
+
+`layout/frontend.tcl` places the front end as a hierarchy in the cell frontend, and `make` builds it through the layout entry into `build/mag/frontend.mag`, `build/gds/frontend.gds` and `build/mag/frontend.manifest`. The procedures of the file live in the namespace `frontend::layout`, so that they do not clash with the analysis procedures of `frontend` in `analysis/frontend.tcl`. The switch sizes come from the schematic's netlist `build/netlist/frontend.spice`, and the build stops when the input switches are not the size of `tgate_w2` or the capacitors not those of `mimarray_frontend`.
+
+The array lies at the bottom, turned on its diagonal (Magic's orientation 90v, x and y swapped), so the spine of SUMP (CINP and CFP) runs up its left edge and that of SUMN (CINN and CFN) up its right edge. csamp is placed upside down 4 um above it, with its first-stage pair facing the array and its axis 67.24 um right of the SUMP run. SUMP then runs straight up the array's left edge into the left C_M plate of csamp (INP). SUMN runs up the right edge, left along the gap between the array and csamp, and up into the right C_M plate (INN). Because the array's ports are point-symmetric, the SUMN spine ends 22.3 um lower than the SUMP spine, and the run of SUMN along the gap is that length, so both runs are equally long. Both run on metal4 over the array's metal2 plane or over metal2 planes of their own on VSS, with a grounded metal4 line 0.3 um away on each side. The two summing-node pfets sit where the runs enter csamp, as mirror images about csamp's axis, each on a metal4 stub through a cut in the outer ground line.
+
+| part | cell | place |
+|---|---|---|
+| C_in and C_f | `mimarray_frontend` (generated, the cell that `signoff/primitives.toml` checks) | bottom, 159.28 um by 126.48 um |
+| amplifier | `csamp` | above the array, upside down |
+| input switches | `tgate_w2`, BP's above BN's | right of csamp, under the drivers |
+| bottom-plate switches | `frontend_plate_switch` (nfet W 2 um, L 0.5 um, p-tap ring on VSS) | right of each input switch |
+| summing-node switches | `frontend_summing_switch` (pfet W 1 um, L 0.5 um, n-tap ring on VDD) | left of SUMP and right of SUMN at the C_M plates |
+| phase drivers | five `phase_driver` cells for PHI1, PHI1E, PHI2, PHIR and PHIA | one row at the top right |
+
+The two switch cells are drawn with the device-row helpers of `primitives/rows.tcl`. The drain of `frontend_summing_switch` is a sense net, so it is lifted to metal4 on a via stack over a local-interconnect patch as large as the stack's pads. OUTP and BN leave the array's top edge into the gap, where the summing-node runs close it on both sides, so each crosses under a run on metal1 below the run's metal2 plane. BP and OUTN leave the array's bottom edge. csamp's ports are carried out to its edges on metal2 along their tracks (OUTP, OUTN, VSS and VDD to the left, RSTB, EN and CM0 to CM2 to the right), and PHI1E_B and VDD reach the left side on metal3 tracks over csamp's top edge.
+
+| port | layer | place |
+|---|---|---|
+| PHIR, PHI1, PHI1E, PHI2, PHIA | metal2 | top edge, above the IN pins of the drivers |
+| CM0, CM1, CM2, INP, INN | metal2 | right edge |
+| OUTP, OUTN, VSS | metal3 | lines of the left channel |
+| VDD | metal3 | left end of the VDD track at the top edge |
+
+SUMP, SUMN, BP and BN are labelled in the top cell as well. The cell is 174.84 um by 239.81 um. In `signoff run signoff/frontend.toml --only drc,lvs,pex` frontend passed drc, lvs (60 devices, 14 ports) and pex (2199 fF of wiring), and its area was 41,930 um2 against the stretch row of 50,000 um2.
+
+From `signoff extract signoff/frontend.toml frontend csamp`, which `tests/test_frontend_layout.tcl` runs and prints, the wiring capacitance of each summing node to every other net is:
+
+| net | front end | csamp's own input alone | the rest |
+|---|---|---|---|
+| SUMP | 365.67 fF | 34.98 fF (INP) | 330.69 fF |
+| SUMN | 368.33 fF | 37.85 fF (INN) | 330.48 fF |
+
+SUMN carries 2.66 fF more than SUMP, about 1.3 mV of systematic offset, inside the limit of 4 fF that the test holds the front end to. csamp's inputs account for 2.87 fF of it, and the array with the top-level runs for -0.21 fF. The largest parts are the bottom plate of C_in (140.0 fF on each side), VSS (124.4 fF and 127.1 fF) and the output on C_f's bottom plate (OUTN under SUMP and OUTP under SUMN, 70.0 fF and 70.3 fF). The 19.8 fF from SUMP to SUMN lies inside the array and counts on both sides.
+
+The manifest lists the rings on VSS and VDD (every ring of the subcells), SUMP and SUMN as sense nets, VSS as ground, BP, BN, OUTP and OUTN as the driven plates under the array's teeth, and csamp's two pairs in their windows in frontend's frame with their dummy nets `amp.T1` and `amp.T2` (csamp's instance is `amp`). `make layout-checks` passes frontend on the ring, shield and dummy checks. A copy of the built layout without the ground line right of SUMP (`tests/cases/make_frontend_cases.tcl`) still passes the ring check, because no other net lies near SUMP's run, so that case is a listed miss.
+
 ## Stage analysis
 
 `tclsh analysis/size_stage.tcl` reads the sizes from the csamp netlist, runs ngspice operating points of the devices at tt, ss and ff and at -40, 27 and 125 C, and prints the open-loop gain by (4.4) of the thesis (Section 4.3), the closed-loop w_n and damping with R_Z and the loaded C_L = C3 + C_f(1 - beta), the bound on C_M, the summing-node level at the read-out, and the first stage's linear range against the full-scale step. The pair is biased at the summing-node level of PHIA with the rail references (2.2 V, VDD less the input common mode times C_in/C_tot), and R_CM is taken at code 4, the production code of the typical corner. It ends with the design bounds, each marked met or unmet, and an open-loop transient of csamp at tt, 27 C, whose held output is compared with (4.4).
@@ -420,7 +457,7 @@ A via stack is the only place where a sense net may stand over itself. The net's
 
 Two kinds of coupling are not found, and each has a test case listed in `tests/misses`: a shape of another net one layer above or below, just outside the sense shape's edge, and a local-interconnect run of the sense net itself beside another net. Local interconnect and poly are not checked, because the gate contacts sit on them inside the pair's ring. A long parallel run of another net just beyond the side distance is not found either. For csamp, the extracted coupling from X to INN and from Y to INP is printed beside C_M, with no limit, so that such coupling shows in the figures.
 
-The rings of a generated cell come from its generator parameters (`lemur::KIND::rings`, called through `primitives/rings.tcl`), and the sense, ground and driven-plate nets from the `* sense:`, `* ground:` and `* driven:` lines of its netlist. The rings and nets of a layout come from its manifest (see Layout cells). A cell fails when a listed ring or net has no shapes, when a ring that should hold devices encloses none, when a device lies outside every ring, and when its layout is missing or cannot be read. A manifest that is missing or garbled, lacks a key or lists no ring fails too. Magic reads the layout, flattens a copy of it and writes each listed net of the copy as CIF, and tclsh does the geometry on a grid made of the edges of the shapes, so a gap of one grid step is found.
+The rings of a generated cell come from its generator parameters (`lemur::KIND::rings`, called through `primitives/rings.tcl`), and the sense, ground and driven-plate nets from the `* sense:`, `* ground:` and `* driven:` lines of its netlist. The rings and nets of a layout come from its manifest (see Layout cells). A cell fails when a listed ring or net has no shapes, when a ring that should hold devices encloses none, when a device lies outside every ring, and when its layout is missing or cannot be read. The taps of one net can form several rings, as the VSS and VDD rings of the front end's subcells do, so each group of tap boxes that touch or overlap, at a corner too, is flooded as a ring of its own. A device of another net's ring that lies between two rings of one net therefore does not read as an opening. A manifest that is missing or garbled, lacks a key or lists no ring fails too. Magic reads the layout, flattens a copy of it and writes each listed net of the copy as CIF, and tclsh does the geometry on a grid made of the edges of the shapes, so a gap of one grid step is found.
 
 Each check prints one line for each cell, `ringcheck CELL: pass` or `ringcheck CELL: FAIL: ...`, and exits non-zero when a cell fails. `make ringcheck` runs two groups: `make primitive-checks` (the ring and the dummy check of every generated primitive, which the guard_ring_gap fault must fail) and `make layout-checks` (the ring and the dummy check of every layout in `layout/`, each from its manifest). To check a layout of your own, give its manifest:
 
@@ -457,7 +494,7 @@ A pair inside a larger layout is checked in a window. `-window {X0 Y0 X1 Y1}` (i
 | folder | contents |
 |---|---|
 | `primitives/` | Magic Tcl procedures: the shared drawing core with its rule table, vias and device rows, one file for each kind of primitive, and the sizes of the generated cells |
-| `layout/` | Magic Tcl layouts, one cell each (csamp and phase_driver), and the build entry `build.tcl` |
+| `layout/` | Magic Tcl layouts, one cell each (csamp, phase_driver and frontend), and the build entry `build.tcl` |
 | `xschem/` | schematics and symbols, with the project's `xschemrc` |
 | `benches/` | ngspice decks and post scripts run by signoff, with the front end's shared testbench (`frontend.inc`) and trim search (`trim_search.inc`) |
 | `analysis/` | hand analysis and studies in tclsh |
