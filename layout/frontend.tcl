@@ -304,7 +304,7 @@ proc frontend::layout::build {} {
     set pitch $size(track_pitch)
     set tw $size(track_width)
 
-    # build the subcells
+    # build the subcells and read their ports
     set amp [::csamp::build]
     set driver [::phase_driver::build]
     foreach cell {mimarray_frontend tgate_w2} {
@@ -328,7 +328,7 @@ proc frontend::layout::build {} {
     erase *
     erase labels
 
-    # array on its diagonal at the origin
+    # place the array on its diagonal at the origin
     place array mimarray_frontend 90v 0 0
     dict set instances array ports $array_ports
     lassign [box_at array $array_box] ax0 ay0 ax1 ay1
@@ -338,7 +338,7 @@ proc frontend::layout::build {} {
     lassign [port_at array TCINN] xn -
     lassign [box_at array [lrange [dict get $array_ports TCINN] 1 4]] - - - sumn_end
 
-    # csamp upside down above it, its axis entry um right of the SUMP run
+    # place csamp upside down above it, its axis entry um right of the SUMP run
     lassign [dict get $amp box] cx0 cy0 cx1 cy1
     set xc [um [expr {$xp + $entry}]]
     set yc [um [expr {$ay1 + $size(array_gap) + $cy1}]]
@@ -349,14 +349,14 @@ proc frontend::layout::build {} {
     lassign [port_at amp INN] - yinn
     set xsn [expr {2 * $xc - $xp}]
 
-    # SUMP: up the left edge into the left C_M, joined to CFP's tooth
+    # run SUMP up the left edge into the left C_M, joined to CFP's tooth
     set ysp [expr {$yinp}]
     vrun metal4 $xp $sump_start $ysp $size(sense_width)
     lassign [box_at array [lrange [dict get $array_ports TCFP] 1 4]] fx0 fy0 fx1 fy1
     set mim_bus $::lemur::mimarray::mim(bus)
     rect metal4 [expr {$xp - $sw}] $fy0 [expr {($fx0 + $fx1) / 2.0}] [expr {$fy0 + $mim_bus}]
 
-    # SUMN: up the right edge, left along the gap, up into the right C_M
+    # run SUMN up the right edge, left along the gap and up into the right C_M
     set yturn [expr {$ay1 + $size(array_gap) / 2.0 - 0.2}]
     vrun metal4 $xn $sumn_end $yturn $size(sense_width)
     hrun metal4 $yturn $xsn $xn $size(sense_width)
@@ -364,7 +364,7 @@ proc frontend::layout::build {} {
     lassign [box_at array [lrange [dict get $array_ports TCFN] 1 4]] fx0 fy0 fx1 fy1
     rect metal4 [expr {($fx0 + $fx1) / 2.0}] [expr {$fy1 - $mim_bus}] [expr {$xn + $sw}] $fy1
 
-    # C_M plates of csamp, from their top-plate contacts
+    # find csamp's C_M plates from their top-plate contacts
     foreach net {INP INN} x [list $xp $xsn] y [list $yinp $yinn] {
         lassign [transform v [expr {$x - $xc}] [expr {$y - $yc}]] cx cy
         lassign [box_at amp [chunk csamp mimcc $cx $cy]] x0 y0 x1 y1
@@ -401,8 +401,8 @@ proc frontend::layout::build {} {
         [list [expr {($xsn + $xn) / 2.0 + 3.0}]]
     ground_line [expr {$xsn - $g1}] [expr {$yturn - $g1}] [expr {$xsn - $g0}] $stop_n [list [expr {$yturn + 0.7}]]
 
-    # metal2 planes under both runs past the array's own plane, up under the
-    # metal3 rim of csamp's C_M
+    # lay metal2 planes under both runs past the array's own plane, up under
+    # the metal3 rim of csamp's C_M
     set ps $size(plane_side)
     set plane_top_p [expr {$capp - 0.05}]
     set plane_top_n [expr {$capn - 0.05}]
@@ -411,7 +411,8 @@ proc frontend::layout::build {} {
     rect metal2 [expr {$xsn - $ps}] [expr {$ay1 - 0.5}] [expr {$xn + $ps}] [expr {$yturn + $ps}]
     rect metal2 [expr {$xsn - $ps}] [expr {$ay1 - 0.5}] [expr {$xsn + $ps}] $plane_top_n
 
-    # summing-node pfets on stubs through the outer ground lines, mirror images
+    # place the summing-node pfets as mirror images, on stubs through the
+    # outer ground lines
     set reach 2.5
     lassign [lrange [dict get $summing_ports D] 1 4] dx0 dy0 dx1 dy1
     set dx [expr {($dx0 + $dx1) / 2.0}]
@@ -427,7 +428,9 @@ proc frontend::layout::build {} {
         rect metal2 [expr {$xd - $sign * 0.48}] [expr {$ystub - 0.6}] [expr {$x + $sign * $ps}] [expr {$ystub + 0.6}]
     }
 
-    # OUTP: over the CINN spine on metal4 into the gap, left under SUMP on metal1
+    # Take OUTP over the CINN spine on metal4 into the gap and left under
+    # SUMP on metal1. Here and below, the places picked along the array's
+    # edges keep clear of the tabs of its dummy units.
     set ygap [expr {$ay1 + 1.16}]
     lassign [port_at array BCFN] - ybf
     set xhop 80.0
@@ -445,7 +448,7 @@ proc frontend::layout::build {} {
     hrun metal1 $ygap $x_outp $xout
     via $x_outp $ygap metal1 metal3
 
-    # BN: up from the CINN spine, right under SUMN on metal1, up to the switches
+    # take BN up from the CINN spine and right under SUMN on metal1
     lassign [port_at array BCINN] - ybn
     set xbn0 124.0
     set xbn [expr {$mx1 + 6.6}]
@@ -456,7 +459,7 @@ proc frontend::layout::build {} {
     vrun metal1 $xbn [expr {$ay1 + 0.86}] $ybn1
     via $xbn $ybn1 metal1 metal3
 
-    # BP and OUTN from the array's bottom edge
+    # take BP and OUTN down from the array's bottom edge
     lassign [port_at array BCINP] - ybp
     lassign [port_at array BCFP] - ybo
     set xbp 99.0
@@ -469,7 +472,7 @@ proc frontend::layout::build {} {
     vrun metal3 $xon $ybo $ybo1 $tw
     hrun metal3 $ybo1 $x_outn $xon $tw
 
-    # csamp's ports out to its edges on metal2
+    # carry csamp's ports out to its edges on metal2
     set amp_ports [dict get $amp ports]
     foreach net {OUTP OUTN VSS RSTB EN CM0 CM1 CM2} {
         lassign [dict get $amp_ports $net] - px0 py0 px1 py1
@@ -483,7 +486,7 @@ proc frontend::layout::build {} {
     hrun metal2 $y $x $mx0
     dict set exits VDD $y
 
-    # left channel: OUTP, OUTN, VDD and VSS up to csamp, PHI1E_B down to the pfet
+    # run OUTP, OUTN, VDD and VSS up the left channel to csamp
     foreach net {OUTP OUTN VDD VSS} x [list $x_outp $x_outn $x_vdd $x_vss] {
         set y [dict get $exits $net]
         hrun metal2 $y $x $mx0
@@ -496,7 +499,7 @@ proc frontend::layout::build {} {
     via2 $x_vss $yvss
     hrun metal2 $yvss $x_vss [expr {$xp - $ps + 0.1}]
 
-    # driver row at the top right, phase pins on the top edge
+    # place the driver row at the top right, phase pins on the top edge
     set drivers {PHI1 PHI1E PHI2 PHIR PHIA}
     lassign [dict get $driver size] dw dh
     set xd0 [expr {$mx1 + 4.2}]
@@ -510,14 +513,14 @@ proc frontend::layout::build {} {
     }
     set driver_ports [dict get $driver ports]
 
-    # top channel: PHI1E_B and VDD over csamp to the left channel
+    # set out the tracks over csamp and the lines of the right region
     set ytop0 [expr {$my1 + 0.65}]
     set ytop1 [expr {$ytop0 + $pitch}]
     set block_top [expr {$ytop1 + 0.4}]
     set x_phi1e_r [expr {$mx1 + 1.8}]
     set x_vss_r [expr {$mx1 + 2.6}]
 
-    # input switches and bottom-plate nfets: BP's row above BN's
+    # place the input switches and bottom-plate nfets, BP's row above BN's
     lassign [lrange [dict get $tgate_ports GN] 1 4] gx0 gy0 gx1 gy1
     lassign [lrange [dict get $tgate_ports GP] 1 4] hx0 hy0 hx1 hy1
     lassign [lrange [dict get $tgate_ports A] 1 4] ax0_ ay0_ ax1_ ay1_
@@ -545,7 +548,7 @@ proc frontend::layout::build {} {
     set x_vdd_r [expr {$x_vss2 + $pitch}]
     set x_bp [expr {$x_vdd_r + $pitch}]
 
-    # phase jogs under and over the driver row
+    # jog the phases under and over the driver row to their gate lines
     set yj1 [expr {$yd0 - 0.51}]
     set yj2 [expr {$yj1 - $pitch}]
     set yj3 [expr {$yd0 + 0.49}]
@@ -573,7 +576,7 @@ proc frontend::layout::build {} {
     via2 $x $yj4
     hrun metal3 $yj4 $x_phi1e_r $x $tw
 
-    # gates of both rows down their phase lines
+    # drop the gates of both rows on their phase lines
     lassign [port_at switch_n GN] - ygn_n
     lassign [port_at switch_p GN] - ygn_p
     lassign [port_at plate_n G] - yg2_n
@@ -589,7 +592,7 @@ proc frontend::layout::build {} {
         via2 $x $y
     }
 
-    # RSTB and EN down from their drivers to csamp
+    # bring RSTB and EN down from their drivers to csamp
     foreach net {RSTB EN} source {PHIR_B PHIA_T} {
         set x [dict get $out $source]
         set y [dict get $exits $net]
@@ -599,14 +602,14 @@ proc frontend::layout::build {} {
         hrun metal2 $y $mx1 $x
     }
 
-    # CM pins out to the right edge
+    # carry the CM pins out to the right edge
     foreach net {CM0 CM1 CM2} {
         set y [dict get $exits $net]
         hrun metal2 $y $mx1 $right_edge
         label_port $net metal2 [expr {$right_edge - 0.3}] [expr {$y - 0.1}] [expr {$right_edge - 0.1}] [expr {$y + 0.1}]
     }
 
-    # buses of the input switches: A to the pins, B to BP and BN
+    # take the switches' A buses to the input pins and B buses to BP and BN
     foreach row {p n} pin {INP INN} {
         lassign [at switch_$row $ax1_ [expr {($ay0_ + $ay1_) / 2.0}]] xa ya
         lassign [at switch_$row $bx1_ [expr {($by0_ + $by1_) / 2.0}]] xb yb
@@ -626,7 +629,7 @@ proc frontend::layout::build {} {
     vrun metal3 $x_bp $ybp1 $yb_p $tw
     hrun metal3 $ybp1 $xbp $x_bp $tw
 
-    # rails of the switches: VSS to the left or right line, VDD to the right
+    # tie the switches' rings to the VSS and VDD lines
     foreach row {p n} ty [list $tya $tyb] {
         lassign [at switch_$row 0.205 -1.0] x y
         via1 $x $y
@@ -642,7 +645,7 @@ proc frontend::layout::build {} {
         via2 $x_vss2 $y
     }
 
-    # driver rails out to the supply lines
+    # carry the driver rails out to the supply lines
     set yvdd_rail [expr {$yd0 + $dh - 0.33 - 0.205}]
     set yvss_rail [expr {$yd0 + 0.205}]
     hrun metal1 $yvss_rail $x_vss_r $x_vss2 0.41
@@ -651,7 +654,7 @@ proc frontend::layout::build {} {
     hrun metal1 $yvdd_rail [expr {$xd0 + 5 * $dw}] $x_vdd_r 0.41
     via $x_vdd_r $yvdd_rail metal1 metal3
 
-    # supply and phase lines of the right region
+    # run the supply and PHI1E_B lines of the right region
     set yp2 [expr {$plane_top_n - 0.3}]
     vrun metal3 $x_vss_r $yp2 $yvss_rail $tw
     via2 $x_vss_r $yp2
@@ -662,7 +665,7 @@ proc frontend::layout::build {} {
     vrun metal3 $x_phi1e_r [expr {$ysp - 0.2}] $ytop0 $tw
     vrun metal3 $x_vdd_r [expr {$ystub + 1.33}] $ytop1 $tw
 
-    # the pfets' gates and wells
+    # tie the pfets' gates to PHI1E_B and their rings to VDD
     foreach name {summing_p summing_n} x_line [list $x_phi1e $x_phi1e_r] x_supply [list $x_vdd $x_vdd_r] {
         lassign [port_at $name G] xg yg
         set yj [expr {$ysp - 0.2}]
@@ -679,7 +682,7 @@ proc frontend::layout::build {} {
     hrun metal3 $ytop0 $x_phi1e $x_phi1e_r $tw
     hrun metal3 $ytop1 $x_vdd $x_vdd_r $tw
 
-    # phase pins up to the top edge
+    # bring the phase pins up to the top edge
     lassign [dict get $driver_ports IN] - ix0 iy0 ix1 iy1
     set k 0
     foreach phase $drivers {
@@ -689,7 +692,7 @@ proc frontend::layout::build {} {
         incr k
     }
 
-    # ports on the supplies and outputs, and the inner nets
+    # label the supply and output ports and the inner nets
     label_port VDD metal3 [expr {$x_vdd - 0.1}] [expr {$ytop1 - 0.1}] [expr {$x_vdd + 0.1}] [expr {$ytop1 + 0.1}]
     label_port VSS metal3 [expr {$x_vss - 0.1}] [expr {$yvss + 2.0}] [expr {$x_vss + 0.1}] [expr {$yvss + 2.2}]
     label_port OUTP metal3 [expr {$x_outp - 0.1}] [expr {$ygap + 2.0}] [expr {$x_outp + 0.1}] [expr {$ygap + 2.2}]
