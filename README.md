@@ -280,7 +280,22 @@ From `signoff extract signoff/frontend.toml frontend csamp`, which `tests/test_f
 | SUMP | 365.67 fF | 34.98 fF (INP) | 330.69 fF |
 | SUMN | 368.33 fF | 37.85 fF (INN) | 330.48 fF |
 
-SUMN carries 2.66 fF more than SUMP, about 1.3 mV of systematic offset, inside the limit of 4 fF that the test holds the front end to. csamp's inputs account for 2.87 fF of it, and the array with the top-level runs for -0.21 fF. The largest parts are the bottom plate of C_in (140.0 fF on each side), VSS (124.4 fF and 127.1 fF) and the output on C_f's bottom plate (OUTN under SUMP and OUTP under SUMN, 70.0 fF and 70.3 fF). The 19.8 fF from SUMP to SUMN lies inside the array and counts on both sides.
+SUMN carries 2.65 fF more than SUMP, about 1.3 mV of systematic offset, inside the limit of 4 fF that the test holds the front end to. csamp's inputs account for 2.87 fF of it, and the array with the top-level runs for -0.21 fF. The largest parts are the bottom plate of C_in (140.0 fF on each side), VSS (124.4 fF and 127.1 fF) and the output on C_f's bottom plate (OUTN under SUMP and OUTP under SUMN, 70.0 fF and 70.3 fF). The 19.8 fF from SUMP to SUMN lies inside the array and counts on both sides.
+
+A whole `signoff run signoff/frontend.toml` on this layout ended in SIGNOFF OPEN after 14 min 56 s (8 cores, shared with other work). drc, lvs, pex, lock and the pair_width_halved fault passed, and the rows measured on the extracted front end were:
+
+| row | limit | worst | where |
+|---|---|---|---|
+| gain | 0.8 to 1.2 | 0.98934 | ff, 125 C (0.98934 to 0.99561) |
+| offset (sigma of 40 samples at tt) | at most 4 mV | 3.155 mV | 125 C |
+| offset_peak (40 samples at tt) | within 12 mV | 7.96 mV | sample 16 |
+| linearity | at most 1 % | 0.0139 % | ff, -40 C |
+| supply_current | at most 2 uA | 0.2086 uA | ss, 125 C |
+| sign | 0 | 0 | |
+| area (stretch) | under 50,000 um2 | 41,930 um2 | |
+| reset_to_hold (stretch) | under 1 us | 8.78 us | ss, 125 C (missed) |
+
+The noise bench gave no value at any condition on the extracted netlist. ngspice stopped on its reset operating point with "&v(xdut.phir_t): no such variable" and the same for xdut.rstb, so the noise row is still open.
 
 The manifest lists the rings on VSS and VDD (every ring of the subcells), SUMP and SUMN as sense nets, VSS as ground, BP, BN, OUTP and OUTN as the driven plates under the array's teeth, and csamp's two pairs in their windows in frontend's frame with their dummy nets `amp.T1` and `amp.T2` (csamp's instance is `amp`). `make layout-checks` passes frontend on the ring, shield and dummy checks. A copy of the built layout without the ground line right of SUMP (`tests/cases/make_frontend_cases.tcl`) still passes the ring check, because no other net lies near SUMP's run, so that case is a listed miss.
 
@@ -358,7 +373,7 @@ The schematic passes every row that these benches measure. From `signoff run sig
 | offset_peak (40 samples at tt, 27 C) | within 12 mV | -7.10 mV | sample 38 | -7.10 to 5.08 mV |
 | noise | at most 0.5 mV | 0.222 mV | ff, 125 C | 0.109 to 0.222 mV |
 
-The worst hold was 0.95 mV (ff, 125 C). The mean offset of the 40 samples was -0.07 mV at -40 C, -0.09 mV at 27 C and -0.18 mV at 125 C, and the largest sample at 125 C was -10.02 mV. The rows after extraction stay open until the front end is laid out.
+The worst hold was 0.95 mV (ff, 125 C). The mean offset of the 40 samples was -0.07 mV at -40 C, -0.09 mV at 27 C and -0.18 mV at 125 C, and the largest sample at 125 C was -10.02 mV. The rows after extraction are measured on the extracted layout (see Layout of frontend).
 
 The offset rows draw the kit's mismatch in signoff with fixed seeds, at the typical corner. Each sample finds its own trim code, as a production trim of that die would. Two tests in `tests/test_offset.tcl` check the spread against hand figures. The bench `pairvth` of `signoff/primitives.toml` puts the two devices of the extracted `ccpair_large` (M1's size) just under threshold and gives their threshold difference from the current difference over g_m. Over 200 samples its sigma was 1.450 mV, against 1.450 mV from the kit's coefficient for nfet_g5v0d10v5 (8.2 mV um a device, so 11.6 mV um for the difference) over sqrt(W*L) of 64 um2. The front end's sigma at tt, 27 C over 40 samples is compared with that pair sigma times C_tot/C_in, where C_tot holds C_in, C_f, C_M and the gate of M1.
 
