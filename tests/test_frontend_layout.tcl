@@ -112,9 +112,9 @@ test "frontend layout: every pin of the schematic is a port on metal, and the in
     set labels [frontend_layout::labels $built_mag]
     foreach pin [frontend_layout::pins] {
         expect {[dict exists $labels $pin]} "no label $pin in $built_mag"
-        lassign [dict get $labels $pin] layer port
-        expect {[regexp {^metal[1-5]$} $layer]} "$pin is labelled on $layer"
-        expect {$port} "the label $pin is not a port"
+        lassign [dict get $labels $pin] pin_layer pin_port
+        expect {[regexp {^metal[1-5]$} $pin_layer]} "$pin is labelled on $pin_layer"
+        expect {$pin_port} "the label $pin is not a port"
     }
     set ports [dict keys [dict filter $labels script {name value} {lindex $value 1}]]
     expect {[lsort $ports] eq [lsort [frontend_layout::pins]]} "ports [lsort $ports], pins [lsort [frontend_layout::pins]]"
