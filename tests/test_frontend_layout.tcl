@@ -139,11 +139,22 @@ test "frontend layout: rings, shield of SUMP and SUMN, and dummies of csamp's pa
     }
 }
 
+# copies of the built layout whose SUMP run loses its grounded neighbour line
+set case_dir [file join $dir case]
+lassign [testlib::magic tests/cases/make_frontend_cases.tcl [list LEMUR_MAG $built_mag LEMUR_OUT $case_dir]] case_code case_output
+foreach line [lsearch -all -inline [split $case_output \n] {case: *}] {
+    puts "        $line"
+}
+
+test "frontend layout: the ring check fails when SUMP's neighbour line is left floating" {
+    expect {$case_code == 0} $case_output
+    set code [catch {exec tclsh checks/ringcheck.tcl -manifest $built_manifest [file join $case_dir frontend_sump_floating.mag] 2>@1} output]
+    expect {$code != 0} "the check passed: $output"
+    expect {[string match "*sense net SUMP on MET4 * has a non-ground neighbour*" $output]} $output
+}
+
 test "frontend layout: the ring check fails when SUMP loses its grounded neighbour line" {
-    set case_dir [file join $dir case]
-    lassign [testlib::magic tests/cases/make_frontend_cases.tcl [list LEMUR_MAG $built_mag LEMUR_OUT $case_dir]] code output
-    expect {$code == 0} $output
-    puts "        [lsearch -inline [split $output \n] {case: *}]"
+    expect {$case_code == 0} $case_output
     set code [catch {exec tclsh checks/ringcheck.tcl -manifest $built_manifest [file join $case_dir frontend_sump_unlined.mag] 2>@1} output]
     expect {$code != 0} "the check passed: $output"
 }

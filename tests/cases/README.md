@@ -16,4 +16,4 @@ The `manifest_*.manifest` files are layout manifests that the ring and the dummy
 
 `phase_driver_step.sp` is the step deck of `tests/test_phase_driver.tcl`. It drives IN of one phase_driver with a pulse, loads T with 1 pF, and prints the settled levels of B and T and their delays after IN.
 
-`make_frontend_cases.tcl` writes no committed file. `tests/test_frontend_layout.tcl` runs it with `LEMUR_MAG` set to the front end it has just built and `LEMUR_OUT` to a folder of its own. It flattens a copy of the layout, erases the metal4 ground line right of SUMP's run (found 0.8 um right of the SUMP label) and saves the copy as `frontend_sump_unlined.mag`, on which the ring check is run with the front end's manifest.
+`make_frontend_cases.tcl` writes no committed file. `tests/test_frontend_layout.tcl` runs it with `LEMUR_MAG` set to the front end it has just built and `LEMUR_OUT` to a folder of its own. It writes two flat copies of the layout in which the metal4 ground line right of SUMP's run (found 0.8 um right of the SUMP label) is changed: `frontend_sump_unlined.mag` lacks the line, and in `frontend_sump_floating.mag` the line is kept but the vias of its pads down to the ground plane are erased, so it floats 0.3 um from SUMP. The ring check is run on both with the front end's manifest.
