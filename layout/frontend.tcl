@@ -106,12 +106,11 @@ proc frontend::layout::box_at {name box} {
 # Centre of an instance's port in the front end
 proc frontend::layout::port_at {name port} {
     variable instances
-    set shape [dict get $instances $name ports $port]
-    lassign [box_at $name [lrange $shape 1 4]] x0 y0 x1 y1
+    lassign [box_at $name [dict get $instances $name ports $port]] x0 y0 x1 y1
     return [list [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}]]
 }
 
-# Labels of a cell as a dict from each name to {label x0 y0 x1 y1} in um
+# Labels of a cell as a dict from each name to its box {x0 y0 x1 y1} in um
 proc frontend::layout::labels {cell names} {
     load $cell -silent
     set unit [cif scale out]
@@ -122,9 +121,14 @@ proc frontend::layout::labels {cell names} {
             fail "$cell has no label $name"
         }
         lassign [lmap v [box values] {expr {$v * $unit}}] x0 y0 x1 y1
-        dict set found $name [list label $x0 $y0 $x1 $y1]
+        dict set found $name [list $x0 $y0 $x1 $y1]
     }
     return $found
+}
+
+# Boxes of the ports of a layout's result, less their layers
+proc frontend::layout::boxes {ports} {
+    return [dict map {net shape} $ports {lrange $shape 1 4}]
 }
 
 # Bounding box in um of the largest rectangle of a layer at a point of a cell
@@ -320,7 +324,7 @@ proc frontend::layout::build {} {
     select top cell
     set unit [cif scale out]
     set array_box [lmap v [box values] {expr {$v * $unit}}]
-    lassign [dict get $array_ports TCINP] - x0 y0 x1 y1
+    lassign [dict get $array_ports TCINP] x0 y0 x1 y1
     set sump_spine [chunk mimarray_frontend metal4 [expr {$x0 + 1.0}] [expr {($y0 + $y1) / 2.0}]]
 
     load frontend -silent
@@ -333,17 +337,17 @@ proc frontend::layout::build {} {
     dict set instances array ports $array_ports
     lassign [box_at array $array_box] ax0 ay0 ax1 ay1
     lassign [port_at array TCINP] xp -
-    lassign [box_at array [lrange [dict get $array_ports TCINP] 1 4]] - sump_start
+    lassign [box_at array [dict get $array_ports TCINP]] - sump_start
     lassign [box_at array $sump_spine] - - - sump_end
     lassign [port_at array TCINN] xn -
-    lassign [box_at array [lrange [dict get $array_ports TCINN] 1 4]] - - - sumn_end
+    lassign [box_at array [dict get $array_ports TCINN]] - - - sumn_end
 
     # place csamp upside down above it, its axis entry um right of the SUMP run
-    lassign [dict get $amp box] cx0 cy0 cx1 cy1
+    set cy1 [lindex [dict get $amp box] 3]
     set xc [um [expr {$xp + $entry}]]
     set yc [um [expr {$ay1 + $size(array_gap) + $cy1}]]
     place amp csamp v $xc $yc
-    dict set instances amp ports [dict get $amp ports]
+    dict set instances amp ports [boxes [dict get $amp ports]]
     lassign [box_at amp [dict get $amp box]] mx0 my0 mx1 my1
     lassign [port_at amp INP] - yinp
     lassign [port_at amp INN] - yinn
@@ -352,7 +356,7 @@ proc frontend::layout::build {} {
     # run SUMP up the left edge into the left C_M, joined to CFP's tooth
     set ysp [expr {$yinp}]
     vrun metal4 $xp $sump_start $ysp $size(sense_width)
-    lassign [box_at array [lrange [dict get $array_ports TCFP] 1 4]] fx0 fy0 fx1 fy1
+    lassign [box_at array [dict get $array_ports TCFP]] fx0 fy0 fx1 fy1
     set mim_bus $::lemur::mimarray::mim(bus)
     rect metal4 [expr {$xp - $sw}] $fy0 [expr {($fx0 + $fx1) / 2.0}] [expr {$fy0 + $mim_bus}]
 
@@ -361,7 +365,7 @@ proc frontend::layout::build {} {
     vrun metal4 $xn $sumn_end $yturn $size(sense_width)
     hrun metal4 $yturn $xsn $xn $size(sense_width)
     vrun metal4 $xsn $yturn $yinn $size(sense_width)
-    lassign [box_at array [lrange [dict get $array_ports TCFN] 1 4]] fx0 fy0 fx1 fy1
+    lassign [box_at array [dict get $array_ports TCFN]] fx0 fy0 fx1 fy1
     rect metal4 [expr {($fx0 + $fx1) / 2.0}] [expr {$fy1 - $mim_bus}] [expr {$xn + $sw}] $fy1
 
     # find csamp's C_M plates from their top-plate contacts
@@ -414,7 +418,7 @@ proc frontend::layout::build {} {
     # place the summing-node pfets as mirror images, on stubs through the
     # outer ground lines
     set reach 2.5
-    lassign [lrange [dict get $summing_ports D] 1 4] dx0 dy0 dx1 dy1
+    lassign [dict get $summing_ports D] dx0 dy0 dx1 dy1
     set dx [expr {($dx0 + $dx1) / 2.0}]
     set dy [expr {($dy0 + $dy1) / 2.0}]
     place summing_p frontend_summing_switch 90v [expr {$xp - $reach - $dy}] [expr {$ystub - $dx}]
@@ -473,9 +477,9 @@ proc frontend::layout::build {} {
     hrun metal3 $ybo1 $x_outn $xon $tw
 
     # carry csamp's ports out to its edges on metal2
-    set amp_ports [dict get $amp ports]
+    set amp_ports [boxes [dict get $amp ports]]
     foreach net {OUTP OUTN VSS RSTB EN CM0 CM1 CM2} {
-        lassign [dict get $amp_ports $net] - px0 py0 px1 py1
+        lassign [dict get $amp_ports $net] px0 py0 px1 py1
         lassign [at amp $px0 [expr {($py0 + $py1) / 2.0}]] x y
         set edge [expr {$net in {OUTP OUTN VSS} ? $mx0 : $mx1}]
         hrun metal2 $y $x $edge
@@ -508,10 +512,10 @@ proc frontend::layout::build {} {
     foreach phase $drivers {
         set name driver_[string tolower $phase]
         place $name phase_driver 0 [expr {$xd0 + $k * $dw}] $yd0
-        dict set instances $name ports [dict get $driver ports]
+        dict set instances $name ports [boxes [dict get $driver ports]]
         incr k
     }
-    set driver_ports [dict get $driver ports]
+    set driver_ports [boxes [dict get $driver ports]]
 
     # set out the tracks over csamp and the lines of the right region
     set ytop0 [expr {$my1 + 0.65}]
@@ -521,17 +525,13 @@ proc frontend::layout::build {} {
     set x_vss_r [expr {$mx1 + 2.6}]
 
     # place the input switches and bottom-plate nfets, BP's row above BN's
-    lassign [lrange [dict get $tgate_ports GN] 1 4] gx0 gy0 gx1 gy1
-    lassign [lrange [dict get $tgate_ports GP] 1 4] hx0 hy0 hx1 hy1
-    lassign [lrange [dict get $tgate_ports A] 1 4] ax0_ ay0_ ax1_ ay1_
-    lassign [lrange [dict get $tgate_ports B] 1 4] bx0_ by0_ bx1_ by1_
+    lassign [dict get $tgate_ports A] ax0_ ay0_ ax1_ ay1_
+    lassign [dict get $tgate_ports B] bx0_ by0_ bx1_ by1_
     set tx [expr {$mx1 + 4.2}]
     set tya [expr {$yd0 - 3.9}]
     set tyb [expr {$tya - 10.4}]
     set yb_local [expr {($by0_ + $by1_) / 2.0}]
-    lassign [lrange [dict get $plate_ports D] 1 4] qx0 qy0 qx1 qy1
-    lassign [lrange [dict get $plate_ports G] 1 4] rx0 ry0 rx1 ry1
-    set qx [expr {($qx0 + $qx1) / 2.0}]
+    lassign [dict get $plate_ports D] qx0 qy0 qx1 qy1
     set qy [expr {($qy0 + $qy1) / 2.0}]
     set mbx [expr {$tx + 8.97 + 0.6 + 1.21}]
     foreach row {p n} ty [list $tya $tyb] {
@@ -683,7 +683,7 @@ proc frontend::layout::build {} {
     hrun metal3 $ytop1 $x_vdd $x_vdd_r $tw
 
     # bring the phase pins up to the top edge
-    lassign [dict get $driver_ports IN] - ix0 iy0 ix1 iy1
+    lassign [dict get $driver_ports IN] ix0 iy0 ix1 iy1
     set k 0
     foreach phase $drivers {
         lassign [at driver_[string tolower $phase] [expr {($ix0 + $ix1) / 2.0}] $iy1] x y
