@@ -297,7 +297,7 @@ A whole `signoff run signoff/frontend.toml` on this layout ended in SIGNOFF OPEN
 
 The mean of the 40 offset samples at tt, 27 C was +1.58 mV, against -0.09 mV on the schematic. The difference of 1.67 mV is the systematic offset of the layout, and the 2.65 fF more on SUMN than on SUMP accounts for about 1.3 mV of it at 0.5 mV per fF (design review, finding 28).
 
-The noise bench gave no value at any condition on the extracted netlist. ngspice stopped on its reset operating point with "&v(xdut.phir_t): no such variable" and the same for xdut.rstb, so the noise row is still open.
+The noise bench gave no value at any condition on the extracted netlist. ngspice stopped on its reset operating point with "&v(xdut.phir_t): no such variable" and the same for xdut.rstb, after it had taken 35 devices of the extracted netlist as pair devices instead of 4 (design review, finding 27), so the noise row is still open.
 
 The manifest lists the rings on VSS and VDD (every ring of the subcells), SUMP and SUMN as sense nets, VSS as ground, BP, BN, OUTP and OUTN as the driven plates under the array's teeth, and csamp's two pairs in their windows in frontend's frame with their dummy nets `amp.T1` and `amp.T2` (csamp's instance is `amp`). `make layout-checks` passes frontend on the ring, shield and dummy checks. `tests/cases/make_frontend_cases.tcl` writes two copies of the built layout in which the ground line right of SUMP changes. The ring check fails the copy in which that line is left floating, because a non-ground line then lies 0.3 um from SUMP. It passes the copy without the line, because no other net lies near SUMP's run and the check does not ask for ground lines beside a run, so that case is a listed miss.
 
