@@ -1,11 +1,11 @@
 # Laid-out front end against its schematic
 
 source [file join $root checks manifest.tcl]
+source [file join $root analysis extracted.tcl]
 
 namespace eval frontend_layout {
     variable schematic build/netlist/frontend.spice
     variable extracted build/extracted/frontend.spice
-    variable limit_balance 4e-15
 }
 
 # Pins of the frontend subcircuit of the schematic's netlist
@@ -39,58 +39,6 @@ proc frontend_layout::labels {path} {
         }
     }
     return $labels
-}
-
-# Wiring capacitance of one net to every other net of an extracted netlist
-proc frontend_layout::wiring {netlist net} {
-    if {![file readable $netlist]} {
-        error "no extracted netlist at $netlist"
-    }
-    set f [open $netlist]
-    set lines [split [read $f] \n]
-    close $f
-    set net [string tolower $net]
-    set total 0.0
-    set seen 0
-    foreach line $lines {
-        if {![regexp -nocase {^C\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> a b value]} { continue }
-        if {![string is double -strict $value]} {
-            error "cannot read the capacitor line '$line' of $netlist"
-        }
-        set a [string tolower $a]
-        set b [string tolower $b]
-        if {$net ni [list $a $b] || $a eq $b} { continue }
-        set total [expr {$total + $value}]
-        incr seen
-    }
-    if {$seen == 0} {
-        error "$netlist has no wiring capacitance on $net"
-    }
-    return $total
-}
-
-# SUMP and SUMN wiring of an extracted front end, which must lie within the limit
-proc frontend_layout::balance {netlist} {
-    variable limit_balance
-    set sump [wiring $netlist SUMP]
-    set sumn [wiring $netlist SUMN]
-    if {abs($sump - $sumn) > $limit_balance} {
-        error [format "%s: SUMP %.2f fF against SUMN %.2f fF, %.2f fF apart, over %.1f fF" $netlist \
-            [expr {$sump * 1e15}] [expr {$sumn * 1e15}] [expr {abs($sump - $sumn) * 1e15}] [expr {$limit_balance * 1e15}]]
-    }
-    return [list $sump $sumn]
-}
-
-# Write a small extracted netlist with the given capacitor lines; returns its path
-proc frontend_layout::netlist_case {dir name lines} {
-    set path [file join $dir $name.spice]
-    set f [open $path w]
-    puts $f "* $name"
-    puts $f ".subckt frontend SUMP SUMN VSS"
-    puts $f [join $lines \n]
-    puts $f ".ends"
-    close $f
-    return $path
 }
 
 # build frontend through the layout entry into a folder of its own
@@ -163,32 +111,12 @@ test "frontend layout: SUMP and SUMN wiring extracted within 4 fF of each other"
     if {[catch {exec signoff extract signoff/frontend.toml frontend csamp 2>@1} output]} {
         error "signoff extract failed: $output"
     }
-    lassign [frontend_layout::balance $frontend_layout::extracted] sump sumn
-    set inp [frontend_layout::wiring build/extracted/csamp.spice INP]
-    set inn [frontend_layout::wiring build/extracted/csamp.spice INN]
-    puts [format "        SUMP %.2f fF, SUMN %.2f fF, SUMN - SUMP %.2f fF" [expr {$sump * 1e15}] [expr {$sumn * 1e15}] \
-        [expr {($sumn - $sump) * 1e15}]]
-    puts [format "        csamp alone: INP %.2f fF, INN %.2f fF; the rest SUMN - SUMP %.2f fF" [expr {$inp * 1e15}] \
-        [expr {$inn * 1e15}] [expr {(($sumn - $inn) - ($sump - $inp)) * 1e15}]]
-}
-
-test "frontend layout: the balance passes 3.9 fF apart and fails 4.1 fF apart" {
-    set cases [testlib::tempdir frontend_balance]
-    set near [frontend_layout::netlist_case $cases near {"C1 SUMP VSS 100.0e-15" "C2 SUMN VSS 103.9e-15"}]
-    set far [frontend_layout::netlist_case $cases far {"C1 SUMP VSS 100.0e-15" "C2 SUMN VSS 104.1e-15"}]
-    frontend_layout::balance $near
-    expect_error "*4.10 fF apart, over 4.0 fF*" {frontend_layout::balance $far}
-    file delete -force $cases
-}
-
-test "frontend layout: the balance refuses a missing, garbled or incomplete netlist" {
-    set cases [testlib::tempdir frontend_balance]
-    expect_error "*no extracted netlist*" {frontend_layout::balance [file join $cases nokit.spice]}
-    set garbled [frontend_layout::netlist_case $cases garbled {"C1 SUMP VSS 1x0e-15"}]
-    expect_error "*cannot read the capacitor line*" {frontend_layout::balance $garbled}
-    set lacking [frontend_layout::netlist_case $cases lacking {"C1 SUMP VSS 100.0e-15"}]
-    expect_error "*no wiring capacitance on sumn*" {frontend_layout::balance $lacking}
-    file delete -force $cases
+    set figures [extracted::frontend_table $frontend_layout::extracted]
+    set amplifier [extracted::read_netlist build/extracted/csamp.spice]
+    set inp [extracted::total $amplifier INP]
+    set inn [extracted::total $amplifier INN]
+    puts [format "        csamp alone: INP %.2f fF, INN %.2f fF; the rest SUMP - SUMN %+.2f fF" [expr {$inp * 1e15}] \
+        [expr {$inn * 1e15}] [expr {(([dict get $figures SUMP] - $inp) - ([dict get $figures SUMN] - $inn)) * 1e15}]]
 }
 
 file delete -force $dir
