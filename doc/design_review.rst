@@ -36,7 +36,7 @@ The plan of lemur-steer was reviewed before any design work by three reviewers, 
      - Noise sources sized at the first instant of PHIA are zero for M1 to M4.
      - medium
      - S/I_D is taken from .noise at the reset operating point with the tails released, each pair source follows its device's drain current, switches use 4kT/R_on, the step is 20 ns or less, and a zero pair amplitude fails the command.
-     - ``benches/noise.tcl`` sizes each pair source from ``.noise`` at the reset operating point with the tails released and fails on a zero pair amplitude. ``tests/test_noise.tcl`` holds the source writer to kT/C (63.7 against 64.4 uV), to integrated ``.noise`` for a biased device with a capacitive load (231.4 against 234.5 uV) and to (4.26) for an integrating stage (216.3 against 217.8 uV), and has the zero-amplitude case.
+     - ``benches/noise.tcl`` sizes each pair source from ``.noise`` at the reset operating point with the tails released and fails on a zero pair amplitude. ``tests/test_noise.tcl`` holds the source writer to kT/C (63.7 against 64.4 uV), to integrated ``.noise`` for a biased device with a capacitive load (231.7 against 234.5 uV) and to (4.26) for an integrating stage (219.2 against 217.8 uV), and has the zero-amplitude case.
    * - 6
      - The noise budget used the open-loop integration of (4.40), which missed the 7 MHz closed-loop bandwidth.
      - medium
@@ -224,7 +224,7 @@ The layout part of the plan was reviewed by one reviewer, who ran the schematic 
      - Unequal capacitance on SUMP and SUMN is a systematic offset that the sigma row cannot see. 10 fF more from SUMP to VSS moved the offset by -5.09 mV (5.2 mV by hand). csamp alone had 23.2 fF on INP and 26.3 fF on INN in the reviewer's extraction, worth 1.4 mV.
      - medium
      - SUMP and SUMN stay within 4 fF of each other, to fixed and to switched nets together, csamp's inputs are balanced as X and Y were, and the array's straps and runs are mirrored. The extracted difference and the offset without mismatch are printed.
-     - ``tests/test_csamp_layout.tcl`` fails when the extracted wiring of csamp's INP and INN differs by more than 2 fF (37.77 against 37.85 fF in its last run, 35.0 against 37.9 fF before the INP plate). ``tests/test_frontratio.tcl`` holds the two halves of the extracted array within 4 fF. ``extracted::frontend_table`` in ``analysis/extracted.tcl`` prints the capacitance table of the front end and fails when SUMP and SUMN lie more than 4 fF apart, and ``tests/test_extracted.tcl`` runs it on small netlists. Its run on the extracted front end, the offset without mismatch and the offset rows after extraction are covered when the front-end layout lands. Not built yet.
+     - ``tests/test_csamp_layout.tcl`` fails when the extracted wiring of csamp's INP and INN differs by more than 2 fF (37.77 against 37.85 fF in its last run, 35.0 against 37.9 fF before the INP plate). ``tests/test_frontratio.tcl`` holds the two halves of the extracted array within 4 fF. ``extracted::frontend_table`` in ``analysis/extracted.tcl`` prints the capacitance table of the front end and fails when SUMP and SUMN lie more than 4 fF apart, and ``tests/test_extracted.tcl`` runs it on small netlists. ``tests/test_frontend_layout.tcl`` extracts the laid-out front end and runs that table on it (SUMP 368.46 fF, SUMN 368.33 fF, +0.14 fF apart, in its run at the merge of the front-end layout). The offset without mismatch is printed when the benches on the extracted front end land. Not built yet.
    * - 29
      - M5 and M6 share one VDD strip in csamp, so leaving out M5's source contact would also float M6's source. X and Y are then joined in reset, and the gain ratio of 0.48 to 1.04 stays inside the window at ff, 125 C.
      - medium
@@ -235,3 +235,58 @@ The layout part of the plan was reviewed by one reviewer, who ran the schematic 
      - medium
      - The offset bench reads the production code of its corner from the trim table, parasitics stay "c", and the frontend run is timed on 2 CPUs before it lands.
      - Covered when the benches on the extracted front end land, with the 2-CPU timing of the frontend run in that issue's closing note. Not built yet.
+
+Review of the front-end array as built
+--------------------------------------
+
+The MiM array of the front end was built as a grid of 3 columns and 4 rows, with CFP and CFN in the centre column, CINP and CINN in the outer ones, every capacitor point-symmetric about the grid centre, and the top-plate ports of SUMP on one edge and those of SUMN on the opposite edge. It came out at 126.5 um by 159.3 um (20,146 um2), against about 13,000 um2 in the plan. Because this departs from the plan's layout, the array was reviewed by one reviewer who saw only the requirements, the plan, the locked specification and a description of the array as built, before the front-end layout was merged. The reviewer extracted small test cells in Magic and ran short ngspice decks with the kit's units, ideal switches and an ideal amplifier. The reviewer's figures were not rerun here. The columns "Fix" and "Covered by" say what the project did.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 31
+     - With the plan's floorplan (csamp beside the array, its inputs facing it) SUMN would run about 239 um round the array against about 65 um for SUMP. At 0.164 fF/um of shielded metal4 that is 28 fF apart, and the reviewer's deck gave +13.9 mV of systematic offset, past offset_peak.
+     - high
+     - The reviewer proposed an array whose SUMP and SUMN ports leave the edge facing csamp as mirror images, or a matching stub on SUMP. The front end was laid out instead with the array turned on its diagonal, so that the two spines run up opposite edges, and csamp upside down above it. SUMN's run along the gap to csamp is exactly as long as the 22.3 um by which its spine ends lower, so the two runs are equally long.
+     - ``tests/test_frontend_layout.tcl`` extracts the front end and fails past 4 fF. In its run at the merge of the front-end layout SUMP carried 368.46 fF and SUMN 368.33 fF (+0.14 fF).
+   * - 32
+     - Floorplan proposal: both summing-node ports on the edge facing csamp, mirror images about the axis, which is always routable on metal4 and costs about 24 fF a node.
+     - medium
+     - Not adopted, because the built floorplan meets the 4 fF budget with the array's ports as they are (finding 31).
+     - The same test.
+   * - 33
+     - The halves of the array are not 180-degree images of each other. Only the ports are, while CFP's units face the dummy ring on two more edges than CFN's, which the reviewer found worth about 0.6 fF, the whole of the array's measured 0.62 fF difference.
+     - medium
+     - The README describes the array as point-symmetric with its two halves balanced by extraction, not as rotated images. The difference stays in the budget of 4 fF.
+     - ``tests/test_frontratio.tcl`` fails when the two halves of the extracted array lie more than 4 fF apart. A test that fails when the count of ring-facing edges changes is not built.
+   * - 34
+     - The 4 fF rule adds together nets whose effect on the offset differs by a factor of 3 or more. A phase line that rises at amplification gives about 1.5 mV per fF of imbalance, a fixed net about 0.5 mV per fF.
+     - medium
+     - The reviewer proposed printing the predicted offset weighted by each aggressor's step, limited to 2 mV, and keeping phase lines away from the summing-node runs. The summing-node pfets are placed as mirror images about csamp's axis. The weighted print is not built.
+     - The offset without mismatch on the extracted front end, printed when the benches on the extracted front end land. In the whole sign-off run at the merge of the front-end layout the mean of the 40 offset samples moved from -0.09 mV on the schematic to the figure given in the README.
+   * - 35
+     - With the array at 20,146 um2 the cells alone need about 36,500 um2, so the area row holds only with a compact floorplan.
+     - low
+     - The plan's area figures are out of date. The front end as laid out is 174.84 um by 239.81 um.
+     - frontend.area_um2 of ``signoff run signoff/frontend.toml``, 41,930 um2 against 50,000 um2.
+   * - 36
+     - One open CFP unit still fails the gain row (1.39 in the reviewer's deck), but the floating top plate makes ngspice's operating point singular, so the fault could be caught by a simulator error instead of a gain figure.
+     - low
+     - The cf_unit_open patch must pick the unit by capacitor name, and its entry must show a measured gain ratio.
+     - Covered when cf_unit_open lands. Not built yet.
+   * - 37
+     - With the ports point-symmetric, OUTP and OUTN leave the array at different heights, and their runs to csamp can differ by up to about 20 fF, about 1 % of C_L.
+     - low
+     - The extracted outputs are printed. In the run at the merge of the front-end layout OUTP carried 300.78 fF and OUTN 321.86 fF.
+     - The gain, linearity and hold rows after extraction. Their figures are in the README.
+   * - 38
+     - The plan says that the top plates join inside the array and that the halves are mirror images, while the array gives each capacitor its own top-plate port.
+     - low
+     - The top plates join in the front end's top cell, and the README says so.
+     - The lvs of frontend in ``signoff run signoff/frontend.toml``.

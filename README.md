@@ -83,7 +83,7 @@ The ratio bench `mimratio` drives both bottom plates of the extracted `mimarray_
 
 The figures come from `signoff sim signoff/primitives.toml mimratio` on the extracted array, at 27 C.
 
-`mimarray_frontend` holds the front end's capacitors: CINP and CINN of 4 units and CFP and CFN of 2 units of 20 um, with 12 active units in 4 rows of 3 columns inside a ring of 18 dummy units. CFP and CFN fill the centre column (CFP in the outer rows and CFN in the inner ones), and CINN is the mirror image of CINP in the outer columns. Every column then holds one capacitor of each side, so each gap holds exactly one tooth a side, as in the two-capacitor arrays. The top-plate wiring of CINN is that of CINP turned by 180 degrees, and that of CFN the same turn of CFP's, with only the straps of the units at other rows. The two halves cannot be exact mirror images, because a point-symmetric capacitor has units on both sides of each centre line and the two wirings would meet on it. The top plates of CINP and CFP (SUMP in the front end) end at the bottom edge, where the tooth of CFP stops 1.0 um inside the spine of CINP, and those of CINN and CFN (SUMN) at the top edge. The bottom-plate spines of CINP (left) and CFN (right) lie inside those of CFP and CINN, so the front end reaches BCINP and BCFN across the outer spine. The array is 126.48 um by 159.28 um (20,146 um2, the area figure of `signoff run signoff/primitives.toml --only drc,lvs,pex`, in which it passed drc, lvs and pex).
+`mimarray_frontend` holds the front end's capacitors: CINP and CINN of 4 units and CFP and CFN of 2 units of 20 um, with 12 active units in 4 rows of 3 columns inside a ring of 18 dummy units. CFP and CFN fill the centre column (CFP in the outer rows and CFN in the inner ones), and CINN is the mirror image of CINP in the outer columns. Every column then holds one capacitor of each side, so each gap holds exactly one tooth a side, as in the two-capacitor arrays. The top-plate ports of CINN and CFN stand where those of CINP and CFP land when the array is turned by 180 degrees, but the wiring of the two halves is not one image of the other. A point-symmetric capacitor is its own image under that turn, and it has units on both sides of each centre line, so two mirror-image wirings would meet on it. The two halves are therefore balanced by extraction and not by symmetry. CFP's units face the dummy ring on two more edges than CFN's, which is about the whole of the 0.62 fF between the halves (design review, finding 33). The top plates of CINP and CFP (SUMP in the front end) end at the bottom edge, where the tooth of CFP stops 1.0 um inside the spine of CINP, and those of CINN and CFN (SUMN) at the top edge. The bottom-plate spines of CINP (left) and CFN (right) lie inside those of CFP and CINN, so the front end reaches BCINP and BCFN across the outer spine. The array is 126.48 um by 159.28 um (20,146 um2, the area figure of `signoff run signoff/primitives.toml --only drc,lvs,pex`, in which it passed drc, lvs and pex).
 
 The ratio bench `frontratio` (`benches/frontratio.sp`) drives every bottom plate of the extracted `mimarray_frontend` from one AC source and holds every top plate at 0 V. The post script `benches/frontratio.tcl` gives the errors of CINP/CFP and CINN/CFN against 2 and of CINP/CINN against 1, in percent, and each capacitance. No locked row uses the bench, so `tests/test_frontratio.tcl` runs it with `signoff sim signoff/primitives.toml frontratio` at tt, ss and ff and fails past 0.5 %. The table comes from that run, at 27 C.
 
@@ -255,7 +255,7 @@ B follows IN by 0.13 ns (falling) and 0.22 ns (rising), because it carries only 
 
 `layout/frontend.tcl` places the front end as a hierarchy in the cell frontend, and `make` builds it through the layout entry into `build/mag/frontend.mag`, `build/gds/frontend.gds` and `build/mag/frontend.manifest`. The procedures of the file live in the namespace `frontend::layout`, so that they do not clash with the analysis procedures of `frontend` in `analysis/frontend.tcl`. The switch sizes come from the schematic's netlist `build/netlist/frontend.spice`, and the build stops when the input switches are not the size of `tgate_w2` or the capacitors not those of `mimarray_frontend`.
 
-The array lies at the bottom, turned on its diagonal (Magic's orientation 90v, x and y swapped), so the spine of SUMP (CINP and CFP) runs up its left edge and that of SUMN (CINN and CFN) up its right edge. csamp is placed upside down 4 um above it, with its first-stage pair facing the array and its axis 67.24 um right of the SUMP run. SUMP then runs straight up the array's left edge into the left C_M plate of csamp (INP). SUMN runs up the right edge, left along the gap between the array and csamp, and up into the right C_M plate (INN). Because the array's ports are point-symmetric, the SUMN spine ends 22.3 um lower than the SUMP spine, and the run of SUMN along the gap is that length, so both runs are equally long. Both run on metal4 over the array's metal2 plane or over metal2 planes of their own on VSS, with a grounded metal4 line 0.3 um away on each side. The two summing-node pfets sit where the runs enter csamp, as mirror images about csamp's axis, each on a metal4 stub through a cut in the outer ground line.
+The array lies at the bottom, turned on its diagonal (Magic's orientation 90v, x and y swapped), so the spine of SUMP (CINP and CFP) runs up its left edge and that of SUMN (CINN and CFN) up its right edge. csamp is placed upside down 4 um above it, with its first-stage pair facing the array and its axis 67.24 um right of the SUMP run. The array gives each capacitor its own top-plate port, and the top plates of CINP and CFP join on SUMP, and those of CINN and CFN on SUMN, in the top cell. SUMP then runs straight up the array's left edge into the left C_M plate of csamp (INP). SUMN runs up the right edge, left along the gap between the array and csamp, and up into the right C_M plate (INN). Because the array's ports are point-symmetric, the SUMN spine ends 22.3 um lower than the SUMP spine, and the run of SUMN along the gap is that length, so both runs are equally long. Both run on metal4 over the array's metal2 plane or over metal2 planes of their own on VSS, with a grounded metal4 line 0.3 um away on each side. The two summing-node pfets sit where the runs enter csamp, as mirror images about csamp's axis, each on a metal4 stub through a cut in the outer ground line.
 
 | part | cell | place |
 |---|---|---|
@@ -281,10 +281,23 @@ From `signoff extract signoff/frontend.toml frontend csamp`, which `tests/test_f
 
 | net | front end | csamp's own input alone | the rest |
 |---|---|---|---|
-| SUMP | 365.67 fF | 34.98 fF (INP) | 330.69 fF |
+| SUMP | 368.46 fF | 37.77 fF (INP) | 330.69 fF |
 | SUMN | 368.33 fF | 37.85 fF (INN) | 330.48 fF |
 
-SUMN carries 2.65 fF more than SUMP, about 1.3 mV of systematic offset, inside the limit of 4 fF that the test holds the front end to. csamp's inputs account for 2.87 fF of it, and the array with the top-level runs for -0.21 fF. The largest parts are the bottom plate of C_in (140.0 fF on each side), VSS (124.4 fF and 127.1 fF) and the output on C_f's bottom plate (OUTN under SUMP and OUTP under SUMN, 70.0 fF and 70.3 fF). The 19.8 fF from SUMP to SUMN lies inside the array and counts on both sides.
+SUMP carries 0.14 fF more than SUMN, about 0.07 mV of systematic offset at 0.5 mV per fF, inside the limit of 4 fF that the test holds the front end to. csamp's inputs account for -0.08 fF of it, and the array with the top-level runs for +0.22 fF. Before csamp's INP plate (see Layout of csamp) the front end read 365.67 fF against 368.33 fF. The largest parts are the bottom plate of C_in (140.0 fF on each side), VSS (124.4 fF and 127.1 fF) and the output on C_f's bottom plate (OUTN under SUMP and OUTP under SUMN, 70.0 fF and 70.3 fF). The 19.8 fF from SUMP to SUMN lies inside the array and counts on both sides.
+
+The same test prints the table of `extracted::frontend_table` (`analysis/extracted.tcl`), which fails past the 4 fF budget. In that run:
+
+| net or pair | wiring |
+|---|---|
+| OUTP | 300.78 fF |
+| OUTN | 321.86 fF |
+| BP | 445.88 fF |
+| BN | 420.94 fF |
+| SUMP to SUMN | 19.81 fF |
+| OUTP to SUMP | 1.21 fF |
+
+OUTN carries 21 fF more than OUTP, about 1 % of the loaded output, because the two outputs leave the array at different heights (design review, finding 37).
 
 A whole `signoff run signoff/frontend.toml` on this layout ended in SIGNOFF OPEN after 14 min 56 s (8 cores, shared with other work). drc, lvs, pex, lock and the pair_width_halved fault passed, and the rows measured on the extracted front end were:
 
