@@ -1,7 +1,7 @@
 # Layout manifests
 
 namespace eval manifest {
-    variable keys {rings sense ground driven pairs}
+    variable keys {rings sense ground driven lined pairs}
     variable taps {ptap ntap}
     variable kinds {devices bare}
 }
@@ -42,6 +42,13 @@ proc manifest::check {manifest where} {
         lassign $ring net tap kind
         if {$tap ni $taps || $kind ni $kinds} {
             error "$where: the ring '$ring' needs a tap of [join $taps { or }] and a kind of [join $kinds { or }]"
+        }
+    }
+
+    # lined nets among the sense nets
+    foreach net [dict get $manifest lined] {
+        if {$net ni [dict get $manifest sense]} {
+            error "$where: the lined net '$net' is not a sense net"
         }
     }
 

@@ -14,6 +14,13 @@ namespace eval ringcheck {
     # a MiM top plate, in um
     variable pad_reach 0.5
     variable surround 0.14
+    # a run of a lined net is a straight metal4 stretch at least this many
+    # times as long as it is wide and at least run_length um long; its ground
+    # lines may stop up to allowance um short of its ends, its branches and
+    # the pads of its via stacks
+    variable run_ratio 5
+    variable run_length 4.0
+    variable allowance 1.0
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
 source [file join $ringcheck::root checks manifest.tcl]
@@ -460,6 +467,213 @@ proc ringcheck::check_sense {all nets sense ground driven} {
     return $problems
 }
 
+# Intervals {lo hi} merged where they touch or overlap
+proc ringcheck::merge {intervals} {
+    set merged {}
+    foreach interval [lsort -real -index 0 $intervals] {
+        lassign $interval lo hi
+        if {[llength $merged] > 0 && $lo <= [lindex $merged end 1]} {
+            lset merged end 1 [expr {max([lindex $merged end 1], $hi)}]
+        } else {
+            lappend merged [list $lo $hi]
+        }
+    }
+    return $merged
+}
+
+# Straight runs of a layer's boxes, each {DIR ACROSS0 ACROSS1 ALONG0 ALONG1}
+#
+# DIR is v or h. A run joins boxes of exactly one width end to end, so it
+# stops where the shape widens or a branch leaves it. Magic writes a layer as
+# horizontal strips, so a vertical run is also cut where a branch leaves it.
+proc ringcheck::runs {boxes} {
+    variable run_ratio
+    variable run_length
+    variable scale
+    set least [expr {$run_length * 2 * $scale}]
+    set runs {}
+    foreach dir {v h} {
+        if {$dir eq "v"} {
+            set order {0 2 1 3}
+        } else {
+            set order {1 3 0 2}
+        }
+        set lanes [dict create]
+        foreach box $boxes {
+            lassign [lmap i $order {lindex $box $i}] across0 across1 along0 along1
+            dict lappend lanes [list $across0 $across1] [list $along0 $along1]
+        }
+        dict for {lane stretches} $lanes {
+            lassign $lane across0 across1
+            set width [expr {$across1 - $across0}]
+            foreach stretch [merge $stretches] {
+                lassign $stretch along0 along1
+                set length [expr {$along1 - $along0}]
+                if {$length >= $run_ratio * $width && $length >= $least} {
+                    lappend runs [list $dir $across0 $across1 $along0 $along1]
+                }
+            }
+        }
+    }
+    return $runs
+}
+
+# Stretches of {lo hi} that none of the intervals covers
+proc ringcheck::gaps {lo hi intervals} {
+    set gaps {}
+    set at $lo
+    foreach interval [merge $intervals] {
+        lassign $interval from to
+        if {$to <= $at} { continue }
+        if {$from >= $hi} { break }
+        if {$from > $at} { lappend gaps [list $at $from] }
+        set at $to
+    }
+    if {$at < $hi} { lappend gaps [list $at $hi] }
+    return $gaps
+}
+
+# A box as {ACROSS0 ACROSS1 ALONG0 ALONG1} of a run's direction
+proc ringcheck::axes {dir box} {
+    lassign $box x0 y0 x1 y1
+    if {$dir eq "v"} {
+        return [list $x0 $x1 $y0 $y1]
+    }
+    return [list $y0 $y1 $x0 $x1]
+}
+
+# Sides of a run that face a MiM capacitor within the MiM top plate's side distance
+proc ringcheck::plate_sides {run capacitors} {
+    variable beside
+    variable scale
+    set limit [expr {[dict get $beside CAPM] * 2 * $scale}]
+    lassign $run dir across0 across1 along0 along1
+    set sides {}
+    foreach box $capacitors {
+        lassign [axes $dir $box] b0 b1 c0 c1
+        if {$c0 >= $along1 || $c1 <= $along0} { continue }
+        if {$b1 <= $across0 && $b1 > $across0 - $limit} { lappend sides low }
+        if {$b0 >= $across1 && $b0 < $across1 + $limit} { lappend sides high }
+    }
+    return [lsort -unique $sides]
+}
+
+# Check the lined nets of a cell; returns a list of problems
+#
+# Every metal4 run of a lined net needs ground on metal4 within the side
+# distance along both long sides. A side may go unlined within allowance of
+# the run's ends, of own metal that leaves it sideways and of the pads of its
+# own via stacks. Metal over a MiM capacitor is its top plate, not a run.
+# The runs of a MiM array follow the array's own pattern: a
+# tooth (a run with a MiM capacitor within the MiM top plate's side distance
+# on one side) is judged on its other side only, and a spine stretch (a run
+# that meets a tooth at both ends) is not judged.
+proc ringcheck::check_lined {all nets lined ground} {
+    variable beside
+    variable pad_reach
+    variable allowance
+    variable scale
+    set limit [expr {round([dict get $beside MET4] * 2 * $scale)}]
+    set slack [expr {round($allowance * 2 * $scale)}]
+    set reach [expr {round($pad_reach * 2 * $scale)}]
+    set grounds {}
+    foreach other $ground {
+        if {[dict exists $nets $other]} {
+            lappend grounds {*}[layer [dict get $nets $other] MET4]
+        }
+    }
+    set problems {}
+    foreach net $lined {
+        if {![dict exists $nets $net]} {
+            lappend problems "lined net $net has no shapes (no label $net)"
+            continue
+        }
+        set own [dict get $nets $net]
+        set metal [layer $own MET4]
+        set pads [grow [concat [layer $own VIA3] [layer $own VIA4]] $reach]
+        set capacitors [layer $all CAPM]
+        set runs [runs [uncovered_all $metal $capacitors]]
+        if {$runs eq ""} {
+            lappend problems "lined net $net has no run on MET4"
+            continue
+        }
+
+        # find the teeth of MiM arrays
+        set teeth {}
+        foreach run $runs {
+            set plated($run) [plate_sides $run $capacitors]
+            if {$plated($run) ne ""} { lappend teeth $run }
+        }
+
+        foreach run $runs {
+            lassign $run dir across0 across1 along0 along1
+
+            # skip a spine stretch between two teeth
+            set ends 0
+            foreach tooth $teeth {
+                if {[lindex $tooth 0] eq $dir} { continue }
+                lassign $tooth - b0 b1 c0 c1
+                if {$c0 < $across1 && $c1 > $across0 && ($b1 == $along0 || $b0 == $along1)} { incr ends }
+            }
+            if {$ends >= 2} { continue }
+
+            # places along the run where a side may go unlined
+            set excused [list [list $along0 [expr {$along0 + $slack}]] [list [expr {$along1 - $slack}] $along1]]
+            foreach box $pads {
+                lassign [axes $dir $box] b0 b1 c0 c1
+                if {$b0 < $across1 && $b1 > $across0 && $c0 < $along1 && $c1 > $along0} {
+                    lappend excused [list [expr {$c0 - $slack}] [expr {$c1 + $slack}]]
+                }
+            }
+
+            set names [expr {$dir eq "v" ? {left right} : {below above}}]
+            foreach side {low high} name $names {
+                if {$side in $plated($run)} { continue }
+                if {$side eq "low"} {
+                    set edge $across0
+                    set strip [list [expr {$edge - $limit}] $edge]
+                } else {
+                    set edge $across1
+                    set strip [list $edge [expr {$edge + $limit}]]
+                }
+
+                # ground within the side distance, and own metal leaving this side
+                set covered $excused
+                foreach box $grounds {
+                    lassign [axes $dir $box] b0 b1 c0 c1
+                    if {$b0 < [lindex $strip 1] && $b1 > [lindex $strip 0] && $c0 < $along1 && $c1 > $along0} {
+                        lappend covered [list $c0 $c1]
+                    }
+                }
+                foreach box $metal {
+                    lassign [axes $dir $box] b0 b1 c0 c1
+                    if {$side eq "low"} {
+                        set leaves [expr {$b0 < $edge && $b1 >= $edge}]
+                    } else {
+                        set leaves [expr {$b0 <= $edge && $b1 > $edge}]
+                    }
+                    if {$leaves && $c0 <= $along1 && $c1 >= $along0} {
+                        lappend covered [list [expr {$c0 - $slack}] [expr {$c1 + $slack}]]
+                    }
+                }
+
+                foreach gap [gaps $along0 $along1 $covered] {
+                    lassign $gap from to
+                    if {$dir eq "v"} {
+                        set at [list $across0 $along0]
+                        set span "from [where [list $edge $from]] to [where [list $edge $to]]"
+                    } else {
+                        set at [list $along0 $across0]
+                        set span "from [where [list $from $edge]] to [where [list $to $edge]]"
+                    }
+                    lappend problems "lined net $net on MET4 at [where $at] has no ground line on its $name side $span"
+                }
+            }
+        }
+    }
+    return $problems
+}
+
 # Dump a layout through Magic and read its CIF files
 proc ringcheck::dump {mag nets dir} {
     set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
@@ -494,7 +708,8 @@ proc ringcheck::check {mag expected} {
     set sense [dict get $expected sense]
     set ground [dict get $expected ground]
     set driven [dict get $expected driven]
-    set nets [lsort -unique [concat [lmap ring $rings {lindex $ring 0}] $sense $ground $driven]]
+    set lined [dict get $expected lined]
+    set nets [lsort -unique [concat [lmap ring $rings {lindex $ring 0}] $sense $ground $driven $lined]]
     set dir [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] ringcheck-[pid]-[file rootname [file tail $mag]]]
     file delete -force $dir
     try {
@@ -510,7 +725,8 @@ proc ringcheck::check {mag expected} {
             lappend problems "listed net $net has no shapes (no label $net)"
         }
     }
-    return [concat $problems [check_rings $all $found $rings] [check_sense $all $found $sense $ground $driven]]
+    return [concat $problems [check_rings $all $found $rings] [check_sense $all $found $sense $ground $driven] \
+        [check_lined $all $found $lined $ground]]
 }
 
 # Read an expected list from a file of "key {values}" lines
@@ -518,7 +734,7 @@ proc ringcheck::read_expected {path} {
     set f [open $path]
     set text [read $f]
     close $f
-    set expected [dict create rings {} sense {} ground {} driven {}]
+    set expected [dict create rings {} sense {} ground {} driven {} lined {}]
     foreach line [split $text \n] {
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} { continue }
@@ -533,7 +749,7 @@ proc ringcheck::read_expected {path} {
 
 # Expected list of a generated cell: rings from its parameters, nets from its netlist
 proc ringcheck::expected_cell {cell netlist} {
-    set expected [dict create rings [::lemur::rings $cell] sense {} ground {} driven {}]
+    set expected [dict create rings [::lemur::rings $cell] sense {} ground {} driven {} lined {}]
     set f [open $netlist]
     foreach line [split [read $f] \n] {
         if {[regexp {^\*\s*(sense|ground|driven):\s*(.*)$} $line -> key nets]} {

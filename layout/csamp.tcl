@@ -551,7 +551,7 @@ proc csamp::manifest {} {
         set window [lmap v [box_of $block] {format %.3f $v}]
         lappend list [list [dict get $pair name] [dict get $sizes $block] $window [list S=[dict get $pair tail]]]
     }
-    return [dict create rings {{VSS ptap devices} {VDD ntap devices}} sense {INP INN} ground {VSS} driven {} pairs $list]
+    return [dict create rings {{VSS ptap devices} {VDD ntap devices}} sense {INP INN} ground {VSS} driven {} lined {} pairs $list]
 }
 
 # Label a port on metal and record its shape in um

@@ -712,8 +712,9 @@ proc frontend::layout::build {} {
 # Manifest of the front end for the ring, shield and dummy checks
 #
 # Every ring of the subcells is on VSS or VDD. The bottom plates of the
-# array are driven plates under the teeth of SUMP and SUMN, and csamp's
-# pairs are checked in their windows in this frame.
+# array are driven plates under the teeth of SUMP and SUMN, both summing
+# nodes must be lined with the ground lines drawn beside their runs, and
+# csamp's pairs are checked in their windows in this frame.
 proc frontend::layout::manifest {amp} {
     set pairs {}
     foreach pair [dict get $amp pairs] {
@@ -723,5 +724,5 @@ proc frontend::layout::manifest {amp} {
         lappend pairs [list $name $rows $window $nets]
     }
     return [dict create rings {{VSS ptap devices} {VDD ntap devices}} sense {SUMP SUMN} ground {VSS} \
-        driven {BP BN OUTP OUTN} pairs $pairs]
+        driven {BP BN OUTP OUTN} lined {SUMP SUMN} pairs $pairs]
 }

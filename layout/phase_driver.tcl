@@ -26,7 +26,7 @@ namespace eval phase_driver {
 
     variable manifest [dict create \
         rings {{VSS ptap devices} {VDD ntap devices}} \
-        sense {} ground {VSS} driven {} pairs {}]
+        sense {} ground {VSS} driven {} lined {} pairs {}]
 }
 
 # A length in um on the manufacturing grid, as a short number

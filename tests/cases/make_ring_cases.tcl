@@ -241,4 +241,45 @@ lemur::pin SUMP metal4 9.5 0 10 0.6
 lemur::rect locali 2 0.8 30 1.2
 lemur::pin PHI1 locali 29.5 0.8 30 1.2
 keep sense_li_run
+
+# SUMP on metal4 over a ground plane, lined by a grounded metal4 line 0.3 um
+# off each side; the variants drop the upper line, start it 1.1 um or 0.9 um
+# past the run's end, leave it unconnected, or cut it for a stub of SUMP
+# that leaves upward, 0.6 um clear of the stub on each side
+foreach {name variant} {lined_ok ok lined_missing missing lined_short short lined_near near lined_floating floating lined_stub stub} {
+    fresh $name
+    lemur::rect metal2 0 0 20 10
+    lemur::pin VSS metal2 0 0 0.5 0.5
+    lemur::rect metal4 2 4.75 18 5.25
+    lemur::pin SUMP metal4 2 4.75 2.5 5.25
+
+    # lower line
+    lemur::rect metal4 2 4.0 19.5 4.45
+    lemur::ground_pad 18.5 3.75 19.5 4.7
+
+    # upper line
+    switch $variant {
+        missing { }
+        short - near {
+            set start [expr {$variant eq "short" ? 3.1 : 2.9}]
+            lemur::rect metal4 $start 5.55 19.5 6.0
+            lemur::ground_pad 18.5 5.3 19.5 6.25
+        }
+        floating {
+            lemur::rect metal4 2 5.55 18 6.0
+        }
+        stub {
+            lemur::rect metal4 9.75 5.25 10.25 7.5
+            lemur::rect metal4 0.5 5.55 9.15 6.0
+            lemur::ground_pad 0.5 5.3 1.5 6.25
+            lemur::rect metal4 10.85 5.55 19.5 6.0
+            lemur::ground_pad 18.5 5.3 19.5 6.25
+        }
+        default {
+            lemur::rect metal4 2 5.55 19.5 6.0
+            lemur::ground_pad 18.5 5.3 19.5 6.25
+        }
+    }
+    keep $name
+}
 quit -noprompt
