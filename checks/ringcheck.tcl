@@ -493,14 +493,9 @@ proc ringcheck::runs {boxes} {
     set least [expr {$run_length * 2 * $scale}]
     set runs {}
     foreach dir {v h} {
-        if {$dir eq "v"} {
-            set order {0 2 1 3}
-        } else {
-            set order {1 3 0 2}
-        }
         set lanes [dict create]
         foreach box $boxes {
-            lassign [lmap i $order {lindex $box $i}] across0 across1 along0 along1
+            lassign [axes $dir $box] across0 across1 along0 along1
             dict lappend lanes [list $across0 $across1] [list $along0 $along1]
         }
         dict for {lane stretches} $lanes {

@@ -42,7 +42,7 @@ proc sample::build {} {
     label A c metal2
     port make
     set result [dict create size {3 1} box {0 0 3 1} ports {A {metal2 2 0 3 1}} \
-        manifest {rings {{B ptap bare}} sense {} ground {} driven {} pairs {}}]
+        manifest {rings {{B ptap bare}} sense {} ground {} driven {} lined {} pairs {}}]
     CHANGE
     return $result
 }

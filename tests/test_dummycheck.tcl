@@ -276,7 +276,7 @@ test "dummycheck: a pair of a manifest with an unreadable window" {
     set dir [testlib::tempdir manifest]
     set path [file join $dir window.manifest]
     set f [open $path w]
-    puts $f "rings {{VSS ptap devices}}\nsense {}\nground {}\ndriven {}"
+    puts $f "rings {{VSS ptap devices}}\nsense {}\nground {}\ndriven {}\nlined {}"
     puts $f [list pairs [list [list P [dict get $lemur::cells ccpair_small] {0 0 x 1} {}]]]
     close $f
     lassign [dummycheck_run -manifest $path build/mag/csamp.mag] code output

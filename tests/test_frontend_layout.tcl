@@ -74,6 +74,7 @@ test "frontend layout: every pin of the schematic is a port on metal, and the in
 test "frontend layout: the manifest lists the rings, SUMP and SUMN and csamp's pairs" {
     set manifest [manifest::read $built_manifest]
     expect {[dict get $manifest sense] eq {SUMP SUMN}} "sense [dict get $manifest sense]"
+    expect {[dict get $manifest lined] eq {SUMP SUMN}} "lined [dict get $manifest lined]"
     expect {[lsort [lmap ring [dict get $manifest rings] {lindex $ring 0}]] eq {VDD VSS}} "rings [dict get $manifest rings]"
     expect {[lsort [lmap pair [dict get $manifest pairs] {lindex $pair 0}]] eq {M1M2 M3M4}} "pairs [dict get $manifest pairs]"
 }
@@ -105,6 +106,8 @@ test "frontend layout: the ring check fails when SUMP loses its grounded neighbo
     expect {$case_code == 0} $case_output
     set code [catch {exec tclsh checks/ringcheck.tcl -manifest $built_manifest [file join $case_dir frontend_sump_unlined.mag] 2>@1} output]
     expect {$code != 0} "the check passed: $output"
+    expect {[string match "*lined net SUMP on MET4 * has no ground line on its right side*" $output]} $output
+    puts "        [lindex [split [string trim $output] \n] 0]"
 }
 
 test "frontend layout: SUMP and SUMN wiring extracted within 4 fF of each other" {

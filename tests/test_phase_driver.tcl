@@ -71,7 +71,7 @@ proc phase_driver_test::result {} {
 
     set manifest [dict get $result manifest]
     expect {[dict get $manifest rings] eq $rings} "rings are [dict get $manifest rings]"
-    expect {[dict get $manifest ground] eq "VSS" && [dict get $manifest pairs] eq ""} "manifest $manifest"
+    expect {[dict get $manifest ground] eq "VSS" && [dict get $manifest pairs] eq "" && [dict get $manifest lined] eq ""} "manifest $manifest"
 }
 
 # Check Magic's full rules on the row of five
@@ -95,7 +95,7 @@ proc phase_driver_test::entry {} {
         expect {[file size [file join $out $path]] > 0} "no $path"
     }
     set manifest [manifest::read [file join $out mag phase_driver.manifest]]
-    expect {[lsort [dict keys $manifest]] eq [lsort {rings sense ground driven pairs}]} "manifest keys are [dict keys $manifest]"
+    expect {[lsort [dict keys $manifest]] eq [lsort {rings sense ground driven lined pairs}]} "manifest keys are [dict keys $manifest]"
     set built $out
 }
 

@@ -63,6 +63,33 @@ test "ringcheck: a shielded sense net passes" {
     passed_case sense.expect tests/cases/sense_ok.mag
 }
 
+# runs of a lined net and the ground lines beside them
+set lined lined.expect
+test "ringcheck: a lined run with a ground line on both sides passes" { passed_case $lined tests/cases/lined_ok.mag }
+test "ringcheck: a lined run without its upper ground line" {
+    refused_case $lined tests/cases/lined_missing.mag "lined net SUMP on MET4 at (2.000, 4.750) has no ground line on its above side from (3.000, 5.250) to (17.000, 5.250)"
+}
+test "ringcheck: a ground line that starts 1.1 um past the run's end" {
+    refused_case $lined tests/cases/lined_short.mag "has no ground line on its above side from (3.000, 5.250) to (3.100, 5.250)"
+}
+test "ringcheck: a ground line that starts 0.9 um past the run's end passes" { passed_case $lined tests/cases/lined_near.mag }
+test "ringcheck: a line beside a lined run that is not ground" {
+    refused_case $lined tests/cases/lined_floating.mag "lined net SUMP on MET4 at (2.000, 4.750) has no ground line on its above side"
+}
+test "ringcheck: a ground line cut 0.6 um clear of a stub of the run passes" { passed_case $lined tests/cases/lined_stub.mag }
+test "ringcheck: a lined net with no metal4 run" { refused_case $lined tests/cases/sense_over.mag "lined net SUMP has no run on MET4" }
+test "ringcheck: runs are straight stretches of one width, long enough" {
+    set s 4000
+    set boxes [list [list 0 0 [expr {16 * $s}] [expr {$s / 2}]] [list 0 $s [expr {3 * $s}] [expr {3 * $s / 2}]] \
+        [list 0 [expr {2 * $s}] [expr {4 * $s}] [expr {6 * $s}]]]
+    set runs [ringcheck::runs $boxes]
+    expect {$runs eq [list [list h 0 [expr {$s / 2}] 0 [expr {16 * $s}]]]} "runs $runs"
+}
+test "ringcheck: gaps left between covered stretches" {
+    expect {[ringcheck::gaps 0 100 {{10 20} {15 30} {50 60}}] eq {{0 10} {30 50} {60 100}}}
+    expect {[ringcheck::gaps 0 100 {{-5 40} {40 120}}] eq ""}
+}
+
 # geometry against hand-worked answers
 test "ringcheck: box subtraction leaves the frame around a hole" {
     set parts [ringcheck::uncovered {0 0 10 10} {{2 2 8 8}}]
@@ -138,6 +165,7 @@ foreach {case pattern} {
     manifest_garbled "ringcheck csamp: FAIL: tests/cases/manifest_garbled.manifest: cannot read 'rings"
     manifest_nokey "ringcheck csamp: FAIL: tests/cases/manifest_nokey.manifest lacks the key 'driven'"
     manifest_norings "ringcheck csamp: FAIL: tests/cases/manifest_norings.manifest lists no ring"
+    manifest_nolined "ringcheck csamp: FAIL: tests/cases/manifest_nolined.manifest lacks the key 'lined'"
 } {
     test "ringcheck: the manifest $case.manifest fails" {
         lassign [ringcheck_run -manifest tests/cases/$case.manifest build/mag/csamp.mag] code output
@@ -147,14 +175,19 @@ foreach {case pattern} {
 }
 test "ringcheck: a manifest ring of an unknown tap" {
     expect_error "*the ring 'B ptab devices' needs a tap of ptap or ntap*" {
-        manifest::check {rings {{B ptab devices}} sense {} ground {} driven {} pairs {}} "the case"
+        manifest::check {rings {{B ptab devices}} sense {} ground {} driven {} lined {} pairs {}} "the case"
+    }
+}
+test "ringcheck: a manifest that lines a net which is not a sense net" {
+    expect_error "*the lined net 'X' is not a sense net*" {
+        manifest::check {rings {{B ptap devices}} sense {SUMP} ground {} driven {} lined {X} pairs {}} "the case"
     }
 }
 test "ringcheck: a manifest key given twice" {
     set dir [testlib::tempdir manifest]
     set path [file join $dir twice.manifest]
     set f [open $path w]
-    puts $f "rings {{B ptap devices}}\nrings {{B ptap devices}}\nsense {}\nground {}\ndriven {}\npairs {}"
+    puts $f "rings {{B ptap devices}}\nrings {{B ptap devices}}\nsense {}\nground {}\ndriven {}\nlined {}\npairs {}"
     close $f
     expect_error "*gives the key 'rings' twice*" {manifest::read $path}
     file delete -force $dir
@@ -162,11 +195,11 @@ test "ringcheck: a manifest key given twice" {
 test "ringcheck: a manifest written and read back" {
     set dir [testlib::tempdir manifest]
     set path [file join $dir back.manifest]
-    set manifest {rings {{VSS ptap devices} {VDD ntap bare}} sense {INP INN} ground VSS driven {} pairs {{P {kind ccpair} {0 0 1 1} S=T1}}}
+    set manifest {rings {{VSS ptap devices} {VDD ntap bare}} sense {INP INN} ground VSS driven {} lined {INN} pairs {{P {kind ccpair} {0 0 1 1} S=T1}}}
     manifest::write $path $manifest
     set back [manifest::read $path]
     file delete -force $dir
-    foreach key {rings sense ground driven pairs} {
+    foreach key {rings sense ground driven lined pairs} {
         expect {[dict get $back $key] eq [dict get $manifest $key]} "$key came back as [dict get $back $key]"
     }
 }
@@ -176,7 +209,7 @@ test "ringcheck: two pairs placed as subcells pass" {
     set dir [testlib::tempdir hier]
     set mag [testlib::hierarchy $dir hier {{tests/cases/dummy_ok.mag 0 0} {tests/cases/dummy_ok.mag 30 10}}]
     set path [file join $dir hier.manifest]
-    manifest::write $path {rings {{dummy_ok_0.B ptap devices} {dummy_ok_1.B ptap devices}} sense {} ground {} driven {} pairs {}}
+    manifest::write $path {rings {{dummy_ok_0.B ptap devices} {dummy_ok_1.B ptap devices}} sense {} ground {} driven {} lined {} pairs {}}
     lassign [ringcheck_run -manifest $path $mag] code output
     file delete -force $dir
     expect {$code == 0} $output
@@ -186,7 +219,7 @@ test "ringcheck: a ring with a gap inside a subcell" {
     set dir [testlib::tempdir hier]
     set mag [testlib::hierarchy $dir hier {{tests/cases/ring_gap.mag 0 0}}]
     set path [file join $dir hier.manifest]
-    manifest::write $path {rings {{ring_gap_0.B ptap devices}} sense {} ground {} driven {} pairs {}}
+    manifest::write $path {rings {{ring_gap_0.B ptap devices}} sense {} ground {} driven {} lined {} pairs {}}
     lassign [ringcheck_run -manifest $path $mag] code output
     file delete -force $dir
     expect {$code != 0} "the check passed: $output"
@@ -196,7 +229,7 @@ test "ringcheck: a sense net off its ground plane inside a subcell" {
     set dir [testlib::tempdir hier]
     set mag [testlib::hierarchy $dir hier {{tests/cases/sense_uncovered.mag 0 0} {tests/cases/dummy_ok.mag 100 100}}]
     set path [file join $dir hier.manifest]
-    manifest::write $path {rings {{dummy_ok_0.B ptap devices}} sense {sense_uncovered_0.SUMP} ground {sense_uncovered_0.VSS} driven {} pairs {}}
+    manifest::write $path {rings {{dummy_ok_0.B ptap devices}} sense {sense_uncovered_0.SUMP} ground {sense_uncovered_0.VSS} driven {} lined {} pairs {}}
     lassign [ringcheck_run -manifest $path $mag] code output
     file delete -force $dir
     expect {$code != 0} "the check passed: $output"

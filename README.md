@@ -213,6 +213,7 @@ The manifest tells the ring, shield and dummy checks what to prove. It has one l
 | `sense` | the sense nets |
 | `ground` | the ground nets |
 | `driven` | the nets of driven plates |
+| `lined` | the sense nets whose metal4 runs must have a ground line along both sides (see Ring and shield check); an empty list when the cell asks for none |
 | `pairs` | the pairs and mirrors for the dummy check, each `{NAME ROWS WINDOW NETS}`: ROWS the generator parameter dict, WINDOW `{X0 Y0 X1 Y1}` in um around its ring, NETS the map of the rows' dummy net onto the layout's (for example `S=T1`); an empty list when the cell has none |
 
 For example, the first lines of csamp's manifest read:
@@ -221,6 +222,8 @@ For example, the first lines of csamp's manifest read:
 rings {{VSS ptap devices} {VDD ntap devices}}
 sense {INP INN}
 ```
+
+A manifest fails when it names a lined net that is not one of its sense nets. csamp and phase_driver line no net, and frontend lines SUMP and SUMN.
 
 A layout that holds subcells is checked on a flattened copy. Magic names the labels of a subcell in that copy by the instance and the label (`INSTANCE.LABEL`, for example `csamp_0.T1`), so a manifest names a net of a subcell that way when no label of its own cell is on it.
 
@@ -303,7 +306,7 @@ The mean of the 40 offset samples at tt, 27 C was +1.58 mV, against -0.09 mV on 
 
 The noise bench gave no value at any condition on the extracted netlist. ngspice stopped on its reset operating point with "&v(xdut.phir_t): no such variable" and the same for xdut.rstb, after it had taken 35 devices of the extracted netlist as pair devices instead of 4 (design review, finding 27), so the noise row is still open.
 
-The manifest lists the rings on VSS and VDD (every ring of the subcells), SUMP and SUMN as sense nets, VSS as ground, BP, BN, OUTP and OUTN as the driven plates under the array's teeth, and csamp's two pairs in their windows in frontend's frame with their dummy nets `amp.T1` and `amp.T2` (csamp's instance is `amp`). `make layout-checks` passes frontend on the ring, shield and dummy checks. `tests/cases/make_frontend_cases.tcl` writes two copies of the built layout in which the ground line right of SUMP changes. The ring check fails the copy in which that line is left floating, because a non-ground line then lies 0.3 um from SUMP. It passes the copy without the line, because no other net lies near SUMP's run and the check does not ask for ground lines beside a run, so that case is a listed miss.
+The manifest lists the rings on VSS and VDD (every ring of the subcells), SUMP and SUMN as sense nets and as lined nets, VSS as ground, BP, BN, OUTP and OUTN as the driven plates under the array's teeth, and csamp's two pairs in their windows in frontend's frame with their dummy nets `amp.T1` and `amp.T2` (csamp's instance is `amp`). `make layout-checks` passes frontend on the ring, shield and dummy checks. `tests/cases/make_frontend_cases.tcl` writes two copies of the built layout in which the ground line right of SUMP changes. The ring check fails the copy in which that line is left floating, because a non-ground line then lies 0.3 um from SUMP. It fails the copy without the line too, because SUMP is lined and its run up the array's edge then has no ground line on its right side.
 
 ## Stage analysis
 
@@ -495,8 +498,11 @@ The pulse response and the bench agree within 14 %, inside the bench's own sprea
 | guard ring | an eight-connected flood fill from outside the ring, over the grid cells that the ring's tap does not fully cover, reaches no device (diffusion or a poly resistor body) inside it. A bare ring (the guard-ring primitive alone) must keep the fill from its centre |
 | device | its diffusion or poly resistor body lies inside at least one closed ring |
 | sense net | going down from every point of each metal1 to metal5 and MiM top-plate shape of the net, the first conductor met is ground, a driven plate, a pad of the net's own via stack or the net's own MiM capacitor. Going up, the first conductor met, if any, is ground or the net's own. No shape of another net but ground lies within three times the layer's least spacing on its own layer |
+| lined net | every metal4 run of the net has ground on metal4 within 0.9 um along both long sides, and the net has at least one run |
 
 A via stack is the only place where a sense net may stand over itself. The net's own shapes count as cover within 0.5 um of one of its cuts (mcon, via1 to via4), so a stack that lands on a local-interconnect patch of a gate bus passes, while a run of the net over its own lower metal is looked through to whatever lies under it. Under the net's own MiM top plate, the metal3 bottom plate and its 0.14 um surround belong to the capacitor and count as cover, so C_M passes without its bottom plate being listed as a driven plate anywhere else. The side distances are 0.42 um on metal1 and metal2, 0.9 um on metal3 and metal4, 2.52 um on the MiM top plate and 4.8 um on metal5.
+
+A run of a lined net is a straight stretch of metal4 of one width that is at least 4 um long and at least five times as long as it is wide, so via pads and short stubs are not runs. The run stops where the shape widens or where own metal leaves it sideways, and metal over a MiM capacitor is its top plate, not a run. Along each long side, ground must be found within the side distance except within 1.0 um of the run's ends, of own metal that leaves that side (a branch or a stub) and of the pads of the net's own via stacks (0.5 um around a via3 or via4 cut). Any other gap fails, however short. A ground line may therefore be cut for a stub of the net that leaves through it, as frontend's outer lines are cut 0.6 um clear of each pfet stub. The runs of a MiM array follow the array's own pattern and are treated apart. A tooth, a run with a MiM capacitor within 2.52 um on one side, is judged only on its other side, where the array keeps its ground line between the teeth. A spine stretch, a run that meets a tooth at each end, is not judged. In frontend the spines of SUMP and SUMN between the array's teeth have no ground line beside them, and only their runs past the last tooth are lined. A lined net lists a failing side as `lined net NET on MET4 at (X, Y) has no ground line on its SIDE side from (X, Y) to (X, Y)`, with SIDE `left`, `right`, `below` or `above` and the run's lower-left corner first.
 
 Two kinds of coupling are not found, and each has a test case listed in `tests/misses`: a shape of another net one layer above or below, just outside the sense shape's edge, and a local-interconnect run of the sense net itself beside another net. Local interconnect and poly are not checked, because the gate contacts sit on them inside the pair's ring. A long parallel run of another net just beyond the side distance is not found either. For csamp, the extracted coupling from X to INN and from Y to INP is printed beside C_M, with no limit, so that such coupling shows in the figures.
 
@@ -508,7 +514,7 @@ Each check prints one line for each cell, `ringcheck CELL: pass` or `ringcheck C
 tclsh checks/ringcheck.tcl -manifest build/mag/csamp.manifest build/mag/csamp.mag
 ```
 
-The test cases of the check use an expected list instead (`-expect LIST`, see `tests/cases/sense.expect`). It has the lines of a manifest without `pairs`, any of them may be left out, and it may list no ring, so that a case can hold a sense net or a ring alone.
+The test cases of the check use an expected list instead (`-expect LIST`, see `tests/cases/sense.expect` and `tests/cases/lined.expect`). It has the lines of a manifest without `pairs`, any of them may be left out, and it may list no ring, so that a case can hold a sense net or a ring alone. A generated cell lines no net.
 
 ## Dummy check
 
