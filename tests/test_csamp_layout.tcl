@@ -170,7 +170,7 @@ test "csamp layout: csamp::build gives the size, box, ports and manifest of the 
 
     # the manifest is the one that layout/build.tcl wrote
     set written [manifest::read build/mag/csamp.manifest]
-    foreach key {rings sense ground driven pairs} {
+    foreach key {rings sense ground driven lined pairs} {
         expect {[dict get $result manifest $key] eq [dict get $written $key]} "$key differs from build/mag/csamp.manifest"
     }
 }
