@@ -302,22 +302,22 @@ The same test prints the table of `extracted::frontend_table` (`analysis/extract
 
 OUTN carries 21 fF more than OUTP, about 1 % of the loaded output, because the two outputs leave the array at different heights (design review, finding 37).
 
-A whole `signoff run signoff/frontend.toml` on this layout ended in SIGNOFF OPEN after 14 min 56 s (8 cores, shared with other work). drc, lvs, pex, lock and the pair_width_halved fault passed, and the rows measured on the extracted front end were:
+A whole `signoff run signoff/frontend.toml` on this layout, with csamp's balanced inputs, ended in SIGNOFF OPEN after 12 min 18 s on 8 cores. drc, lvs, pex, lock and both faults (pair_width_halved and reset_source_open_lvs) passed, and the rows measured on the extracted front end were:
 
 | row | limit | worst | where |
 |---|---|---|---|
-| gain | 0.8 to 1.2 | 0.98934 | ff, 125 C (0.98934 to 0.99561) |
-| offset (sigma of 40 samples at tt) | at most 4 mV | 3.155 mV | 125 C |
-| offset_peak (40 samples at tt) | within 12 mV | 7.96 mV | sample 16 |
-| linearity | at most 1 % | 0.0139 % | ff, -40 C |
+| gain | 0.8 to 1.2 | 0.99528 | ff, 125 C (0.99528 to 0.99912) |
+| offset (sigma of 40 samples at tt) | at most 4 mV | 3.148 mV | 125 C (2.491 mV at the least) |
+| offset_peak (40 samples at tt) | within 12 mV | 6.65 mV | sample 16 (-4.74 to 6.65 mV) |
+| linearity | at most 1 % | 0.0130 % | ff, -40 C |
 | supply_current | at most 2 uA | 0.2086 uA | ss, 125 C |
 | sign | 0 | 0 | |
 | area (stretch) | under 50,000 um2 | 41,930 um2 | |
-| reset_to_hold (stretch) | under 1 us | 8.78 us | ss, 125 C (missed) |
+| reset_to_hold (stretch) | under 1 us | 8.76 us | ss, 125 C (missed) |
 
-The mean of the 40 offset samples at tt, 27 C was +1.58 mV, against -0.09 mV on the schematic. The difference of 1.67 mV is the systematic offset of the layout, and the 2.65 fF more on SUMN than on SUMP accounts for about 1.3 mV of it at 0.5 mV per fF (design review, finding 28).
+The mean of the 40 offset samples at tt, 27 C was +0.29 mV, against -0.09 mV on the schematic. An earlier whole run on the same front end before csamp's INP plate, with csamp's inputs 2.87 fF apart, had given a mean of +1.58 mV and a worst gain of 0.98934, so the balance of the summing nodes moved the mean offset by about 1.3 mV, close to the 0.5 mV per fF of design review finding 28.
 
-The noise bench gave no value at any condition on the extracted netlist. ngspice stopped on its reset operating point with "&v(xdut.phir_t): no such variable" and the same for xdut.rstb, after it had taken 35 devices of the extracted netlist as pair devices instead of 4 (design review, finding 27), so the noise row is still open.
+The noise bench gave no value at any condition on the extracted netlist in either run. ngspice stopped on its reset operating point with "&v(xdut.phir_t): no such variable" and the same for xdut.rstb, after it had taken 35 devices of the extracted netlist as pair devices instead of 4 (design review, finding 27), so the noise row is still open.
 
 The manifest lists the rings on VSS and VDD (every ring of the subcells), SUMP and SUMN as sense nets and as lined nets, VSS as ground, BP, BN, OUTP and OUTN as the driven plates under the array's teeth, and csamp's two pairs in their windows in frontend's frame with their dummy nets `amp.T1` and `amp.T2` (csamp's instance is `amp`). `make layout-checks` passes frontend on the ring, shield and dummy checks. `tests/cases/make_frontend_cases.tcl` writes two copies of the built layout in which the ground line right of SUMP changes. The ring check fails the copy in which that line is left floating, because a non-ground line then lies 0.3 um from SUMP. It fails the copy without the line too, because SUMP is lined and its run up the array's edge then has no ground line on its right side.
 
