@@ -221,7 +221,7 @@ The layout part of the plan was reviewed by one reviewer, who ran the schematic 
      - Device roles come from the schematic names that LVS matches, capacitors do not count when a net is tested for reaching only gates, and a device whose drain is its source gets no source.
      - Covered when the noise command is run on the extracted front end, with a test on the mixed netlist that must give four pair devices. Not built yet.
    * - 28
-     - Unequal capacitance on SUMP and SUMN is a systematic offset that the sigma row cannot see. 10 fF more from SUMP to VSS moved the offset by -5.09 mV (5.2 mV by hand). csamp alone had 23.2 fF on INP and 26.3 fF on INN in the reviewer's extraction, worth 1.4 mV.
+     - Unequal capacitance on SUMP and SUMN is a systematic offset that the sigma row cannot see. 10 fF more from SUMP to VSS moved the offset by -5.09 mV (5.2 mV from 1.65 V times 10 fF over 3.2 pF). csamp alone had 23.2 fF on INP and 26.3 fF on INN in the reviewer's extraction, worth 1.4 mV.
      - medium
      - SUMP and SUMN stay within 4 fF of each other, to fixed and to switched nets together, csamp's inputs are balanced as X and Y were, and the array's straps and runs are mirrored. The extracted difference and the offset without mismatch are printed.
      - ``tests/test_csamp_layout.tcl`` fails when the extracted wiring of csamp's INP and INN differs by more than 2 fF (37.77 against 37.85 fF in its last run, 35.0 against 37.9 fF before the INP plate). ``tests/test_frontratio.tcl`` holds the two halves of the extracted array within 4 fF. ``extracted::frontend_table`` in ``analysis/extracted.tcl`` prints the capacitance table of the front end and fails when SUMP and SUMN lie more than 4 fF apart, and ``tests/test_extracted.tcl`` runs it on small netlists. ``tests/test_frontend_layout.tcl`` extracts the laid-out front end and runs that table on it (SUMP 368.46 fF, SUMN 368.33 fF, +0.14 fF apart, in its run at the merge of the front-end layout). The offset without mismatch is printed when the benches on the extracted front end land. Not built yet.

@@ -46,11 +46,11 @@ test "extracted: hand-worked totals and couplings of a small front end" {
     set hand {SUMP 24.8 SUMN 23.3 OUTP 9.8 OUTN 10.1 BP 14.2 BN 14.1}
     dict for {net femto} $hand {
         set farads [extracted::total $netlist $net]
-        expect {abs($farads - $femto * 1e-15) < 1e-21} "$net reads [expr {$farads * 1e15}] fF, by hand $femto fF"
+        expect {abs($farads - $femto * 1e-15) < 1e-21} "$net reads [expr {$farads * 1e15}] fF, hand figure $femto fF"
     }
     foreach {first second femto} {SUMP SUMN 1.5 OUTP SUMP 0.8 sumn sump 1.5 OUTP SUMN 0} {
         set farads [extracted::coupling $netlist $first $second]
-        expect {abs($farads - $femto * 1e-15) < 1e-21} "$first to $second reads [expr {$farads * 1e15}] fF, by hand $femto fF"
+        expect {abs($farads - $femto * 1e-15) < 1e-21} "$first to $second reads [expr {$farads * 1e15}] fF, hand figure $femto fF"
     }
 
     # a group counts only what leaves it: 24.8 + 14.2 less twice the 2.2 between them

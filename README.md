@@ -351,7 +351,7 @@ The front end's table gives the wiring of SUMP, SUMN, OUTP, OUTN, BP and BN to a
 tclsh analysis/extracted.tcl build/extracted/frontend.spice
 ```
 
-which exits with 1 when the difference is past the budget. The front end is not laid out yet, so no test extracts it. `tests/test_extracted.tcl` runs the table on small netlists of `tests/cases`, among them a case worked out by hand and cases 4.01 fF past the budget on either side. `tests/test_frontratio.tcl` and `tests/test_csamp_layout.tcl` read their extracted netlists with the same procedures.
+which exits with 1 when the difference is past the budget. `tests/test_frontend_layout.tcl` runs it on the extracted front end (see Layout of frontend). `tests/test_extracted.tcl` runs the table on small netlists of `tests/cases`, among them a case with hand-calculated totals and cases 4.01 fF past the budget on either side. `tests/test_frontratio.tcl` and `tests/test_csamp_layout.tcl` read their extracted netlists with the same procedures.
 
 ## Front end (frontend)
 

@@ -16,7 +16,7 @@ The `manifest_*.manifest` files are layout manifests that the ring and the dummy
 
 `phase_driver_step.sp` is the step deck of `tests/test_phase_driver.tcl`. It drives IN of one phase_driver with a pulse, loads T with 1 pF, and prints the settled levels of B and T and their delays after IN.
 
-The `wiring_*.spice` netlists are small flat netlists of wiring capacitors for the reader of `analysis/extracted.tcl` in `tests/test_extracted.tcl`. `wiring_frontend.spice` has the front end's six nets with figures that the test works out by hand (SUMP 24.8 fF, SUMN 23.3 fF), and two MiM device lines that must not be read. `wiring_sump_high.spice` and `wiring_sumn_high.spice` put SUMP 4.01 fF over SUMN and the other way round, and `wiring_sump_inside.spice` 3.99 fF. The table must refuse `wiring_missing_net.spice` (no capacitor on BN), `wiring_garbled.spice` (a capacitor line without its value) and `wiring_hierarchy.spice` (csamp kept as a subcircuit, whose wiring the nets of the cell above would not see).
+The `wiring_*.spice` netlists are small flat netlists of wiring capacitors for the reader of `analysis/extracted.tcl` in `tests/test_extracted.tcl`. `wiring_frontend.spice` has the front end's six nets with hand-calculated totals that the test holds it to (SUMP 24.8 fF, SUMN 23.3 fF), and two MiM device lines that must not be read. `wiring_sump_high.spice` and `wiring_sumn_high.spice` put SUMP 4.01 fF over SUMN and the other way round, and `wiring_sump_inside.spice` 3.99 fF. The table must refuse `wiring_missing_net.spice` (no capacitor on BN), `wiring_garbled.spice` (a capacitor line without its value) and `wiring_hierarchy.spice` (csamp kept as a subcircuit, whose wiring the nets of the cell above would not see).
 
 `make_frontend_cases.tcl` writes no committed file. `tests/test_frontend_layout.tcl` runs it with `LEMUR_MAG` set to the front end it has just built and `LEMUR_OUT` to a folder of its own. It writes two flat copies of the layout in which the metal4 ground line right of SUMP's run (found 0.8 um right of the SUMP label) is changed: `frontend_sump_unlined.mag` lacks the line, and in `frontend_sump_floating.mag` the line is kept but the vias of its pads down to the ground plane are erased, so it floats 0.3 um from SUMP. The ring check is run on both with the front end's manifest, and must fail both.
 
