@@ -26,6 +26,9 @@ namespace eval noise {
     variable transistors {^sky130_fd_pr__([np])fet_(g5v0d10v5|01v8|01v8_lvt)$}
     variable resistors {^sky130_fd_pr__res_(xhigh_po|high_po)(_[0-9]+p[0-9]+)?$}
     variable capacitors {^sky130_fd_pr__cap_mim_m3_[12]$}
+
+    # schematic whose device roles an extracted netlist takes over
+    variable schematic [file join $here .. build netlist frontend.spice]
 }
 
 proc noise::fail {message} {
@@ -238,12 +241,163 @@ proc noise::device {name prefix pins model params} {
     return [dict create name $name kind $kind type $type prefix $prefix nodes $pins model $model params $params]
 }
 
-# Roles of the devices: pair, switch, resistor or capacitor
+# Value of a numeric parameter of a device, default when it is not given
+proc noise::parameter {device key default} {
+    foreach word [dict get $device params] {
+        if {[regexp -nocase "^${key}=(.*)\$" $word -> value]} {
+            if {![string is double -strict $value]} {
+                fail "device [dict get $device name] has $key=$value, which the noise bench cannot read as a number"
+            }
+            return $value
+        }
+    }
+    return $default
+}
+
+# Transistors in parallel joined into one device, as LVS joins them
 #
-# A transistor is a switch when its gate is on a control net, and a pair
-# device otherwise. Control nets are the outputs of inverters (an nfet to
-# the low rail and a pfet to the high rail with one gate) and the ports of
-# the cell that reach nothing but gates. Rails are the bodies of the nfets
+# Fingers of one model, L, gate and body between the same two nets are one
+# device, named after its first finger. Each finger keeps its own line, and
+# flip marks a finger whose drain is the device's source. A transistor whose
+# drain is its source is a shorted dummy and stays alone.
+proc noise::merge {devices} {
+    set merged {}
+    set groups [dict create]
+    foreach device $devices {
+        if {[dict get $device kind] ne "transistor"} {
+            lappend merged $device
+            continue
+        }
+        lassign [dict get $device nodes] drain gate source body
+        set finger [dict create prefix [dict get $device prefix] name [dict get $device name] \
+            model [dict get $device model] params [dict get $device params] flip 0]
+        set length [parameter $device l ""]
+        set key [list [dict get $device model] $length $gate $body [lsort [list $drain $source]]]
+        if {$drain eq $source || ![dict exists $groups $key]} {
+            dict set device fingers [list $finger]
+            lappend merged $device
+            if {$drain ne $source} { dict set groups $key [expr {[llength $merged] - 1}] }
+            continue
+        }
+        set position [dict get $groups $key]
+        set group [lindex $merged $position]
+        dict set finger flip [expr {$drain ne [lindex [dict get $group nodes] 0]}]
+        dict lappend group fingers $finger
+        lset merged $position $group
+    }
+    return $merged
+}
+
+# Drawn width of a device over its fingers, multipliers counted
+proc noise::width {device} {
+    set total 0.0
+    foreach finger [dict get $device fingers] {
+        set finger [dict merge $device $finger]
+        set total [expr {$total + [parameter $finger w 0] * [parameter $finger m 1]}]
+    }
+    return $total
+}
+
+# Net name as LVS writes it into a flat extracted netlist (xamp.x becomes xamp_x)
+proc noise::lvs_net {net} {
+    return [string map {. _} [string tolower $net]]
+}
+
+# Names and roles of the transistors taken from the schematic
+#
+# Magic numbers the devices of an extracted netlist anew (X0, X1 and on), so
+# a device is found in the schematic by the nets that LVS gave it: model,
+# gate, body and the two channel nets. It takes the schematic device's
+# name, role and drain side. A shorted dummy is left out, and a transistor
+# of either netlist without a counterpart fails.
+proc noise::adopt {devices reference} {
+    set known [dict create]
+    foreach device $reference {
+        if {[dict get $device role] ni {pair switch}} { continue }
+        lassign [lmap net [dict get $device nodes] {lvs_net $net}] drain gate source body
+        dict set known [list [dict get $device model] $gate $body [lsort [list $drain $source]]] $device
+    }
+
+    set adopted {}
+    set found {}
+    foreach device $devices {
+        if {[dict get $device kind] ne "transistor"} {
+            dict set device role [dict get $device kind]
+            lappend adopted $device
+            continue
+        }
+        lassign [dict get $device nodes] drain gate source body
+        if {$drain eq $source} {
+            dict set device role dummy
+            lappend adopted $device
+            continue
+        }
+        set key [list [dict get $device model] [lvs_net $gate] [lvs_net $body] [lsort [list [lvs_net $drain] [lvs_net $source]]]]
+        if {![dict exists $known $key]} {
+            fail "transistor [dict get $device name] ([dict get $device model], nets [join [dict get $device nodes] { }]) has no counterpart in the schematic"
+        }
+        set match [dict get $known $key]
+        set name [dict get $match name]
+        if {$name in $found} {
+            fail "two transistors of the netlist match $name of the schematic"
+        }
+        lappend found $name
+
+        # compare sizes as LVS does, within 1 %
+        foreach {what mine theirs} [list W [width $device] [width $match] \
+                L [parameter $device l 0] [parameter [dict merge $match [lindex [dict get $match fingers] 0]] l 0]] {
+            if {!($theirs > 0) || abs($mine / $theirs - 1) > 0.01} {
+                fail "transistor [dict get $device name] has $what $mine against $theirs of $name in the schematic"
+            }
+        }
+
+        # take the schematic's drain side
+        if {[lvs_net $drain] ne [lvs_net [lindex [dict get $match nodes] 0]]} {
+            dict set device nodes [list $source $gate $drain $body]
+            dict set device fingers [lmap finger [dict get $device fingers] {dict set finger flip [expr {![dict get $finger flip]}]}]
+        }
+        dict set device name $name
+        dict set device role [dict get $match role]
+        lappend adopted $device
+    }
+    foreach device $reference {
+        if {[dict get $device role] in {pair switch} && [dict get $device name] ni $found} {
+            fail "transistor [dict get $device name] of the schematic is not in the netlist"
+        }
+    }
+    return $adopted
+}
+
+# Ports and classified devices of the frontend cell of a netlist
+#
+# The roles come from connectivity on the schematic and reach the given
+# netlist through adopt, so that an extracted netlist, whose parasitic
+# capacitors and dummies blur the connectivity, gets the schematic's roles.
+proc noise::front_end {netlist {source ""}} {
+    variable schematic
+    if {$source eq ""} { set source $schematic }
+    set reference [read_cells $source]
+    if {![dict exists $reference frontend]} {
+        fail "the schematic $source holds no subcircuit frontend"
+    }
+    set reference [classify [merge [flatten $reference frontend]] [lindex [dict get $reference frontend] 0]]
+
+    set cells [read_cells $netlist]
+    if {![dict exists $cells frontend]} {
+        fail "the netlist holds no subcircuit frontend"
+    }
+    set ports [lindex [dict get $cells frontend] 0]
+    return [list $ports [adopt [merge [flatten $cells frontend]] $reference]]
+}
+
+# Roles of the devices: pair, switch, dummy, resistor or capacitor
+#
+# A transistor is a switch when its gate is on a control net, a dummy when
+# its drain is its source, and a pair device otherwise. Control nets are the
+# outputs of inverters (an nfet to the low rail and a pfet to the high rail
+# with one gate) and the ports of the cell that reach nothing but gates.
+# Capacitors do not count in that test, because an extracted netlist hangs
+# wiring capacitance on every gate net. Rails are the bodies of the nfets
 # and of the pfets.
 proc noise::classify {devices ports} {
     set low {}
@@ -257,6 +411,7 @@ proc noise::classify {devices ports} {
     # gather what each net reaches
     set reach [dict create]
     foreach device $devices {
+        if {[dict get $device kind] eq "capacitor" || [shorted $device]} { continue }
         set index 0
         foreach node [dict get $device nodes] {
             set role [expr {[dict get $device kind] eq "transistor" && $index == 1 ? "gate" : "other"}]
@@ -273,7 +428,7 @@ proc noise::classify {devices ports} {
         }
     }
     foreach down $devices {
-        if {[dict get $down kind] ne "transistor" || [dict get $down type] ne "n"} { continue }
+        if {[dict get $down kind] ne "transistor" || [dict get $down type] ne "n" || [shorted $down]} { continue }
         lassign [dict get $down nodes] drain gate source
         foreach {out rail} [list $drain $source $source $drain] {
             if {$rail ni $low} { continue }
@@ -291,7 +446,11 @@ proc noise::classify {devices ports} {
     foreach device $devices {
         set role [dict get $device kind]
         if {$role eq "transistor"} {
-            set role [expr {[lindex [dict get $device nodes] 1] in $control ? "switch" : "pair"}]
+            if {[shorted $device]} {
+                set role dummy
+            } else {
+                set role [expr {[lindex [dict get $device nodes] 1] in $control ? "switch" : "pair"}]
+            }
         }
         dict set device role $role
         lappend classified $device
@@ -299,16 +458,33 @@ proc noise::classify {devices ports} {
     return $classified
 }
 
+# Whether a transistor's drain is its source
+proc noise::shorted {device} {
+    return [expr {[dict get $device kind] eq "transistor" && [lindex [dict get $device nodes] 0] eq [lindex [dict get $device nodes] 2]}]
+}
+
 # SPICE name of device number index
 proc noise::spice_name {device index} {
     return "[dict get $device prefix]n$index"
 }
 
-# Line of one device with its drain moved to another net
+# Lines of one device, a line a finger, with its drain moved to another net
 proc noise::device_line {device index {drain ""}} {
     set nodes [dict get $device nodes]
     if {$drain ne ""} { lset nodes 0 $drain }
-    return [join [list [spice_name $device $index] {*}$nodes [dict get $device model] {*}[dict get $device params]]]
+    if {![dict exists $device fingers]} {
+        return [join [list [spice_name $device $index] {*}$nodes [dict get $device model] {*}[dict get $device params]]]
+    }
+    set lines {}
+    set count 0
+    foreach finger [dict get $device fingers] {
+        set pins $nodes
+        if {[dict get $finger flip]} { set pins [lreplace $pins 0 2 [lindex $nodes 2] [lindex $nodes 1] [lindex $nodes 0]] }
+        set name [spice_name $finger $index][expr {$count > 0 ? "_$count" : ""}]
+        lappend lines [join [list $name {*}$pins [dict get $finger model] {*}[dict get $finger params]]]
+        incr count
+    }
+    return [join $lines \n]
 }
 
 # Flat copy of a cell with a zero-volt source in each transistor's drain,
@@ -395,7 +571,7 @@ proc noise::check_sources {devices sources} {
     foreach device $devices {
         incr index
         set role [dict get $device role]
-        if {$role eq "capacitor"} { continue }
+        if {$role in {capacitor dummy}} { continue }
         set name [dict get $device name]
         if {![dict exists $sources $index]} {
             fail "$role $name has no noise source"
@@ -505,7 +681,7 @@ proc noise::size {devices header pair_levels states vdd temp folder} {
     foreach device $devices {
         incr index
         set role [dict get $device role]
-        if {$role eq "capacitor"} { continue }
+        if {$role in {capacitor dummy}} { continue }
         set current [expr {abs([dict get $values current_$index])}]
         switch -- $role {
             pair {
@@ -573,16 +749,16 @@ proc noise::prepare {folder header netlist temp vdd} {
     namespace upvar ::frontend constants frontend
     set inc [file join $here frontend.inc]
 
-    # read and classify the devices
-    set cells [read_cells $netlist]
-    if {![dict exists $cells frontend]} {
-        fail "the netlist holds no subcircuit frontend"
+    # read the devices and take their roles from the schematic
+    lassign [front_end $netlist] ports devices
+    set counts [dict create pair 0 switch 0 dummy 0 resistor 0 capacitor 0]
+    set pairs {}
+    foreach device $devices {
+        dict incr counts [dict get $device role]
+        if {[dict get $device role] eq "pair"} { lappend pairs "[dict get $device name] ([llength [dict get $device fingers]] fingers)" }
     }
-    set ports [lindex [dict get $cells frontend] 0]
-    set devices [classify [flatten $cells frontend] $ports]
-    set counts [dict create pair 0 switch 0 resistor 0 capacitor 0]
-    foreach device $devices { dict incr counts [dict get $device role] }
-    puts "devices: [dict get $counts pair] pair, [dict get $counts switch] switch, [dict get $counts resistor] resistor, [dict get $counts capacitor] capacitor"
+    puts "devices: [join [lmap role {pair switch dummy resistor capacitor} {string cat [dict get $counts $role] " " $role}] {, }]"
+    puts "pair devices: [join $pairs {, }]"
 
     # find the trim code and sample every net in reset and in the hold
     set bench [bench_ports $ports]

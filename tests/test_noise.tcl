@@ -10,11 +10,17 @@ namespace eval noisetest {
     variable folder [testlib::tempdir noise]
 }
 
-# Devices of a case cell, classified
-proc noisetest::devices {cell} {
+# Devices of a case cell, classified, with the named transistors made pair devices
+#
+# A lone transistor whose gate is a port reaches nothing but that gate, so
+# connectivity makes it a switch; the source cases name their pair device.
+proc noisetest::devices {cell {pairs {}}} {
     set cells [noise::read_cells [file join $::root tests cases $cell.spice]]
     set ports [lindex [dict get $cells $cell] 0]
-    return [list $ports [noise::classify [noise::flatten $cells $cell] $ports]]
+    set devices [noise::classify [noise::flatten $cells $cell] $ports]
+    return [list $ports [lmap device $devices {
+        expr {[dict get $device name] in $pairs ? [dict set device role pair] : $device}
+    }]]
 }
 
 # Levels of the nets of a case cell at the operating point of its testbench
@@ -80,6 +86,20 @@ proc noisetest::deviation {values} {
     return [expr {sqrt($sum / ($count - 1))}]
 }
 
+# Names of a front end's devices by role, printed
+proc noisetest::roles {netlist} {
+    lassign [noise::front_end $netlist] ports devices
+    set roles [dict create pair {} switch {} dummy {} resistor {} capacitor {}]
+    set fingers 0
+    foreach device $devices {
+        dict lappend roles [dict get $device role] [dict get $device name]
+        if {[dict get $device role] eq "pair"} { incr fingers [llength [dict get $device fingers]] }
+    }
+    puts "  pair devices: [dict get $roles pair] ($fingers fingers)"
+    puts "  [join [lmap role {switch dummy resistor capacitor} {string cat [llength [dict get $roles $role]] " " $role}] {, }]"
+    return $roles
+}
+
 test "noise: the front end's pair devices and switches, by connectivity" {
     set cells [noise::read_cells build/netlist/frontend.spice]
     set devices [noise::classify [noise::flatten $cells frontend] [lindex [dict get $cells frontend] 0]]
@@ -90,6 +110,82 @@ test "noise: the front end's pair devices and switches, by connectivity" {
     expect {[lsort [dict get $roles pair]] eq [lsort {XAMP.XM1 XAMP.XM2 XAMP.XM3 XAMP.XM4}]} "pair devices [dict get $roles pair]"
     expect {"XAMP.XMS0" in [dict get $roles switch] && "XDA.XMN2" in [dict get $roles switch]}
     expect {[llength [dict get $roles resistor]] == 7}
+}
+
+test "noise: the schematic front end keeps its own roles" {
+    set roles [noisetest::roles build/netlist/frontend.spice]
+    expect {[lsort [dict get $roles pair]] eq {XAMP.XM1 XAMP.XM2 XAMP.XM3 XAMP.XM4}} "pair devices [dict get $roles pair]"
+    expect {[llength [dict get $roles switch]] == 39 && [llength [dict get $roles dummy]] == 0}
+}
+
+test "noise: the front end with csamp extracted has the four pair devices M1 to M4" {
+    set roles [noisetest::roles [file join $::root tests cases noise_mixed.spice]]
+    expect {[lsort [dict get $roles pair]] eq {XAMP.XM1 XAMP.XM2 XAMP.XM3 XAMP.XM4}} "pair devices [dict get $roles pair]"
+    expect {[llength [dict get $roles dummy]] > 0} "no shorted dummy was found"
+    expect {"XAMP.XMS0" in [dict get $roles switch] && "XAMP.XM11" in [dict get $roles switch]}
+}
+
+test "noise: the extracted front end has the four pair devices M1 to M4" {
+    set extracted build/extracted/frontend.spice
+    if {![file exists $extracted] || [file mtime $extracted] < [file mtime build/gds/frontend.gds]} {
+        puts "  extracting the front end"
+        if {[catch {exec signoff extract signoff/frontend.toml frontend 2>@1} output]} {
+            error "signoff extract failed: $output"
+        }
+    }
+    set roles [noisetest::roles $extracted]
+    expect {[lsort [dict get $roles pair]] eq {XAMP.XM1 XAMP.XM2 XAMP.XM3 XAMP.XM4}} "pair devices [dict get $roles pair]"
+    expect {[llength [dict get $roles switch]] == 39} "[llength [dict get $roles switch]] switches"
+}
+
+test "noise: wiring capacitance on a gate net keeps a switch, and a shorted dummy gets no source" {
+    lassign [noisetest::devices noise_roles] ports devices
+    set roles [lmap device $devices {list [dict get $device name] [dict get $device role]}]
+    puts "  roles: $roles"
+    expect {$roles eq {{XM1 pair} {XM2 switch} {XM3 dummy} {Cw1 capacitor} {Cw2 capacitor} {RL resistor}}}
+    noise::check_sources $devices [dict create 1 {sigma 1e-9 flicker 0 current 1e-6} 2 {sigma 1e-9} 6 {sigma 1e-9}]
+    set cell [noise::write_cell noise_roles $ports $devices {}]
+    expect {[regexp -line {^Xn3 s s s vss } $cell] && ![string match *Vsense3* $cell]} "the dummy was written as:\n$cell"
+}
+
+test "noise: parallel fingers are one device, and a flipped finger keeps its drain" {
+    set devices [noise::merge [list \
+        [noise::device XA M {d g s b} sky130_fd_pr__nfet_g5v0d10v5 {w=0.8 l=20}] \
+        [noise::device XB M {s g d b} sky130_fd_pr__nfet_g5v0d10v5 {w=0.8 l=20}] \
+        [noise::device XC M {d g s b} sky130_fd_pr__nfet_g5v0d10v5 {w=0.8 l=1}]]]
+    expect {[llength $devices] == 2} "[llength $devices] devices"
+    set device [lindex $devices 0]
+    expect {[noise::width $device] == 1.6}
+    set lines [split [noise::device_line $device 1 noise_d1] \n]
+    puts "  [join $lines {; }]"
+    expect {[lindex $lines 0 1] eq "noise_d1" && [lindex $lines 1 3] eq "noise_d1" && [lindex $lines 1 1] eq "s"}
+}
+
+test "noise: a netlist transistor that the schematic lacks fails" {
+    set f [open [file join $::root tests cases noise_mixed.spice]]
+    set text [read $f]
+    close $f
+    set path [file join $noisetest::folder noise_extra.spice]
+    set f [open $path w]
+    puts $f [regsub -line {^(\.ends csamp)$} $text "XEXTRA n1 INP n3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5\n\\1"]
+    close $f
+    expect_error "noise: transistor XAMP.XEXTRA * has no counterpart in the schematic" {noise::front_end $path}
+}
+
+test "noise: a pair device of another width than the schematic's fails" {
+    set f [open [file join $::root tests cases noise_mixed.spice]]
+    set text [read $f]
+    close $f
+    set path [file join $noisetest::folder noise_narrow.spice]
+    set f [open $path w]
+    puts $f [regsub -line {^X13 OUTN y t2 VSS (.*) w=2 l=1$} $text {X13 OUTN y t2 VSS \1 w=1 l=1}]
+    close $f
+    expect_error "noise: transistor XAMP.X* has W 7.0 against 8.0 of XAMP.XM4 in the schematic" {noise::front_end $path}
+}
+
+test "noise: a schematic without the front end fails" {
+    expect_error "noise: the schematic * holds no subcircuit frontend" \
+        {noise::front_end [file join $::root tests cases noise_mixed.spice] [file join $::root tests cases noise_pair.spice]}
 }
 
 test "noise: a resistor across a capacitor against kT/C" {
@@ -107,7 +203,7 @@ test "noise: a resistor across a capacitor against kT/C" {
 }
 
 test "noise: a biased transistor with a capacitive load against integrated .noise" {
-    lassign [noisetest::devices noise_pair] ports devices
+    lassign [noisetest::devices noise_pair XM1] ports devices
     set bench {"Vdd vdd 0 3.3" "Vss vss 0 0" "Vg g 0 1.37"}
     set levels [noisetest::levels noise_pair $ports $devices $bench]
     set sources [noise::size $devices $noisetest::header $levels [list $levels] $noisetest::vdd $noisetest::temp $noisetest::folder]
@@ -128,7 +224,7 @@ test "noise: a biased transistor with a capacitive load against integrated .nois
 }
 
 test "noise: a single integrating stage against (4.26)" {
-    lassign [noisetest::devices noise_integrator] ports devices
+    lassign [noisetest::devices noise_integrator XM1] ports devices
     set levels [noisetest::levels noise_integrator $ports $devices {"Vd d 0 2" "Vss vss 0 0" "Vg g 0 1.37"}]
     set sources [noise::size $devices $noisetest::header $levels [list $levels] $noisetest::vdd $noisetest::temp $noisetest::folder]
 
@@ -162,13 +258,13 @@ test "noise: an element of an unknown kind fails" {
 }
 
 test "noise: a pair source of zero amplitude fails" {
-    lassign [noisetest::devices noise_pair] ports devices
+    lassign [noisetest::devices noise_pair XM1] ports devices
     set sources [dict create 1 {sigma 0 flicker 0 current 1e-6} 3 {sigma 1e-9}]
     expect_error "noise: pair XM1 has a noise source of amplitude '0'" {noise::check_sources $devices $sources}
 }
 
 test "noise: a device without a source fails" {
-    lassign [noisetest::devices noise_pair] ports devices
+    lassign [noisetest::devices noise_pair XM1] ports devices
     set sources [dict create 1 {sigma 1e-9 flicker 0 current 1e-6}]
     expect_error "noise: resistor RL has no noise source" {noise::check_sources $devices $sources}
 }
