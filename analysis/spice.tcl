@@ -59,7 +59,7 @@ proc spice::message {log {fallback ""}} {
         set lines [lmap line [split [read $f] \n] {string trim $line}]
         close $f
     }
-    set errors [lsearch -all -inline -regexp $lines {(?i)^error\y}]
+    set errors [lsearch -all -inline -regexp $lines {(?i)^(fatal\s+)?error\y}]
     if {[llength $errors] > 0} {
         return [join [lrange $errors 0 1] "; "]
     }

@@ -106,6 +106,13 @@ test "spice: a failing deck names itself and ngspice's message" {
     expect {$code == 1} "no error"
     expect {[string match "spice: ngspice failed on $deck: *unknown subckt*" $message]} "got: $message"
 }
+test "spice: a deck that stops on a fatal error names that error first" {
+    set deck [spice_case run shorted.sp "* shorted source\nR1 a 0 1k\nV1 a a 0\n.control\nset num_threads=1\nop\necho \"level = \$&v(a)\"\n.endc\n.end\n"]
+    set code [catch {spice::read_log [spice::run_deck $deck] {level}} message]
+    file delete -force [file dirname $deck]
+    expect {$code == 1} "no error"
+    expect {[string match "spice: ngspice failed on $deck: Fatal error: instance v1 is a shorted VSRC*" $message]} "got: $message"
+}
 test "spice: among decks run together the failing one is named" {
     set dir [testlib::tempdir runs]
     set decks {}
