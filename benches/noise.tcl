@@ -758,7 +758,7 @@ proc noise::prepare {folder header netlist temp vdd} {
         if {[dict get $device role] eq "pair"} { lappend pairs "[dict get $device name] ([llength [dict get $device fingers]] fingers)" }
     }
     puts "devices: [join [lmap role {pair switch dummy resistor capacitor} {string cat [dict get $counts $role] " " $role}] {, }]"
-    puts "pair devices: [join $pairs {, }]"
+    puts "pair devices: [join [lsort $pairs] {, }]"
 
     # find the trim code and sample every net in reset and in the hold
     set bench [bench_ports $ports]

@@ -445,13 +445,24 @@ In that run, with the 20 um units, the model's t_a (5.35 us at tt, 27 C and 6.99
 
 ### Noise
 
-The amplifier is dynamic, so its noise is measured in the time domain. ngspice makes transient noise only from its random sources, so the command bench `benches/noise.tcl` writes a noisy copy of the netlist it is given and simulates that copy. Each transistor gets a zero-volt source in its drain and a noise current from drain to source, and each resistor a white 4kT/R current across it. The command fails when a transistor or resistor is left without its source, when a pair source has zero amplitude, when it meets a device model or element it does not know, and when a simulation fails.
+The amplifier is dynamic, so its noise is measured in the time domain. ngspice makes transient noise only from its random sources, so the command bench `benches/noise.tcl` writes a noisy copy of the netlist it is given and simulates that copy. Each transistor gets a zero-volt source in its drain and a noise current from drain to source, and each resistor a white 4kT/R current across it. The command fails when a transistor other than a shorted dummy, or a resistor, is left without its source, when a pair source has zero amplitude, when it meets a device model or element it does not know, and when a simulation fails.
 
 | device | noise current |
 |---|---|
-| pair devices (M1 to M4, found by connectivity: every transistor not gated by a control net) | white density S/I_D times the transient drain current, plus a 1/f term fitted to `.noise`. S/I_D comes from `.noise` at the reset operating point with the tails released, where g_m is not near zero. The source follows sqrt(\|I_D(t)\|), so it stops when its device stops at the freeze |
+| pair devices (M1 to M4, every transistor of the schematic not gated by a control net) | white density S/I_D times the transient drain current, plus a 1/f term fitted to `.noise`. S/I_D comes from `.noise` at the reset operating point with the tails released, where g_m is not near zero. The source follows sqrt(\|I_D(t)\|), so it stops when its device stops at the freeze |
 | switches (gated by a phase, an inverter output or a trim pin) | 4kT/R_on, with R_on from an `.op` of the device when on, gated smoothly by its gate drive. The kit gives a fully-on nfet_g5v0d10v5 negative thermal noise, so `.noise` is not used for switches |
 | resistors (R_Z, R_T1, R_CM and its segments) | 4kT/R, with R from an `.op` at the run's corner and temperature |
+| shorted dummies (drain on source) | none |
+
+The roles are found on the schematic `build/netlist/frontend.spice`, whatever netlist the bench is given. A transistor is a switch when its gate is on a control net, that is an inverter output or a port that reaches nothing but gates. Capacitors are not counted in that test, because an extracted netlist hangs wiring capacitance on every gate net. Transistors of one model, L, gate and body between the same two nets are joined into one device, as LVS joins them, and a transistor whose drain is its source is a shorted dummy.
+
+Magic numbers the devices of an extracted netlist anew (X0, X1 and so on), so the schematic's device names are not in it. LVS does carry the schematic's net names over (`xamp.x` becomes `xamp_x`), so each joined device of the given netlist is looked up in the schematic by its model, gate, body and channel nets. It takes the schematic device's name, role and drain side, and keeps its own finger lines, each of which then has its drain on the device's zero-volt source. The bench fails when a transistor of either netlist has no counterpart, or when W or L differs from the schematic's by more than 1 %. It prints the pair devices it found with their fingers. `tests/test_noise.tcl` holds the count on three netlists:
+
+| netlist | pair devices | switches | shorted dummies |
+|---|---|---|---|
+| schematic | XAMP.XM1 to XAMP.XM4, one line each (m=4) | 39 | 0 |
+| schematic with csamp extracted (`tests/cases/noise_mixed.spice`) | XAMP.XM1 to XAMP.XM4, four fingers each | 39 | 6 |
+| extracted front end (`build/extracted/frontend.spice`) | XAMP.XM1 to XAMP.XM4, four fingers each | 39 | 6 |
 
 Every white part is a Gaussian source held for one step of 20 ns or less (19.9937 ns, to keep source breakpoints off the phase edges), whose one-sided density is its variance times twice the step. The 1/f part of a pair source is a sum of first-order sections, one a decade from 1 kHz to 10 MHz, whose sum follows K/f within about 1 dB. All parts follow `.option seed`, so a run repeats exactly. The bench finds the production trim code with `benches/trim_search.inc` on the clean netlist, then runs 32 conversions of a 13.5 us period at 0 V input. Each conversion is read 10 us after PHIA instead of 55 us, because the closedloop bench shows the differential output frozen by then (at most 0.95 mV change from 10 us after PHIA to the read-out at every condition). The figure `noise_mv` is the rms of the held differential output over the conversions, less its mean, over the gain of 2. The record (32 conversions, their 13.5 us period, PHI1E falling at 2 us and PHIA rising at 3 us, and the read 10 us after PHIA) is kept in `frontend::noise_record` of `analysis/frontend.tcl`, which the bench and the noise study both read, so the budget's 1/f band starts at the inverse of the bench's record (0.432 ms).
 

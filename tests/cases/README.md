@@ -8,7 +8,7 @@ The `primitives_*.toml` files are broken copies of the cell list of `signoff/pri
 
 `trim_search_only.sp` is a deck that holds only the front end's testbench and its trim search, for the test that compares the search with the trim table.
 
-The `noise_*.spice` netlists are inputs of the noise bench's source writer in `tests/test_noise.tcl`: a resistor across a capacitor, a biased transistor of M1's size with a capacitive load, an integrating stage, and three netlists that must be refused (a transistor of an unknown model, a diode, and a garbled line).
+The `noise_*.spice` netlists are inputs of the noise bench's source writer in `tests/test_noise.tcl`: a resistor across a capacitor, a biased transistor of M1's size with a capacitive load, an integrating stage, and three netlists that must be refused (a transistor of an unknown model, a diode, and a garbled line). `noise_roles.spice` holds a pair device, an input switch whose gate carries wiring capacitance, and a shorted dummy. `noise_mixed.spice` is the schematic front end with csamp's extracted netlist in its place, written by `make_noise_mixed.tcl` from `build/netlist/frontend.spice` and `build/extracted/csamp.spice` (run it from the project root after `make` and `signoff extract signoff/frontend.toml frontend csamp`, and commit its output). The noise bench must find the four pair devices M1 to M4 in it.
 
 The `manifest_*.manifest` files are layout manifests that the ring and the dummy check must refuse or pass over: an unclosed list (`manifest_garbled`), no `driven` line (`manifest_nokey`), no `lined` line (`manifest_nolined`) and an empty ring list (`manifest_norings`). `manifest_nopairs.manifest` is a readable manifest without pairs, which the dummy check passes with nothing to check.
 
