@@ -317,7 +317,7 @@ A whole `signoff run signoff/frontend.toml` on this layout, with csamp's balance
 
 The mean of the 40 offset samples at tt, 27 C was +0.29 mV, against -0.09 mV on the schematic. An earlier whole run on the same front end before csamp's INP plate, with csamp's inputs 2.87 fF apart, had given a mean of +1.58 mV and a worst gain of 0.98934, so the balance of the summing nodes moved the mean offset by about 1.3 mV, close to the 0.5 mV per fF of design review finding 28.
 
-The noise bench gave no value at any condition on the extracted netlist in either run. ngspice stopped on its reset operating point with "&v(xdut.phir_t): no such variable" and the same for xdut.rstb, after it had taken 35 devices of the extracted netlist as pair devices instead of 4 (design review, finding 27), so the noise row is still open.
+In both runs the noise bench gave no value on the extracted netlist. It had taken 35 devices as pair devices instead of 4 (design review, finding 27), so its reset operating point held a shorted dummy's drain with a source and ngspice stopped. The bench now takes the roles from the schematic, and its figures on the extracted front end are given under Noise.
 
 The manifest lists the rings on VSS and VDD (every ring of the subcells), SUMP and SUMN as sense nets and as lined nets, VSS as ground, BP, BN, OUTP and OUTN as the driven plates under the array's teeth, and csamp's two pairs in their windows in frontend's frame with their dummy nets `amp.T1` and `amp.T2` (csamp's instance is `amp`). `make layout-checks` passes frontend on the ring, shield and dummy checks. `tests/cases/make_frontend_cases.tcl` writes two copies of the built layout in which the ground line right of SUMP changes. The ring check fails the copy in which that line is left floating, because a non-ground line then lies 0.3 um from SUMP. It fails the copy without the line too, because SUMP is lined and its run up the array's edge then has no ground line on its right side.
 
@@ -495,6 +495,16 @@ From `signoff run signoff/frontend.toml` on the schematic and `tclsh analysis/no
 | ff, 125 C (worst) | 0.222 | 0.314 | 0.116 | 0.099 |
 
 The bench gave 0.109 to 0.222 mV over the nine conditions against the limit of 0.5 mV. It reads about half the hand budget, whose closed-loop bandwidth assumes the loop runs with the average g_m3 until it is stationary, while the freeze ends the integration about 5 us after PHIA. The thesis's open-loop figures omit the loop's bandwidth, the sampled charge and the switches, and read lower.
+
+On the extracted front end, `signoff sim signoff/frontend.toml noise` gave `noise_mv` at every condition, in mV rms at the input:
+
+| corner | -40 C | 27 C | 125 C |
+|---|---|---|---|
+| tt | 0.154 | 0.175 | 0.220 |
+| ss | 0.142 | 0.172 | 0.218 |
+| ff | 0.150 | 0.194 | 0.260 |
+
+The worst figure, 0.260 mV at ff, 125 C, is under the limit of 0.5 mV at every condition. It is 17 % above the schematic's 0.222 mV at the same condition, about one standard error of a 32-conversion figure. The trim code was 5, and 6 at ss. The run took 29 min 10 s on 8 cores that other jobs shared. Eight conditions ran at once and ff, 125 C after them.
 
 ### Second simulation of the first stage's noise
 
