@@ -1,7 +1,7 @@
 offset: input-referred offset at the production trim code
 
 .include frontend.inc
-.include trim_search.inc
+.include trim_codes.inc
 
 * conversions at 0 V and +-50 mV, each started from the reset operating point
 * with no settling period, read at the end of the first hold
