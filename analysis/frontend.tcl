@@ -36,6 +36,9 @@ namespace eval frontend {
         {ff 27 low low} {ff -40 low low} {ff 125 low low}
     }
 
+    # include of the benches that holds the production trim codes
+    variable codes_table [file join [file dirname [file dirname [file normalize [info script]]]] benches trim_codes.inc]
+
     # cap_mim_m3_1 at each capacitor corner: area capacitance in F/um2 and the
     # grow of each side in um (sw_cap_mim_ca and sw_cap_mim_dw of the PDK's
     # parameters_cap_nom, _high and _low)
@@ -69,4 +72,43 @@ proc frontend::mim_side {capacitance} {
     variable mim_corners
     lassign [dict get $mim_corners nom] area grow
     return [format %.2f [expr {sqrt($capacitance / $area) - $grow}]]
+}
+
+# Production trim codes of the process corners, from the deck include that holds them
+#
+# Returns a dict of process and code. Stops unless every process of the
+# conditions has exactly one whole code of 0 to 7.
+proc frontend::production_codes {{path ""}} {
+    variable conditions
+    if {$path eq ""} {
+        variable codes_table
+        set path $codes_table
+    }
+    if {![file readable $path]} {
+        fail "no table of production codes at $path"
+    }
+    set f [open $path]
+    set lines [split [read $f] \n]
+    close $f
+
+    # read every code line, garbled ones included
+    set codes [dict create]
+    foreach line $lines {
+        if {![regexp -nocase {^\s*\.csparam\s+production_code_(\w+)\s*=\s*(\S*)\s*$} $line -> process code]} { continue }
+        if {![string is integer -strict $code] || $code < 0 || $code > 7} {
+            fail "$path gives production code '$code' for $process, not a whole number of 0 to 7"
+        }
+        if {[dict exists $codes $process]} {
+            fail "$path gives $process two production codes"
+        }
+        dict set codes $process $code
+    }
+
+    # every process of the conditions
+    foreach process [lsort -unique [lmap condition $conditions {lindex $condition 0}]] {
+        if {![dict exists $codes $process]} {
+            fail "$path has no production code for $process"
+        }
+    }
+    return $codes
 }

@@ -14,6 +14,7 @@ set cases [list \
     input_cm_low benches/closedloop.sp $typical {".param vcm_in=1.45"} \
     input_cm_high benches/closedloop.sp $typical {".param vcm_in=1.85"} \
     supply benches/supply.sp $typical {}]
+set extracted_netlist [file join $root build extracted frontend.spice]
 foreach process {tt ss ff} corner {nom high low} {
     lappend cases search_$process tests/cases/trim_search_only.sp [list $process 27 $corner $corner] {}
 }
@@ -59,6 +60,19 @@ set benchdir [testlib::tempdir benches]
 set decks {}
 set ran 0
 test "benches: the decks run at their conditions" {
+    # extract the front end for the searches on its layout
+    puts "  signoff extract of the front end"
+    if {[catch {exec signoff extract signoff/frontend.toml frontend 2>@1} output]} {
+        error "signoff extract failed: $output"
+    }
+    foreach process {tt ss ff} corner {nom high low} {
+        set path [file join $benchdir search_extracted_$process.sp]
+        set f [open $path w]
+        puts -nonewline $f [spice::bench_deck tests/cases/trim_search_only.sp $extracted_netlist [list $process 27 $corner $corner]]
+        close $f
+        lappend decks $path
+    }
+
     foreach {name deck condition overrides} $cases {
         set path [file join $benchdir $name.sp]
         set f [open $path w]
@@ -242,6 +256,20 @@ foreach process {tt ss ff} corner {nom high low} {
         set found [dict get [spice::parse_log [case_log search_$process] trim_code "the search log"] trim_code]
         expect {$found == [dict get $chosen $process]} "search gives $found, the trim table [dict get $chosen $process]"
     }
+    # The table holds the codes of the extracted front end, on which signoff
+    # measures every row, so the schematic's search is only printed beside it.
+    test "benches: the trim search on the extracted front end gives the table's code at $process, 27 C" {
+        expect {$ran} "the bench decks did not run"
+        set table [dict get [frontend::production_codes] $process]
+        foreach netlist {schematic extracted} name [list search_$process search_extracted_$process] {
+            set values [spice::parse_log [case_log $name] trim_code "the search log of $name"]
+            set visited [lsort [lmap key [dict keys $values search_cm_code*] {string range $key 14 end}]]
+            puts [format "  %s, %-9s search code %d (%s), table %d" $process $netlist [dict get $values trim_code] \
+                [join [lmap code $visited {format "code %d %.3f V" $code [dict get $values search_cm_code$code]}] {, }] $table]
+        }
+        set found [dict get $values trim_code]
+        expect {$found == $table} "search on the extracted front end gives $found, the table $table"
+    }
     # A collapse runs the outputs to VSS within tens of microseconds, so a
     # drift of 50 mV over the 45 us window, or a held level under 1 V, is
     # taken as a hold that did not survive.
@@ -263,6 +291,50 @@ foreach temp {-40 125} {
         expect {[dict get $figures gain_ratio] >= 0.8 && [dict get $figures gain_ratio] <= 1.2} "gain ratio [dict get $figures gain_ratio]"
         expect {[dict get $figures sign_errors] == 0} "[dict get $figures sign_errors] sign errors"
         expect {abs($drift) <= 0.05 && $held > 1.0} "held $held V, drift [expr {$drift * 1e3}] mV"
+    }
+}
+# Table of production codes: its reader and the corner that the deck recognises
+test "benches: the table holds a code for every process" {
+    set codes [frontend::production_codes]
+    puts "  production codes: [join [lmap {process code} $codes {string cat "$process " $code}] {, }]"
+    expect {[dict size $codes] == 3} "codes $codes"
+}
+proc write_table {name text} {
+    set path [file join $::benchdir $name.inc]
+    set f [open $path w]
+    puts $f "* table\n$text"
+    close $f
+    return $path
+}
+test "benches: a missing, garbled or short table of production codes fails" {
+    set full ".csparam production_code_tt=4\n.csparam production_code_ss=5\n.csparam production_code_ff=3"
+    expect {[frontend::production_codes [write_table full $full]] eq {tt 4 ss 5 ff 3}} "read [frontend::production_codes [write_table full $full]]"
+    expect_error "*no table of production codes at*" {frontend::production_codes [file join $benchdir none.inc]}
+    expect_error "*has no production code for ff" {frontend::production_codes [write_table short [string map {production_code_ff production_codes_ff} $full]]}
+    expect_error "*code '8' for ff*" {frontend::production_codes [write_table high [string map {ff=3 ff=8} $full]]}
+    expect_error "*code '-1' for ff*" {frontend::production_codes [write_table low [string map {ff=3 ff=-1} $full]]}
+    expect_error "*code '3.5' for ff*" {frontend::production_codes [write_table garbled [string map {ff=3 ff=3.5} $full]]}
+    expect_error "*gives tt two production codes" {frontend::production_codes [write_table twice "$full\n.csparam production_code_tt=5"]}
+}
+test "benches: the deck sets the table's code at tt, ss and ff and stops at sf and fs" {
+    set codes [frontend::production_codes]
+    foreach process {tt ss ff sf fs} corner {nom high low nom nom} {
+        set deck [file join $benchdir codes_$process.sp]
+        set f [open $deck w]
+        puts -nonewline $f [spice::bench_deck tests/cases/trim_codes_only.sp $frontend_netlist [list $process 27 $corner $corner]]
+        close $f
+        set status [catch {spice::run_deck $deck} log]
+        if {$process in {sf fs}} {
+            puts "  $process: $log"
+            expect {$status != 0 && [string match "*no production trim code*" $log]} "the run at $process did not stop: $log"
+            continue
+        }
+        expect {$status == 0} "the run at $process failed: $log"
+        set f [open $log]
+        set recognised [dict get [spice::parse_log [read $f] code_set "the table log at $process"] code_set]
+        close $f
+        puts "  $process: code $recognised"
+        expect {abs($recognised - [dict get $codes $process]) < 1e-9} "the deck set $recognised at $process, the table [dict get $codes $process]"
     }
 }
 file delete -force $benchdir

@@ -3,6 +3,7 @@
 source [file join $root benches readout.tcl]
 source [file join $root analysis netlist.tcl]
 source [file join $root primitives sizes.tcl]
+source [file join $root analysis extracted.tcl]
 
 # Points of the offset bench: the output at 0 V and at +-50 mV
 proc offset_points {zero plus minus} {
@@ -141,3 +142,124 @@ test "offset: a values.csv without the sample or with a garbled figure fails" {
     file delete -force $dir
     expect_error "no values.csv at *" {csv_sample $path "tt temp=125.0 sample 1"}
 }
+
+# Offset deck that searches its own code instead of reading the table
+#
+# The includes are given whole paths, because the deck is written outside
+# benches/.
+proc searched_deck {path {source benches/offset.sp}} {
+    set f [open $source]
+    set lines [split [read $f] \n]
+    close $f
+    set folder [file dirname [file normalize $source]]
+    set found 0
+    set out {}
+    foreach line $lines {
+        if {[regexp {^\.include\s+trim_codes\.inc\s*$} $line]} {
+            set line ".include [file join $folder trim_search.inc]"
+            incr found
+        } elseif {[regexp {^\.include\s+(\S+)\s*$} $line -> name]} {
+            set line ".include [file join $folder $name]"
+        }
+        lappend out $line
+    }
+    if {$found != 1} {
+        error "$source includes trim_codes.inc $found times, not once"
+    }
+    set f [open $path w]
+    puts $f [join $out \n]
+    close $f
+    return $path
+}
+
+# Offset and trim code of one offset log
+proc offset_log {log} {
+    set f [open $log]
+    set text [read $f]
+    close $f
+    set code [dict get [spice::parse_log $text trim_code $log] trim_code]
+    return [list [dict get [readout::figures offset $text] offset_mv] $code]
+}
+
+# Decks on the extracted front end at tt, 27 C: five seeds at the table's
+# code and at their own searched code, and one without mismatch
+set offset_dir [testlib::tempdir offset_extracted]
+set offset_ran 0
+set typical {tt 27 nom nom}
+test "offset: the extracted front end's decks run at tt, 27 C" {
+    puts "  signoff extract of the front end"
+    if {[catch {exec signoff extract signoff/frontend.toml frontend 2>@1} output]} {
+        error "signoff extract failed: $output"
+    }
+    set netlist build/extracted/frontend.spice
+    set searched [searched_deck [file join $offset_dir offset_searched.sp]]
+    set decks {}
+    for {set seed 1} {$seed <= 5} {incr seed} {
+        foreach {kind deck} [list table benches/offset.sp search $searched] {
+            set path [file join $offset_dir ${kind}_$seed.sp]
+            set f [open $path w]
+            puts -nonewline $f [spice::bench_deck $deck $netlist $typical {} $seed]
+            close $f
+            lappend decks $path
+        }
+    }
+    set path [file join $offset_dir nominal.sp]
+    set f [open $path w]
+    puts -nonewline $f [spice::bench_deck benches/offset.sp $netlist $typical]
+    close $f
+    lappend decks $path
+    puts "  ngspice on [llength $decks] offset decks"
+    spice::run_decks $decks
+    set offset_ran 1
+}
+
+test "offset: the table's code and each sample's own search agree within 0.2 mV at tt, 27 C" {
+    expect {$offset_ran} "the offset decks did not run"
+    set worst 0.0
+    for {set seed 1} {$seed <= 5} {incr seed} {
+        lassign [offset_log [file join $offset_dir table_$seed.log]] table table_code
+        lassign [offset_log [file join $offset_dir search_$seed.log]] search search_code
+        set difference [expr {$table - $search}]
+        set worst [expr {max($worst, abs($difference))}]
+        puts [format "  seed %d: table code %d %+.3f mV, searched code %d %+.3f mV, difference %+.4f mV" \
+            $seed $table_code $table $search_code $search $difference]
+    }
+    expect {$worst <= 0.2} "the largest difference is $worst mV"
+}
+
+test "offset: the extracted front end without mismatch beside its SUMP-SUMN difference" {
+    expect {$offset_ran} "the offset decks did not run"
+    lassign [offset_log [file join $offset_dir nominal.log]] offset code
+    set difference [dict get [extracted::frontend_table build/extracted/frontend.spice] difference]
+    set budget $extracted::frontend_limit
+    puts [format "  offset without mismatch %+.3f mV at code %d, SUMP - SUMN %+.2f fF (%+.3f mV at 0.5 mV per fF)" \
+        $offset $code [expr {$difference * 1e15}] [expr {$difference * 1e15 * 0.5}]]
+
+    # the summing nodes may differ by the layout budget, worth 0.5 mV per fF
+    expect {abs($offset) <= 0.5 * $budget * 1e15} "offset $offset mV, past [expr {0.5 * $budget * 1e15}] mV"
+}
+
+test "offset: a searched deck needs exactly one table include" {
+    set dir [testlib::tempdir offset_include]
+    set f [open benches/offset.sp]
+    set text [read $f]
+    close $f
+    foreach {name body} [list none [string map {trim_codes.inc frontend.inc} $text] twice "$text\n.include trim_codes.inc"] {
+        set source [file join $dir $name.sp]
+        set f [open $source w]
+        puts $f $body
+        close $f
+        expect_error "*includes trim_codes.inc * times, not once" {searched_deck [file join $dir out.sp] $source}
+    }
+    file delete -force $dir
+}
+test "offset: a log without the trim code fails" {
+    set dir [testlib::tempdir offset_code]
+    set log [file join $dir run.log]
+    set f [open $log w]
+    puts $f "vin_0 = 0\nvout_0 = 0.001\nvin_1 = 0.05\nvout_1 = -0.1\nvin_2 = -0.05\nvout_2 = 0.1"
+    close $f
+    expect_error "*has no value for trim_code" {offset_log $log}
+    file delete -force $dir
+}
+file delete -force $offset_dir

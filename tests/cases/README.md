@@ -8,6 +8,8 @@ The `primitives_*.toml` files are broken copies of the cell list of `signoff/pri
 
 `trim_search_only.sp` is a deck that holds only the front end's testbench and its trim search, for the test that compares the search with the trim table.
 
+`trim_codes_only.sp` holds only the table of production codes (`benches/trim_codes.inc`) and one voltage source set to the code, so that `tests/test_benches.tcl` can read which code the table sets at each corner and see the run stop at a corner that the table does not hold.
+
 The `noise_*.spice` netlists are inputs of the noise bench's source writer in `tests/test_noise.tcl`: a resistor across a capacitor, a biased transistor of M1's size with a capacitive load, an integrating stage, and three netlists that must be refused (a transistor of an unknown model, a diode, and a garbled line).
 
 The `manifest_*.manifest` files are layout manifests that the ring and the dummy check must refuse or pass over: an unclosed list (`manifest_garbled`), no `driven` line (`manifest_nokey`), no `lined` line (`manifest_nolined`) and an empty ring list (`manifest_norings`). `manifest_nopairs.manifest` is a readable manifest without pairs, which the dummy check passes with nothing to check.
