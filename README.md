@@ -317,6 +317,8 @@ A whole `signoff run signoff/frontend.toml` on this layout, with csamp's balance
 
 The mean of the 40 offset samples at tt, 27 C was +0.29 mV, against -0.09 mV on the schematic. An earlier whole run on the same front end before csamp's INP plate, with csamp's inputs 2.87 fF apart, had given a mean of +1.58 mV and a worst gain of 0.98934, so the balance of the summing nodes moved the mean offset by about 1.3 mV, close to the 0.5 mV per fF of design review finding 28.
 
+Without mismatch the extracted front end has an input-referred offset of -0.037 mV at tt, 27 C (code 5), beside a SUMP - SUMN difference of +0.14 fF, which would give +0.07 mV at 0.5 mV per fF. Both figures come from one run of `tests/test_offset.tcl`, which prints the offset beside the table of `extracted::frontend_table` and fails when the offset is larger than the 2 mV that the 4 fF budget allows. The systematic offset is therefore small against the sigma of about 2.6 mV, and the mean of +0.29 mV over 40 samples lies within one standard error (2.57 mV over the square root of 40, 0.41 mV) of it.
+
 The noise bench gave no value at any condition on the extracted netlist in either run. ngspice stopped on its reset operating point with "&v(xdut.phir_t): no such variable" and the same for xdut.rstb, after it had taken 35 devices of the extracted netlist as pair devices instead of 4 (design review, finding 27), so the noise row is still open.
 
 The manifest lists the rings on VSS and VDD (every ring of the subcells), SUMP and SUMN as sense nets and as lined nets, VSS as ground, BP, BN, OUTP and OUTN as the driven plates under the array's teeth, and csamp's two pairs in their windows in frontend's frame with their dummy nets `amp.T1` and `amp.T2` (csamp's instance is `amp`). `make layout-checks` passes frontend on the ring, shield and dummy checks. `tests/cases/make_frontend_cases.tcl` writes two copies of the built layout in which the ground line right of SUMP changes. The ring check fails the copy in which that line is left floating, because a non-ground line then lies 0.3 um from SUMP. It fails the copy without the line too, because SUMP is lined and its run up the array's edge then has no ground line on its right side.
@@ -377,7 +379,7 @@ The output is read 55 us after PHIA rises (the read-out instant), where a follow
 
 ### Trim
 
-The held output common mode is set by the R_CM code. For each process corner the production code is the one whose held common mode at the read-out, at 0 V input and 27 C, is nearest 1.65 V, and that code is kept at -40 C and 125 C. The benches find it in their own run: `benches/trim_search.inc` walks from code 4 towards 1.65 V at 27 C, one conversion pair a code, and then sets the code and returns to the run's temperature.
+The held output common mode is set by the R_CM code. For each process corner the production code is the one whose held common mode at the read-out, at 0 V input and 27 C, is nearest 1.65 V, and that code is kept at -40 C and 125 C. Most benches find it in their own run: `benches/trim_search.inc` walks from code 4 towards 1.65 V at 27 C, one conversion pair a code, and then sets the code and returns to the run's temperature. The offset bench reads it from a table instead (see Production codes below).
 
 The trim bench `benches/trim.sp` prints the held common mode and its drift from 10 us after PHIA to the read-out for all eight codes. It carries no limit, and signoff runs no bench that no row uses, so `tests/test_benches.tcl` runs it at the nine conditions and prints the whole table. From that run with the 20 um units, at 27 C:
 
@@ -391,6 +393,51 @@ At the production codes the held common mode stays between 1.53 V and 1.79 V ove
 
 Note that every bench runs the xhigh_po resistors at their 27 C value at every temperature. The kit models the body of xhigh_po as a voltage-dependent resistor, and ngspice drops the temperature coefficients of its model card for such a resistor (in a plain operating point, 90 um of xhigh_po 0.35 measured 663.6, 663.6 and 663.6 kOhm at -40, 27 and 125 C). The card (tc1 of -1.47e-3 - 5e-7 times 2000 Ohm/sq, tc2 of 2.7e-6, at 25 C) puts the bodies at 1.172 times their value at -40 C and 0.780 times at 125 C. `tests/test_benches.tcl` therefore also runs the closedloop and trim benches at tt, -40 C and 125 C with every body scaled by the card and the code of 27 C held. In that run the held common mode at code 4 was 1.823 V at -40 C and 1.414 V at 125 C (against 1.766 V and 1.528 V without the scaling), the gain ratio 0.9996 and 0.9980, and the hold 0.10 mV and 0.52 mV, so the trim rule and the hold survive the resistors' real drift.
 
+### Production codes
+
+The search took most of the time of each mismatch sample of the offset bench (design review, finding 30), so that bench reads its code from `benches/trim_codes.inc`. The include holds one code for each process corner, recognises the run's corner and sets that code with `alterparam`. It prints the code as `trim_code`.
+
+| corner | code in the table (extracted front end) | code of the schematic |
+|---|---|---|
+| tt | 5 | 4 |
+| ss | 6 | 5 |
+| ff | 5 | 3 |
+
+A deck is not told its corner, so the include recognises it from the PDK's threshold shifts of the thick-oxide devices, `sw_vth0_sky130_fd_pr__nfet_g5v0d10v5` and `sw_vth0_sky130_fd_pr__pfet_g5v0d10v5`. These are 0 and 0 at tt, +20 and -40 mV at ss, and -20 and +40 mV at ff. At any other corner (sf or fs) the run stops with an error, so a corner that the table does not hold can never run at the code of another.
+
+The table holds the codes of the extracted front end, because signoff measures every row after extraction. At the same code the extracted front end holds its common mode 0.09 to 0.13 V higher than the schematic, so its codes are one or two above those of the schematic. A run with `--schematic` therefore reads a code above the schematic's own. `tests/test_benches.tcl` runs the trim search at tt, ss and ff, 27 C, on the schematic and on the extracted front end, prints both and fails when the search on the extracted front end gives another code than the table. It also runs the include alone at tt, ss and ff, where it must set the table's code, and at sf and fs, where the run must stop, and refuses a table that is missing, garbled, holds a code outside 0 to 7 or lacks a corner. In that run the search on the extracted front end read:
+
+| corner | code 4 | code 5 | code 6 | code 7 | searched code |
+|---|---|---|---|---|---|
+| tt | 1.787 V | 1.698 V | 1.588 V | | 5 |
+| ss | 1.864 V | 1.780 V | 1.677 V | 1.565 V | 6 |
+| ff | 1.727 V | 1.635 V | | | 5 |
+
+The search stops at the first code past 1.65 V, so the other codes are not read. On the schematic it gave tt 4, ss 5 and ff 3, as the trim table above.
+
+A die's own search can give another code than the table, because mismatch moves its held common mode. In the `signoff sim` run of 40 samples at tt, 27 C with the search (see below), 20 samples searched to code 6 and 20 to code 5. `tests/test_offset.tcl` runs seeds 1 to 5 on the extracted front end at tt, 27 C through `spice::bench_deck`, once at the table's code and once with the search in place of the table, and fails when the two offsets differ by more than 0.2 mV. In its run:
+
+| seed | searched code | offset at the table's code 5 | offset at the searched code | difference |
+|---|---|---|---|---|
+| 1 | 6 | +2.109 mV | +2.143 mV | -0.034 mV |
+| 2 | 5 | +2.455 mV | +2.455 mV | 0 |
+| 3 | 6 | +3.321 mV | +3.258 mV | +0.063 mV |
+| 4 | 5 | -3.317 mV | -3.317 mV | 0 |
+| 5 | 6 | +2.835 mV | +2.861 mV | -0.027 mV |
+
+Over the 40 samples of the two `signoff sim` runs below, the largest change of a sample's offset was 0.108 mV. On the schematic the bench now runs at code 5 at tt as well, and in the same run of `tests/test_offset.tcl` its sigma over 40 samples at tt, 27 C was 2.590 mV (2.60 mV at code 4 in the schematic sign-off run), against the hand budget of 2.268 mV.
+
+With the table, a mismatch sample of the offset bench took 7.7 s of CPU time against 22.3 s with the search, so the search was about 65 % of a sample's time. The figures come from `signoff sim signoff/frontend.toml offset --samples 40 --corner tt --at temp=27` on the extracted front end under `/usr/bin/time`, once at commit fa99abb (search) and once at 16b6066 (table), on 8 cores shared with other runs (load average 9 to 23). The whole command took 6 min 13 s (890 s of CPU) with the search and 2 min 39 s (310 s) with the table, and a sample's run took 71.6 s and 29.8 s of wall time on average, eight at a time. The CPU time is the fairer figure, because the load of the machine differed between the two runs.
+
+| figure | with the search (fa99abb) | with the table (16b6066) |
+|---|---|---|
+| offset sigma, tt, 27 C | 2.564 mV | 2.569 mV |
+| largest sample, tt, 27 C | 6.650 mV (sample 16) | 6.675 mV (sample 16) |
+| mean of 40 samples, tt, 27 C | +0.287 mV | +0.288 mV |
+| offset sigma, tt, 125 C | 3.148 mV (the whole sign-off run under Layout of frontend) | 3.177 mV |
+
+The 125 C figure with the table comes from the same command at `--at temp=125`, where the largest sample was 7.50 mV (sample 16) and the mean +0.32 mV.
+
 ### Benches
 
 Every bench but supply compresses the sample and transfer into a 60 us period (PHI1E falls at 3 us, PHIA rises at 4 us) and keeps the real hold, so the read-out is 55 us after PHIA as in the real period. Each run starts from the DC operating point, and the second conversion is read. The deck `benches/frontend.inc` holds the testbench circuit, with the timing as parameters.
@@ -400,7 +447,7 @@ Every bench but supply compresses the sample and transfer into a 60 us period (P
 | closedloop | `benches/closedloop.sp`, `benches/readout.tcl closedloop` | `gain_ratio`, `sign_errors`, `hold_mv`, output and summing-node common modes at PHIA and at the read-out | conversions at +0.25 V, -0.25 V, +0.5 V and -0.5 V. The gain is the worse of -vout/(vin*C_in/C_f) at the two full-scale points. The hold is the change of the differential output from 10 us after PHIA to the read-out |
 | linearity | `benches/linearity.sp`, `benches/readout.tcl linearity` | `inl_pct` | 11 inputs from -0.25 V to +0.25 V, largest deviation from the least-squares line in percent of the 1 V output span |
 | supply | `benches/supply.sp` | `iavg_ua` | average VDD current over four real 100 us periods after one, at +0.25 V |
-| offset | `benches/offset.sp`, `benches/readout.tcl offset` | `offset_mv` | conversions at 0 V and +-50 mV, each started from the reset operating point with no settling period and read at the end of its hold. The offset is the output at 0 V over the gain between the two other points, referred to the input |
+| offset | `benches/offset.sp`, `benches/readout.tcl offset` | `offset_mv` | conversions at 0 V and +-50 mV at the code of `benches/trim_codes.inc`, each started from the reset operating point with no settling period and read at the end of its hold. The offset is the output at 0 V over the gain between the two other points, referred to the input |
 | noise | `benches/noise.tcl` (a command) | `noise_mv` | see Noise below |
 | timing | `benches/timing.sp`, `benches/timing.tcl` | `reset_to_hold_us` | one conversion pair at +0.25 V, written out. The post script times from the last rise of PHIA before the read-out to the point after which the differential output stays within 0.1 % of its value at the read-out |
 | trim | `benches/trim.sp` | `held_cm_codeN`, `drift_codeN` | one conversion pair a code at 0 V, no limit |
@@ -419,7 +466,7 @@ The schematic passes every row that these benches measure. From `signoff run sig
 
 The worst hold was 0.95 mV (ff, 125 C). The mean offset of the 40 samples was -0.07 mV at -40 C, -0.09 mV at 27 C and -0.18 mV at 125 C, and the largest sample at 125 C was -10.02 mV. The rows after extraction are measured on the extracted layout (see Layout of frontend).
 
-The offset rows draw the kit's mismatch in signoff with fixed seeds, at the typical corner. Each sample finds its own trim code, as a production trim of that die would. Two tests in `tests/test_offset.tcl` check the spread against hand figures. The bench `pairvth` of `signoff/primitives.toml` puts the two devices of the extracted `ccpair_large` (M1's size) just under threshold and gives their threshold difference from the current difference over g_m. Over 200 samples its sigma was 1.450 mV, against 1.450 mV from the kit's coefficient for nfet_g5v0d10v5 (8.2 mV um a device, so 11.6 mV um for the difference) over sqrt(W*L) of 64 um2. The front end's sigma at tt, 27 C over 40 samples is compared with that pair sigma times C_tot/C_in, where C_tot holds C_in, C_f, C_M and the gate of M1.
+The offset rows draw the kit's mismatch in signoff with fixed seeds, at the typical corner. Every sample runs at the code of the table (see Production codes). Two tests in `tests/test_offset.tcl` check the spread against hand figures. The bench `pairvth` of `signoff/primitives.toml` puts the two devices of the extracted `ccpair_large` (M1's size) just under threshold and gives their threshold difference from the current difference over g_m. Over 200 samples its sigma was 1.450 mV, against 1.450 mV from the kit's coefficient for nfet_g5v0d10v5 (8.2 mV um a device, so 11.6 mV um for the difference) over sqrt(W*L) of 64 um2. The front end's sigma at tt, 27 C over 40 samples is compared with that pair sigma times C_tot/C_in, where C_tot holds C_in, C_f, C_M and the gate of M1.
 
 The fault `pair_width_halved` (`tests/faults/pair_width_halved.patch`) leaves M1 with two of its four fingers in the csamp schematic and in `layout/csamp.tcl` (which draws the pair at the size of M2, and where the cut finger pair becomes two more dummies on the tail), which halves its W on both sides, and the offset_peak row must fail. In the sign-off run it read 139 to 156 mV over the 40 samples. A finger of W 0.4 um cannot stand in, because the kit's models have no bin under W 0.42 um.
 
@@ -558,7 +605,7 @@ A pair inside a larger layout is checked in a window. `-window {X0 Y0 X1 Y1}` (i
 | `primitives/` | Magic Tcl procedures: the shared drawing core with its rule table, vias and device rows, one file for each kind of primitive, and the sizes of the generated cells |
 | `layout/` | Magic Tcl layouts, one cell each (csamp, phase_driver and frontend), and the build entry `build.tcl` |
 | `xschem/` | schematics and symbols, with the project's `xschemrc` |
-| `benches/` | ngspice decks and post scripts run by signoff, with the front end's shared testbench (`frontend.inc`) and trim search (`trim_search.inc`) |
+| `benches/` | ngspice decks and post scripts run by signoff, with the front end's shared testbench (`frontend.inc`), trim search (`trim_search.inc`) and table of production codes (`trim_codes.inc`) |
 | `analysis/` | hand analysis and studies in tclsh |
 | `benchmarks/` | run-time measurements |
 | `checks/` | the ring and shield check and the dummy check, the manifest reader and writer that they share with `layout/build.tcl`, and the Magic scripts that they run |
