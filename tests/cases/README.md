@@ -10,6 +10,10 @@ The `primitives_*.toml` files are broken copies of the cell list of `signoff/pri
 
 The `noise_*.spice` netlists are inputs of the noise bench's source writer in `tests/test_noise.tcl`: a resistor across a capacitor, a biased transistor of M1's size with a capacitive load, an integrating stage, and three netlists that must be refused (a transistor of an unknown model, a diode, and a garbled line). `noise_roles.spice` holds a pair device, an input switch whose gate carries wiring capacitance, and a shorted dummy. `noise_mixed.spice` is the schematic front end with csamp's extracted netlist in its place, written by `make_noise_mixed.tcl` from `build/netlist/frontend.spice` and `build/extracted/csamp.spice` (run it from the project root after `make` and `signoff extract signoff/frontend.toml frontend csamp`, and commit its output). The noise bench must find the four pair devices M1 to M4 in it.
 
+`trim_codes_only.sp` holds only the table of production codes (`benches/trim_codes.inc`) and one voltage source set to the code, so that `tests/test_benches.tcl` can read which code the table sets at each corner and see the run stop at a corner that the table does not hold.
+
+The `noise_*.spice` netlists are inputs of the noise bench's source writer in `tests/test_noise.tcl`: a resistor across a capacitor, a biased transistor of M1's size with a capacitive load, an integrating stage, and three netlists that must be refused (a transistor of an unknown model, a diode, and a garbled line).
+
 The `manifest_*.manifest` files are layout manifests that the ring and the dummy check must refuse or pass over: an unclosed list (`manifest_garbled`), no `driven` line (`manifest_nokey`), no `lined` line (`manifest_nolined`) and an empty ring list (`manifest_norings`). `manifest_nopairs.manifest` is a readable manifest without pairs, which the dummy check passes with nothing to check.
 
 `no_rings.expect` lists no ring, so that every device of the layout it is used with lies outside the rings (the test uses it with the generated `resistor_l20`, whose devices are poly resistor bodies).
