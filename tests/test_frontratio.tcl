@@ -8,6 +8,28 @@ namespace eval array_test {
     variable limit_balance 4e-15
     variable corners {tt ss ff}
     variable extracted build/extracted/mimarray_frontend.spice
+    variable unit_patch tests/faults/cf_unit_open.patch
+}
+
+# MiM area of an extracted netlist in um2, as a dict from "TOP BOTTOM" to the area
+proc array_test::mim_area {path} {
+    set f [open $path]
+    set lines [split [read $f] \n]
+    close $f
+    set area [dict create]
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        if {![string match -nocase x* [lindex $words 0]] || ![string match *cap_mim_m3_1 [lindex $words 3]]} { continue }
+        lassign $words name top bottom model
+        set size [dict create w 0 l 0 m 1]
+        foreach word [lrange $words 4 end] {
+            lassign [split [string tolower $word] =] key value
+            dict set size $key $value
+        }
+        dict incr area "$top $bottom" 0
+        dict set area "$top $bottom" [expr {[dict get $area "$top $bottom"] + [dict get $size w] * [dict get $size l] * [dict get $size m]}]
+    }
+    return $area
 }
 
 # Write a bench log with the given lines and run the post script on it
@@ -175,4 +197,43 @@ test "balance: CINP and CFP against CINN and CFN in the extracted mimarray_front
         set wb [extracted::total $netlist $b]
         puts [format "        %s %.2f fF, %s %.2f fF" $a [expr {$wa * 1e15}] $b [expr {$wb * 1e15}]]
     }
+}
+
+# the cf_unit_open fault
+test "cf_unit_open: the patch halves CFP of the extracted mimarray_frontend and no other capacitor" {
+    set dir [testlib::tempdir cf_unit_open]
+    foreach folder {primitives tests} {
+        file copy $folder [file join $dir $folder]
+    }
+    if {[catch {exec patch -p1 -d $dir < $array_test::unit_patch 2>@1} output]} {
+        error "the patch does not apply: $output"
+    }
+    puts "        building and extracting the patched mimarray_frontend"
+    lassign [testlib::magic [file join $dir primitives build.tcl] \
+        [list LEMUR_OUT [file join $dir build] LEMUR_CELLS mimarray_frontend]] code output
+    expect {$code == 0} "the patched mimarray_frontend was not built: $output"
+    lassign [testlib::magic [file join $dir tests extract.tcl] \
+        [list LEMUR_OUT [file join $dir extracted] LEMUR_CELLS mimarray_frontend LEMUR_MAG [file join $dir build mag]]] code output
+    expect {$code == 0} "the patched mimarray_frontend was not extracted: $output"
+    set area [array_test::mim_area [file join $dir extracted mimarray_frontend.spice]]
+    file delete -force $dir
+
+    # compare each capacitor with its drawn units
+    set params [dict get $lemur::cells mimarray_frontend]
+    set unit_area [expr {[dict get $params unit] ** 2}]
+    foreach {name units} [dict get $params caps] {
+        set key "T$name B$name"
+        set have [expr {[dict exists $area $key] ? [dict get $area $key] : 0}]
+        set want [expr {$name eq "CFP" ? $units * $unit_area / 2.0 : $units * $unit_area}]
+        puts [format "        %s: %g of %g um2 drawn" $name $have [expr {$units * $unit_area}]]
+        expect {abs($have - $want) < 1e-6} "$name has $have um2 of MiM between its plates, expected $want"
+    }
+
+    # find the floating unit
+    set floating [dict filter $area script {key value} {
+        expr {[lindex $key 1] eq "BCFP" && [lindex $key 0] ni {TCFP VSS}}
+    }]
+    puts "        floating top plates on BCFP: $floating"
+    expect {[dict size $floating] == 1 && [lindex [dict values $floating] 0] == $unit_area} \
+        "expected one floating unit on BCFP, got $floating"
 }
