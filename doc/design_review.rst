@@ -26,12 +26,12 @@ The plan of lemur-steer was reviewed before any design work by three reviewers, 
      - A slope-based gain missed one open C_f unit (ratio 1.15 to 1.16).
      - high
      - The gain figure is the worse single-point ratio at +0.25 V and -0.25 V.
-     - The cf_unit_open fault. Not built yet.
+     - The cf_unit_open fault of ``signoff/frontend.toml``, on which the gain row failed at all nine conditions (1.2326 to 1.4416 in ``signoff run signoff/frontend.toml --only faults`` at commit 28f82f9).
    * - 4
      - An open M7 source kept the gain slope at 1.00 and the output signs.
      - medium
      - The reset fault opens M5 instead, which leaves the loop open.
-     - The reset_source_open_lvs fault, which lvs must fail (see finding 29). The reset_source_open_gain fault is not built yet.
+     - The reset_source_open_lvs fault, which lvs must fail (see finding 29), and the reset_source_open_gain fault, on which the gain row failed at all nine conditions (2.5191 to 2.9901 in ``signoff run signoff/frontend.toml --only faults`` at commit 28f82f9).
    * - 5
      - Noise sources sized at the first instant of PHIA are zero for M1 to M4.
      - medium
@@ -214,7 +214,7 @@ The layout part of the plan was reviewed by one reviewer, who ran the schematic 
      - With C_f of 4 units a side, one open CFP unit gave a worse single-point gain ratio of 1.089 to 1.170 over the nine conditions, inside the window of 0.8 to 1.2, so cf_unit_open could not be caught.
      - high
      - C_in of 4 and C_f of 2 units a side of 20 um, 12 active units in a 4 by 3 grid about one centroid (``mimarray_frontend``). One open C_f unit then gives 1.36 to 1.47.
-     - The schematic rows pass with the 20 um units (gain 0.9953 to 0.9997). The cf_unit_open fault and the gain row after extraction are covered when the front-end layout lands with them. Not built yet.
+     - The schematic rows pass with the 20 um units (gain 0.9953 to 0.9997). The cf_unit_open fault, planted in the laid-out array, leaves the gain row outside the window at all nine conditions after extraction (1.2326 to 1.4416 in ``signoff run signoff/frontend.toml --only faults`` at commit 28f82f9, least past the window at tt, -40 C).
    * - 27
      - On the schematic front end with csamp's extracted netlist, the noise command took 25 devices as pair devices instead of 4, drove CM0 against its port source and found no operating point.
      - high
@@ -229,7 +229,7 @@ The layout part of the plan was reviewed by one reviewer, who ran the schematic 
      - M5 and M6 share one VDD strip in csamp, so leaving out M5's source contact would also float M6's source. X and Y are then joined in reset, and the gain ratio of 0.48 to 1.04 stays inside the window at ff, 125 C.
      - medium
      - The patch also splits the shared strip, so that only M5's source floats, and lvs and the gain row are checked to fail on it.
-     - The reset_source_open_lvs fault of ``signoff/frontend.toml`` (``tests/faults/reset_source_open_lvs.patch``), which lvs must fail and failed in ``signoff run signoff/frontend.toml --only faults``. ``tests/test_csamp_layout.tcl`` applies the patch to a copy, extracts it in Magic and fails unless the source of M5 is a net with no other device terminal and the source of M6 is on VDD. The reset_source_open_gain fault is covered when the front-end layout lands. Not built yet.
+     - The reset_source_open_lvs fault of ``signoff/frontend.toml`` (``tests/faults/reset_source_open_lvs.patch``), which lvs must fail and failed in ``signoff run signoff/frontend.toml --only faults``. ``tests/test_csamp_layout.tcl`` applies the patch to a copy, extracts it in Magic and fails unless the source of M5 is a net with no other device terminal and the source of M6 is on VDD. The reset_source_open_gain fault uses the same patch, and the gain row failed on it in the same run (2.5191 to 2.9901).
    * - 30
      - A closedloop run took 10.5 s on the schematic and 24.6 s with csamp extracted, so the 160 offset runs, about 16 of the 21 minutes on 2 CPUs, would take about 37 minutes.
      - medium
@@ -279,7 +279,7 @@ The MiM array of the front end was built as a grid of 3 columns and 4 rows, with
      - One open CFP unit still fails the gain row (1.39 in the reviewer's deck), but the floating top plate makes ngspice's operating point singular, so the fault could be caught by a simulator error instead of a gain figure.
      - low
      - The cf_unit_open patch must pick the unit by capacitor name, and its entry must show a measured gain ratio.
-     - Covered when cf_unit_open lands. Not built yet.
+     - The cf_unit_open fault (``tests/faults/cf_unit_open.patch``) opens the first unit of CFP by name. In ``signoff run signoff/frontend.toml --only faults`` at commit 28f82f9 ngspice reported the singular matrix and fell back to its transient op, every run finished, and the gain row failed by its figure (1.2326 to 1.4416). ``tests/test_frontratio.tcl`` extracts the patched array and fails unless CFP alone is halved.
    * - 37
      - With the ports point-symmetric, OUTP and OUTN leave the array at different heights, and their runs to csamp can differ by up to about 20 fF, about 1 % of C_L.
      - low

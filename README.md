@@ -186,7 +186,7 @@ The two-row pair gives M1's drain X more metal than M2's drain Y, and a differen
 
 The two C_M sit on their own straps over a metal1 VSS plane on the pair's ring. Each strap reaches its gate over a via stack (metal4 to metal1) that lands on a local-interconnect patch of the gate bus as large as the stack's metal3 pad, so every pad of the stack stands over the net's own wiring. csamp's manifest lists the VSS p-tap rings and the VDD n-tap ring, INP and INN as sense nets over VSS, no driven plate, and its two pairs in their ring boxes (M1/M2 with its dummies on T1, M3/M4 on T2). X and Y are not driven plates, because they shield INN and INP only as the bottom plates under their own C_M. `make layout-checks` holds csamp to the ring, shield and dummy checks of its manifest, and `tests/test_csamp_layout.tcl` runs these checks.
 
-The fault `reset_source_open_lvs` (`tests/faults/reset_source_open_lvs.patch`) leaves the source of M5, the reset pfet of X, without its diffusion contact in `layout/csamp.tcl`, and lvs must fail on it. M5 and M6 share one VDD strip, so the patch also draws the two devices as separate rows. Only M5's source floats and M6 keeps its source on VDD, because a floating shared strip would join X and Y in reset, which is another fault. `tests/test_csamp_layout.tcl` applies the patch to a copy, builds and extracts csamp in Magic, and fails unless the source of M5 is a net with no other device terminal and the source of M6 is on VDD. The patched copy also passes drc. In `signoff run signoff/frontend.toml --only faults` lvs failed on the patched csamp with one unmatched pfet source/drain net. The plan uses the same patch for the gain row (reset_source_open_gain), which needs the front-end layout.
+The fault `reset_source_open_lvs` (`tests/faults/reset_source_open_lvs.patch`) leaves the source of M5, the reset pfet of X, without its diffusion contact in `layout/csamp.tcl`, and lvs must fail on it. M5 and M6 share one VDD strip, so the patch also draws the two devices as separate rows. Only M5's source floats and M6 keeps its source on VDD, because a floating shared strip would join X and Y in reset, which is another fault. `tests/test_csamp_layout.tcl` applies the patch to a copy, builds and extracts csamp in Magic, and fails unless the source of M5 is a net with no other device terminal and the source of M6 is on VDD. The patched copy also passes drc. In `signoff run signoff/frontend.toml --only faults` lvs failed on the patched csamp with one unmatched pfet source/drain net. The same patch plants the fault reset_source_open_gain on the gain row of the laid-out front end (see Faults of the front end).
 
 ## Layout cells
 
@@ -320,6 +320,28 @@ The mean of the 40 offset samples at tt, 27 C was +0.29 mV, against -0.09 mV on 
 The noise bench gave no value at any condition on the extracted netlist in either run. ngspice stopped on its reset operating point with "&v(xdut.phir_t): no such variable" and the same for xdut.rstb, after it had taken 35 devices of the extracted netlist as pair devices instead of 4 (design review, finding 27), so the noise row is still open.
 
 The manifest lists the rings on VSS and VDD (every ring of the subcells), SUMP and SUMN as sense nets and as lined nets, VSS as ground, BP, BN, OUTP and OUTN as the driven plates under the array's teeth, and csamp's two pairs in their windows in frontend's frame with their dummy nets `amp.T1` and `amp.T2` (csamp's instance is `amp`). `make layout-checks` passes frontend on the ring, shield and dummy checks. `tests/cases/make_frontend_cases.tcl` writes two copies of the built layout in which the ground line right of SUMP changes. The ring check fails the copy in which that line is left floating, because a non-ground line then lies 0.3 um from SUMP. It fails the copy without the line too, because SUMP is lined and its run up the array's edge then has no ground line on its right side.
+
+### Faults of the front end
+
+Two faults of `signoff/frontend.toml` are planted in the laid-out front end, and the gain row must fail on each. Both are built with `make layout`, and signoff simulates the gain row alone on the extracted front end at the nine conditions.
+
+| fault | patch | what is planted |
+|---|---|---|
+| cf_unit_open | `tests/faults/cf_unit_open.patch` | In the array procedure (`primitives/mimarray.tcl`), the first unit of CFP that is drawn is left without its top-plate contact (mimcc), so its top plate floats and CFP, of two units, is halved. The unit is found by the capacitor's name, so the patch cannot open a unit of CINP or CINN whatever the placement order. |
+| reset_source_open_gain | `tests/faults/reset_source_open_lvs.patch`, the patch of reset_source_open_lvs | The source of M5 is left without its diffusion contact (see Layout of csamp). X is never reset, M3 stays off and the loop is open. |
+
+In the `signoff run signoff/frontend.toml --only faults` at commit 28f82f9, the gain row failed on both faults by its figure, at every one of the nine conditions:
+
+| fault | gain ratio | worst | ratio at +0.25 V | ratio at -0.25 V |
+|---|---|---|---|---|
+| cf_unit_open | 1.2326 to 1.4416 | ff, 125 C | 0.686 to 0.989 | 1.2326 to 1.4416 |
+| reset_source_open_gain | 2.5191 to 2.9901 | ss, 125 C | -0.412 to 0.004 | 2.5191 to 2.9901 |
+
+The least figure of cf_unit_open (1.2326 at tt, -40 C) lies only 0.033 past the window. The design review expected 1.36 to 1.47 from the schematic with one unit removed, while the figure is the worse of the two single-point ratios, and with the open unit on the SUMP side alone the two points move in opposite directions. The plan's figure of about 0.3 for the open reset came from a first transient, while the worse single-point ratio here is set by the point at -0.25 V.
+
+The floating top plate of cf_unit_open has no DC path, because in the extracted netlist it holds nothing but its MiM device to OUTN. ngspice therefore reports a singular matrix at each operating point, and gmin and source stepping fail because the last step removes their added conductance. It then finds the operating point by its transient op, so every run finishes and prints its figures (48 singular-matrix warnings and 8 transient ops in each run at tt). No run of either fault ended in an ngspice error. The plate carries no other capacitance, so it follows OUTN and takes nothing from CFP's remaining unit.
+
+`tests/test_frontratio.tcl` applies the cf_unit_open patch to a copy, builds and extracts `mimarray_frontend` in Magic and sums the MiM area between each capacitor's top and bottom ports. It fails unless CFP has half of its drawn 800 um2, CINP, CINN and CFN keep all of theirs, and exactly one unit of 400 um2 hangs from BCFP with a floating top plate. The test of the reset patch is in `tests/test_csamp_layout.tcl` (see Layout of csamp).
 
 ## Stage analysis
 
@@ -563,7 +585,7 @@ A pair inside a larger layout is checked in a window. `-window {X0 Y0 X1 Y1}` (i
 | `benchmarks/` | run-time measurements |
 | `checks/` | the ring and shield check and the dummy check, the manifest reader and writer that they share with `layout/build.tcl`, and the Magic scripts that they run |
 | `signoff/` | sign-off configurations, copies of the locked limits and the pending list |
-| `tests/` | tclsh tests (`tests/all.tcl`), own inputs in `tests/cases`, planted faults in `tests/faults` (`guard_ring_gap.patch`, which drops one side of every ring's tap, `pair_width_halved.patch` and `reset_source_open_lvs.patch`) |
+| `tests/` | tclsh tests (`tests/all.tcl`), own inputs in `tests/cases`, planted faults in `tests/faults` (`guard_ring_gap.patch`, which drops one side of every ring's tap, `pair_width_halved.patch`, `reset_source_open_lvs.patch` and `cf_unit_open.patch`) |
 | `doc/` | the design review table |
 
 The tests end with a line `N passed, N failed`. A test listed in `tests/misses` is a known miss: it is printed and does not fail the run.
