@@ -61,7 +61,7 @@ The plan of lemur-steer was reviewed before any design work by three reviewers, 
      - The output froze 1.8 to 2.4 us after PHIA, missing the 1 us stretch row.
      - low
      - None, because the row is stretch. It is measured and printed.
-     - The timing bench. Not built yet.
+     - The timing bench (``benches/timing.sp``), whose reset_to_hold figure is printed as a stretch row.
    * - 11
      - The first conversion starts from the DC operating point and differs from the steady state.
      - low
@@ -187,7 +187,7 @@ The plan says that a sense net is shielded when every shape of it has a ground o
      - In the front end, the front end's INP port and csamp's INP (joined to the summing node) are different nodes with the same label.
      - medium
      - The check takes a net as the shapes connected to its label, so the front end's expected list must name its summing nodes, not INP.
-     - Not built yet (no front-end layout).
+     - The front end's manifest names SUMP and SUMN as its sense nets, and ``tests/test_frontend_layout.tcl`` runs the ring and shield check on the laid-out front end.
    * - 25
      - Magic reports about 0.8 fF of metal4 to metal3 coupling beside a 3 um C_M unit, although the MiM top plate lies between.
      - low
@@ -219,7 +219,7 @@ The layout part of the plan was reviewed by one reviewer, who ran the schematic 
      - On the schematic front end with csamp's extracted netlist, the noise command took 25 devices as pair devices instead of 4, drove CM0 against its port source and found no operating point.
      - high
      - Device roles come from the schematic names that LVS matches, capacitors do not count when a net is tested for reaching only gates, and a device whose drain is its source gets no source.
-     - Covered when the noise command is run on the extracted front end, with a test on the mixed netlist that must give four pair devices. Not built yet.
+     - ``benches/noise.tcl`` takes the roles from the schematic and matches the devices of the given netlist to it by their nets. ``tests/test_noise.tcl`` requires exactly M1 to M4 as pair devices on the schematic, on a mixed netlist (``tests/cases/noise_mixed.spice``) and on the extracted front end. The noise row gives a figure on the extracted front end.
    * - 28
      - Unequal capacitance on SUMP and SUMN is a systematic offset that the sigma row cannot see. 10 fF more from SUMP to VSS moved the offset by -5.09 mV (5.2 mV from 1.65 V times 10 fF over 3.2 pF). csamp alone had 23.2 fF on INP and 26.3 fF on INN in the reviewer's extraction, worth 1.4 mV.
      - medium
@@ -234,7 +234,7 @@ The layout part of the plan was reviewed by one reviewer, who ran the schematic 
      - A closedloop run took 10.5 s on the schematic and 24.6 s with csamp extracted, so the 160 offset runs, about 16 of the 21 minutes on 2 CPUs, would take about 37 minutes.
      - medium
      - The offset bench reads the production code of its corner from the trim table, parasitics stay "c", and the frontend run is timed on 2 CPUs before it lands.
-     - Covered when the benches on the extracted front end land, with the 2-CPU timing of the frontend run in that issue's closing note. Not built yet.
+     - The offset bench reads its code from ``benches/trim_codes.inc``, which ``tests/test_benches.tcl`` holds to the trim search at the three corners, and ``tests/test_offset.tcl`` compares the table's code with each sample's own search on five samples. The whole .ci/run on 2 CPUs is not timed yet.
 
 Review of the front-end array as built
 --------------------------------------
