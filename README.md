@@ -488,6 +488,22 @@ The schematic passes every row that these benches measure. From `signoff run sig
 
 The worst hold was 0.95 mV (ff, 125 C). The mean offset of the 40 samples was -0.07 mV at -40 C, -0.09 mV at 27 C and -0.18 mV at 125 C, and the largest sample at 125 C was -10.02 mV. The rows after extraction are measured on the extracted layout (see Layout of frontend).
 
+Since the front end is laid out, signoff measures every row on its extracted netlist. The table sets each row's worst figure on the schematic (the run above, before the layout) beside its worst after extraction, from `signoff run signoff/frontend.toml` in the clean-clone CI run of commit c1fcd36, which ended in SIGNOFF PASS for frontend:
+
+| row | limit | schematic | after extraction |
+|---|---|---|---|
+| gain | 0.8 to 1.2 | 0.9953 (ff, 125 C) | 0.99528 (ff, 125 C) |
+| sign | 0 | 0 | 0 |
+| linearity | at most 1 % | 0.0031 % (ff, 125 C) | 0.0130 % (ff, -40 C) |
+| supply_current | at most 2 uA | 0.186 uA (ss, 125 C) | 0.209 uA (ss, 125 C) |
+| offset (sigma of 40 samples at tt) | at most 4 mV | 3.17 mV (125 C) | 3.18 mV (125 C) |
+| offset_peak (40 samples at tt, 27 C) | within 12 mV | -7.10 mV (sample 38) | 6.68 mV (sample 16) |
+| noise | at most 0.5 mV | 0.222 mV (ff, 125 C) | 0.260 mV (ff, 125 C) |
+| area (stretch) | under 50,000 um2 | | 41,930 um2 |
+| reset_to_hold (stretch) | under 1 us | 8.10 us (ss, 125 C), missed | 8.76 us (ss, 125 C), missed |
+
+After extraction the offset rows run at the codes of the table (tt 5), and the mean of the 40 samples at tt, 27 C was +0.29 mV.
+
 The offset rows draw the kit's mismatch in signoff with fixed seeds, at the typical corner. Every sample runs at the code of the table (see Production codes). Two tests in `tests/test_offset.tcl` check the spread against hand figures. The bench `pairvth` of `signoff/primitives.toml` puts the two devices of the extracted `ccpair_large` (M1's size) just under threshold and gives their threshold difference from the current difference over g_m. Over 200 samples its sigma was 1.450 mV, against 1.450 mV from the kit's coefficient for nfet_g5v0d10v5 (8.2 mV um a device, so 11.6 mV um for the difference) over sqrt(W*L) of 64 um2. The front end's sigma at tt, 27 C over 40 samples is compared with that pair sigma times C_tot/C_in, where C_tot holds C_in, C_f, C_M and the gate of M1.
 
 The fault `pair_width_halved` (`tests/faults/pair_width_halved.patch`) leaves M1 with two of its four fingers in the csamp schematic and in `layout/csamp.tcl` (which draws the pair at the size of M2, and where the cut finger pair becomes two more dummies on the tail), which halves its W on both sides, and the offset_peak row must fail. In the sign-off run it read 139 to 156 mV over the 40 samples. A finger of W 0.4 um cannot stand in, because the kit's models have no bin under W 0.42 um.
