@@ -107,6 +107,28 @@ proc testlib::tempdir {tag} {
     return $dir
 }
 
+# A copy of some folders of the project in a fresh folder, with a fault patch applied
+proc testlib::patched_copy {tag patch folders} {
+    set dir [tempdir $tag]
+    foreach folder $folders {
+        file copy $folder [file join $dir $folder]
+    }
+    if {[catch {exec patch -p1 -d $dir < $patch 2>@1} output]} {
+        error "the patch does not apply: $output"
+    }
+    return $dir
+}
+
+# Extract one built cell of a copy in Magic; returns its netlist
+proc testlib::extract_copy {dir cell} {
+    lassign [magic [file join $dir tests extract.tcl] [list LEMUR_OUT [file join $dir extracted] \
+        LEMUR_CELLS $cell LEMUR_MAG [file join $dir build mag]]] code output
+    if {$code != 0} {
+        error "the patched $cell was not extracted: $output"
+    }
+    return [file join $dir extracted $cell.spice]
+}
+
 # Print the closing line and return the exit code
 proc testlib::summary {} {
     variable passed

@@ -232,21 +232,12 @@ test "csamp layout: open loop of the extracted csamp within 10 % of the schemati
 }
 
 test "csamp layout: the reset_source_open_lvs patch opens the source of M5 alone" {
-    set dir [testlib::tempdir reset_fault]
-    foreach folder {layout primitives analysis checks tests} {
-        file copy $folder [file join $dir $folder]
-    }
+    set dir [testlib::patched_copy reset_fault $csamp_layout::reset_patch {layout primitives analysis checks tests}]
     file mkdir [file join $dir build netlist]
     file copy build/netlist/csamp.spice [file join $dir build netlist]
-    if {[catch {exec patch -p1 -d $dir < $csamp_layout::reset_patch 2>@1} output]} {
-        error "the patch does not apply: $output"
-    }
     lassign [testlib::magic [file join $dir layout build.tcl] [list CELL csamp OUT [file join $dir build]]] code output
     expect {$code == 0} "the patched csamp was not built: $output"
-    lassign [testlib::magic [file join $dir tests extract.tcl] \
-        [list LEMUR_OUT [file join $dir extracted] LEMUR_CELLS csamp LEMUR_MAG [file join $dir build mag]]] code output
-    expect {$code == 0} "the patched csamp was not extracted: $output"
-    set sources [csamp_layout::reset_sources [file join $dir extracted csamp.spice]]
+    set sources [csamp_layout::reset_sources [testlib::extract_copy $dir csamp]]
     file delete -force $dir
     expect {[dict exists $sources x] && [dict exists $sources y]} "no reset pfet on X or on Y: $sources"
     lassign [dict get $sources x] m5 m5_terminals

@@ -201,21 +201,12 @@ test "balance: CINP and CFP against CINN and CFN in the extracted mimarray_front
 
 # the cf_unit_open fault
 test "cf_unit_open: the patch halves CFP of the extracted mimarray_frontend and no other capacitor" {
-    set dir [testlib::tempdir cf_unit_open]
-    foreach folder {primitives tests} {
-        file copy $folder [file join $dir $folder]
-    }
-    if {[catch {exec patch -p1 -d $dir < $array_test::unit_patch 2>@1} output]} {
-        error "the patch does not apply: $output"
-    }
+    set dir [testlib::patched_copy cf_unit_open $array_test::unit_patch {primitives tests}]
     puts "        building and extracting the patched mimarray_frontend"
     lassign [testlib::magic [file join $dir primitives build.tcl] \
         [list LEMUR_OUT [file join $dir build] LEMUR_CELLS mimarray_frontend]] code output
     expect {$code == 0} "the patched mimarray_frontend was not built: $output"
-    lassign [testlib::magic [file join $dir tests extract.tcl] \
-        [list LEMUR_OUT [file join $dir extracted] LEMUR_CELLS mimarray_frontend LEMUR_MAG [file join $dir build mag]]] code output
-    expect {$code == 0} "the patched mimarray_frontend was not extracted: $output"
-    set area [array_test::mim_area [file join $dir extracted mimarray_frontend.spice]]
+    set area [array_test::mim_area [testlib::extract_copy $dir mimarray_frontend]]
     file delete -force $dir
 
     # compare each capacitor with its drawn units
