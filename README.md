@@ -393,9 +393,12 @@ Both references of the network are rails, so the block draws no static current. 
 
 | phase | asserted in the 100 us period | what happens |
 |---|---|---|
-| PHIR, PHI1, PHI1E | 0 to 36 us (PHI1 to 36.2 us) | the amplifier and the summing nodes are held at VDD, and the bottom plates of C_in follow the input |
+| PHI1, PHI1E | 0 to 36 us (PHI1 to 36.2 us) | the summing nodes are held at VDD, and the bottom plates of C_in follow the input |
+| PHIR | 0 to 40 us, released when PHIA rises | the amplifier is held in reset: X, Y, OUTP, OUTN and both tails at VDD |
 | PHI2 | 36.4 to 99 us | the bottom plates go to VSS, which moves the differential charge to the summing nodes |
 | PHIA | 40 to 99 us | PHIR is released and the tails are enabled; the output freezes when X and Y cut off M3 and M4 |
+
+PHIR must stay asserted until PHIA rises: released with PHI1E, before PHI2 rises, the block fails, because its outputs discharge nearly to VSS and no trim code brings the held common mode to 1.65 V. The testbench `benches/frontend.inc` releases PHIR 20 ns before PHIA rises.
 
 The output is read 55 us after PHIA rises (the read-out instant), where a following converter samples it. The summing nodes start at about 2.2 V at PHIA and fall to 1.55 to 1.65 V at the read-out as the output common mode falls.
 
@@ -411,9 +414,9 @@ The trim bench `benches/trim.sp` prints the held common mode and its drift from 
 | ss | 2.058 V | 1.860 V | 1.769 V | 1.675 V | 1.430 V | 5 |
 | ff | 1.924 V | 1.702 V | 1.597 V | 1.490 V | 1.206 V | 3 |
 
-At the production codes the held common mode stays between 1.53 V and 1.79 V over -40 C to 125 C, and drifts by at most 12.1 mV over the hold (ss, 125 C).
+In the same run, on the schematic at its production codes, in the benches' compressed period and with the xhigh_po bodies at their 27 C value (see the note below), the held common mode stayed between 1.528 V (tt, 125 C) and 1.794 V (ff, -40 C) over -40 C to 125 C and drifted by at most 12.1 mV over the hold (ss, 125 C). The front end as laid out does not stay in that range. On the extracted front end at the codes of the table (see Production codes below), with the bodies at their 27 C value, the held common mode falls below it at 125 C: at ff in the benches' compressed period, and at ss as well in the real period of the phase table. With the bodies following the temperature coefficients of their model card it leaves the range at both ends, above it at -40 C and below it at 125 C, so a following converter sees a wider common mode than this range.
 
-Note that every bench runs the xhigh_po resistors at their 27 C value at every temperature. The kit models the body of xhigh_po as a voltage-dependent resistor, and ngspice drops the temperature coefficients of its model card for such a resistor (in a plain operating point, 90 um of xhigh_po 0.35 measured 663.6, 663.6 and 663.6 kOhm at -40, 27 and 125 C). The card (tc1 of -1.47e-3 - 5e-7 times 2000 Ohm/sq, tc2 of 2.7e-6, at 25 C) puts the bodies at 1.172 times their value at -40 C and 0.780 times at 125 C. `tests/test_benches.tcl` therefore also runs the closedloop and trim benches at tt, -40 C and 125 C with every body scaled by the card and the code of 27 C held. In that run the held common mode at code 4 was 1.823 V at -40 C and 1.414 V at 125 C (against 1.766 V and 1.528 V without the scaling), the gain ratio 0.9996 and 0.9980, and the hold 0.10 mV and 0.52 mV, so the trim rule and the hold survive the resistors' real drift.
+Note that every bench runs the xhigh_po resistors at their 27 C value at every temperature. The kit models the body of xhigh_po as a voltage-dependent resistor, and ngspice drops the temperature coefficients of its model card for such a resistor (in a plain operating point, 90 um of xhigh_po 0.35 measured 663.6, 663.6 and 663.6 kOhm at -40, 27 and 125 C). The card (tc1 of -1.47e-3 - 5e-7 times 2000 Ohm/sq, tc2 of 2.7e-6, at 25 C) puts the bodies at 1.172 times their value at -40 C and 0.780 times at 125 C. `tests/test_benches.tcl` therefore also runs the closedloop and trim benches at tt, -40 C and 125 C with every body scaled by the card and the code of 27 C held. In that run the held common mode at code 4 was 1.823 V at -40 C and 1.414 V at 125 C (against 1.766 V and 1.528 V without the scaling), the gain ratio 0.9996 and 0.9980, and the hold 0.10 mV and 0.52 mV. The gain and the hold therefore survive the resistors' real drift, while the held common mode leaves the range given above at both ends.
 
 ### Production codes
 
