@@ -394,7 +394,7 @@ Both references of the network are rails, so the block draws no static current. 
 | phase | asserted in the 100 us period | what happens |
 |---|---|---|
 | PHI1, PHI1E | 0 to 36 us (PHI1 to 36.2 us) | the summing nodes are held at VDD, and the bottom plates of C_in follow the input |
-| PHIR | 0 to 40 us, released when PHIA rises | the amplifier is held in reset: X, Y, OUTP, OUTN and both tails at VDD |
+| PHIR | 0 to 40 us | the amplifier is held in reset: X, Y, OUTP, OUTN and both tails at VDD |
 | PHI2 | 36.4 to 99 us | the bottom plates go to VSS, which moves the differential charge to the summing nodes |
 | PHIA | 40 to 99 us | PHIR is released and the tails are enabled; the output freezes when X and Y cut off M3 and M4 |
 
